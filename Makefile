@@ -1,0 +1,34 @@
+# babblefreeclock
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
+
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: setup lock test unit signoff timing tuning-plot
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+# typical-corner lock run and its plot
+lock: setup
+	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
+
+# unit tests, then every configuration whole
+test: unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -p no:cacheprovider tests
+
+signoff: setup
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+# CPU time of the whole-loop deck at each corner (design review DR-8)
+timing: setup
+	for corner in typ slow fast; do $(SIGNOFF) sim signoff/pll.toml loop_timing --corner $$corner; done
