@@ -85,8 +85,6 @@ def pass_devices():
 
 def deck(header, netlist, band, vctrl, reference, stop, data):
     saved = SAVED + pass_devices()
-    # A 10 mV imbalance on the tank starts the oscillator the same way every run.
-    kick = "v(xpll.tank_p)=1.21 v(xpll.tank_n)=1.19"
     return f"""Whole-loop lock run
 .include "{header}"
 .include "{netlist}"
@@ -115,8 +113,13 @@ xload_busy fll_busy 0 cparasitic c=3f
 xload_lo drift_lo 0 cparasitic c=3f
 xload_hi drift_hi 0 cparasitic c=3f
 
-.ic v(xpll.vctrl)={vctrl:.6f} {kick}
-.options method=trap
+* The tank starts 10 mV off balance, the same way every run.
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.tank_p)=1.205 v(xpll.tank_n)=1.195
+
+* A 1 GOhm shunt on every node lets the operating point converge, because the
+* logic's capacitor-only nodes leave the DC matrix singular. It leaks 0.6 nA
+* from vctrl, a static phase error of about 10 fs.
+.options method=trap klu rshunt=1e9
 .control
 set num_threads=1
 set wr_singlescale
@@ -168,7 +171,7 @@ def differential(data, positive, negative):
     return data[positive] - data[negative]
 
 
-def start_edge(header, netlist, folder, band, vlock, kv):
+def start_edge(header, netlist, folder, band, vlock):
     """Place the first reference edge so that the oscillator starts 25 ps from its lock point.
 
     A first run holds the reference low, then gives it one edge at QUIET. The held sample of
@@ -218,7 +221,7 @@ def run(folder, cycles, band=None):
     if band is None:
         band = choose_band(header, netlist, folder)
     kv, vlock = lock_point(header, netlist, folder, band)
-    source_start = start_edge(header, netlist, folder, band, vlock, kv)
+    source_start = start_edge(header, netlist, folder, band, vlock)
     stop = source_start + cycles * TREF + 0.2e-9
     print(f"lock run: band {band}, vctrl {vlock:.4f} V, {cycles} reference cycles to {stop * 1e9:.1f} ns", flush=True)
 
@@ -245,8 +248,7 @@ def run(folder, cycles, band=None):
         for edge, error in zip(edges, errors):
             table.write(f"{edge * 1e9:.4f},{error * 1e12:.4f}\n")
 
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log.read_text())
-    points = re.search(r"Transient timepoints = (\d+)", log.read_text())
+    cpu, points = cost(log)
     print(f"band = {band}")
     print(f"kv_mhz_per_v = {kv / 1e6:.2f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -257,9 +259,18 @@ def run(folder, cycles, band=None):
     print(f"core_mw = {core * 1e3:.3f}")
     print(f"regulated_mw = {regulated * 1e3:.3f}")
     print(f"vdd33_mw = {supply33 * 1e3:.3f}")
-    if cpu and points:
-        print(f"cpu_s = {float(cpu[1]):.1f}")
-        print(f"timepoints = {int(points[1])}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"timepoints = {points}")
+
+
+def cost(log):
+    """CPU seconds and time points of a finished run, from its log."""
+    text = log.read_text()
+    cpu = re.search(r"Transient analysis time = (\S+)", text)
+    points = re.search(r"No. of Data Rows : (\d+)", text)
+    if not (cpu and points):
+        raise RunFailed(f"{log} gives no analysis time or row count")
+    return float(cpu[1]), int(points[1])
 
 
 def timing(folder, nanoseconds):
@@ -268,16 +279,14 @@ def timing(folder, nanoseconds):
     folder.mkdir(parents=True, exist_ok=True)
     stop = nanoseconds * 1e-9
     log = ngspice(deck(header, netlist, 8, VMID, pulse(1e-9, 100), stop, "timing.data"), folder, "timing")
-    text = log.read_text()
-    cpu = float(re.search(r"Total analysis time \(seconds\) = (\S+)", text)[1])
-    points = int(re.search(r"Transient timepoints = (\d+)", text)[1])
+    cpu, points = cost(log)
     print(f"timed_ns = {nanoseconds}")
     print(f"cpu_s = {cpu:.2f}")
     print(f"timepoints = {points}")
     print(f"ms_per_point = {cpu / points * 1e3:.3f}")
     for settle in (280, 600):
-        total = (settle + HOLD_CYCLES * TREF * 1e9) / nanoseconds * cpu
-        print(f"projected_{settle}ns_min = {total / 60:.1f}")
+        needed = (settle * 1e-9 + HOLD_CYCLES * TREF) / STEP_CEILING
+        print(f"projected_{settle}ns_min = {needed * cpu / points / 60:.1f}")
 
 
 def main():

@@ -1,0 +1,98 @@
+* Capacitor bank and varactors
+.subckt bank tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss
+
+* switch drive
+* A high bit turns its switch off and lifts both switch nodes to vdd through
+* the bias resistors, which reverse-biases the junctions and removes the capacitance.
+xi0g g0 b0 vdd vss sg13g2_inv_1
+xi0d d0 g0 vdd vss sg13g2_inv_1
+xi1g g1 b1 vdd vss sg13g2_inv_1
+xi1d d1 g1 vdd vss sg13g2_inv_1
+xi2g g2 b2 vdd vss sg13g2_inv_1
+xi2d d2 g2 vdd vss sg13g2_inv_1
+xi3g g3 b3 vdd vss sg13g2_inv_1
+xi3d d3 g3 vdd vss sg13g2_inv_1
+
+* bit 0, unit cell: 39 fF a side, 20 um switch (about 33 Ohm, Q 30 at 8 GHz)
+xc0p tank_p s0p cap_cmim w=5.1u l=5.1u
+xc0n tank_n s0n cap_cmim w=5.1u l=5.1u
+xm0 s0p g0 s0n vss sg13_lv_nmos w=20u l=0.13u ng=8
+xr0p s0p d0 vss rppd w=0.5u l=20u b=0
+xr0n s0n d0 vss rppd w=0.5u l=20u b=0
+
+* bit 1, two units
+xc1p tank_p s1p cap_cmim w=5.1u l=5.1u m=2
+xc1n tank_n s1n cap_cmim w=5.1u l=5.1u m=2
+xm1 s1p g1 s1n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=2
+xr1p s1p d1 vss rppd w=0.5u l=20u b=0
+xr1n s1n d1 vss rppd w=0.5u l=20u b=0
+
+* bit 2, four units
+xc2p tank_p s2p cap_cmim w=5.1u l=5.1u m=4
+xc2n tank_n s2n cap_cmim w=5.1u l=5.1u m=4
+xm2 s2p g2 s2n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=4
+xr2p s2p d2 vss rppd w=0.5u l=20u b=0
+xr2n s2n d2 vss rppd w=0.5u l=20u b=0
+
+* bit 3, eight units
+xc3p tank_p s3p cap_cmim w=5.1u l=5.1u m=8
+xc3n tank_n s3n cap_cmim w=5.1u l=5.1u m=8
+xm3 s3p g3 s3n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=8
+xr3p s3p d3 vss rppd w=0.5u l=20u b=0
+xr3n s3n d3 vss rppd w=0.5u l=20u b=0
+
+* fixed capacitance, 0.32 pF across the tank
+xcf tank_p tank_n cap_cmim w=14.6u l=14.6u
+
+* varactor pairs, inversion mode
+* The two pairs have their gates biased 0.25 V apart, so their threshold
+* regions sit at either end of the vctrl window and the sum tunes more linearly
+* than one pair. A higher vctrl lowers the capacitance.
+xcap tank_p vga_p cap_cmim w=16u l=16u
+xcan tank_n vga_n cap_cmim w=16u l=16u
+xvap vsd vga_p vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
+xvan vsd vga_n vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
+xrgap vdd_rf vga_p vss rppd w=0.5u l=40u b=0
+xrgan vdd_rf vga_n vss rppd w=0.5u l=40u b=0
+
+xcbp tank_p vgb_p cap_cmim w=16u l=16u
+xcbn tank_n vgb_n cap_cmim w=16u l=16u
+xvbp vsd vgb_p vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
+xvbn vsd vgb_n vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
+xrgbp vgate vgb_p vss rppd w=0.5u l=40u b=0
+xrgbn vgate vgb_n vss rppd w=0.5u l=40u b=0
+
+* varactor feed, at least 10 kOhm at every corner
+xrs vctrl vsd vss rppd w=0.5u l=30u b=0
+
+* gate bias of the second pair, 0.95 V
+xrv1 vdd_rf vgate vss rppd w=0.5u l=12.6u b=0
+xrv2 vgate vss vss rppd w=0.5u l=48u b=0
+xcvg vgate vss cap_cmim w=10u l=10u
+
+* wire loads
+xw1 tank_p vss cparasitic c=8f
+xw2 tank_n vss cparasitic c=8f
+xw3 vga_p vss cparasitic c=2f
+xw4 vga_n vss cparasitic c=2f
+xw23 vgb_p vss cparasitic c=2f
+xw24 vgb_n vss cparasitic c=2f
+xw5 vsd vss cparasitic c=3f
+xw6 vgate vss cparasitic c=2f
+xw7 s0p vss cparasitic c=1f
+xw8 s0n vss cparasitic c=1f
+xw9 s1p vss cparasitic c=1f
+xw10 s1n vss cparasitic c=1f
+xw11 s2p vss cparasitic c=2f
+xw12 s2n vss cparasitic c=2f
+xw13 s3p vss cparasitic c=3f
+xw14 s3n vss cparasitic c=3f
+xw15 g0 vss cparasitic c=1f
+xw16 g1 vss cparasitic c=1f
+xw17 g2 vss cparasitic c=2f
+xw18 g3 vss cparasitic c=3f
+xw19 d0 vss cparasitic c=1f
+xw20 d1 vss cparasitic c=1f
+xw21 d2 vss cparasitic c=1f
+xw22 d3 vss cparasitic c=1f
+.ends bank

@@ -1,0 +1,133 @@
+* Bandgap and bias currents
+.subckt bias vdd33 vdd vss bias_en filt_short vbg en33 vmid vlo vhi
++ ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo
+
+* enable level shifter
+xien en_b bias_en vdd vss sg13g2_inv_1
+xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=4u l=0.45u
+xmnl2 ls en_b vss vss sg13_hv_nmos w=4u l=0.45u
+xmpl1 ls_b ls vdd33 vdd33 sg13_hv_pmos w=0.6u l=1u
+xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=0.6u l=1u
+xmne1 en33_b ls vss vss sg13_hv_nmos w=2u l=0.45u
+xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=4u l=0.45u
+xmne2 en33 en33_b vss vss sg13_hv_nmos w=2u l=0.45u
+xmpe2 en33 en33_b vdd33 vdd33 sg13_hv_pmos w=4u l=0.45u
+
+* filter short level shifter
+xifs fs_b filt_short vdd vss sg13g2_inv_1
+xmnf1 lf_b filt_short vss vss sg13_hv_nmos w=4u l=0.45u
+xmnf2 lf fs_b vss vss sg13_hv_nmos w=4u l=0.45u
+xmpf1 lf_b lf vdd33 vdd33 sg13_hv_pmos w=0.6u l=1u
+xmpf2 lf lf_b vdd33 vdd33 sg13_hv_pmos w=0.6u l=1u
+
+* amplifier bias, about 20 uA from vdd33 across 100 kOhm
+xmpg pg pg vdd33 vdd33 sg13_hv_pmos w=8u l=2u
+xrg pg ng vss rppd w=0.5u l=190u b=0
+xmng ng en33 vss vss sg13_hv_nmos w=2u l=0.45u
+xmpgo pg en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+xmpn nb pg vdd33 vdd33 sg13_hv_pmos w=8u l=2u
+xmnb nb nb vss vss sg13_lv_nmos w=2u l=1u
+xmnbo nb en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* bandgap core, 20 uA a branch, 1:8 emitters
+xq1 vss vss ea pnpMPA
+xq2 vss vss eb2 pnpMPA m=8
+xr1 eb eb2 vss rppd w=2u l=20u b=0
+xr2a vcore ea vss rppd w=2u l=132u b=0
+xr2b vcore eb vss rppd w=2u l=132u b=0
+
+* bandgap amplifier, PMOS pair then NMOS gain stage
+xmpt tail1 pg vdd33 vdd33 sg13_hv_pmos w=8u l=2u m=2
+xmpi1 d1 eb tail1 vdd33 sg13_hv_pmos w=20u l=1u
+xmpi2 d2 ea tail1 vdd33 sg13_hv_pmos w=20u l=1u
+xmnl3 d1 d1 vss vss sg13_hv_nmos w=4u l=2u
+xmnl4 d2 d1 vss vss sg13_hv_nmos w=4u l=2u
+xmns g_core d2 vss vss sg13_hv_nmos w=8u l=2u
+xmps g_core pg vdd33 vdd33 sg13_hv_pmos w=16u l=2u
+xcc g_core cz cap_cmim w=18u l=18u
+xrz cz d2 vss rppd w=1u l=20u b=0
+xmnf vdd33 g_core vcore vss sg13_hv_nmos w=10u l=0.45u
+xmngo g_core en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* start-up pull on vcore until the emitters conduct
+* Below about 0.6 V both amplifier inputs sit at vcore and the loop has no gain,
+* so vcore is pulled up directly while it is low.
+xmpsd ns en33_b vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u
+xmnsd ns vcore vss vss sg13_hv_nmos w=2u l=1u
+xmnso ns en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmnsu vdd33 ns vcore vss sg13_hv_nmos w=2u l=0.45u
+
+* follower load, 100 uA
+* The extra current keeps the follower pole well above the loop crossover
+* while the filter is shorted and the core drives 25 pF directly.
+xmnsk vcore nb vss vss sg13_lv_nmos w=2u l=1u m=5
+
+* reference filter, 400 kOhm and 25 pF (16 kHz)
+xrf vcore vbg vss rppd w=0.5u l=770u b=0
+xmsw vcore lf vbg vss sg13_hv_nmos w=4u l=0.45u
+xcf vbg vss cap_cmim w=129u l=129u
+
+* ladder buffer
+xmtb tailb nb vss vss sg13_lv_nmos w=2u l=1u
+xmb1 db1 vbg tailb vss sg13_hv_nmos w=10u l=1u
+xmb2 db2 vlad tailb vss sg13_hv_nmos w=10u l=1u
+xmpb1 db1 db1 vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xmpb2 db2 db1 vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xcb db2 vss cap_cmim w=20u l=20u
+xmbf vdd33 db2 vlad vss sg13_hv_nmos w=20u l=0.45u
+xmbo db2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* threshold ladder, 100 uA, 1.2 V to 0.85, 0.6 and 0.35 V
+xrl1 vlad vhi vss rppd w=2u l=26.9u b=0
+xrl2 vhi vmid vss rppd w=2u l=19.2u b=0
+xrl3 vmid vlo vss rppd w=2u l=19.2u b=0
+xrl4 vlo vss vss rppd w=2u l=26.9u b=0
+
+* current reference, vbg across 24 kOhm
+xmtc tailc nb vss vss sg13_lv_nmos w=2u l=1u
+xmc1 dc1 vbg tailc vss sg13_hv_nmos w=10u l=1u
+xmc2 dc2 vr tailc vss sg13_hv_nmos w=10u l=1u
+xmpc1 dc1 dc1 vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xmpc2 dc2 dc1 vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xccr dc2 vss cap_cmim w=20u l=20u
+xmcf pm dc2 vr vss sg13_hv_nmos w=10u l=0.45u
+xri vr vss vss rppd w=2u l=184u b=0
+xmco dc2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* output mirror, 50 uA each
+xmpm pm pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmpmo pm en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+xmo1 ib_vco pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo2 ib_sspd pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo3 ib_pump pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo4 ib_fll pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo5 ib_div1 pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo6 ib_div2 pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo7 ib_div3 pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo8 ib_c2c pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo9 ib_buf pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo10 ib_win pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmo11 ib_ldo pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+
+* wire loads
+xw1 vbg vss cparasitic c=20f
+xw2 vcore vss cparasitic c=10f
+xw3 g_core vss cparasitic c=3f
+xw4 pm vss cparasitic c=30f
+xw5 vmid vss cparasitic c=20f
+xw6 vlo vss cparasitic c=10f
+xw7 vhi vss cparasitic c=10f
+xw8 en33 vss cparasitic c=10f
+xw9 lf vss cparasitic c=3f
+xw10 ib_vco vss cparasitic c=20f
+xw11 ib_sspd vss cparasitic c=20f
+xw12 ib_pump vss cparasitic c=20f
+xw13 ib_fll vss cparasitic c=20f
+xw14 ib_div1 vss cparasitic c=20f
+xw15 ib_div2 vss cparasitic c=20f
+xw16 ib_div3 vss cparasitic c=20f
+xw17 ib_c2c vss cparasitic c=20f
+xw18 ib_buf vss cparasitic c=20f
+xw19 ib_win vss cparasitic c=20f
+xw20 ib_ldo vss cparasitic c=20f
+.ends bias

@@ -1,0 +1,91 @@
+* Helper charge pump with dead zone
+.subckt fll_pump up dn fll_en fll_clr vctrl fll_busy vdd vss ib
+
+* bias mirrors
+xbias_n ib ib vss vss sg13_lv_nmos w=2u l=0.5u
+xfeed_p bias_p ib vss vss sg13_lv_nmos w=2u l=0.5u
+xbias_p bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=0.5u
+xc_bias_p bias_p vss cparasitic c=5f
+xc_bias_n ib vss cparasitic c=5f
+
+* enable
+xen_inv fll_en_b fll_en vdd vss sg13g2_inv_1
+
+* pump gate bias, tied to the rails when disabled
+* Both pump sources are cut at the gate as well as switched, so with fll_en low every
+* path from vdd or vss to vctrl holds two off devices in series.
+xpass_pn pump_p fll_en bias_p vss sg13_lv_nmos w=1u l=0.13u
+xpass_pp pump_p fll_en_b bias_p vdd sg13_lv_pmos w=1u l=0.13u
+xoff_p pump_p fll_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdecap_p pump_p vdd cap_cmim w=10u l=10u
+xpass_nn pump_n fll_en ib vss sg13_lv_nmos w=1u l=0.13u
+xpass_np pump_n fll_en_b ib vdd sg13_lv_pmos w=1u l=0.13u
+xoff_n pump_n fll_en_b vss vss sg13_lv_nmos w=1u l=0.13u
+xdecap_n pump_n vss cap_cmim w=10u l=10u
+
+* net phase error only
+* The PFD pulses both outputs for its reset width even at zero error, so only the
+* part of up without dn (and dn without up) is timed against the dead zone.
+xup_inv up_b up vdd vss sg13g2_inv_1
+xdn_inv dn_b dn vdd vss sg13g2_inv_1
+xlead lead_b up dn_b vdd vss sg13g2_nand2_2
+xlag lag_b dn up_b vdd vss sg13g2_nand2_2
+
+* dead zone ramps, about 85 uA into 12 fF, the inverter threshold reached after 80 ps
+* The ramp sources run all the time into the reset devices, because a source switched
+* on with each pulse has to charge its own gate and source first and starts late.
+xlead_source lead_ramp bias_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlead_reset lead_ramp lead_b vss vss sg13_lv_nmos w=2u l=0.13u
+xlead_cap lead_ramp vss cap_cmim w=1u l=1u
+xlag_source lag_ramp bias_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlag_reset lag_ramp lag_b vss vss sg13_lv_nmos w=2u l=0.13u
+xlag_cap lag_ramp vss cap_cmim w=1u l=1u
+
+* pass what outlasts the ramp
+xlead_sense lead_late_b lead_ramp vdd vss sg13g2_inv_1
+xlag_sense lag_late_b lag_ramp vdd vss sg13g2_inv_1
+xlead_gate pass_up lead_late_b lead_b vdd vss sg13g2_nor2_2
+xlag_gate pass_dn lag_late_b lag_b vdd vss sg13g2_nor2_2
+
+* switch drive
+xup_drive up_switch_b pass_up fll_en vdd vss sg13g2_nand2_2
+xdn_drive dn_switch_b pass_dn fll_en vdd vss sg13g2_nand2_2
+xdn_drive_inv dn_switch dn_switch_b vdd vss sg13g2_inv_2
+
+* 200 uA pump, 1:4 copies of the bias devices, switched at the drain
+* The switches sit next to vctrl because a source-switched copy keeps discharging its
+* gate and source capacitance into vctrl after the switch opens, about 20 fC a pulse.
+xup_source up_drain pump_p vdd vdd sg13_lv_pmos w=4u l=0.5u m=4
+xup_switch vctrl up_switch_b up_drain vdd sg13_lv_pmos w=4u l=0.13u
+xdn_switch vctrl dn_switch dn_drain vss sg13_lv_nmos w=2u l=0.13u
+xdn_source dn_drain pump_n vss vss sg13_lv_nmos w=2u l=0.5u m=4
+
+* busy flag
+* The rising edge of fll_clr clears fll_busy with a pulse of about 130 ps, and the high
+* level that follows does not clear. A passed pulse sets the flag at any time, so set
+* wins over clear unless the pulse ends inside that 130 ps. The flag is unknown until
+* the first rising edge of fll_clr.
+xclr_delay clr_late fll_clr vdd vss sg13g2_dlygate4sd1_1
+xclr_inv clr_late_b clr_late vdd vss sg13g2_inv_1
+xclr_edge clear_b fll_clr clr_late_b vdd vss sg13g2_nand2_1
+xset set_b pass_up pass_dn vdd vss sg13g2_nor2_1
+xlatch_q busy set_b hold vdd vss sg13g2_nand2_1
+xlatch_hold hold busy clear_b vdd vss sg13g2_nand2_1
+xbusy_out fll_busy busy vdd vss sg13g2_buf_1
+
+* wire loads
+xc_lead lead_b vss cparasitic c=1f
+xc_lag lag_b vss cparasitic c=1f
+xc_lead_ramp lead_ramp vss cparasitic c=1f
+xc_lag_ramp lag_ramp vss cparasitic c=1f
+xc_pass_up pass_up vss cparasitic c=2f
+xc_pass_dn pass_dn vss cparasitic c=2f
+xc_up_switch up_switch_b vss cparasitic c=2f
+xc_dn_switch dn_switch vss cparasitic c=2f
+xc_up_drain up_drain vss cparasitic c=2f
+xc_dn_drain dn_drain vss cparasitic c=2f
+xc_pump_p pump_p vss cparasitic c=3f
+xc_pump_n pump_n vss cparasitic c=3f
+xc_vctrl vctrl vss cparasitic c=5f
+xc_busy busy vss cparasitic c=1f
+.ends fll_pump

@@ -1,0 +1,63 @@
+* RF rail regulator
+.subckt ldo vdd33 vdd vss en33 vbg ib vdd_rf rf_good
+
+* enable inverse
+xmne en33_b en33 vss vss sg13_hv_nmos w=1u l=0.45u
+xmpe en33_b en33 vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
+
+* bias diode, 50 uA
+xmnd ib ib vss vss sg13_lv_nmos w=4u l=1u
+
+* error amplifier, 200 uA tail
+* Keep the pair and loads long and wide for about 44 dB of loop gain. The gate
+* follows vdd33 through the load mirror, and only the loop gain divides it down.
+xmnt tail ib vss vss sg13_lv_nmos w=4u l=1u m=4
+xma1 da1 vbg tail vss sg13_hv_nmos w=100u l=2u
+xma2 gate vdd_rf tail vss sg13_hv_nmos w=100u l=2u
+xmpa1 da1 da1 vdd33 vdd33 sg13_hv_pmos w=64u l=2u
+xmpa2 gate da1 vdd33 vdd33 sg13_hv_pmos w=64u l=2u
+
+* dominant pole on the gate, 5 pF
+* The capacitor goes to vss rather than to vdd_rf so that it also divides
+* down the ripple that reaches the gate through the pass device's overlap.
+xcc gate vss cap_cmim w=58u l=58u
+
+* pass device, about 25 mA at 1.2 V of gate drive
+xmp vdd33 gate vdd_rf vss sg13_hv_nmos w=20u l=0.45u ng=2 m=50
+xmgo gate en33_b vss vss sg13_hv_nmos w=2u l=0.45u
+
+* output decoupling, 200 pF in 8 plates of 129 um
+xco vdd_rf vss cap_cmim w=129u l=129u m=8
+
+* rf_good reference, vdd_rf lifted by 10 uA into 10 kOhm
+* The lift tracks vbg through the bias current, so the threshold stays at
+* 11/12 of vbg (1.10 V) over the corners.
+xmnr ir ib vss vss sg13_lv_nmos w=4u l=1u
+xmpr ir ir vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmpo lift ir vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xrl lift vdd_rf vss rppd w=1u l=38.5u b=0
+
+* rf_good comparator
+xmnct ctail ib vss vss sg13_lv_nmos w=4u l=1u
+xmc1 dc1 lift ctail vss sg13_hv_nmos w=10u l=1u
+xmc2 cmp vbg ctail vss sg13_hv_nmos w=10u l=1u
+xmpc1 dc1 dc1 vdd33 vdd33 sg13_hv_pmos w=8u l=1u
+xmpc2 cmp dc1 vdd33 vdd33 sg13_hv_pmos w=8u l=1u
+xmco cmp en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* gain stage and shift down to vdd
+xmng1 cmp_b cmp vss vss sg13_hv_nmos w=1u l=0.45u
+xmpg1 cmp_b cmp vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+xmng2 good cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpg2 good cmp_b vdd vdd sg13_hv_pmos w=4u l=0.45u
+xig1 good_b good vdd vss sg13g2_inv_1
+xig2 rf_good good_b vdd vss sg13g2_inv_1
+
+* wire loads
+xw1 gate vss cparasitic c=20f
+xw2 vdd_rf vss cparasitic c=100f
+xw3 vbg vss cparasitic c=10f
+xw4 lift vss cparasitic c=5f
+xw5 cmp vss cparasitic c=3f
+xw6 rf_good vss cparasitic c=10f
+.ends ldo

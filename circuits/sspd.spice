@@ -1,0 +1,78 @@
+* Sub-sampling phase detector
+.subckt sspd tank_p tank_n ref hold_p hold_n pulse pulse_b sspd_en vdd vdd_rf vss ib
+
+* bias mirror, 25 uA a unit
+xnd ib ib vss vss sg13_lv_nmos w=1u l=0.2u m=2
+xie enb sspd_en vdd vss sg13g2_inv_1
+xne ib sspd_en nbf vss sg13_lv_nmos w=2u l=0.13u
+xnoff nbf enb vss vss sg13_lv_nmos w=1u l=0.13u
+xcbf nbf vss cap_cmim w=10u l=10u
+
+* capacitive tap, 0.7 of the tank swing
+xcc_p tank_p base_p cap_cmim w=6.8u l=6.8u
+xcb_p base_p vss cap_cmim w=3.6u l=3.6u
+xrb_p vdd_rf base_p vss rppd w=0.5u l=40u b=0
+xcc_n tank_n base_n cap_cmim w=6.8u l=6.8u
+xcb_n base_n vss cap_cmim w=3.6u l=3.6u
+xrb_n vdd_rf base_n vss rppd w=0.5u l=40u b=0
+
+* emitter followers, 1.2 mA each
+xq_p vdd_rf base_p emit_p vss npn13G2 Nx=2
+xq_n vdd_rf base_n emit_n vss npn13G2 Nx=2
+xt_p emit_p nbf vss vss sg13_lv_nmos w=1u l=0.2u m=58
+xt_n emit_n nbf vss vss sg13_lv_nmos w=1u l=0.2u m=58
+
+* reference sharpener
+xi1 ref1 ref vdd vss sg13g2_inv_1
+xi2 ref2 ref1 vdd vss sg13g2_inv_2
+xi3 track ref2 vdd vss sg13g2_inv_8
+xi4 hold track vdd vss sg13g2_inv_4
+
+* sampling switches with half-size dummies
+xs_p emit_p track hold_p vss sg13_lv_nmos w=10u l=0.13u
+xd_p hold_p hold hold_p vss sg13_lv_nmos w=5u l=0.13u
+xch_p hold_p vss cap_cmim w=4.5u l=4.5u
+xs_n emit_n track hold_n vss sg13_lv_nmos w=10u l=0.13u
+xd_n hold_n hold hold_n vss sg13_lv_nmos w=5u l=0.13u
+xch_n hold_n vss cap_cmim w=4.5u l=4.5u
+
+* start delay: 150 uA into about 25 fF lets the pump settle first
+xna delay_src ib vss vss sg13_lv_nmos w=1u l=0.2u m=6
+xsa delay hold delay_on vss sg13_lv_nmos w=2u l=0.13u
+xse delay_on sspd_en delay_src vss sg13_lv_nmos w=2u l=0.13u
+xpa delay hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xca delay vss cap_cmim w=3.2u l=3.2u
+xia started delay vdd vss sg13g2_inv_1
+xib started_b started vdd vss sg13g2_inv_1
+
+* pulse width: 150 uA into about 75 fF, started by the delay
+xnr ramp_src ib vss vss sg13_lv_nmos w=1u l=0.2u m=6
+xsr ramp started ramp_src vss sg13_lv_nmos w=2u l=0.13u
+xpr ramp hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcr ramp vss cap_cmim w=6.6u l=6.6u
+xir ended ramp vdd vss sg13g2_inv_1
+xno pulse started_b ended vdd vss sg13g2_nor2_2
+xip pulse_b pulse vdd vss sg13g2_inv_2
+
+* Hold the delay ramp high while disabled, so the pump never opens on stale samples.
+xpd delay sspd_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* wiring
+xw1 base_p vss cparasitic c=3f
+xw2 base_n vss cparasitic c=3f
+xw3 emit_p vss cparasitic c=5f
+xw4 emit_n vss cparasitic c=5f
+xw5 hold_p vss cparasitic c=5f
+xw6 hold_n vss cparasitic c=5f
+xw7 track vss cparasitic c=5f
+xw8 hold vss cparasitic c=5f
+xw9 ramp vss cparasitic c=2f
+xw14 ended vss cparasitic c=2f
+xw15 delay vss cparasitic c=2f
+xw16 started vss cparasitic c=2f
+xw17 started_b vss cparasitic c=2f
+xw10 pulse vss cparasitic c=5f
+xw11 pulse_b vss cparasitic c=5f
+xw12 ref1 vss cparasitic c=2f
+xw13 ref2 vss cparasitic c=2f
+.ends sspd

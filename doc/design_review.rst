@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and
+the plan, and again later from the plan alone. Each finding below has its failing case,
+its severity, the fix that went into the plan or the design, and the test or run that
+covers it. Where that part of the design does not exist yet, the last column says so, and
+the finding is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A two-level npn13G2 CML latch does not fit under vdd_rf. With Vbe near 0.9 V the clock
+       pair's collector-emitter voltage goes negative at every corner, so there is no divider
+       and no band search, helper or count.
+     - blocks the design
+     - ``cml_div2`` and ``cml_buffer`` are sg13_lv NMOS CML with rppd loads. The npn13G2
+       stays in the oscillator core and the sampler's followers.
+     - bench ``divider`` at fast (bias point of each stage) and slow (each stage toggles at
+       its input frequency)
+   * - DR-2
+     - The reference filter (below 20 kHz) holds vdd_rf at a fifth of its value when BIAS
+       ends. The oscillator gives no edges, the search counts zero and ends in FAIL at every
+       corner.
+     - blocks the design
+     - The filter's resistor is shorted while ``filt_short`` is high. BIAS ends on ``rf_good``
+       and 128 cycles, with a time-out to FAIL, and the regulator's soft start ends within
+       2 us at slow.
+     - bench ``startup`` (``rf_good`` time from ``bias_en`` at each corner, filter shorted)
+   * - DR-3
+     - A successive-approximation search can end one band off, so the helper never goes
+       quiet and the sequencer hangs with neither ``lock`` nor ``cal_fail``.
+     - blocks the design
+     - A WINDOW state steps one band toward the middle when ``vctrl`` ends outside 0.35 to
+       0.85 V, with a 512-cycle helper time-out and FAIL past band 0 or 15.
+     - not built yet: needs the sequencer and the model (pending ``dr3_search``)
+   * - DR-4
+     - With the first filter the zero sits at a quarter of the crossover, and peaking misses
+       1.5 dB at the fast corner with the trim at reset.
+     - misses a limit
+     - Filter R 10 kOhm, C1 40 pF, C2 1.5 pF, pulse width from a bias current into a
+       cap_cmim, gm from rppd degeneration.
+     - the loop gain's factors are measured by benches ``detector`` and ``tuning``; the
+       peaking itself needs the model (pending ``dr4_loop_gain``)
+   * - DR-5
+     - Followers with 0.4 mA slew at a third of the tank's crossing rate, so the sampled gain
+       drops to about 0.3 V/rad.
+     - misses a limit
+     - Hold capacitors about 30 fF a side, followers sized from C dV/dt with 1.5 times margin
+       (about 1.2 mA each).
+     - bench ``detector`` prints the sampled gain against 0.5 V/rad at each corner
+   * - DR-6
+     - With a bank of 70 MHz steps the lowest band at the fast corner reaches only 7.81 GHz.
+     - misses a limit
+     - Band step about 80 MHz and span about 150 MHz, typical coverage 7.40 to 8.78 GHz.
+     - bench ``tuning`` at every corner and both temperature ends (rows ``tuning_low``,
+       ``tuning_high``, ``tuning_overlap``)
+   * - DR-7
+     - A stopped reference freezes the sequencer with ``lock`` high while the oscillator
+       drifts.
+     - misses a requirement
+     - A watchdog clocked by div/4 clears ``lock`` and sets loss of lock within 8 of its
+       cycles.
+     - not built yet: needs the sequencer (pending ``dr7_watchdog``)
+   * - DR-8
+     - The whole-loop run needs 160,000 to 270,000 time points, 13 to 40 minutes a corner.
+     - weakens a margin
+     - The deck is timed at each corner before the lock rows are settled, and the split form
+       serves where a corner projects over 30 minutes.
+     - ``make timing`` (bench ``loop_timing``); the figures are in the table below
+   * - DR-9
+     - With drift tracking off, the oscillator can slip continuously at up to about 31 MHz
+       off while a per-window count with a tolerance of one still reads in range, so
+       ``lock`` stays high. HANDOVER also raises ``lock`` after 32 cycles without a check.
+     - misses a requirement
+     - In LOCKED the running div/4 and ``clk_reg`` counts are compared from handover on, and
+       loss of lock is flagged once their difference has moved by more than one. HANDOVER
+       raises ``lock`` only after such a check.
+     - not built yet: the rule is in ``doc/sequencer.rst`` (pending ``sequencer``)
+   * - DR-10
+     - The sticky ``fll_busy`` flag had no clear. Once set it stays high through FLL, the
+       quiet test never passes, and every start ends in ``cal_fail``.
+     - blocks the design
+     - ``fll_pump`` has a ``fll_clr`` input from the sequencer. Set wins over clear.
+     - bench ``helper`` prints the flag after a pulse and after a clear; the sequencer side
+       is not built yet
+   * - DR-11
+     - The tuning rows judge the schematic bank, but about 20 fF of extracted wiring lowers
+       the slow corner's top band by 1.5%, below 8.2 GHz.
+     - misses a limit
+     - The bank is to be drawn by script with a configuration of kind analog, and the loop
+       is to run on its extracted netlist. Until then the bank keeps about 2 to 3% of margin
+       at both ends.
+     - not built yet (pending ``bank_layout``)
+   * - DR-12
+     - A band override has no defined effect. From FAIL it is cleared by the reset that
+       leaves FAIL, and while locked WINDOW can step away from the band written.
+     - misses a requirement
+     - Enabling the override or writing BAND, also in FAIL, loads that band and restarts at
+       FLL. While the override is enabled, SEARCH, WINDOW and DRIFT never change the band,
+       and an out-of-window ``vctrl`` is only flagged.
+     - not built yet: the rule is in ``doc/sequencer.rst`` (pending ``sequencer``)
+   * - DR-13
+     - Loop gain is checked at one Kv a corner, but lock is accepted anywhere in the window,
+       where the varactor's slope can be half of its mid-window value. At the low end of the
+       budget the loop gain falls below the 0.5 that keeps peaking within 1.5 dB.
+     - misses a limit
+     - At each corner the local Kv is measured at 0.35 V, mid-window and 0.85 V in the bands
+       that reach 8.0 GHz, and the worst bandwidth, peaking and spur over them are reported.
+     - the local Kv is printed by bench ``tuning``; the model that turns it into bandwidth
+       and peaking is not built yet (pending ``model``)
+
+Simulation time (DR-8)
+----------------------
+
+The figures are filled in from ``make timing`` once every block exists.
