@@ -23,7 +23,10 @@ TREF = 1 / FREF
 HOLD_CYCLES = 16
 START_OFFSET = 25e-12
 STEP_CEILING = 2.5e-12
-QUIET = 5e-9
+# The regulator sags about 70 mV when the oscillator starts and recovers within about
+# 30 ns, so the reference stays low for 35 ns and the frequency is read over its last 10.
+QUIET = 35e-9
+SETTLED = 25e-9
 TRIM_RESET = 4
 DRIVER_OHMS = 1000
 VMID = 0.6
@@ -171,6 +174,18 @@ def differential(data, positive, negative):
     return data[positive] - data[negative]
 
 
+def free_running(header, netlist, folder, band, vctrl, kv):
+    """Correct the preset from the whole deck's own frequency once the regulator has settled."""
+    data_path = folder / "preset.data"
+    ngspice(deck(header, netlist, band, vctrl, "dc 0", QUIET, data_path.name), folder, "preset")
+    data = measure.read_wrdata(data_path, ["v(xpll.tank_p)", "v(xpll.tank_n)"])
+    tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
+    frequency = measure.frequency_hz(data["time"], tank, SETTLED, QUIET)
+    corrected = vctrl + (TARGET - frequency) / kv
+    print(f"whole loop runs free at {frequency / 1e9:.6f} GHz at {vctrl:.4f} V; preset moved to {corrected:.4f} V", flush=True)
+    return corrected
+
+
 def start_edge(header, netlist, folder, band, vlock):
     """Place the first reference edge so that the oscillator starts 25 ps from its lock point.
 
@@ -221,6 +236,7 @@ def run(folder, cycles, band=None):
     if band is None:
         band = choose_band(header, netlist, folder)
     kv, vlock = lock_point(header, netlist, folder, band)
+    vlock = free_running(header, netlist, folder, band, vlock, kv)
     source_start = start_edge(header, netlist, folder, band, vlock)
     stop = source_start + cycles * TREF + 0.2e-9
     print(f"lock run: band {band}, vctrl {vlock:.4f} V, {cycles} reference cycles to {stop * 1e9:.1f} ns", flush=True)
@@ -291,7 +307,7 @@ def timing(folder, nanoseconds):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=100, help="reference cycles in the lock run")
+    parser.add_argument("--cycles", type=int, default=64, help="reference cycles in the lock run")
     parser.add_argument("--band", type=int, help="preset band code; by default the one nearest 8.0 GHz")
     parser.add_argument("--time", type=float, metavar="NS", help="only time the deck over NS nanoseconds")
     args = parser.parse_args()

@@ -4,7 +4,12 @@ import os
 import re
 import subprocess
 
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -155,21 +160,12 @@ def oscillator_deck(header, netlist, band, vctrl, loads=True):
     return "\n".join(lines) + "\n", settle
 
 
-def rising_crossings(time, signal):
-    """Times of rising zero crossings, linearly interpolated between samples."""
-    time = np.asarray(time, float)
-    signal = np.asarray(signal, float)
-    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    fraction = -signal[index] / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def frequency_and_amplitude(time, signal, start):
     """Mean frequency from rising crossings after start, and the peak differential amplitude."""
     time = np.asarray(time, float)
     signal = np.asarray(signal, float)
     keep = time >= start
-    crossings = rising_crossings(time[keep], signal[keep])
+    crossings = measure.rising_crossings(time[keep], signal[keep])
     if len(crossings) < 3:
         raise RuntimeError("only %d rising crossings after %.3g s; the oscillator did not start"
                            % (len(crossings), start))

@@ -62,6 +62,21 @@ def main():
     inside = np.all(np.diff(curve_hz) > 0) and curve_hz[0] <= 8.0e9 <= curve_hz[-1]
     vctrl_8g = float(np.interp(8.0e9, curve_hz, curve_v)) if inside else float("nan")
 
+    # Measure the local gain at both window ends and mid-window in every band holding 8 GHz
+    holding = [band for band in BANDS if low[band] <= 8.0e9 <= high[band]]
+    local = [WINDOW[0] + 0.05, MIDDLE - 0.05, MIDDLE + 0.05, WINDOW[1] - 0.05]
+
+    def slopes(band):
+        found, _ = oscillator.measure_frequency(header, netlist, os.path.join(workdir, "local%02d" % band), band, local)
+        ends = (found[0] - low[band], found[2] - found[1], high[band] - found[3])
+        return [value / 0.05 if index != 1 else value / 0.1 for index, value in enumerate(ends)]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        gains = np.array(list(pool.map(slopes, holding)))
+    for band, (low_end, mid, high_end) in zip(holding, gains):
+        print("band %2d holds 8 GHz: Kv %.0f, %.0f, %.0f MHz/V at the low end, middle and high end"
+              % (band, low_end / 1e6, mid / 1e6, high_end / 1e6), flush=True)
+
     # Keep the table for the plot
     with open(os.path.join(workdir, "tuning.csv"), "w") as table:
         table.write("band,vctrl_v,frequency_hz,amplitude_v\n")
@@ -81,6 +96,11 @@ def main():
     if np.isfinite(vctrl_8g):
         print("lock_vctrl_v = %.3f" % vctrl_8g)
     print("amplitude_min_v = %.3f" % amplitude.min())
+    if len(holding):
+        print("kv_low_end_mhz_per_v = %.1f" % (gains[:, 0].min() / 1e6))
+        print("kv_high_end_mhz_per_v = %.1f" % (gains[:, 2].min() / 1e6))
+        print("kv_least_mhz_per_v = %.1f" % (gains.min() / 1e6))
+        print("kv_most_mhz_per_v = %.1f" % (gains.max() / 1e6))
 
 
 if __name__ == "__main__":

@@ -3,3 +3,145 @@ Design failures
 
 Each entry is a design that did not work on the way, with its cause and the fix that
 replaced it.
+
+Oscillator and bank
+-------------------
+
+No fixed capacitance
+   The first bank tuned 9.5 to 13.9 GHz, because the tank held only 0.47 pF a side in
+   the top band against about 1.1 pF needed. A fixed 0.32 pF cap_cmim across the tank
+   brought the bands down.
+
+One varactor pair
+   A single pair with its gates at 0.9 V gave 145 MHz over ``vctrl`` 0.35 to 0.6 V but
+   only 35 MHz over 0.6 to 0.85 V, because its threshold region sat near 0.45 V. The
+   gates cannot go above ``vdd_rf``. Two pairs with their gates at ``vdd_rf`` and 0.95 V
+   straighten the curve.
+
+Tail mirror pumping
+   At fast-cold the tail device's drain-gate capacitance, large in triode, carried the
+   emitters' second harmonic into the mirror. The diode rectified it and the tail rose
+   from 4.3 to 5.2 mA. An RC filter (10 kOhm, 2.4 pF) on the mirror gate reduces this, and
+   the ``vco`` bench runs 20 ns so that the filter has settled.
+
+Amplitude spread
+   With 5 mA and a tap of 0.28 the slow-hot corner had a loop gain of only 1.08 (0.41 V),
+   while fast-cold swung 1.30 V with 0.69 V of base-collector forward bias. A tap of about
+   0.5, the base bias at 0.83 of ``vdd_rf`` and a 1:70 tail (3.5 mA) give 0.55 V at slow
+   and 0.365 V of forward bias at fast. The lowest bands at slow-hot are still below
+   0.5 V.
+
+Overlap at the top bands
+   The overlap was 29.6% between bands 13 and 14 at typical and -40 C, because the
+   amplitude rises with the band code and flattens the varactor curve. Wider varactors, a
+   5.1 um unit capacitor and a retrimmed fixed capacitor raise it to 37% or more.
+
+Dividers
+--------
+
+Floating gates
+   The master latch's data pair was wired to nets that do not exist inside the
+   subcircuit, so no stage toggled. The gates now take ``outp`` and ``outn``.
+
+Stack did not fit
+   With 0.4 V loads and 16 um data devices the tail sat at 0.12 to 0.2 V and the chain
+   stayed balanced. A 0.6 V swing a side, 32 um data and 24 um clock devices make all three
+   stages toggle.
+
+Mirror ran low
+   The tails sit near 0.25 V against the diode's 0.5 V, so the mirror gave about 90% of
+   ``itail``. The tail devices are drawn 8% wider than the ratio.
+
+Narrower clock pair
+   A 12 um clock pair halved the input capacitance and raised the top frequency at slow
+   to 11 GHz, but stage 1 then sat in its balanced state at 5 to 6 GHz. The change was
+   dropped.
+
+Stage 3 balanced at fast-hot
+   At ff, 125 C and 1.14 V the third stage settled into its balanced state. The hold pair
+   now widens only for the smaller stages, and every corner toggles.
+
+Symmetric start
+   A noiseless symmetric divider stays balanced in simulation, so benches start it with
+   ``.ic`` on its outputs.
+
+Sampling detector and pump
+--------------------------
+
+Pulse threshold
+   The pulse ended on a slow ramp into a three-input NAND whose switching point sat near
+   0.3 V, so the pulse was 0.6 ns. The ramp now feeds its own inverter and the pulse comes
+   from a NOR.
+
+Sampling switch
+   3 um sampling switches held only half the follower swing (0.23 V/rad). 10 um switches
+   with 5 um dummies and a stronger driver give 0.285 V/rad. Wider switches did not help,
+   and the held amplitude still misses the 0.5 V/rad target.
+
+Pump settling
+   With the pulse opening right after the hold, the charge gain was about 60% of the DC
+   gm, because the PMOS mirror's pole sits near 175 ps. A second current-into-capacitor
+   ramp delays the pulse start by about 400 ps.
+
+Pump gm too high
+   A 77 kOhm degeneration gave 38 uS, because of channel-length modulation in the short
+   mirrors. 120 kOhm gives 29 uS, still above the 24 uS target.
+
+Helper and window
+-----------------
+
+Late dead-zone ramp
+   The ramp source was switched on with each pulse and first had to charge its own nodes,
+   so the ramp reached only 0.35 V inside a 250 ps pulse. The source now runs all the time
+   into a reset device.
+
+Gate chain too long
+   Minimum-size cells in the net-error path pushed the dead zone to about 300 ps. The
+   net-error pulse now comes straight from a NAND, and loaded nodes use x2 cells.
+
+Source-switched pump
+   The large source devices discharged about 20 fC into ``vctrl`` after each pulse, so
+   the charge slope read 100 uA instead of 200 uA. The switches now sit at the drains next
+   to ``vctrl``.
+
+No hysteresis
+   With the cross-coupled load smaller than the diode load the comparator had 0.5 mV of
+   hysteresis. The positive-feedback load must be larger than the diode load (1.3 and
+   1.475 times).
+
+Supply
+------
+
+Bandgap stuck near 0.8 V
+   With only a weak start-up current the core crept up at 0.08 V/us, and below about
+   0.6 V the emitters do not conduct and the amplifier has no gain. A start-up device that
+   pulls the core up hard and turns off once it lifts makes ``vbg`` reach 1.1 V in 0.8 us.
+
+Ripple rejection near 38 dB
+   Neither a longer pass device nor more gain at 1 MHz helped, because the error
+   amplifier's PMOS mirror carried ``vdd33`` onto the pass gate. A longer, wider pair and
+   loads with a 200 uA tail raise the loop gain to about 44 dB and the rejection to 40.6
+   to 42.7 dB.
+
+rf_good rose at 0.75 V
+   The threshold follows ``vbg``, which lingered at 0.8 V for about 1 us. A faster
+   bandgap loop settles ``vbg`` before the regulator, so ``vdd_rf`` is 1.12 V at the
+   ``rf_good`` edge at slow.
+
+Output buffer
+-------------
+
+Swing short at slow
+   A 24 um pair gave 0.345 V at slow, because the pair's gates sit at ``vdd_rf`` and the
+   tail node falls to about 0.24 V at 125 C. A 32 um pair, 120 Ohm loads and a 1:130 tail
+   give 0.414 V, at the cost of input capacitance (62 fF a side).
+
+Whole loop
+----------
+
+Operating point of the whole deck
+   The whole-loop deck's operating point failed, and dropping one block or another
+   sometimes made it converge. In one reduced deck the cause was a net with only a
+   capacitor on it, which leaves the DC matrix singular. For the whole deck the cause was
+   not isolated. A 1 GOhm shunt on every node (``rshunt``) makes it converge, and leaks
+   about 0.6 nA from ``vctrl``.

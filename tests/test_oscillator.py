@@ -37,14 +37,6 @@ def test_half_frequency_is_not_folded():
     assert frequency == pytest.approx(4.0e9, rel=1e-4)
 
 
-def test_crossings_are_rising_edges():
-    time, signal = uneven_sine(8.0e9, 1.0)
-    rising = oscillator.rising_crossings(time, signal)
-    falling = oscillator.rising_crossings(time, -signal)
-    assert rising[0] == pytest.approx(1 / 8.0e9, abs=0.2e-12)
-    assert falling[0] == pytest.approx(0.5 / 8.0e9, abs=0.2e-12)
-
-
 def test_start_skips_the_settling_part():
     time, fast = uneven_sine(9.0e9, 0.6)
     _, slow = uneven_sine(7.0e9, 0.6)
@@ -57,7 +49,7 @@ def test_dead_oscillator_raises():
     time = np.linspace(0, 4e-9, 2000)
     with pytest.raises(RuntimeError):
         oscillator.frequency_and_amplitude(time, np.full_like(time, 0.01), 1.5e-9)
-    with pytest.raises(RuntimeError):
+    with pytest.raises(ValueError):
         oscillator.frequency_and_amplitude([], [], 1.5e-9)
 
 

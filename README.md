@@ -1,0 +1,76 @@
+# babblefreeclock
+
+babblefreeclock is an 8.0 GHz sampling-clock PLL with its own low-dropout regulator, in
+IHP SG13G2, delivered as hard IP for the clock input of an RF-sampling ADC. It multiplies
+a 250 MHz reference by 32. A sub-sampling phase detector samples the oscillator on each
+reference edge, so in lock the divider is out of the loop and the detector's noise is not
+multiplied by 32 squared. A frequency-locked helper with a dead zone pulls the oscillator
+into range and then falls silent. The oscillator and its CML rail run from the on-chip
+regulator, fed from 3.3 V.
+
+```
+ ref_in ──► sspd ──(held sample)──► gm_pump ──┐
+   │          ▲                               ▼
+   │          │ tank                      loop_filter ── vctrl ──► bank + vco_core + coil ──► cml_buffer ──► clk_out
+   │          │                               ▲                          │
+   │          │                           fll_pump                       ▼
+   │          │                               ▲               cml_div2 ×3 ─► cml2cmos ─► tspc_div2 ×2 ─► div
+   ├──────────┼───────────────────► pfd ◄─────┼───────────────────────────────────────────────────────────┘
+   └─► tspc_div2 ×2 ─► clk_reg ─► sequencer (not built yet) ◄── window_comp(vctrl), rf_good, fll_busy
+ vdd33 ─► bias ─► ldo ─► vdd_rf (vco_core, bank, cml_div2, cml_buffer, sspd followers)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from the schematic netlists with estimated wire loads, since no block
+is drawn yet. The phase-domain model, the sequencer and the flow are not built, so the
+rows that need them (jitter, bandwidth, peaking, cold start, the model's agreement and the
+logic rows) are open. `signoff/pending` lists every open row with its reason, and every
+`signoff run` prints it.
+
+## What you need
+
+The project runs on a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
+the kit's OSDI models, Python 3 and the project's sign-off command, `signoff`. The sign-off
+command is a tool the project needs and does not contain. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the pending list.
+
+## Running it
+
+The two commands do their own set-up (the Python packages in `requirements.txt`).
+
+| Command | What it does |
+|---|---|
+| `make lock` | the whole transistor loop at the typical corner, printing its figures and writing `doc/plots/lock_typ.png` |
+| `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
+
+The lock run takes about 25 minutes of one core. `make test` takes about 40 minutes on
+8 cores, most of it the lock run at three corners side by side.
+
+## The lock run
+
+The sequencer is not written yet, so the lock run holds its outputs at the levels of the
+tracking state (bias on, helper off, detector on, preset released, trim code 4). Each
+output is a DC source behind 1 kOhm, the output resistance of a small logic driver. The
+run picks the band nearest 8.0 GHz at mid-window, measures the oscillator's gain in that
+band, and presets `vctrl` to the voltage that gives 8.0 GHz. A first short run holds the
+reference low, gives it one edge and reads where the detector's zero lies against it. The
+lock run then places its first reference edge so that the oscillator starts 25 ps from
+that point, and runs for a fixed count of reference cycles.
+
+The phase error is the time from each reference rising edge to the oscillator's nearest
+rising differential zero crossing, less its mean over the last 16 reference cycles.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one block a file; `pll.spice` is the top level |
+| `benches/` | ngspice decks, the command-bench scripts and the measurements |
+| `benches/bringup/` | the behavioural bring-up loop, which no configuration runs |
+| `signoff/` | `pll.toml`, the locked `pll.limits.toml`, the bench fragments and `pending` |
+| `tests/` | unit tests of the measurements |
+| `doc/` | block interfaces, design review, design failures, sequencer rules, datasheet, plots |
