@@ -26,6 +26,7 @@ TANK_OHMS = 120
 
 FINE_PS = [-20, -10, 0, 10, 20]
 COARSE_POINTS = 8
+RECORD = ("held", "common", "ipump", "irf", "isspd", "ipulse")
 GM_STEP = 0.02
 GM_VCTRL = [0.25, 0.6, 0.95]
 GM_CODES = [0, 4, 7]
@@ -141,9 +142,26 @@ def phase_deck(header, netlist, name, delay, cycles=2):
 
 def cycle_figures(data, cycle, vdd):
     """Held difference during the pulse, charge, pulse width and currents of one reference cycle."""
-    time = data["time"]
+    missing = [name for name in ("time",) + RECORD if name not in data]
+    if missing:
+        raise ValueError("cycle record lacks %s" % ", ".join(missing))
+    time = np.asarray(data["time"], dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("cycle record: time holds %d values, at least 2 needed" % time.size)
+    data = {name: np.asarray(data[name], dtype=float) for name in ("time",) + RECORD}
+    for name in RECORD:
+        if data[name].shape != time.shape:
+            raise ValueError("cycle record: %s holds %d values against %d time points"
+                             % (name, data[name].size, time.size))
+        if not np.all(np.isfinite(data[name])):
+            raise ValueError("cycle record: %s holds NaN or infinite values" % name)
     start = REF_EDGE + cycle * T_REF
     stop = start + T_REF
+
+    # Allow a step short at the end, because the summed stop time lands just past the last sample
+    if time[0] > start or time[-1] < stop - STEP:
+        raise ValueError("cycle %d [%.6g, %.6g] s is not inside the record [%.6g, %.6g] s"
+                         % (cycle, start, stop, time[0], time[-1]))
     window = (time >= start) & (time <= stop)
     rises = rising_crossings(time[window], data["ipulse"][window], vdd / 2)
     falls = falling_crossings(time[window], data["ipulse"][window], vdd / 2)
@@ -171,8 +189,7 @@ def run_phases(header, netlist, workdir, vdd, delays, tag):
         index, delay = item
         name = "%s%02d" % (tag, index)
         run_deck(workdir, name, phase_deck(header, netlist, name, delay))
-        data = read_wrdata(os.path.join(workdir, name + ".txt"),
-                           ["held", "common", "ipump", "irf", "isspd", "ipulse"])
+        data = read_wrdata(os.path.join(workdir, name + ".txt"), RECORD)
         return cycle_figures(data, 1, vdd)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -181,9 +198,19 @@ def run_phases(header, netlist, workdir, vdd, delays, tag):
 
 def lock_delay(delays, held):
     """Delay at which the fitted held difference falls through zero."""
-    theta = 2 * math.pi * F_OSC * np.asarray(delays)
+    delays = np.asarray(delays, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if delays.ndim != 1 or held.shape != delays.shape:
+        raise ValueError("expected as many held values as delays, got shapes %s and %s"
+                         % (held.shape, delays.shape))
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(held))):
+        raise ValueError("the delays or held values hold NaN or infinite values")
+    theta = 2 * math.pi * F_OSC * delays
     basis = np.column_stack([np.ones_like(theta), np.cos(theta), np.sin(theta)])
-    (offset, a, b), *_ = np.linalg.lstsq(basis, np.asarray(held), rcond=None)
+    (offset, a, b), _, rank, _ = np.linalg.lstsq(basis, held, rcond=None)
+    if rank < 3:
+        raise ValueError("%d delays give %d independent phases, 3 needed for the fit"
+                         % (delays.size, rank))
     amplitude = math.hypot(a, b)
     if amplitude <= abs(offset):
         raise RuntimeError("the held difference never crosses zero (offset %.3g V, swing %.3g V)"
@@ -230,9 +257,10 @@ def gm_figures(header, netlist, workdir, common):
             raise RuntimeError("gm deck printed no current for %s" % tag)
         current[tag] = float(found.group(1))
 
+    # Divide by twice the step, since the input swings from +GM_STEP to -GM_STEP
     def gm(code, vctrl):
         tag = "c%dv%03d" % (code, int(round(vctrl * 100)))
-        return (current[tag + "p"] - current[tag + "n"]) / GM_STEP
+        return (current[tag + "p"] - current[tag + "n"]) / (2 * GM_STEP)
 
     return {(code, vctrl): gm(code, vctrl) for code in GM_CODES for vctrl in GM_VCTRL}
 
