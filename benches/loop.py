@@ -23,10 +23,10 @@ TREF = 1 / FREF
 HOLD_CYCLES = 16
 START_OFFSET = 25e-12
 STEP_CEILING = 2.5e-12
-# The regulator sags about 70 mV when the oscillator starts and recovers within about
-# 30 ns, so the reference stays low for 35 ns and the frequency is read over its last 10.
-QUIET = 35e-9
-SETTLED = 25e-9
+# The reference stays low while the oscillator's amplitude and the regulator settle,
+# and the free-running frequency is read over the last 7 ns of that time.
+QUIET = 15e-9
+SETTLED = 8e-9
 TRIM_RESET = 4
 DRIVER_OHMS = 1000
 VMID = 0.6
@@ -116,8 +116,12 @@ xload_busy fll_busy 0 cparasitic c=3f
 xload_lo drift_lo 0 cparasitic c=3f
 xload_hi drift_hi 0 cparasitic c=3f
 
-* The tank starts 10 mV off balance, the same way every run.
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.tank_p)=1.205 v(xpll.tank_n)=1.195
+.ic v(xpll.vctrl)={vctrl:.6f}
+
+* Kick the tank with one 80 fC differential pulse, so that every run starts the same
+* way. A .ic on the tank would hold vdd_rf through the coil and leave the regulator's
+* pass device off at the operating point.
+istart xpll.tank_n xpll.tank_p pulse(0 2m 0 20p 20p 40p 1)
 
 * A 1 GOhm shunt on every node lets the operating point converge, because the
 * logic's capacitor-only nodes leave the DC matrix singular. It leaks 0.6 nA
