@@ -9,6 +9,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
@@ -22,11 +24,12 @@ TARGET = RATIO * FREF
 TREF = 1 / FREF
 HOLD_CYCLES = 16
 START_OFFSET = 25e-12
+PROBE_CYCLES = 8
 STEP_CEILING = 2.5e-12
-# The reference stays low while the oscillator's amplitude and the regulator settle,
-# and the free-running frequency is read over the last 7 ns of that time.
-QUIET = 15e-9
-SETTLED = 8e-9
+# The reference stays low for 50 ns while the oscillator's tail mirror and the regulator
+# settle, because the free-running frequency still falls by about 0.3 MHz/ns at 12 ns.
+QUIET = 50e-9
+SETTLED = 40e-9
 TRIM_RESET = 4
 DRIVER_OHMS = 1000
 VMID = 0.6
@@ -178,20 +181,41 @@ def differential(data, positive, negative):
     return data[positive] - data[negative]
 
 
-def free_running(header, netlist, folder, band, vctrl, kv):
-    """Correct the preset from the whole deck's own frequency once the regulator has settled."""
+def sampling_preset(header, netlist, folder, band, vctrl, kv):
+    """Correct the preset from the whole deck's frequency while the detector samples.
+
+    The reference stays low for QUIET and then runs PROBE_CYCLES cycles with the loop
+    closed. In each reference cycle the oscillator's mean frequency, less Kv times the
+    control voltage's mean departure from the preset, is the frequency at the preset
+    while the detector samples. That sits a few MHz below the free-running frequency, and
+    a preset that far off would leave the lock run's integrator still moving at its end.
+    """
     data_path = folder / "preset.data"
-    ngspice(deck(header, netlist, band, vctrl, "dc 0", QUIET, data_path.name), folder, "preset")
-    data = measure.read_wrdata(data_path, ["v(xpll.tank_p)", "v(xpll.tank_n)"])
+    stop = QUIET + PROBE_CYCLES * TREF + 0.2e-9
+    ngspice(deck(header, netlist, band, vctrl, pulse(QUIET, PROBE_CYCLES + 1), stop, data_path.name), folder, "preset")
+    data = measure.read_wrdata(data_path, ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(vdd)"])
+    time = data["time"]
     tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
-    frequency = measure.frequency_hz(data["time"], tank, SETTLED, QUIET)
-    corrected = vctrl + (TARGET - frequency) / kv
-    print(f"whole loop runs free at {frequency / 1e9:.6f} GHz at {vctrl:.4f} V; preset moved to {corrected:.4f} V", flush=True)
+    free = measure.frequency_hz(time, tank, SETTLED, QUIET)
+    edges = measure.rising_crossings(time, data["v(ref_in)"], float(data["v(vdd)"][-1]) / 2)
+    if len(edges) < PROBE_CYCLES:
+        raise RunFailed(f"the preset run shows {len(edges)} reference edges, not {PROBE_CYCLES + 1}")
+
+    # frequency at the preset, one estimate a reference cycle after the first
+    estimates = []
+    for start, stop in zip(edges[1:-1], edges[2:]):
+        inside = (time >= start) & (time <= stop)
+        control = np.trapezoid(data["v(xpll.vctrl)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        estimates.append(measure.frequency_hz(time, tank, start, stop) - kv * (control - vctrl))
+    sampling = float(np.mean(estimates))
+    corrected = vctrl + (TARGET - sampling) / kv
+    print(f"whole loop at {vctrl:.4f} V: {free / 1e9:.6f} GHz free, {sampling / 1e9:.6f} GHz sampling "
+          f"(spread {np.ptp(estimates) / 1e3:.0f} kHz); preset moved to {corrected:.4f} V", flush=True)
     return corrected
 
 
 def start_edge(header, netlist, folder, band, vlock):
-    """Place the first reference edge so that the oscillator starts 25 ps from its lock point.
+    """Place the first reference edge so that the oscillator starts 25 ps ahead of the detector's zero.
 
     A first run holds the reference low, then gives it one edge at QUIET. The held sample of
     that edge tells where the detector's zero lies against the reference edge. The main run
@@ -225,12 +249,14 @@ def start_edge(header, netlist, folder, band, vlock):
     # edge delay of the reference path, source start to ref_in at vdd/2
     delay = edge - QUIET
 
-    # latest undisturbed crossing, and the edge 25 ps ahead of its lock point
+    # latest undisturbed crossing, with the edge placed 25 ps after its lock point
+    # The pump's own offset holds the lock about 12 ps later than the detector's zero, so
+    # an early start keeps the step at least 25 ps from where the loop settles.
     usable = crossings[crossings < QUIET - period]
-    first_edge = usable[-1] - offset - START_OFFSET
+    first_edge = usable[-1] - offset + START_OFFSET
     while first_edge + delay > QUIET - 0.1e-9:
         usable = usable[:-1]
-        first_edge = usable[-1] - offset - START_OFFSET
+        first_edge = usable[-1] - offset + START_OFFSET
     return first_edge - delay
 
 
@@ -240,7 +266,7 @@ def run(folder, cycles, band=None):
     if band is None:
         band = choose_band(header, netlist, folder)
     kv, vlock = lock_point(header, netlist, folder, band)
-    vlock = free_running(header, netlist, folder, band, vlock, kv)
+    vlock = sampling_preset(header, netlist, folder, band, vlock, kv)
     source_start = start_edge(header, netlist, folder, band, vlock)
     stop = source_start + cycles * TREF + 0.2e-9
     print(f"lock run: band {band}, vctrl {vlock:.4f} V, {cycles} reference cycles to {stop * 1e9:.1f} ns", flush=True)

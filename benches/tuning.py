@@ -12,7 +12,7 @@ import oscillator
 WINDOW = (0.35, 0.85)
 MIDDLE = 0.6
 BANDS = range(16)
-WORKERS = 2
+WORKERS = 1
 
 
 def overlap_pct(low, high):
@@ -69,10 +69,11 @@ def main():
     def slopes(band):
         found, _ = oscillator.measure_frequency(header, netlist, os.path.join(workdir, "local%02d" % band), band, local)
         ends = (found[0] - low[band], found[2] - found[1], high[band] - found[3])
-        return [value / 0.05 if index != 1 else value / 0.1 for index, value in enumerate(ends)]
+        return [value / 0.05 if index != 1 else value / 0.1 for index, value in enumerate(ends)], found
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        gains = np.array(list(pool.map(slopes, holding)))
+        measured = list(pool.map(slopes, holding))
+    gains = np.array([slope for slope, _ in measured])
     for band, (low_end, mid, high_end) in zip(holding, gains):
         print("band %2d holds 8 GHz: Kv %.0f, %.0f, %.0f MHz/V at the low end, middle and high end"
               % (band, low_end / 1e6, mid / 1e6, high_end / 1e6), flush=True)
@@ -85,6 +86,9 @@ def main():
                 table.write("%d,%.3f,%.6e,%.4f\n" % (band, vctrl, frequency, swing))
         for vctrl, frequency in zip(points, near):
             table.write("%d,%.3f,%.6e,\n" % (lock_band, vctrl, frequency))
+        for band, (_, found) in zip(holding, measured):
+            for vctrl, frequency in zip(local, found):
+                table.write("%d,%.3f,%.6e,\n" % (band, vctrl, frequency))
 
     print("low_ghz = %.4f" % (low.min() / 1e9))
     print("high_ghz = %.4f" % (high.max() / 1e9))

@@ -120,4 +120,23 @@ the finding is on ``signoff/pending``.
 Simulation time (DR-8)
 ----------------------
 
-The figures are filled in from ``make timing`` once every block exists.
+The whole-loop deck holds about 830 transistors, most of them PSP devices, and runs with
+a 2.5 ps step ceiling. ``make timing`` runs it for 3 ns at each corner (bench
+``loop_timing``). The projection multiplies the cost of a time point by the points of a
+settled run at the step ceiling: 280 ns of settling at typical gain, or 600 ns at half of
+it, and the 64 ns hold window.
+
+======  ================  ===============  ===============
+Corner  CPU a time point  280 ns + 64 ns   600 ns + 64 ns
+======  ================  ===============  ===============
+typ     11.0 ms           25 min           49 min
+slow    10.1 ms           23 min           45 min
+fast    12.2 ms           28 min           54 min
+======  ================  ===============  ===============
+
+A lock run at typical over 261 ns took 1618 s of CPU for 105,160 points, 15.4 ms a point,
+because the reference edges and the pump pulses add Newton iterations. At that cost a
+settled run of 280 ns projects to 35 minutes a corner. The lock bench therefore runs
+64 reference cycles after a 15 ns start, about 108,000 points, and the corners run side by
+side in CI. A half-gain corner that needs 600 ns would exceed 30 minutes, and there the
+split form of the check takes its place once the model exists.

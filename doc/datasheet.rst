@@ -1,0 +1,81 @@
+babblefreeclock datasheet
+=========================
+
+babblefreeclock is an 8.0 GHz integer-N sub-sampling PLL with its own regulator, in IHP
+SG13G2. It takes a 250 MHz reference and drives the clock-tree driver of an RF-sampling
+ADC with a differential CML clock. The core runs from 1.2 V and the regulator from 3.3 V,
+both within 5%, over -40 to 125 C.
+
+This is a first cut. Every figure below comes from simulation of the schematic netlists
+with estimated wire loads, since no block is drawn yet. The phase-domain model and the
+sequencer do not exist yet, so jitter, bandwidth, peaking and cold start have no figure.
+ngspice has no periodic noise analysis, and no figure here is a random jitter.
+
+Ports
+-----
+
+The analog top level (``circuits/pll.spice``) has these ports. The register interface,
+``lock`` and ``cal_fail`` belong to the sequencer, which is not built yet.
+
+=====================  =========  ===========  ==============================================
+Port                   Direction  Domain       Function
+=====================  =========  ===========  ==============================================
+vdd33                  supply     3.3 V        regulator and bias
+vdd                    supply     1.2 V        core
+vss                    ground
+vdd_rf                 output     1.2 V        regulated rail, for decoupling and test only
+ref_in                 input      vdd          250 MHz reference
+clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock into 150 fF a side
+clk_reg                output     vdd          reference divided by 4 (62.5 MHz)
+cnt_clk                output     vdd          divider output divided by 4, for the band search count
+bias_en                input      vdd          starts the bandgap and the regulator
+filt_short             input      vdd          shorts the reference filter's resistor during start-up
+b0 to b3               input      vdd          band code, 0 is the lowest band
+fll_en, fll_clr        input      vdd          helper pump enable, busy-flag clear
+sspd_en                input      vdd          sampling detector enable
+preset                 input      vdd          ties ``vctrl`` to ``vmid``
+trim0 to trim2         input      vdd          pump gain trim, reset code 4
+rf_good                output     vdd          regulated rail up
+fll_busy               output     vdd          a helper pulse passed the dead zone since the last clear
+drift_lo, drift_hi     output     vdd          ``vctrl`` below 0.35 V or above 0.85 V
+=====================  =========  ===========  ==============================================
+
+Performance
+-----------
+
+Each figure names its bench and corner. The runs are ``signoff run signoff/pll.toml``
+on this revision, and for the lock run ``signoff sim signoff/pll.toml loop``. The full
+table of rows, with every corner, is written to ``build/signoff/pll/spec/table.md`` by each
+run.
+
+PERFORMANCE_TABLE
+
+Loop gain at typical
+--------------------
+
+The loop gain is ``Kd Z(s) Kv / s`` with ``Kd = A gm tau / Tref``. The table gives the
+factors measured at typical and the loop gain they give against the plan's 1.2 uA/rad and
+300 MHz/V. Bandwidth and peaking hold from 0.5 to 1.9 times that product.
+
+LOOPGAIN_TABLE
+
+The two values of Kd disagree. The product of the factors takes the pump's gm at DC,
+while the charge slope integrates the pump's output current over a reference cycle, which
+also holds the pump's settling and switch charge. The lock run settles on the real value.
+
+The local Kv falls toward both ends of the control window. In the bands that hold
+8.0 GHz the least local Kv at a window end is 0.38 to 0.56 of the mid-window value (bench
+``tuning``, every corner and temperature end), so a loop that locks near a window end runs
+at less than half its mid-window gain. The model that gives bandwidth and peaking over
+that spread is not built yet.
+
+Power
+-----
+
+The regulator's output current is measured as the current of its pass devices. The
+figures are the mean over the last 16 reference cycles of the lock run at typical.
+
+POWER_TABLE
+
+The reference clock's own noise is not part of the IP and is left out of every noise
+figure.
