@@ -72,7 +72,7 @@ def main(argv=None):
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase error (ps)")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="upper right")
+    axes.legend(loc="best")
     figure.tight_layout()
 
     # Write the image

@@ -57,7 +57,20 @@ The loop gain is ``Kd Z(s) Kv / s`` with ``Kd = A gm tau / Tref``. The table giv
 factors measured at typical and the loop gain they give against the plan's 1.2 uA/rad and
 300 MHz/V. Bandwidth and peaking hold from 0.5 to 1.9 times that product.
 
-LOOPGAIN_TABLE
+======================================  ===============  ============  =====================================
+Factor                                  Measured         Plan          Bench
+======================================  ===============  ============  =====================================
+Kv, lock band at mid-window             437 MHz/V        300 MHz/V     ``loop``, typical, band 9
+Sampled gain A                          0.285 V/rad      0.5 V/rad     ``detector``, typical
+Pump gm at trim code 4                  14.6 uS          24 uS         ``detector``, typical
+Pulse width tau                         0.399 ns         0.4 ns        ``detector``, typical
+Kd as A gm tau / Tref                   0.41 uA/rad      1.2 uA/rad    ``detector``, typical
+Kd from the pump's charge slope         1.10 uA/rad      1.2 uA/rad    ``detector``, typical
+Loop gain Kd Kv against the plan        0.50 and 1.34    0.5 to 1.9    from the two values of Kd
+======================================  ===============  ============  =====================================
+
+The sampled gain is the slope of a straight line fitted over plus and minus 20 ps (1 rad
+of oscillator phase), which reads about 14% below the slope at the zero of a sine.
 
 The two values of Kd disagree. The product of the factors takes the pump's gm at DC,
 while the charge slope integrates the pump's output current over a reference cycle, which

@@ -145,3 +145,27 @@ Operating point of the whole deck
    capacitor on it, which leaves the DC matrix singular. For the whole deck the cause was
    not isolated. A 1 GOhm shunt on every node (``rshunt``) makes it converge, and leaks
    about 0.6 nA from ``vctrl``.
+
+Tank kick through .ic
+   The first lock runs started the oscillator with ``.ic`` on the two tank nodes. The coil
+   ties them to ``vdd_rf``, so the clamps held the rail at the operating point while the
+   regulator's pass device carried no current. Once they were released the rail fell by
+   70 mV at typical and to 0.76 V at slow, where the oscillator died. A differential
+   80 fC current pulse into the tank now starts it, and the rail stays within 3 mV.
+
+Preset from the oscillator bench
+   A preset taken from the oscillator bench alone left the whole loop 7 MHz low at
+   typical, beyond the detector loop's pull-in, and the phase slipped for the whole run.
+   The whole deck runs below the oscillator bench because of the divider chain's loading,
+   and the sampler's activity lowers it by several MHz more. The preset is now corrected
+   from a short closed-loop probe of the whole deck.
+
+Oscillator drift after start
+   The free-running frequency still fell by about 0.3 MHz/ns 12 ns after the start, as the
+   tail mirror's filter and the regulator settled. A lock run at fast that began at 15 ns
+   slipped cycles for its whole length, and this ramp is the likely cause, although it was
+   not isolated. The reference now stays low for 50 ns.
+
+Pump gm read twice too high
+   The detector bench stepped the pump's input by twice its step but divided by one, so
+   it read gm and Kd at twice their value. The bench now divides by the whole step.

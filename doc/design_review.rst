@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and
-the plan, and again later from the plan alone. Each finding below has its failing case,
-its severity, the fix that went into the plan or the design, and the test or run that
-covers it. Where that part of the design does not exist yet, the last column says so, and
-the finding is on ``signoff/pending``.
+The plan went through a design review before design work began, and a second reading of
+the plan later added DR-9 to DR-13. Each finding below has its failing case, its severity,
+the fix that went into the plan or the design, and the test or run that checks it. Where
+that part of the design does not exist yet, the last column says so, and the finding is on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ the finding is on ``signoff/pending``.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - DR-1
      - A two-level npn13G2 CML latch does not fit under vdd_rf. With Vbe near 0.9 V the clock
        pair's collector-emitter voltage goes negative at every corner, so there is no divider
@@ -23,8 +23,8 @@ the finding is on ``signoff/pending``.
      - blocks the design
      - ``cml_div2`` and ``cml_buffer`` are sg13_lv NMOS CML with rppd loads. The npn13G2
        stays in the oscillator core and the sampler's followers.
-     - bench ``divider`` at fast (bias point of each stage) and slow (each stage toggles at
-       its input frequency)
+     - bench ``divider``, rows ``dr1_toggle_*`` (each stage divides by 2 at slow) and
+       ``dr1_bias_*`` (each tail node at fast)
    * - DR-2
      - The reference filter (below 20 kHz) holds vdd_rf at a fifth of its value when BIAS
        ends. The oscillator gives no edges, the search counts zero and ends in FAIL at every
@@ -33,7 +33,8 @@ the finding is on ``signoff/pending``.
      - The filter's resistor is shorted while ``filt_short`` is high. BIAS ends on ``rf_good``
        and 128 cycles, with a time-out to FAIL, and the regulator's soft start ends within
        2 us at slow.
-     - bench ``startup`` (``rf_good`` time from ``bias_en`` at each corner, filter shorted)
+     - bench ``startup``, rows ``dr2_rf_good`` (time from ``bias_en``, filter shorted) and
+       ``dr2_rf_good_level`` (``vdd_rf`` when ``rf_good`` rises, open at fast)
    * - DR-3
      - A successive-approximation search can end one band off, so the helper never goes
        quiet and the sequencer hangs with neither ``lock`` nor ``cal_fail``.
@@ -55,7 +56,8 @@ the finding is on ``signoff/pending``.
      - misses a limit
      - Hold capacitors about 30 fF a side, followers sized from C dV/dt with 1.5 times margin
        (about 1.2 mA each).
-     - bench ``detector`` prints the sampled gain against 0.5 V/rad at each corner
+     - bench ``detector``, row ``dr5_sampled_gain`` at typical and slow (open: 0.285 and
+       0.249 V/rad)
    * - DR-6
      - With a bank of 70 MHz steps the lowest band at the fast corner reaches only 7.81 GHz.
      - misses a limit
@@ -89,7 +91,7 @@ the finding is on ``signoff/pending``.
        quiet test never passes, and every start ends in ``cal_fail``.
      - blocks the design
      - ``fll_pump`` has a ``fll_clr`` input from the sequencer. Set wins over clear.
-     - bench ``helper`` prints the flag after a pulse and after a clear; the sequencer side
+     - bench ``helper``, rows ``dr10_busy_set`` and ``dr10_busy_clear``; the sequencer side
        is not built yet
    * - DR-11
      - The tuning rows judge the schematic bank, but about 20 fF of extracted wiring lowers

@@ -22,7 +22,27 @@ regulator, fed from 3.3 V.
 
 ## Results
 
-RESULTS_TABLE
+Each figure is the worst over the corners that its row names, from the schematic netlists
+with estimated wire loads, in the `signoff run signoff/pll.toml` of this revision (the run
+that `make test` makes). The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each corner at both
+temperature ends.
+
+| Row | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Lowest band at 0.35 V | at most 7.8 GHz | 7.541 GHz | fast, -40 C | `tuning` |
+| Highest band at 0.85 V | at least 8.2 GHz | 8.413 GHz | slow, 125 C | `tuning` |
+| Overlap of neighbouring bands | at least 30% | 37.3% | slow, 125 C | `tuning` |
+| Reference spur, trim at reset | at most -40 dBc | -84.6 dBc | typical | `spur` |
+| Reference spur, 10 mismatch samples | at most -40 dBc | -72.8 dBc | typical, sample 8 | `spur` |
+| Ripple rejection at 1 MHz | at least 30 dB | 40.6 dB | slow | `ldo` |
+| Regulated rail | 1.14 to 1.26 V | 1.190 to 1.204 V | slow, fast | `ldo` |
+LOOP_ROWS
+| Integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | not built (model) | | |
+| Bandwidth and peaking | 2.5 to 10 MHz, at most 1.5 dB | not built (model) | | |
+| Cold start | at most 50 us | not built (model, sequencer) | | |
+| Model against transistors | at most 20% | not built (model) | | |
+| Logic bench, reset test, slack, routing | | not built (sequencer) | | |
 
 Every figure comes from the schematic netlists with estimated wire loads, since no block
 is drawn yet. The phase-domain model, the sequencer and the flow are not built, so the
