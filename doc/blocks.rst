@@ -18,25 +18,58 @@ voltage above ``vss`` (about 0.45 to 0.7 V).
 Ports
 -----
 
-=============  ==========================================================================  =====================================================
-Block          Ports                                                                       Function
-=============  ==========================================================================  =====================================================
-coil           ``p n ct sub``                                                              0.6 nH differential pi model, Q 11 at 8 GHz, centre tap ``ct`` to ``vdd_rf``
-vco_core       ``tank_p tank_n vdd_rf vss ib``                                             npn13G2 cross-coupled pair, 5 mA tail
-bank           ``tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss``                          4-bit cap_cmim bank and varactor pair; code 0 is the lowest band, a 1 on ``bN`` removes capacitance
-sspd           ``tank_p tank_n ref hold_p hold_n pulse pulse_b sspd_en vdd vdd_rf vss ib``  sharpens ``ref``, samples the followed tank on its rising edge, and opens ``pulse`` for about 0.4 ns after it
-gm_pump        ``inp inn pulse pulse_b vctrl trim0 trim1 trim2 vdd vss ib``                while ``pulse`` is high, sources gm (V(inp) - V(inn)) into ``vctrl``; otherwise dumps its output into a node held at ``vctrl``
-loop_filter    ``vctrl vmid preset vdd vss``                                               R 10 kOhm in series with C1 40 pF, C2 1.5 pF, both to ``vss``; ``preset`` high ties ``vctrl`` to ``vmid``
-pfd            ``ref div up dn vdd vss``                                                   three-state PFD; ``up`` when ``ref`` leads
-fll_pump       ``up dn fll_en fll_clr vctrl fll_busy vdd vss ib``                          drops pulses under the dead zone; 200 uA into ``vctrl``; ``fll_busy`` is set by any passed pulse and cleared by ``fll_clr``, set winning
-cml_div2       ``inp inn outp outn vdd_rf vss ib``                                         NMOS CML divide-by-2, tail current set per instance by the parameter ``itail``
-cml2cmos       ``inp inn out vdd vss ib``                                                  1 GHz CML to CMOS
-tspc_div2      ``clk q qb vdd vss``                                                        TSPC divide-by-2
-cml_buffer     ``inp inn outp outn vdd_rf vss ib``                                         8 GHz CML buffer into 150 fF a side
-window_comp    ``vctrl vlo vhi drift_lo drift_hi vdd vss ib``                              ``drift_lo`` high below ``vlo``, ``drift_hi`` high above ``vhi``, about 20 mV of hysteresis
-ldo            ``vdd33 vdd vss en33 vbg ib vdd_rf rf_good``                                sg13_hv NMOS source follower from ``vdd33``; ``rf_good`` (at ``vdd`` level) high once ``vdd_rf`` is above 1.10 V
-bias           ``vdd33 vdd vss bias_en filt_short vbg en33 vmid vlo vhi ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo``  bandgap, ``bias_en`` shifted to ``en33``, the 50 uA currents, ``vmid`` 0.6 V and the window thresholds 0.35 and 0.85 V
-=============  ==========================================================================  =====================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Block
+     - Ports
+     - Function
+   * - coil
+     - ``p n ct sub``
+     - 0.6 nH differential pi model, Q 11 at 8 GHz, centre tap ``ct`` to ``vdd_rf``
+   * - vco_core
+     - ``tank_p tank_n vdd_rf vss ib``
+     - npn13G2 cross-coupled pair, 5 mA tail
+   * - bank
+     - ``tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss``
+     - 4-bit cap_cmim bank and varactor pair; code 0 is the lowest band, a 1 on ``bN`` removes capacitance
+   * - sspd
+     - ``tank_p tank_n ref hold_p hold_n pulse pulse_b sspd_en vdd vdd_rf vss ib``
+     - sharpens ``ref``, samples the followed tank on its rising edge, and opens ``pulse`` for about 0.4 ns after it
+   * - gm_pump
+     - ``inp inn pulse pulse_b vctrl trim0 trim1 trim2 vdd vss ib``
+     - while ``pulse`` is high, sources gm (V(inp) - V(inn)) into ``vctrl``; otherwise dumps its output into a node held at ``vctrl``
+   * - loop_filter
+     - ``vctrl vmid preset vdd vss``
+     - R 10 kOhm in series with C1 40 pF, C2 1.5 pF, both to ``vss``; ``preset`` high ties ``vctrl`` to ``vmid``
+   * - pfd
+     - ``ref div up dn vdd vss``
+     - three-state PFD; ``up`` when ``ref`` leads
+   * - fll_pump
+     - ``up dn fll_en fll_clr vctrl fll_busy vdd vss ib``
+     - drops pulses under the dead zone; 200 uA into ``vctrl``; ``fll_busy`` is set by any passed pulse and cleared by ``fll_clr``, set winning
+   * - cml_div2
+     - ``inp inn outp outn vdd_rf vss ib``
+     - NMOS CML divide-by-2, tail current set per instance by the parameter ``itail``
+   * - cml2cmos
+     - ``inp inn out vdd vss ib``
+     - 1 GHz CML to CMOS
+   * - tspc_div2
+     - ``clk q qb vdd vss``
+     - TSPC divide-by-2
+   * - cml_buffer
+     - ``inp inn outp outn vdd_rf vss ib``
+     - 8 GHz CML buffer into 150 fF a side
+   * - window_comp
+     - ``vctrl vlo vhi drift_lo drift_hi vdd vss ib``
+     - ``drift_lo`` high below ``vlo``, ``drift_hi`` high above ``vhi``, about 20 mV of hysteresis
+   * - ldo
+     - ``vdd33 vdd vss en33 vbg ib vdd_rf rf_good``
+     - sg13_hv NMOS source follower from ``vdd33``; ``rf_good`` (at ``vdd`` level) high once ``vdd_rf`` is above 1.10 V
+   * - bias
+     - ``vdd33 vdd vss bias_en filt_short vbg en33 vmid vlo vhi ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo``
+     - bandgap, ``bias_en`` shifted to ``en33``, the 50 uA currents, ``vmid`` 0.6 V and the window thresholds 0.35 and 0.85 V
 
 Loop polarity
 -------------

@@ -48,7 +48,31 @@ on this revision, and for the lock run ``signoff sim signoff/pll.toml loop``. Th
 table of rows, with every corner, is written to ``build/signoff/pll/spec/table.md`` by each
 run.
 
-PERFORMANCE_TABLE
+=====================================  ====================  ===================  ===================  ===========  =========
+Figure                                 Limit                 Typical              Worst                Where        Bench
+=====================================  ====================  ===================  ===================  ===========  =========
+Lowest band at 0.35 V                  at most 7.8 GHz       7.200 GHz (-40 C)    7.541 GHz            fast, -40 C  tuning
+Highest band at 0.85 V                 at least 8.2 GHz      8.720 GHz (125 C)    8.413 GHz            slow, 125 C  tuning
+Least overlap of neighbouring bands    at least 30%          40.9% (125 C)        37.3%                slow, 125 C  tuning
+Band step, mean                                              92.5 MHz (-40 C)                                       tuning
+Kv at mid-window, lock band                                  420 MHz/V (-40 C)    453 MHz/V            slow, 125 C  tuning
+Reference spur, trim at reset          at most -40 dBc       -84.6 dBc            -84.6 dBc            typical      spur
+Reference spur, 10 mismatch samples    at most -40 dBc                            -72.8 dBc            sample 8     spur
+Ripple rejection at 1 MHz              at least 30 dB        42.1 dB              40.6 dB              slow         ldo
+Regulated rail under load              1.14 to 1.26 V        1.200 V              1.190 V              slow         ldo
+rf_good after bias_en                                        0.27 us              0.38 us              slow         startup
+Lock start error                       at least 20 ps        32.6 ps              32.6 ps              typical      loop
+Lock hold error                        at most 2 ps          0.27 ps              0.71 ps              fast         loop
+Lock frequency error                   at most 80 kHz        63.6 kHz             144.7 kHz (open)     fast         loop
+Settling to 2 ps of the hold mean                            144 ns               144 ns               slow         loop
+=====================================  ====================  ===================  ===================  ===========  =========
+
+The spur bench drives the sampler from a differential 8 GHz sine behind 120 Ohm a side in
+place of the tank, with the detector, pump and filter as transistors and ``vctrl`` loaded
+by the bank and the window comparator, and takes Kv from the oscillator in the same run.
+The detector bench measures the pump's gm with DC sources on the pump's inputs. The
+regulator bench measures the load current through a zero-volt source between the
+regulator and its loads.
 
 Loop gain at typical
 --------------------
@@ -88,7 +112,14 @@ Power
 The regulator's output current is measured as the current of its pass devices. The
 figures are the mean over the last 16 reference cycles of the lock run at typical.
 
-POWER_TABLE
+============================  ========  ========  ========  =======
+Rail                          typical   slow      fast      limit
+============================  ========  ========  ========  =======
+vdd (core)                    0.89 mW   0.73 mW   1.08 mW
+vdd_rf (regulator output)     22.30 mW  19.31 mW  25.42 mW
+core plus regulator output    23.18 mW  20.04 mW  26.50 mW  45 mW at typical
+vdd33 (reported)              65.96 mW  54.71 mW  78.69 mW
+============================  ========  ========  ========  =======
 
 The reference clock's own noise is not part of the IP and is left out of every noise
 figure.

@@ -37,7 +37,14 @@ temperature ends.
 | Reference spur, 10 mismatch samples | at most -40 dBc | -72.8 dBc | typical, sample 8 | `spur` |
 | Ripple rejection at 1 MHz | at least 30 dB | 40.6 dB | slow | `ldo` |
 | Regulated rail | 1.14 to 1.26 V | 1.190 to 1.204 V | slow, fast | `ldo` |
-LOOP_ROWS
+| Lock at typical: start error | at least 20 ps | 32.6 ps | typical | `loop` |
+| Lock at typical: hold error | at most 2 ps | 0.27 ps | typical | `loop` |
+| Lock at typical: frequency error | at most 80 kHz | 63.6 kHz | typical | `loop` |
+| Lock at every corner: start error | at least 20 ps | 32.6 ps | typical | `loop` |
+| Lock at every corner: hold error | at most 2 ps | 0.71 ps | fast | `loop` |
+| Lock at every corner: frequency error | at most 80 kHz | 144.7 kHz, open | fast | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 23.2 mW | typical | `loop` |
+| 3.3 V draw (reported) | | 66.0 mW | typical | `loop` |
 | Integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | not built (model) | | |
 | Bandwidth and peaking | 2.5 to 10 MHz, at most 1.5 dB | not built (model) | | |
 | Cold start | at most 50 us | not built (model, sequencer) | | |
@@ -67,19 +74,27 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 | `make lock` | the whole transistor loop at the typical corner, printing its figures and writing `doc/plots/lock_typ.png` |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-The lock run takes about 25 minutes of one core. `make test` takes about 40 minutes on
-8 cores, most of it the lock run at three corners side by side.
+The lock run takes about 35 minutes on one core. `make test` took 42 minutes on 8 cores,
+most of it the lock run at the three corners side by side.
 
 ## The lock run
 
 The sequencer is not written yet, so the lock run holds its outputs at the levels of the
 tracking state (bias on, helper off, detector on, preset released, trim code 4). Each
 output is a DC source behind 1 kOhm, the output resistance of a small logic driver. The
-run picks the band nearest 8.0 GHz at mid-window, measures the oscillator's gain in that
-band, and presets `vctrl` to the voltage that gives 8.0 GHz. A first short run holds the
-reference low, gives it one edge and reads where the detector's zero lies against it. The
-lock run then places its first reference edge so that the oscillator starts 25 ps from
-that point, and runs for a fixed count of reference cycles.
+run picks the band nearest 8.0 GHz at mid-window and measures the oscillator's gain in
+that band. Every run of the whole deck holds the reference low for 50 ns while the
+oscillator and the regulator settle. A probe run then closes the loop for 8 reference
+cycles, and the preset `vctrl` is corrected from the frequency it shows. A second short
+run gives the reference one edge and reads where the detector's zero lies against it. The
+lock run places its first edge so that the oscillator starts 25 ps ahead of that zero,
+and runs 64 reference cycles. A 1 GOhm shunt on every node (ngspice's `rshunt`) lets the
+operating point of the whole deck converge.
+
+![Lock transient at typical](doc/plots/lock_typ.png)
+
+The plot is the phase error of the lock run at typical in the `make test` run of this
+revision. The loop settles within 2 ps of its hold mean 144 ns after the first edge.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles.
