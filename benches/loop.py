@@ -250,7 +250,7 @@ def start_edge(header, netlist, folder, band, vlock):
     delay = edge - QUIET
 
     # latest undisturbed crossing, with the edge placed 25 ps after its lock point
-    # The pump's own offset holds the lock about 12 ps later than the detector's zero, so
+    # The pump's own offset holds the lock 8 to 12 ps later than the detector's zero, so
     # an early start keeps the step at least 25 ps from where the loop settles.
     usable = crossings[crossings < QUIET - period]
     first_edge = usable[-1] - offset + START_OFFSET

@@ -124,9 +124,10 @@ Simulation time (DR-8)
 
 The whole-loop deck holds about 830 transistors, most of them PSP devices, and runs with
 a 2.5 ps step ceiling. ``make timing`` runs it for 3 ns at each corner (bench
-``loop_timing``). The projection multiplies the cost of a time point by the points of a
-settled run at the step ceiling: 280 ns of settling at typical gain, or 600 ns at half of
-it, and the 64 ns hold window.
+``loop_timing``). The figures below come from that bench on an earlier revision of the
+deck, which started the tank with ``.ic`` instead of a current pulse. The projection
+multiplies the cost of a time point by the points of a settled run at the step ceiling:
+280 ns of settling at typical gain, or 600 ns at half of it, and the 64 ns hold window.
 
 ======  ================  ===============  ===============
 Corner  CPU a time point  280 ns + 64 ns   600 ns + 64 ns
@@ -136,9 +137,10 @@ slow    10.1 ms           23 min           45 min
 fast    12.2 ms           28 min           54 min
 ======  ================  ===============  ===============
 
-A lock run at typical over 261 ns took 1618 s of CPU for 105,160 points, 15.4 ms a point,
-because the reference edges and the pump pulses add Newton iterations. At that cost a
-settled run of 280 ns projects to 35 minutes a corner. The lock bench therefore runs
-64 reference cycles after a 15 ns start, about 108,000 points, and the corners run side by
-side in CI. A half-gain corner that needs 600 ns would exceed 30 minutes, and there the
-split form of the check takes its place once the model exists.
+The lock runs of this revision, in its CI run, each ran 50 ns with the reference low and
+then 64 reference cycles, about 123,200 time points. Their last deck took 1187 s of CPU at
+typical, 1051 s at slow and 1370 s at fast (9.6, 8.5 and 11.1 ms a point). The band,
+probe and start runs before it add about 54,000 points more. The corners run side by side,
+and the whole CI run took 41 minutes on 8 cores. A half-gain corner that needs 600 ns
+would exceed 30 minutes, and there the split form of the check takes its place once the
+model exists.
