@@ -1,51 +1,188 @@
 Sequencer
 =========
 
-The sequencer is synthesisable SystemVerilog clocked by ``clk_reg`` (the reference divided
-by 4, 62.5 MHz). It is not written yet, and the lock run holds its outputs at the tracking
-state. This page holds the rules that its RTL and its bench must follow.
+The sequencer brings the PLL from reset to lock and then watches the lock. It is
+synthesisable SystemVerilog in ``rtl/`` (``sequencer`` is the top module) and runs on
+``clk_reg``, the reference divided by 4 (62.5 MHz). A second clock, ``cnt_clk``, is the
+divider output divided by 4 (the oscillator divided by 128). It drives a Gray-coded cycle
+counter and a watchdog, so the sequencer can count the oscillator and notice a stopped
+reference while the loop is unlocked.
 
-States
-------
+Start-up
+--------
 
-=========  ======================================================================  ==========================================================
-State      Action                                                                  Exit
-=========  ======================================================================  ==========================================================
-BIAS       ``bias_en`` and ``filt_short`` high                                     ``rf_good`` and at least 128 cycles; FAIL after 1024
-SEARCH     ``preset`` high, pumps off, binary search of ``band`` from the MSB      four decisions
-FLL        ``preset`` low, ``fll_en`` high                                         helper quiet for 64 cycles, or 512 cycles
-WINDOW     ``vctrl`` read against the window                                       inside and quiet: HANDOVER; outside: one band toward the middle and FLL, or FAIL past band 0 or 15; never quiet: FAIL
-HANDOVER   ``sspd_en`` high, ``fll_en`` low                                        32 cycles and a clean count check
-LOCKED     ``lock`` high                                                           count slip: FLL, loss of lock set
-DRIFT      with drift tracking, one band toward the middle of the window           FLL
-FAIL       ``cal_fail`` high, pumps off                                            reset, or a band override
-=========  ======================================================================  ==========================================================
+After reset the sequencer steps through the states below. All times are in ``clk_reg``
+cycles (16 ns).
 
-Each search decision waits 16 cycles, then counts div/4 over 256 cycles of ``clk_reg``. At
-8.0 GHz the count is 256, and one count is 31.25 MHz.
+==========  =====================================================  ==========================================================
+State       Outputs                                                Leaves when
+==========  =====================================================  ==========================================================
+BIAS        ``bias_en``, ``filt_short``                            ``rf_good`` after at least 128 cycles (SEARCH), or 1024 cycles (FAIL)
+SEARCH      ``bias_en``, ``preset``                                four search decisions are done (FLL)
+FLL         ``bias_en``, ``fll_en``, ``fll_clr`` pulses            one quiet window, or 512 cycles (WINDOW)
+WINDOW      ``bias_en``, ``fll_en``                                one cycle: see below
+HANDOVER    ``bias_en``, ``sspd_en``                               32 cycles with a clean count check (LOCKED), or a slip (FLL)
+LOCKED      ``bias_en``, ``sspd_en``, ``lock``                     a count slip (FLL), or drift with tracking enabled (DRIFT)
+DRIFT       ``bias_en``, ``sspd_en``                               one cycle, after one band step (FLL)
+FAIL        ``bias_en``, ``cal_fail``                              reset, or a band override (FLL)
+==========  =====================================================  ==========================================================
 
-Helper flag
------------
+The band search is a successive approximation from the MSB, starting from band 8. For
+each trial bit the sequencer waits 16 cycles for the oscillator to settle at ``vmid`` and
+then counts ``cnt_clk`` over 256 cycles. At exactly 32 times the reference the count is
+256. A count of 256 or more means the oscillator is too fast and the trial bit is dropped,
+since a higher band code gives a higher frequency. The count reads the floor or the
+ceiling of its true value, so the search can end one band below the band that locks.
 
-``fll_busy`` in ``fll_pump`` is set by any pulse that passes the dead zone and stays set
-until ``fll_clr``. The sequencer raises ``fll_clr`` for one ``clk_reg`` cycle at the start
-of each quiet window and reads ``fll_busy`` at its end, so a quiet window is one with no
-pulse between the two. When a pulse and the clear arrive together, the flag is set. The
-logic bench's behavioural helper must follow the same timing.
+In FLL the helper pump runs. ``fll_clr`` is high for one cycle at the start of each quiet
+window, and ``fll_busy`` is sampled 65 cycles later, when its synchronised copy covers
+about 64 cycles after the clear. A window with no helper pulse between the clear and the
+sample is quiet. The helper sets its flag when a pulse and the clear arrive together, so
+such a window is not quiet.
+
+WINDOW reads the window comparator once:
+
+- ``vctrl`` inside the window after a quiet window: HANDOVER.
+- ``drift_hi`` (``vctrl`` above 0.85 V, so the band is too low): band + 1 and FLL again.
+- ``drift_lo`` (``vctrl`` below 0.35 V): band - 1 and FLL again.
+- A step past band 15 or band 0: FAIL.
+- Inside the window but never quiet: FAIL.
+
+BIAS takes at least 128 cycles and SEARCH takes 1088 (four decisions of 272). The helper's
+time and 32 cycles of HANDOVER follow, and each WINDOW step adds one helper run.
 
 Lock detection
 --------------
 
-In LOCKED the sequencer does not restart its count each window. It keeps running counts of
-div/4 and ``clk_reg`` edges from handover on and flags loss of lock once their difference
-has moved by more than one count, so that slow slips add up instead of hiding inside a
-one-count tolerance. HANDOVER raises ``lock`` only after one such check has passed. A
-watchdog clocked by div/4 clears ``lock`` and sets loss of lock within 8 of its cycles of
-the last ``clk_reg`` edge, so a stopped reference is flagged.
+At the start of HANDOVER the sequencer records the difference between the ``cnt_clk``
+count and a ``clk_reg`` count. It keeps both counts running from then on and compares the
+difference with the recorded one in every cycle. A move of more than one count is a slip,
+because the synchronised count can read one either side of its true value. A slow slip
+therefore adds up until it is caught, however small the frequency error. HANDOVER raises
+``lock`` only after 32 cycles without a slip. A slip in LOCKED clears ``lock``, sets
+``loss_of_lock`` and restarts at FLL.
+
+Stopped reference
+-----------------
+
+When the reference stops, ``clk_reg`` stops with it. The watchdog runs on ``cnt_clk`` and
+counts its cycles since ``clk_reg`` last toggled a beat flop. Within 6 ``cnt_clk`` cycles
+of the last ``clk_reg`` edge, or 7 when its first synchroniser flop resolves late, it clears
+the ``lock`` output and shows ``loss_of_lock`` in STATUS without any ``clk_reg`` edge. The
+requirement is 8 cycles. It holds its stall flag for 8 beats after the
+reference returns, so that the ``clk_reg`` domain sees the stall, records
+``loss_of_lock`` and reacquires through FLL. A stall seen in SEARCH restarts the search.
+
+Note that ``lock`` and STATUS bit 1 are combinational paths from the watchdog's flop in
+the ``cnt_clk`` domain. Timing analysis must treat them as asynchronous.
+
+Registers
+---------
+
+The register port is synchronous to ``clk_reg``. A write takes effect on the rising edge of
+``clk_reg`` with ``reg_we`` high, and ``reg_rdata`` shows the register at ``reg_addr``
+without a clock. Bits not listed read 0 and ignore writes.
+
+=======  ========  ====  ========================================================  =====
+Address  Register  Bits  Function                                                  Reset
+=======  ========  ====  ========================================================  =====
+0        CTRL      0     band override enable                                      0
+0        CTRL      1     drift tracking enable                                     0
+1        BAND      3:0   band override code                                        8
+2        TRIM      2:0   pump-current trim, driven on ``trim[2:0]``                 4
+3        STATUS    0     lock (read only)                                          0
+3        STATUS    1     loss of lock, sticky, write 1 to clear                    0
+3        STATUS    2     cal_fail (read only)                                      0
+3        STATUS    3     drift, ``vctrl`` outside the window (read only)           0
+3        STATUS    7:4   band in use (read only)                                   8
+=======  ========  ====  ========================================================  =====
+
+To clear ``loss_of_lock`` you write STATUS with bit 1 set. A slip in the same cycle wins
+over the clear. The drift bit follows the synchronised comparator outputs and is not
+sticky.
 
 Band override
 -------------
 
-Setting the override enable, or writing BAND while it is set, loads that band into the
-bank and restarts at FLL, also from FAIL. While the override is enabled, SEARCH, WINDOW and
-DRIFT never change the band. A ``vctrl`` outside the window is then only flagged as drift.
+You load a band by writing BAND and then setting CTRL bit 0, or by writing BAND while the
+override is enabled. Either write loads the code into the bank and restarts the loop at
+FLL, from any state including FAIL. During BIAS the code is loaded and the sequence goes
+on. While the override is enabled, SEARCH, WINDOW and DRIFT never change the band, and a
+``vctrl`` outside the window is only flagged in STATUS. Clearing the enable keeps the band
+in use until the next search, WINDOW step or drift step.
+
+Drift tracking
+--------------
+
+With CTRL bit 1 set and the override disabled, a drift flag in LOCKED steps the bank one
+code toward the middle of the window (``drift_hi`` up, ``drift_lo`` down) and reacquires
+through FLL and WINDOW. ``lock`` is low during the reacquisition, and ``loss_of_lock`` is
+not set. With tracking disabled the drift is only flagged, and the loop stays locked until
+the running count check sees a slip.
+
+Reset and clocks
+----------------
+
+``rst_n`` resets every flop asynchronously. Each clock domain has its own reset
+synchroniser, so the release is synchronous to ``clk_reg`` and ``cnt_clk`` separately. The
+``cnt_clk`` domain stays in reset until the oscillator runs. Every register has a reset
+value, and every output is known after reset with all inputs unknown during it.
+
+The analog inputs ``rf_good``, ``fll_busy``, ``drift_lo`` and ``drift_hi`` pass through
+two-flop synchronisers into ``clk_reg``, and so does the Gray count.
+
+Verification
+------------
+
+You run the bench with ``python3 tb/logic.py``. It runs the reset test and then every case
+below under cocotb on Icarus, with the RTL closed around the time-domain model
+(``model.stepping``). The bench steps the model every 4 ns, derives ``clk_reg`` from the
+reference edges, drives ``cnt_clk`` from the model's toggles and feeds ``rf_good``,
+``fll_busy``, ``drift_lo`` and ``drift_hi`` back. It prints ``failures``,
+``calibration_fail_cases`` and ``unknown_outputs``.
+
+================  ==============================================================================
+Case              Passes when
+================  ==============================================================================
+registers         every register resets, writes and reads back as in the table
+cold_start        lock is raised and held, and the phase error settles within 5 ps
+fref_low          a reference below the bank's reach ends in FAIL with ``cal_fail`` on band 0
+fref_high         a reference above the bank's reach ends in FAIL with ``cal_fail`` on band 15
+window_step       a search that ends one band low is mended by one WINDOW step and locks
+slip              with tracking off a drift past the pump's range raises ``loss_of_lock``
+drift_on          a drift with tracking on steps the band once and relocks without loss of lock
+drift_off         a drift with tracking off is flagged while lock and band hold
+watchdog          a stopped reference clears ``lock`` within 8 ``cnt_clk`` cycles, and the loop relocks
+override_locked   an override while locked loads a neighbouring band, holds it and relocks, twice
+override_fail     an override from FAIL leaves FAIL and locks on the written band
+busy_clear        ``fll_clr`` lasts one cycle, a pulse mid-window or with the clear is seen, 512-cycle limit
+================  ==============================================================================
+
+The options are ``--fref HZ``, ``--params FILE`` and ``--case NAME``. The default
+parameters are ``tests/cases/logic_typ.toml``. With ``--case cold_start`` the bench also
+prints ``cold_start_us``, the time from the release of ``rst_n`` to the first reference
+edge after which the phase error stays within 5 ps of the detector's lock point.
+
+The bench changes the model in three ways, and you should keep them in mind when you read
+its results:
+
+- The oscillator's curve is held flat outside 0.25 to 0.95 V, the pump's linear range. The
+  model's curve continues straight past its knots.
+- ``vctrl`` is clamped to 0 to 1.2 V after each step. The model's filter has no rails.
+- ``fll_busy`` is set only by a helper pulse that passes the dead zone by at least 5 ps.
+  The model's helper nears the dead zone exponentially from above, so a flag set by any
+  excess would never fall quiet.
+
+The drift cases ramp the curve at the rate that the detector follows with a fifth of its
+largest current. A faster ramp makes the loop slip inside the window. The window_step
+case picks references near the nominal at which the search can end one band low, and it
+runs them in turn until one does. The override_locked case picks the neighbour whose lock
+voltage lies furthest from the middle of the window but inside the pump's range, and it
+expects the drift flag when that voltage is outside the window.
+
+The reset test is ``tb/reset_tb.sv``. It holds every input at X while ``rst_n`` is low,
+then drives known inputs, releases reset and samples every output bit on both edges of 64
+``clk_reg`` cycles, stepping ``reg_addr`` through all four registers.
+
+The planted fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog with
+``clk_reg``, so the watchdog case fails.

@@ -1,0 +1,505 @@
+# Logic bench cases
+
+import math
+
+from model.parameters import FREF_HZ, RATIO
+
+import checks
+from closure import ADDR_BAND, ADDR_CTRL, ADDR_STATUS, ADDR_TRIM, TUNING_RANGE_V, Closure
+
+LOCK_LIMIT_S = 80e-6
+RELOCK_LIMIT_S = 60e-6
+FAIL_LIMIT_S = 120e-6
+WATCHDOG_CYCLES = 8
+QUIET_CYCLES = 64
+FLL_MAX_CYCLES = 512
+CTRL_OVERRIDE = 0x01
+CTRL_DRIFT_TRACK = 0x02
+
+
+class Result:
+    def __init__(self, name, log):
+        self.name = name
+        self.log = log
+        self.misses = []
+        self.figures = {}
+        self.calibration_fail = False
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.log(f"  miss: {message}")
+        return bool(condition)
+
+
+def lock_band(closure, fref_hz=FREF_HZ):
+    """Band whose lock voltage lies nearest the middle of the window."""
+    loop = closure.loop
+    target = RATIO * fref_hz
+    middle = 0.5 * (loop.window_low_v + loop.window_high_v)
+    best = None
+    for band in range(16):
+        voltage = checks.solve_voltage(lambda v: loop.frequency_hz(band, v), target, *TUNING_RANGE_V)
+        if voltage is not None and (best is None or abs(voltage - middle) < abs(best[1] - middle)):
+            best = (band, voltage)
+    return best
+
+
+def override_band(closure, band):
+    """A neighbour of band that still locks within the pump's range, the one furthest from
+    the middle of the window, with its lock voltage. Falls back to band itself."""
+    loop = closure.loop
+    target = RATIO / closure.period_s
+    middle = 0.5 * (loop.window_low_v + loop.window_high_v)
+    options = []
+    for other in (band - 1, band, band + 1):
+        if 0 <= other <= 15:
+            voltage = checks.solve_voltage(lambda v: loop.frequency_hz(other, v), target,
+                                           TUNING_RANGE_V[0] + 0.03, TUNING_RANGE_V[1] - 0.03)
+            if voltage is not None:
+                options.append((other != band, abs(voltage - middle), other, voltage))
+    _, _, other, voltage = max(options)
+    return other, voltage
+
+
+async def start_and_lock(closure, result):
+    await closure.reset()
+    took = await closure.run_until(closure.locked, LOCK_LIMIT_S)
+    result.check(took is not None, f"no lock within {LOCK_LIMIT_S * 1e6:.0f} us of reset")
+    return took is not None
+
+
+def lock_falls(closure, since_s):
+    return [time for time, value in closure.changes("lock", since_s) if value == 0]
+
+
+# Cases
+
+async def registers(dut, params, fref_hz, result):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    await closure.reset()
+    await closure.cycles(4)
+    check = result.check
+
+    # Read the reset values
+    check(await closure.read_register(ADDR_CTRL) == 0x00, "CTRL does not reset to 0")
+    check(await closure.read_register(ADDR_BAND) == 0x08, "BAND does not reset to 8")
+    check(await closure.read_register(ADDR_TRIM) == 0x04, "TRIM does not reset to 4")
+    check(closure.read("trim") == 4, "the trim outputs do not reset to 4")
+    status = closure.status()
+    check(status["lock"] == 0 and status["loss_of_lock"] == 0 and status["cal_fail"] == 0,
+          f"STATUS flags are not clear after reset: {status}")
+    check(status["band"] == 8, f"STATUS band in use reads {status['band']} after reset, not 8")
+    check(status["drift"] == int(closure.loop.drift_low or closure.loop.drift_high),
+          "STATUS drift does not follow the window comparator")
+
+    # Write and read back each register
+    await closure.write(ADDR_CTRL, 0x02)
+    check(await closure.read_register(ADDR_CTRL) == 0x02, "CTRL does not hold drift tracking enable")
+    await closure.write(ADDR_CTRL, 0xFC)
+    check(await closure.read_register(ADDR_CTRL) == 0x00, "CTRL stores bits other than 1:0")
+    await closure.write(ADDR_BAND, 0xF3)
+    check(await closure.read_register(ADDR_BAND) == 0x03, "BAND does not read back 3 after writing 0xF3")
+    check(closure.read("band") == 8, "writing BAND moved the bank with the override disabled")
+    await closure.write(ADDR_TRIM, 0xFD)
+    check(await closure.read_register(ADDR_TRIM) == 0x05, "TRIM does not read back 5 after writing 0xFD")
+    check(closure.read("trim") == 5, "the trim outputs do not follow TRIM")
+
+    # Load the override and move it
+    await closure.write(ADDR_CTRL, CTRL_OVERRIDE)
+    await closure.cycles(2)
+    check(closure.read("band") == 3, "enabling the override did not load BAND into the bank")
+    await closure.write(ADDR_BAND, 0x0C)
+    await closure.cycles(2)
+    check(closure.read("band") == 12, "writing BAND with the override enabled did not load it")
+    check(closure.status()["band"] == 12, "STATUS band in use does not follow the override")
+
+    # Check that STATUS ignores writes other than the loss-of-lock clear
+    await closure.write(ADDR_STATUS, 0xFF)
+    status = closure.status()
+    check(status["band"] == 12 and status["lock"] == 0 and status["cal_fail"] == 0,
+          f"writing STATUS changed a read-only field: {status}")
+
+    await closure.write(ADDR_CTRL, 0x00)
+    await closure.write(ADDR_TRIM, 0x04)
+    check(await closure.read_register(ADDR_CTRL) == 0x00, "CTRL does not clear")
+    check(await closure.read_register(ADDR_TRIM) == 0x04, "TRIM does not return to 4")
+
+
+async def cold_start(dut, params, fref_hz, result):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    if not await start_and_lock(closure, result):
+        return
+    locked_at = closure.time_s
+    await closure.run_for(3e-6)
+    check = result.check
+    status = closure.status()
+    check(not lock_falls(closure, locked_at), "lock fell after it was raised")
+    check(status["cal_fail"] == 0 and status["loss_of_lock"] == 0, f"unexpected STATUS flags {status}")
+
+    # Measure the settling from reset release
+    period = 1.0 / (RATIO * FREF_HZ)
+    try:
+        settle = checks.settling_time_s(closure.loop.edges, closure.released_s, closure.lock_error_s(),
+                                        period, band_s=5e-12, settled_s=2e-6)
+    except ValueError as error:
+        check(False, f"cold start not measured: {error}")
+        return
+    result.figures["cold_start_us"] = settle * 1e6
+    result.log(f"  lock raised {(locked_at - closure.released_s) * 1e6:.2f} us, "
+               f"within 5 ps {settle * 1e6:.2f} us after reset release")
+
+
+async def out_of_range(dut, params, fref_hz, result, side):
+    probe = Closure(dut, params, fref_hz, log=result.log)
+    loop = probe.loop
+    if side == "low":
+        fref = 0.97 * loop.frequency_hz(0, TUNING_RANGE_V[0]) / RATIO
+        end_band = 0
+    else:
+        fref = 1.03 * loop.frequency_hz(15, TUNING_RANGE_V[1]) / RATIO
+        end_band = 15
+    result.log(f"  reference {fref / 1e6:.2f} MHz")
+    closure = Closure(dut, params, fref, log=result.log)
+    await closure.reset()
+    took = await closure.run_until(lambda: closure.read("cal_fail") == 1, FAIL_LIMIT_S)
+    check = result.check
+    if not check(took is not None, f"no cal_fail within {FAIL_LIMIT_S * 1e6:.0f} us"):
+        return
+    await closure.cycles(8)
+    status = closure.status()
+    check(status["cal_fail"] == 1, "STATUS cal_fail is not set in FAIL")
+    check(closure.state == "FAIL", f"the sequencer sits in {closure.state}, not FAIL")
+    check(not any(value for _, value in closure.history["lock"]), "lock was raised")
+    check(closure.read("band") == end_band, f"FAIL on band {closure.read('band')}, not {end_band}")
+    check(closure.read("fll_en") == 0 and closure.read("sspd_en") == 0, "a pump is still on in FAIL")
+    result.calibration_fail = status["cal_fail"] == 1 and closure.state == "FAIL" and closure.read("cal_fail") == 1
+
+
+async def fref_low(dut, params, fref_hz, result):
+    await out_of_range(dut, params, fref_hz, result, "low")
+
+
+async def fref_high(dut, params, fref_hz, result):
+    await out_of_range(dut, params, fref_hz, result, "high")
+
+
+async def window_step(dut, params, fref_hz, result):
+    probe = Closure(dut, params, fref_hz, log=result.log)
+    loop = probe.loop
+    candidates = checks.offband_references(loop.frequency_hz, loop.vmid_v,
+                                           (loop.window_low_v, loop.window_high_v), TUNING_RANGE_V, fref_hz)
+    if not result.check(candidates, "no reference within 6% of the nominal lets the search end below the "
+                                    "band that locks"):
+        return
+
+    # Try references until a search ends one band low
+    for fref, searched, certain in candidates:
+        result.log(f"  reference {fref / 1e6:.3f} MHz, search {'ends' if certain else 'can end'} on band {searched}")
+        closure = Closure(dut, params, fref, log=result.log)
+        await closure.reset()
+        took = await closure.run_until(lambda: closure.state == "FLL", LOCK_LIMIT_S)
+        if not result.check(took is not None, "the search never finished"):
+            return
+        if closure.read("band") == searched:
+            break
+        result.log(f"  the search ended on band {closure.read('band')}")
+    else:
+        result.check(False, f"none of {len(candidates)} references ended the search one band low")
+        return
+
+    took = await closure.run_until(closure.locked, LOCK_LIMIT_S)
+    check = result.check
+    if not check(took is not None, f"no lock within {LOCK_LIMIT_S * 1e6:.0f} us of the search"):
+        return
+
+    # Check that WINDOW stepped the band once
+    states = closure.history["state"]
+    first_fll = next(time for time, state in states if state == "FLL")
+    bands_after = [change for change in closure.changes("band", first_fll) if change[0] > first_fll]
+    check(any(state == "WINDOW" for _, state in states), "the sequencer never reached WINDOW")
+    check(closure.read("band") == searched + 1, f"locked on band {closure.read('band')}, not {searched + 1}")
+    check(len(bands_after) == 1, f"the band moved {len(bands_after)} times after the search, not once")
+    check(loop.window_low_v < closure.loop.vctrl_v < loop.window_high_v, "vctrl is outside the window at lock")
+    check(closure.status()["cal_fail"] == 0, "cal_fail is set")
+
+
+def drift_offset_hz(closure, voltage):
+    """Extra curve offset that moves the present band's lock voltage to voltage."""
+    loop = closure.loop
+    return RATIO / closure.period_s - loop.frequency_hz(loop.band, voltage)
+
+
+async def slip(dut, params, fref_hz, result):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    if not await start_and_lock(closure, result):
+        return
+    check = result.check
+    band = closure.read("band")
+    ramp_at = closure.time_s
+
+    # Ramp the oscillator down until the detector runs out of range
+    rate = closure.tracking_rate_hz_per_s()
+    reach_hz = closure.loop.frequency_hz(band, TUNING_RANGE_V[1]) - RATIO / closure.period_s
+    slip_cycles = 2 * 4 * RATIO
+    slip_s = math.sqrt(2 * slip_cycles / rate)
+    limit_s = 1.5 * (reach_hz / rate + slip_s) + 10e-6
+    result.log(f"  ramp {-rate / 1e12:.2f} MHz/us, {reach_hz / 1e6:.1f} MHz to the end of the pump's range")
+    closure.ramp(-rate)
+    took = await closure.run_until(lambda: closure.status()["loss_of_lock"] == 1, limit_s)
+    closure.ramp(0.0)
+    if not check(took is not None, f"loss_of_lock was not raised within {limit_s * 1e6:.0f} us of the ramp"):
+        return
+    result.log(f"  loss of lock {took * 1e6:.2f} us into the ramp, vctrl {closure.loop.vctrl_v:.3f} V")
+    check(closure.read("lock") == 0, "lock is still high with loss_of_lock set")
+    slipped_at = closure.time_s
+    bands = [value for time, value in closure.changes("band", ramp_at) if time < slipped_at - 1e-7]
+    check(all(value == band for value in bands), "the band moved before loss of lock with tracking off")
+    drift_seen = closure.loop.vctrl_v > closure.loop.window_high_v
+    check(drift_seen, "vctrl had not left the window when lock was lost")
+
+    # Reacquire and clear the flag
+    took = await closure.run_until(closure.locked, RELOCK_LIMIT_S)
+    if not check(took is not None, "no relock after loss of lock"):
+        return
+    check(closure.status()["loss_of_lock"] == 1, "loss_of_lock did not stay set through the relock")
+    await closure.write(ADDR_STATUS, 0x02)
+    await closure.cycles(2)
+    check(closure.status()["loss_of_lock"] == 0, "writing 1 to STATUS bit 1 did not clear loss_of_lock")
+    check(closure.status()["lock"] == 1, "clearing loss_of_lock dropped lock")
+
+
+async def temperature_ramp(dut, params, fref_hz, result, tracking):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    if not await start_and_lock(closure, result):
+        return
+    check = result.check
+    loop = closure.loop
+    band = closure.read("band")
+    if tracking:
+        await closure.write(ADDR_CTRL, CTRL_DRIFT_TRACK)
+    started = closure.time_s
+
+    # Ramp the curve so that lock needs a vctrl above the window and below the pump's limit
+    target_v = 0.5 * (loop.window_high_v + TUNING_RANGE_V[1]) + 0.01
+    offset = drift_offset_hz(closure, target_v)
+    rate = closure.tracking_rate_hz_per_s()
+    ramp_s = abs(offset) / rate
+    result.log(f"  ramp {offset / 1e6:.1f} MHz over {ramp_s * 1e6:.1f} us")
+    closure.ramp(-rate)
+    await closure.run_for(ramp_s)
+    closure.ramp(0.0)
+    await closure.run_for(2e-6)
+
+    if tracking:
+        took = await closure.run_until(closure.locked, RELOCK_LIMIT_S)
+        if not check(took is not None, "no relock after the drift step"):
+            return
+        await closure.run_for(1e-6)
+        status = closure.status()
+        moves = [value for _, value in closure.changes("band", started)]
+        check(moves == [band + 1], f"tracking moved the band {band} through {moves}, not one step to {band + 1}")
+        check(any(state == "DRIFT" for time, state in closure.changes("state", started)),
+              "the sequencer never entered DRIFT")
+        check(status["drift"] == 0, "drift is still flagged after the band step")
+        check(status["loss_of_lock"] == 0, "a drift step raised loss_of_lock")
+        check(status["lock"] == 1, "lock is low after the drift step")
+    else:
+        status = closure.status()
+        check(status["drift"] == 1, f"drift is not flagged with vctrl at {loop.vctrl_v:.3f} V")
+        check(status["lock"] == 1 and not lock_falls(closure, started), "lock fell under the ramp")
+        check(closure.read("band") == band, "the band moved with drift tracking off")
+        check(status["loss_of_lock"] == 0, "loss_of_lock was raised inside the pump's range")
+
+
+async def drift_on(dut, params, fref_hz, result):
+    await temperature_ramp(dut, params, fref_hz, result, tracking=True)
+
+
+async def drift_off(dut, params, fref_hz, result):
+    await temperature_ramp(dut, params, fref_hz, result, tracking=False)
+
+
+async def watchdog(dut, params, fref_hz, result):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    if not await start_and_lock(closure, result):
+        return
+    check = result.check
+    await closure.run_for(1e-6)
+
+    # Stop the reference
+    closure.stop_reference()
+    stopped = closure.time_s
+    await closure.run_for(2e-6)
+    last_rise = max(time for time in closure.clk_reg_rises if time <= stopped + 20e-9)
+    recent = [time for time in closure.cnt_toggles if time > stopped - 1e-6]
+    period = checks.cnt_periods(recent)
+    falls = lock_falls(closure, stopped - 20e-9)
+    if check(falls, "lock did not fall with the reference stopped"):
+        delay = falls[0] - last_rise
+        result.log(f"  lock fell {delay * 1e9:.1f} ns after the last clk_reg edge "
+                   f"({delay / period:.2f} count clock cycles)")
+        check(delay <= WATCHDOG_CYCLES * period,
+              f"lock fell {delay / period:.2f} count clock cycles after the last clk_reg edge")
+    check(closure.status()["loss_of_lock"] == 1, "STATUS loss_of_lock is not set with the reference stopped")
+
+    # Restart and reacquire
+    closure.start_reference()
+    took = await closure.run_until(closure.locked, RELOCK_LIMIT_S)
+    if not check(took is not None, "no relock after the reference returned"):
+        return
+    result.log(f"  relocked {took * 1e6:.2f} us after the reference returned")
+    check(closure.status()["loss_of_lock"] == 1, "loss_of_lock did not stay set")
+    check(any(state == "FLL" for _, state in closure.changes("state", stopped)),
+          "the sequencer did not reacquire through FLL")
+    await closure.write(ADDR_STATUS, 0x02)
+    await closure.cycles(2)
+    check(closure.status()["loss_of_lock"] == 0, "loss_of_lock did not clear")
+
+
+async def override_locked(dut, params, fref_hz, result):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    if not await start_and_lock(closure, result):
+        return
+    check = result.check
+    band = closure.read("band")
+    moved, voltage = override_band(closure, band)
+    result.log(f"  override band {moved}, lock expected at {voltage:.3f} V")
+
+    # Write BAND first, then enable the override
+    await closure.write(ADDR_BAND, moved)
+    await closure.cycles(2)
+    check(closure.read("band") == band, "writing BAND moved the bank before the override was enabled")
+    await closure.write(ADDR_CTRL, CTRL_OVERRIDE)
+    await closure.cycles(2)
+    loaded = closure.time_s
+    check(closure.read("band") == moved, f"the override did not load band {moved}")
+    check(closure.read("lock") == 0, "lock stayed high after the override restarted the loop")
+    took = await closure.run_until(closure.locked, RELOCK_LIMIT_S)
+    if check(took is not None, f"no lock on override band {moved}"):
+        await closure.run_for(1e-6)
+        check(all(value == moved for _, value in closure.changes("band", loaded)),
+              "the band moved while the override was enabled")
+        check(closure.status()["band"] == moved, "STATUS band in use is not the override band")
+        if voltage > closure.loop.window_high_v + 0.03 or voltage < closure.loop.window_low_v - 0.03:
+            check(closure.status()["drift"] == 1, "a lock outside the window is not flagged as drift")
+
+    # Write BAND again while enabled
+    await closure.write(ADDR_BAND, band)
+    await closure.cycles(2)
+    check(closure.read("band") == band, "writing BAND with the override enabled did not load it")
+    took = await closure.run_until(closure.locked, RELOCK_LIMIT_S)
+    check(took is not None, f"no lock after returning to band {band}")
+    check(closure.status()["loss_of_lock"] == 0, "an override raised loss_of_lock")
+
+
+async def override_fail(dut, params, fref_hz, result):
+    probe = Closure(dut, params, fref_hz, log=result.log)
+    fref = 1.03 * probe.loop.frequency_hz(15, TUNING_RANGE_V[1]) / RATIO
+    good = lock_band(probe, fref_hz)
+    if not result.check(good is not None, "no band reaches the nominal reference"):
+        return
+    check = result.check
+    closure = Closure(dut, params, fref, log=result.log)
+    await closure.reset()
+    took = await closure.run_until(lambda: closure.read("cal_fail") == 1, FAIL_LIMIT_S)
+    if not check(took is not None, "the out-of-range start did not reach FAIL"):
+        return
+
+    # Restore the reference and override from FAIL
+    closure.set_reference(fref_hz)
+    await closure.run_for(1e-6)
+    check(closure.state == "FAIL", "the sequencer left FAIL without an override")
+    await closure.write(ADDR_BAND, good[0])
+    await closure.write(ADDR_CTRL, CTRL_OVERRIDE)
+    await closure.cycles(2)
+    loaded = closure.time_s
+    check(closure.read("cal_fail") == 0, "cal_fail stayed high after the override")
+    check(closure.read("band") == good[0], f"the override did not load band {good[0]} from FAIL")
+    took = await closure.run_until(closure.locked, RELOCK_LIMIT_S)
+    if check(took is not None, f"no lock on band {good[0]} after the override from FAIL"):
+        check(all(value == good[0] for _, value in closure.changes("band", loaded)),
+              "the band moved while the override was enabled")
+
+
+async def busy_clear(dut, params, fref_hz, result):
+    check = result.check
+
+    # Take over the helper flag once the sequencer reaches FLL
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    await closure.reset()
+    took = await closure.run_until(lambda: closure.state == "FLL", LOCK_LIMIT_S)
+    if not check(took is not None, "FLL was never reached"):
+        return
+    closure.busy_override = checks.BusyFlag()
+    closure.busy_override.value = True
+    closure.busy_override.clear_last = bool(closure.read("fll_clr"))
+
+    # Plant a pulse mid-window, then one with the clear, then none
+    windows = []
+    clear_last = closure.read("fll_clr")
+    pulse_at = None
+    deadline = closure.time_s + 20e-6
+    while closure.state == "FLL" and closure.time_s < deadline:
+        await closure.step()
+        clear = closure.read("fll_clr")
+        rises = len(closure.clk_reg_rises)
+        if clear and not clear_last:
+            windows.append(rises)
+            if len(windows) == 1:
+                pulse_at = rises + 30
+        if pulse_at is not None and rises >= pulse_at:
+            closure.busy_pulse = True
+            closure.pulse_with_clear = True
+            pulse_at = None
+        clear_last = clear
+    widths = []
+    history = closure.history["fll_clr"]
+    for (rise, value), (fall, _) in zip(history, history[1:]):
+        if value == 1:
+            widths.append(fall - rise)
+    clock = 4 * closure.period_s
+    check(widths and all(abs(width - clock) <= 0.3 * clock for width in widths),
+          f"fll_clr pulses last {[round(w * 1e9, 1) for w in widths]} ns, not one clk_reg cycle")
+    check(len(windows) == 3, f"FLL ran {len(windows)} quiet windows, not 3 (pulse mid-window, pulse with "
+                             "the clear, then none)")
+    if len(windows) >= 2:
+        spacing = windows[1] - windows[0]
+        check(QUIET_CYCLES <= spacing <= QUIET_CYCLES + 3, f"quiet windows are {spacing} cycles apart")
+    left = len(closure.clk_reg_rises) - windows[-1] if windows else None
+    check(closure.state != "FLL" and left is not None and QUIET_CYCLES <= left <= QUIET_CYCLES + 4,
+          f"FLL was left {left} cycles after the last clear, not after one quiet window")
+
+    # Keep the flag set and time the FLL limit
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    await closure.reset()
+    closure.busy_override = checks.BusyFlag()
+    closure.busy_override.value = True
+    took = await closure.run_until(lambda: closure.state == "FLL", LOCK_LIMIT_S)
+    if not check(took is not None, "FLL was never reached"):
+        return
+    entered = len(closure.clk_reg_rises)
+    while closure.state == "FLL" and len(closure.clk_reg_rises) - entered < 2 * FLL_MAX_CYCLES:
+        closure.busy_pulse = True
+        await closure.step()
+    spent = len(closure.clk_reg_rises) - entered
+    result.log(f"  FLL with the flag held: {spent} cycles")
+    check(FLL_MAX_CYCLES - 1 <= spent <= FLL_MAX_CYCLES + 2, f"FLL lasted {spent} cycles with the flag held")
+
+
+CASES = {
+    "registers": registers,
+    "cold_start": cold_start,
+    "fref_low": fref_low,
+    "fref_high": fref_high,
+    "window_step": window_step,
+    "slip": slip,
+    "drift_on": drift_on,
+    "drift_off": drift_off,
+    "watchdog": watchdog,
+    "override_locked": override_locked,
+    "override_fail": override_fail,
+    "busy_clear": busy_clear,
+}
+
+CALIBRATION_FAIL_CASES = ("fref_low", "fref_high")
