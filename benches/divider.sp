@@ -45,8 +45,24 @@ x7 div q7 q7b vdd_div 0 tspc_div2
 x8 q7 q8 q8b vdd_div 0 tspc_div2
 xwdiv div 0 cparasitic c=10f
 
+* First stage alone at the smallest tank swing, loaded by a second stage
+* Band 0 at slow and 125 C swings 0.27 V differential peak, so each side is
+* driven with 0.13 V through the same 100 Ohm as the chain above.
+.param amp_small=0.13
+vsp sp 0 sin({vdd} {amp_small} {fin} 0 0 0)
+vsn sn 0 sin({vdd} {-amp_small} {fin} 0 0 0)
+rsp sp sinp 100
+rsn sn sinn 100
+vrf4 vdd_rf rf4 0
+vrf5 vdd_rf rf5 0
+ib5 vdd ib5 50u
+ib6 vdd ib6 50u
+xs1 sinp sinn s1p s1n rf4 0 ib5 cml_div2 itail=3m
+xs2 s1p s1n s2p s2n rf5 0 ib6 cml_div2 itail=2m
+
 * Break the symmetric start, which a noiseless run would otherwise hold
 .ic v(d1p)={vdd} v(d1n)={vdd-0.6} v(d2p)={vdd} v(d2n)={vdd-0.6} v(d3p)={vdd} v(d3n)={vdd-0.6}
+.ic v(s1p)={vdd} v(s1n)={vdd-0.6} v(s2p)={vdd} v(s2n)={vdd-0.6}
 
 .tran 2.5p 44n 0 2.5p
 
@@ -142,6 +158,20 @@ meas tran fall1 when v(c2c)=$&half fall=1 td=$&r1
 meas tran fall2 when v(c2c)=$&half fall=1 td=$&r2
 let c2c_duty_pct = 100*((fall1-r1)+(fall2-r2))/2/((r2-r1)/20)
 print c2c_duty_pct
+
+* First stage at the smallest swing
+let difs0 = v(sinp)-v(sinn)
+let difs1 = v(s1p)-v(s1n)
+meas tran pps0 pp difs0 from=$&tstart to=$&tstop
+meas tran pps1 pp difs1 from=$&tstart to=$&tstop
+meas tran fs0a when difs0=0 rise=1 td=$&tstart
+meas tran fs0b when difs0=0 rise=241 td=$&tstart
+meas tran fs1a when difs1=0 rise=1 td=$&tstart
+meas tran fs1b when difs1=0 rise=121 td=$&tstart
+let small_in_swing_v = pps0/2
+let small_out_swing_v = pps1/2
+let small_div1_ratio = (120/(fs1b-fs1a))/(240/(fs0b-fs0a))
+print small_in_swing_v small_out_swing_v small_div1_ratio
 .endc
 
 .end

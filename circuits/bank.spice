@@ -41,34 +41,41 @@ xm3 s3p g3 s3n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=8
 xr3p s3p d3 vss rppd w=0.5u l=20u b=0
 xr3n s3n d3 vss rppd w=0.5u l=20u b=0
 
-* fixed capacitance, 0.32 pF across the tank
-xcf tank_p tank_n cap_cmim w=14.6u l=14.6u
+* fixed capacitance, 0.31 pF across the tank
+xcf tank_p tank_n cap_cmim w=14.3u l=14.3u
 
 * varactor pairs, inversion mode
-* The two pairs have their gates biased 0.25 V apart, so their threshold
-* regions sit at either end of the vctrl window and the sum tunes more linearly
-* than one pair. A higher vctrl lowers the capacitance.
+* A higher vctrl lowers the capacitance. The upper pair sits in an isolated
+* p-well held at 0.45 V, which removes most of the body effect that would
+* otherwise flatten its slope toward 0.85 V. The lower pair's gates sit at
+* 0.80 V, so the two slopes overlap into a curve whose local gain at both
+* window ends stays above 0.7 of mid-window.
 xcap tank_p vga_p cap_cmim w=16u l=16u
 xcan tank_n vga_n cap_cmim w=16u l=16u
-xvap vsd vga_p vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
-xvan vsd vga_n vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
+xvap vsd vga_p vsd vbody sg13_lv_nmos w=19.5u l=0.3u ng=20 rfmode=1
+xvan vsd vga_n vsd vbody sg13_lv_nmos w=19.5u l=0.3u ng=20 rfmode=1
 xrgap vdd_rf vga_p vss rppd w=0.5u l=40u b=0
 xrgan vdd_rf vga_n vss rppd w=0.5u l=40u b=0
+xiso vbody vdd_rf vss isolbox w=14u l=14u
 
 xcbp tank_p vgb_p cap_cmim w=16u l=16u
 xcbn tank_n vgb_n cap_cmim w=16u l=16u
-xvbp vsd vgb_p vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
-xvbn vsd vgb_n vsd vss sg13_lv_nmos w=13u l=0.3u ng=13 rfmode=1
+xvbp vsd vgb_p vsd vss sg13_lv_nmos w=17u l=0.3u ng=17 rfmode=1
+xvbn vsd vgb_n vsd vss sg13_lv_nmos w=17u l=0.3u ng=17 rfmode=1
 xrgbp vgate vgb_p vss rppd w=0.5u l=40u b=0
 xrgbn vgate vgb_n vss rppd w=0.5u l=40u b=0
 
 * varactor feed, at least 10 kOhm at every corner
 xrs vctrl vsd vss rppd w=0.5u l=30u b=0
 
-* gate bias of the second pair, 0.95 V
-xrv1 vdd_rf vgate vss rppd w=0.5u l=12.6u b=0
-xrv2 vgate vss vss rppd w=0.5u l=48u b=0
+* gate bias of the lower pair, 0.80 V, and the upper pair's well, 0.45 V
+* The well is forward biased by at most 0.1 V inside the window, which adds
+* less than 2 nA to the varactors' own leakage into vctrl (fast, 125 C, 0.35 V).
+xrv1 vdd_rf vgate vss rppd w=0.5u l=20.2u b=0
+xrv2 vgate vbody vss rppd w=0.5u l=17.7u b=0
+xrv3 vbody vss vss rppd w=0.5u l=22.7u b=0
 xcvg vgate vss cap_cmim w=10u l=10u
+xcvb vbody vss cap_cmim w=10u l=10u
 
 * wire loads
 xw1 tank_p vss cparasitic c=8f
@@ -79,6 +86,7 @@ xw23 vgb_p vss cparasitic c=2f
 xw24 vgb_n vss cparasitic c=2f
 xw5 vsd vss cparasitic c=3f
 xw6 vgate vss cparasitic c=2f
+xw25 vbody vss cparasitic c=2f
 xw7 s0p vss cparasitic c=1f
 xw8 s0n vss cparasitic c=1f
 xw9 s1p vss cparasitic c=1f

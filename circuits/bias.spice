@@ -51,9 +51,11 @@ xmngo g_core en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * start-up pull on vcore until the emitters conduct
 * Below about 0.6 V both amplifier inputs sit at vcore and the loop has no gain,
-* so vcore is pulled up directly while it is low.
+* so vcore is pulled up directly while it is low. The sense device is drawn
+* at half width (1/1 um) so that the pull lets go near 0.9 V. Released at 0.8 V,
+* the core sat there for 0.3 us at fast and -40 C before the amplifier took over.
 xmpsd ns en33_b vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u
-xmnsd ns vcore vss vss sg13_hv_nmos w=2u l=1u
+xmnsd ns vcore vss vss sg13_hv_nmos w=1u l=1u
 xmnso ns en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmnsu vdd33 ns vcore vss sg13_hv_nmos w=2u l=0.45u
 

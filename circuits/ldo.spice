@@ -12,10 +12,19 @@ xmnd ib ib vss vss sg13_lv_nmos w=4u l=1u
 * Keep the pair and loads long and wide for about 44 dB of loop gain. The gate
 * follows vdd33 through the load mirror, and only the loop gain divides it down.
 xmnt tail ib vss vss sg13_lv_nmos w=4u l=1u m=4
-xma1 da1 vbg tail vss sg13_hv_nmos w=100u l=2u
+xma1 da1 vref tail vss sg13_hv_nmos w=100u l=2u
 xma2 gate vdd_rf tail vss sg13_hv_nmos w=100u l=2u
 xmpa1 da1 da1 vdd33 vdd33 sg13_hv_pmos w=64u l=2u
 xmpa2 gate da1 vdd33 vdd33 sg13_hv_pmos w=64u l=2u
+
+* reference soft-start, 16 kOhm and 16 pF (0.25 us)
+* The rail ramps behind vbg, so vbg has settled before vdd_rf can reach the
+* rf_good threshold. Without it the rail tracks a bandgap that is still rising
+* and the comparator below, which is referred to vbg, passes at any level.
+* The resistor is kept low because the input pair's gate capacitance couples the
+* tail's ripple into this node, and 62 kOhm cost 4 dB of ripple rejection.
+xrss vbg vref vss rppd w=0.5u l=30u b=0
+xcss vref vss cap_cmim w=103u l=103u
 
 * dominant pole on the gate, 5 pF
 * The capacitor goes to vss rather than to vdd_rf so that it also divides
@@ -29,13 +38,13 @@ xmgo gate en33_b vss vss sg13_hv_nmos w=2u l=0.45u
 * output decoupling, 200 pF in 8 plates of 129 um
 xco vdd_rf vss cap_cmim w=129u l=129u m=8
 
-* rf_good reference, vdd_rf lifted by 10 uA into 10 kOhm
-* The lift tracks vbg through the bias current, so the threshold stays at
-* 11/12 of vbg (1.10 V) over the corners.
+* rf_good reference, vdd_rf lifted by 10 uA into 4.4 kOhm
+* The lift tracks vbg through the bias current, so the threshold stays near
+* vbg less 60 mV (1.14 V) over the corners.
 xmnr ir ib vss vss sg13_lv_nmos w=4u l=1u
 xmpr ir ir vdd33 vdd33 sg13_hv_pmos w=20u l=2u
 xmpo lift ir vdd33 vdd33 sg13_hv_pmos w=4u l=2u
-xrl lift vdd_rf vss rppd w=1u l=38.5u b=0
+xrl lift vdd_rf vss rppd w=1u l=17u b=0
 
 * rf_good comparator
 xmnct ctail ib vss vss sg13_lv_nmos w=4u l=1u
@@ -58,6 +67,7 @@ xw1 gate vss cparasitic c=20f
 xw2 vdd_rf vss cparasitic c=100f
 xw3 vbg vss cparasitic c=10f
 xw4 lift vss cparasitic c=5f
+xw7 vref vss cparasitic c=5f
 xw5 cmp vss cparasitic c=3f
 xw6 rf_good vss cparasitic c=10f
 .ends ldo
