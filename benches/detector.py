@@ -4,14 +4,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import read_wrdata, sampled_gain_v_per_rad, rising_crossings, falling_crossings
+import spice  # noqa: E402
+from measure import read_wrdata, sampled_gain_v_per_rad, rising_crossings, falling_crossings  # noqa: E402
 
 F_OSC = 8.0e9
 F_REF = 250e6
@@ -41,19 +41,7 @@ def environment():
 
 
 def run_deck(workdir, name, text):
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(path + ".log", "w") as handle:
-        handle.write(log)
-    if (result.returncode != 0 or re.search(r"^\s*error\b", log, re.I | re.M)
-            or "simulation interrupted" in log.lower() or "timestep too small" in log.lower()):
-        raise RuntimeError("ngspice failed on %s (exit %d), see %s.log"
-                           % (path, result.returncode, path))
-    return log
+    return spice.run(text, workdir, name)
 
 
 def code_lines(code, prefix=""):

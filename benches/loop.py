@@ -3,10 +3,8 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,16 +12,21 @@ import numpy as np
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
 
+import detector  # noqa: E402
 import measure  # noqa: E402
-import oscillator  # noqa: E402
+import spice  # noqa: E402
 
 FREF = 250e6
 RATIO = 32
 TARGET = RATIO * FREF
 TREF = 1 / FREF
 HOLD_CYCLES = 16
+# The first edge comes 25 ps before the detector's zero. The pump's offset holds the lock
+# 8 to 12 ps past that zero, so the step is planned as 35 ps.
 START_OFFSET = 25e-12
+PLANNED_STEP = 35e-12
 PROBE_CYCLES = 8
 STEP_CEILING = 2.5e-12
 # The reference stays low for 50 ns while the oscillator's tail mirror and the regulator
@@ -34,31 +37,39 @@ TRIM_RESET = 4
 DRIVER_OHMS = 1000
 VMID = 0.6
 
+# The probe starts vctrl this far above C1, so that its record shows how a difference
+# between the two filter nodes relaxes before the first edge.
+PROBE_SPLIT = 0.02
+
+SETTLE_BAND = 1e-12
+DRIFT_FROM = 14e-9
+DRIFT_WINDOW = 4e-9
+MIN_CYCLES = 32
+# A corner's lock run stays under 30 minutes at about 4 s of CPU a simulated nanosecond.
+MAX_CYCLES = 80
+SPLIT_CYCLES = 30
+MODEL_TAIL_CYCLES = 1500
+CHARACTERISE_WORKERS = 2
+
+NEEDS = {
+    "lock_band", "band_step_hz", "curve_vctrl_v", "curve_hz",
+    "kv_low_hz_per_v", "kv_mid_hz_per_v", "kv_high_hz_per_v",
+    "q_phase_rad", "q_charge_c", "lock_phase_rad", "kd_a_per_rad",
+    "pulse_s", "delay_s", "r_ohm", "c1_f", "c2_f",
+}
+
+PROBED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(xpll.xfilt.nz)",
+          "v(xpll.hold_p)", "v(xpll.hold_n)", "v(vdd)"]
+
+SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(xpll.xfilt.nz)",
+         "v(xpll.hold_p)", "v(xpll.hold_n)", "v(vdd)", "i(vdd)", "v(vdd33)", "i(vdd33)", "v(vdd_rf)"]
+
+PORTS = ("vdd33 vdd 0 vdd_rf ref_in clk_out_p clk_out_n clk_reg cnt_clk bias_en filt_short b0 b1 b2 b3 "
+         "fll_en fll_clr sspd_en preset trim0 trim1 trim2 rf_good fll_busy drift_lo drift_hi")
+
 
 class RunFailed(RuntimeError):
     pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RunFailed(f"{name} is not set; run this through signoff sim or signoff run")
-    return value
-
-
-def ngspice(deck, folder, name):
-    """Run one deck and fail loudly on anything that voids it."""
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector", line)]
-    if done.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit code {done.returncode}"
-        raise RunFailed(f"ngspice failed on {path}: {reason} (log {log})")
-    return log
 
 
 def sequencer_sources(band, vdd_name="{vdd}"):
@@ -73,13 +84,6 @@ def sequencer_sources(band, vdd_name="{vdd}"):
     return "\n".join(lines)
 
 
-PORTS = ("vdd33 vdd 0 vdd_rf ref_in clk_out_p clk_out_n clk_reg cnt_clk bias_en filt_short b0 b1 b2 b3 "
-         "fll_en fll_clr sspd_en preset trim0 trim1 trim2 rf_good fll_busy drift_lo drift_hi")
-
-SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(xpll.hold_p)", "v(xpll.hold_n)",
-         "v(vdd)", "i(vdd)", "v(vdd33)", "i(vdd33)", "v(vdd_rf)"]
-
-
 def pass_devices():
     """Current probes of the regulator's pass devices (drain on vdd33, source on vdd_rf)."""
     text = (ROOT / "circuits" / "ldo.spice").read_text()
@@ -89,8 +93,8 @@ def pass_devices():
     return [f"@n.xpll.xldo.{name.lower()}.nsg13_hv_nmos[ids]" for name in names]
 
 
-def deck(header, netlist, band, vctrl, reference, stop, data):
-    saved = SAVED + pass_devices()
+def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None):
+    c1 = vctrl if c1 is None else c1
     return f"""Whole-loop lock run
 .include "{header}"
 .include "{netlist}"
@@ -119,7 +123,7 @@ xload_busy fll_busy 0 cparasitic c=3f
 xload_lo drift_lo 0 cparasitic c=3f
 xload_hi drift_hi 0 cparasitic c=3f
 
-.ic v(xpll.vctrl)={vctrl:.6f}
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilt.nz)={c1:.6f}
 
 * Kick the tank with one 80 fC differential pulse, so that every run starts the same
 * way. A .ic on the tank would hold vdd_rf through the coil and leave the regulator's
@@ -147,184 +151,420 @@ def pulse(first_edge, periods):
     return f"pulse(0 {{vdd}} {first_edge:.6g} 30p 30p {TREF / 2 - 30e-12:.6g} {TREF if periods > 1 else 1:.6g})"
 
 
-def lock_point(header, netlist, folder, band):
-    """Band and control voltage for 8.0 GHz, from the oscillator's own gain at this corner."""
-    vctrl = VMID
-    low, high = vctrl - 0.05, vctrl + 0.05
-    result = oscillator.measure_frequency(header, netlist, folder / "kv", band, [low, high])
-    kv = (result["frequency"][1] - result["frequency"][0]) / (high - low)
-    if kv <= 0:
-        raise RunFailed(f"the oscillator's gain is {kv:.4g} Hz/V in band {band}: it must rise with vctrl")
-    middle = (result["frequency"][0] + result["frequency"][1]) / 2
-    vlock = vctrl + (TARGET - middle) / kv
-    print(f"band {band}: {middle / 1e9:.4f} GHz at {vctrl} V, Kv {kv / 1e6:.1f} MHz/V, lock at {vlock:.4f} V", flush=True)
-    return kv, vlock
-
-
-def choose_band(header, netlist, folder):
-    """Walk from the middle band to the one whose 8.0 GHz point is nearest the middle of the window."""
-    band, seen = 8, {}
-    while band not in seen:
-        seen[band] = oscillator.measure_frequency(header, netlist, folder / f"band{band}", band, [VMID])["frequency"][0]
-        print(f"band {band}: {seen[band] / 1e9:.4f} GHz at {VMID} V", flush=True)
-        step = -1 if seen[band] > TARGET else 1
-        if not 0 <= band + step <= 15:
-            break
-        nearer = band + step
-        if nearer in seen or abs(seen[band] - TARGET) < 40e6:
-            break
-        band = nearer
-    return min(seen, key=lambda code: abs(seen[code] - TARGET))
-
-
 def differential(data, positive, negative):
     return data[positive] - data[negative]
 
 
-def sampling_preset(header, netlist, folder, band, vctrl, kv):
-    """Correct the preset from the whole deck's frequency while the detector samples.
+def at(time, values, when):
+    return float(np.interp(when, time, values))
 
-    The reference stays low for QUIET and then runs PROBE_CYCLES cycles with the loop
-    closed. In each reference cycle the oscillator's mean frequency, less Kv times the
-    control voltage's mean departure from the preset, is the frequency at the preset
-    while the detector samples. That sits a few MHz below the free-running frequency, and
-    a preset that far off would leave the lock run's integrator still moving at its end.
+
+# Lock point from the characterisation
+
+def lock_point(stepping, params, band):
+    """Control voltage for 8.0 GHz in this band, and the local gain there, from the settled curve."""
+    loop = stepping.Loop(params, band, VMID)
+    vlock = stepping.lock_vctrl(loop, band)
+    kv = loop.curve.slope(vlock)
+    if kv <= 0:
+        raise RunFailed(f"the oscillator's gain is {kv:.4g} Hz/V in band {band}: it must rise with vctrl")
+    print(f"loop: band {band} reaches 8.0 GHz at {vlock:.4f} V with a local gain of {kv / 1e6:.1f} MHz/V", flush=True)
+    return kv, vlock
+
+
+# Probe of the whole deck
+
+def probe(header, netlist, folder, band, vctrl, kv, delay, width):
+    """Run the whole deck for PROBE_CYCLES closed-loop cycles after QUIET and read what the lock run needs.
+
+    The probe gives the frequency at the preset while the detector samples, the
+    detector's zero from the held samples of its edges, the crossings before the
+    first edge, the oscillator's drift, and the relaxation of a difference between
+    vctrl and C1, which starts at PROBE_SPLIT.
     """
-    data_path = folder / "preset.data"
+    data_path = folder / "probe.data"
     stop = QUIET + PROBE_CYCLES * TREF + 0.2e-9
-    ngspice(deck(header, netlist, band, vctrl, pulse(QUIET, PROBE_CYCLES + 1), stop, data_path.name), folder, "preset")
-    data = measure.read_wrdata(data_path, ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(vdd)"])
+    text = deck(header, netlist, band, vctrl + PROBE_SPLIT, pulse(QUIET, PROBE_CYCLES + 1), stop, data_path.name,
+                PROBED, c1=vctrl)
+    spice.run(text, folder, "probe")
+    data = measure.read_wrdata(data_path, PROBED)
     time = data["time"]
     tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
+    control = data["v(xpll.vctrl)"]
+    split = control - data["v(xpll.xfilt.nz)"]
     free = measure.frequency_hz(time, tank, SETTLED, QUIET)
     edges = measure.rising_crossings(time, data["v(ref_in)"], float(data["v(vdd)"][-1]) / 2)
     if len(edges) < PROBE_CYCLES:
-        raise RunFailed(f"the preset run shows {len(edges)} reference edges, not {PROBE_CYCLES + 1}")
+        raise RunFailed(f"the probe shows {len(edges)} reference edges, not {PROBE_CYCLES + 1}")
 
-    # frequency at the preset, one estimate a reference cycle after the first
+    # Estimate the frequency at the first edge's vctrl once a cycle after the first
+    reference = at(time, control, edges[0])
     estimates = []
-    for start, stop in zip(edges[1:-1], edges[2:]):
-        inside = (time >= start) & (time <= stop)
-        control = np.trapezoid(data["v(xpll.vctrl)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        estimates.append(measure.frequency_hz(time, tank, start, stop) - kv * (control - vctrl))
+    for start, end in zip(edges[1:-1], edges[2:]):
+        inside = (time >= start) & (time <= end)
+        mean = np.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        estimates.append(measure.frequency_hz(time, tank, start, end) - kv * (mean - reference))
     sampling = float(np.mean(estimates))
-    corrected = vctrl + (TARGET - sampling) / kv
-    print(f"whole loop at {vctrl:.4f} V: {free / 1e9:.6f} GHz free, {sampling / 1e9:.6f} GHz sampling "
-          f"(spread {np.ptp(estimates) / 1e3:.0f} kHz); preset moved to {corrected:.4f} V", flush=True)
-    return corrected
+    corrected = reference + (TARGET - sampling) / kv
+    print(f"loop: probe at {reference:.4f} V runs {free / 1e9:.6f} GHz free and {sampling / 1e9:.6f} GHz sampling "
+          f"(spread {np.ptp(estimates) / 1e3:.0f} kHz), so the preset moves to {corrected:.4f} V", flush=True)
 
+    # Share of the split that vctrl carries, from the quiet part of the record
+    quiet = (time > 5e-9) & (time < QUIET - 1e-9)
+    share, _ = np.polyfit(split[quiet], control[quiet], 1)
+    print(f"loop: the filter split falls to {at(time, split, QUIET) * 1e3:.2f} mV by {QUIET * 1e9:.0f} ns", flush=True)
 
-def start_edge(header, netlist, folder, band, vlock):
-    """Place the first reference edge so that the oscillator starts 25 ps ahead of the detector's zero.
-
-    A first run holds the reference low, then gives it one edge at QUIET. The held sample of
-    that edge tells where the detector's zero lies against the reference edge. The main run
-    is the same circuit up to its own first edge, so its crossings before QUIET are known.
-    """
-    data_path = folder / "start.data"
-    ngspice(deck(header, netlist, band, vlock, pulse(QUIET, 1), QUIET + 1.5e-9, data_path.name), folder, "start")
-    data = measure.read_wrdata(data_path, ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.hold_p)", "v(xpll.hold_n)", "v(vdd)"])
-    time = data["time"]
-    tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
-    held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
-    half = float(data["v(vdd)"][-1]) / 2
-    edges = measure.rising_crossings(time, data["v(ref_in)"], half)
-    if len(edges) != 1:
-        raise RunFailed(f"the start run shows {len(edges)} reference edges, not one")
-    edge = edges[0]
+    # Read the detector's zero from the held samples
     crossings = measure.rising_crossings(time, tank)
-    period = 1 / TARGET
+    held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
+    zero = held_zero(time, held, edges[:-1], measure.phase_errors_s(edges[:-1], crossings), delay, width)
+    print(f"loop: the detector's zero lies {zero * 1e12:.1f} ps after the reference edge", flush=True)
 
-    # sampled amplitude while tracking, and the held value after the edge
-    tracking = (time > edge - 1.0e-9) & (time < edge - 0.1e-9)
-    amplitude = (held[tracking].max() - held[tracking].min()) / 2
-    sample = float(held[(time > edge + 0.6e-9) & (time < edge + 0.9e-9)].mean())
-    if amplitude <= 0 or abs(sample) >= amplitude:
-        raise RunFailed(f"held sample {sample:.4g} V does not fit the tracked amplitude {amplitude:.4g} V")
-    nearest = crossings[abs(crossings - edge).argmin()]
-    zero = nearest + math.asin(sample / amplitude) / (2 * math.pi * TARGET)
-    offset = zero - edge
-    print(f"detector zero lies {offset * 1e12:.1f} ps after the reference edge", flush=True)
-
-    # edge delay of the reference path, source start to ref_in at vdd/2
-    delay = edge - QUIET
-
-    # latest undisturbed crossing, with the edge placed 25 ps after its lock point
-    # The pump's own offset holds the lock 8 to 12 ps later than the detector's zero, so
-    # an early start keeps the step at least 25 ps from where the loop settles.
-    usable = crossings[crossings < QUIET - period]
-    first_edge = usable[-1] - offset + START_OFFSET
-    while first_edge + delay > QUIET - 0.1e-9:
-        usable = usable[:-1]
-        first_edge = usable[-1] - offset + START_OFFSET
-    return first_edge - delay
+    # Fit the free-running drift at a fixed vctrl before the first edge
+    centres, frequencies = [], []
+    for start in np.arange(DRIFT_FROM, QUIET - DRIFT_WINDOW + 1e-12, DRIFT_WINDOW):
+        centre = start + DRIFT_WINDOW / 2
+        frequencies.append(measure.frequency_hz(time, tank, start, start + DRIFT_WINDOW)
+                           - kv * (at(time, control, centre) - reference))
+        centres.append(centre)
+    drift = fit_drift(centres, frequencies)
+    print(f"loop: the free-running frequency still falls {drift[0] * math.exp(-QUIET / drift[1]) / 1e6:.3f} MHz "
+          f"after {QUIET * 1e9:.0f} ns with a time constant of {drift[1] * 1e9:.1f} ns", flush=True)
+    return {
+        "corrected": corrected, "sampling_hz": sampling, "drift": drift, "zero": zero,
+        "edge_delay": edges[0] - QUIET, "time": time, "control": control, "split": split,
+        "share": float(share), "crossings": crossings, "kv": kv,
+    }
 
 
-def run(folder, cycles, band=None):
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+def fit_drift(times, frequencies):
+    """(amplitude, time constant) of an exponential settling f_end + amplitude exp(-t / tau).
+
+    The time constant is searched on a log grid, with the two linear terms fitted by
+    least squares at each step.
+    """
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if times.size < 4 or times.size != frequencies.size:
+        raise RunFailed(f"the drift fit needs at least four windows, got {times.size}")
+    best = None
+    for tau in np.geomspace(3e-9, 3e-6, 400):
+        basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
+        weights, residual, *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
+        error = float(np.sum((basis @ weights - frequencies) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(weights[1]), float(tau))
+    return best[1], best[2]
+
+
+def drift_after(drift, first_edge, reference):
+    """Frequency offset at a time since the first edge, relative to the deck time reference."""
+    amplitude, tau = drift
+    return lambda since: amplitude * (math.exp(-(first_edge + since) / tau) - math.exp(-reference / tau))
+
+
+def lock_start(probed, vlock, c1_offset, start_error):
+    """Initial conditions and first edge of the lock run.
+
+    The filter is linear, so the lock run's split between vctrl and C1 is the probe's
+    scaled, and its vctrl the probe's shifted by the difference of their starts. The
+    split is scaled so that at the first edge vctrl sits at vlock and C1 at vlock plus
+    c1_offset. The crossings before the first edge are the probe's, moved by the phase
+    that the difference in vctrl adds, and the first edge is placed start_error before
+    the last of them that the edge leaves undisturbed.
+    """
+    time, control, split = probed["time"], probed["control"], probed["split"]
+    share, period = probed["share"], 1 / TARGET
+    first = QUIET - period
+    for _ in range(3):
+        scale = -c1_offset / at(time, split, first)
+        shift = vlock - at(time, control, first)
+        difference = shift + share * (scale - 1) * (split - at(time, split, first))
+        vctrl0 = control[0] + difference[0]
+        c10 = vctrl0 - scale * split[0]
+
+        # Move each crossing by the phase that the extra frequency has added by then
+        advance = np.concatenate(([0.0], np.cumsum(np.diff(time) * (difference[1:] + difference[:-1]) / 2)))
+        moved = probed["crossings"] - probed["kv"] * np.interp(probed["crossings"], time, advance) * period
+        usable = moved[moved < QUIET - period]
+        edge = usable[-1] - start_error
+        while edge > QUIET - 0.1e-9:
+            usable = usable[:-1]
+            edge = usable[-1] - start_error
+        if abs(edge - first) < 1e-12:
+            break
+        first = edge
+    return vctrl0, c10, edge - probed["edge_delay"], edge
+
+
+# Detector zero
+
+def held_zero(time, held, edges, errors, delay, width):
+    """Phase error at which the held sample during the pump pulse falls through zero.
+
+    A sine is fitted to the held samples against the phase error at each edge, as the
+    detector bench does, so the held pedestal is part of the zero.
+    """
+    samples = []
+    for edge in edges:
+        inside = (time >= edge + delay - width / 2) & (time <= edge + delay + width / 2)
+        if np.count_nonzero(inside) < 2:
+            raise RunFailed(f"the run holds no samples in the pulse after the edge at {edge:.6g} s")
+        samples.append(np.trapezoid(held[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    zero, _ = detector.lock_delay(np.asarray(errors), np.asarray(samples))
+    return float(measure.wrapped_s([zero], 1 / TARGET)[0])
+
+
+# Model of the step
+
+def load_model():
+    try:
+        from model import stepping
+    except ImportError as error:
+        raise RunFailed(f"the phase-domain model cannot be imported ({error})") from None
+    return stepping
+
+
+def model_errors(stepping, params, band, vctrl, c1, error_s, anchor_vctrl, anchor_error_s, cycles, drift=None):
+    """Phase error at each of cycles reference edges of the model, started at the first edge.
+
+    drift, when given, is a function of the time since the first edge that gives the
+    oscillator's frequency offset from the anchored curve; it is applied a reference
+    cycle at a time. The errors are folded to within half a period of the anchored
+    lock point.
+    """
+    loop = stepping.Loop(params, band, vctrl, vc1=c1, phase_rad=2 * math.pi * TARGET * error_s)
+    loop.anchor(anchor_vctrl, 2 * math.pi * TARGET * anchor_error_s)
+    loop.sspd_en, loop.fll_en, loop.preset, loop.running = True, False, False, True
+    edges = np.arange(cycles) * TREF
+    if drift is None:
+        loop.advance(edges[-1] + TREF / 2, list(edges))
+    else:
+        anchored = loop.offset_hz
+        for edge, until in zip(edges, np.append(edges[1:], edges[-1] + TREF / 2)):
+            loop.offset_hz = anchored + drift(edge + TREF / 2)
+            loop.advance(until, [edge])
+    found = np.array([error for _, error in loop.edges])
+    if found.size != cycles:
+        raise RunFailed(f"the model saw {found.size} reference edges, not {cycles}")
+    return measure.wrapped_s(found, 1 / TARGET, anchor_error_s)
+
+
+def step_parameters(params):
+    """The measured parameters with the names that the step never reads filled in.
+
+    The step runs with the helper off, the preset released and the bias already up,
+    so the helper, window and start-up figures do not enter it. The bench does not
+    measure them, and each is set to a value that leaves its part of the model idle.
+    """
+    idle = {"dead_zone_s": 1.0, "helper_current_a": 1e-12, "window_low_v": -1e3, "window_high_v": 1e3,
+            "vmid_v": VMID, "rf_good_s": 0.0, "temperature_k": 300.0}
+    missing = sorted(NEEDS - set(params))
+    if missing:
+        raise RunFailed(f"the characterisation gave no {', '.join(missing)}")
+    return {**idle, **params}
+
+
+def plan(stepping, params, band, vlock, start_error, lock_error):
+    """C1 offset that cancels the step's slow mode, and the cycles the step needs to stay within 1 ps.
+
+    Returns (offset, cycles with the offset, cycles of a plain phase step).
+    """
+    start_error = lock_error + (start_error - lock_error + 0.5 / TARGET) % (1 / TARGET) - 0.5 / TARGET
+    anchor = (vlock, 2 * math.pi * TARGET * lock_error)
+    offset = stepping.slow_mode_vc1(params, start_error, vlock, anchor=anchor) - vlock
+
+    def settling(c1):
+        errors = model_errors(stepping, params, band, vlock, c1, start_error, vlock, lock_error, MODEL_TAIL_CYCLES)
+        return measure.cycles_to_settle(errors, errors[-HOLD_CYCLES:].mean(), SETTLE_BAND)
+
+    needed, plain_needed = settling(vlock + offset), settling(vlock)
+    if needed is None or plain_needed is None:
+        raise RunFailed(f"the model does not settle within {SETTLE_BAND * 1e12:.0f} ps in {MODEL_TAIL_CYCLES} cycles")
+    print(f"loop: the model settles a plain step within 1 ps in {plain_needed} cycles, "
+          f"and in {needed} with C1 {offset * 1e3:+.3f} mV from vctrl", flush=True)
+    return offset, needed, plain_needed
+
+
+# Lock run
+
+def characterise_blocks(header, netlist, folder, corner):
+    try:
+        import characterise
+    except ImportError as error:
+        raise RunFailed(f"benches/characterise.py cannot be imported ({error})") from None
+    return characterise.measure(header, netlist, folder, corner, needs=NEEDS, workers=CHARACTERISE_WORKERS)
+
+
+def save_parameters(path, measured, corner):
+    from model import parameters
+    parameters.save(path, measured, f"signoff bench loop, corner {corner}")
+
+
+def run(folder, band=None, cycles=None):
+    header, netlist = spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST")
+    corner = spice.setting("SIGNOFF_CORNER")
     folder.mkdir(parents=True, exist_ok=True)
-    if band is None:
-        band = choose_band(header, netlist, folder)
-    kv, vlock = lock_point(header, netlist, folder, band)
-    vlock = sampling_preset(header, netlist, folder, band, vlock, kv)
-    source_start = start_edge(header, netlist, folder, band, vlock)
+
+    # Measure what the step needs, then probe the whole deck at the lock point
+    stepping = load_model()
+    measured = characterise_blocks(header, netlist, folder / "characterise", corner)
+    save_parameters(folder / "parameters.toml", measured, corner)
+    params = step_parameters(measured)
+    band = int(params["lock_band"]) if band is None else band
+    kv, vlock = lock_point(stepping, params, band)
+    probed = probe(header, netlist, folder, band, vlock, kv, params["delay_s"], params["pulse_s"])
+    vlock = probed["corrected"]
+
+    # Plan the run from the model
+    lock_error = float(measure.wrapped_s([params["lock_phase_rad"] / (2 * math.pi * TARGET)], 1 / TARGET)[0])
+    # Plan without the drift, since the C1 offset cancels the step's slow mode alone
+    c1_offset, needed, plain_needed = plan(stepping, params, band, vlock, lock_error - PLANNED_STEP, lock_error)
+    if cycles is None:
+        cycles = min(MAX_CYCLES, max(MIN_CYCLES, needed + HOLD_CYCLES))
+    settled = needed + HOLD_CYCLES <= cycles
+    if settled:
+        print(f"loop: settled form, {cycles} cycles hold the model's {needed} to settle within 1 ps "
+              "and the hold window", flush=True)
+    else:
+        print(f"loop: the model needs {needed} cycles to settle within 1 ps, past the {cycles} of this run, "
+              f"so the split form serves and the agreement is taken over the first {SPLIT_CYCLES} cycles", flush=True)
+
+    vctrl0, c10, source_start, _ = lock_start(probed, vlock, c1_offset, probed["zero"] - START_OFFSET)
     stop = source_start + cycles * TREF + 0.2e-9
-    print(f"lock run: band {band}, vctrl {vlock:.4f} V, {cycles} reference cycles to {stop * 1e9:.1f} ns", flush=True)
+    print(f"loop: lock run in band {band} from vctrl {vctrl0:.4f} V and C1 {c10:.4f} V, aimed at "
+          f"{vlock:.4f} V and C1 {c1_offset * 1e3:+.3f} mV at the first edge, {cycles} reference cycles "
+          f"to {stop * 1e9:.1f} ns", flush=True)
 
     data_path = folder / "lock.data"
     probes = pass_devices()
-    log = ngspice(deck(header, netlist, band, vlock, pulse(source_start, cycles + 1), stop, data_path.name), folder, "lock")
+    log = spice.run(deck(header, netlist, band, vctrl0, pulse(source_start, cycles + 1), stop, data_path.name,
+                         SAVED + probes, c1=c10), folder, "lock")
     data = measure.read_wrdata(data_path, SAVED + probes)
     time = data["time"]
     half = float(data["v(vdd)"][-1]) / 2
     edges = measure.rising_crossings(time, data["v(ref_in)"], half)
-    crossings = measure.rising_crossings(time, differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)"))
-    figures = measure.loop_figures(edges, crossings, FREF, RATIO, HOLD_CYCLES)
+    tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
+    crossings = measure.rising_crossings(time, tank)
+    figures = measure.loop_figures(edges, crossings, FREF, RATIO, HOLD_CYCLES, period_s=1 / TARGET)
+    hold_error = figures["mean_error_ps"] * 1e-12
+    errors = measure.wrapped_s(measure.phase_errors_s(edges, crossings), 1 / TARGET, hold_error)
+    slips = measure.cycle_slips(errors, 1 / TARGET)
 
-    # power over the hold window
+    # Power over the hold window
     window = (edges[-HOLD_CYCLES - 1], edges[-1])
     core = -measure.mean_power_w(time, data["v(vdd)"], data["i(vdd)"], *window)
     regulated = measure.mean_power_w(time, data["v(vdd_rf)"], sum(data[probe] for probe in probes), *window)
     supply33 = -measure.mean_power_w(time, data["v(vdd33)"], data["i(vdd33)"], *window)
 
-    # phase error trace for the plot
-    errors = measure.phase_errors_s(edges, crossings)
-    with open(folder / "lock.csv", "w") as table:
-        table.write("time_ns,error_ps\n")
-        for edge, error in zip(edges, errors):
-            table.write(f"{edge * 1e9:.4f},{error * 1e12:.4f}\n")
+    # Spur from the tank's crossings over the hold window
+    modulation = measure.phase_modulation_s(crossings, FREF, *window)
+    spur = measure.modulation_spur_dbc(2 * math.pi * TARGET * modulation)
+
+    # Preset and offset against where the deck settles
+    control = data["v(xpll.vctrl)"]
+    inside = (time >= window[0]) & (time <= window[1])
+    hold_vctrl = float(np.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    start_vctrl = at(time, control, edges[0])
+    start_c1 = at(time, data["v(xpll.xfilt.nz)"], edges[0])
+
+    # Detector's zero from the held samples of the run's own edges
+    held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
+    zero = held_zero(time, held, edges[:-1], errors[:-1], params["delay_s"], params["pulse_s"])
+    preset_error = kv * (start_vctrl - hold_vctrl)
 
     cpu, points = cost(log)
     print(f"band = {band}")
     print(f"kv_mhz_per_v = {kv / 1e6:.2f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"vctrl_hold_v = {data['v(xpll.vctrl)'][-1]:.4f}")
-    for name in ("start_error_ps", "hold_error_ps", "frequency_error_hz", "settle_ns"):
+    print(f"vctrl_start_v = {start_vctrl:.4f}")
+    print(f"c1_start_mv = {(start_c1 - start_vctrl) * 1e3:.3f}")
+    print(f"vctrl_hold_v = {hold_vctrl:.4f}")
+    print(f"cycles = {cycles}")
+    print(f"cycle_slips = {slips}")
+    print(f"preset_error_hz = {preset_error:.6g}")
+    if slips:
+        print(f"loop: the run slipped {slips} oscillator cycles, so it is not a phase step and "
+              "gives no start error or agreement", file=sys.stderr, flush=True)
+    else:
+        print(f"start_error_ps = {figures['start_error_ps']:.6g}")
+    for name in ("hold_error_ps", "frequency_error_hz", "settle_ns"):
         print(f"{name} = {figures[name]:.6g}")
+    print(f"detector_zero_ps = {zero * 1e12:.4g}")
+    print(f"static_offset_ps = {(hold_error - zero) * 1e12:.4g}")
+    print(f"spur_modulation_fs = {modulation * 1e15:.4g}")
+    print(f"spur_dbc = {spur:.4g}")
     print(f"power_mw = {(core + regulated) * 1e3:.3f}")
     print(f"core_mw = {core * 1e3:.3f}")
     print(f"regulated_mw = {regulated * 1e3:.3f}")
     print(f"vdd33_mw = {supply33 * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"timepoints = {points}")
+    sys.stdout.flush()
+
+    # Compare the model with the run from the same start
+    print(f"model_cycles_needed = {needed}")
+    print(f"model_plain_cycles_needed = {plain_needed}")
+    drift = drift_after(probed["drift"], edges[0], (window[0] + window[1]) / 2)
+    modelled = compare(stepping, params, band, errors, start_vctrl, start_c1, hold_vctrl, hold_error, settled, slips,
+                       drift)
+    write_trace(folder / "lock.csv", edges, errors, modelled)
+
+
+def write_trace(path, edges, errors, modelled=None):
+    """Phase error at each edge for the plot, with the model's beside it when there is one."""
+    with open(path, "w") as table:
+        table.write("time_ns,error_ps" + (",model_ps" if modelled is not None else "") + "\n")
+        for index, (edge, error) in enumerate(zip(edges, errors)):
+            extra = f",{modelled[index] * 1e12:.4f}" if modelled is not None else ""
+            table.write(f"{edge * 1e9:.4f},{error * 1e12:.4f}{extra}\n")
+
+
+def compare(stepping, params, band, errors, start_vctrl, start_c1, hold_vctrl, hold_error, settled, slips,
+            drift=None):
+    """Run the model from the run's first edge and print the agreement and its remaining error."""
+    count = errors.size
+    modelled = model_errors(stepping, params, band, start_vctrl, start_c1, errors[0], hold_vctrl, hold_error,
+                            count + MODEL_TAIL_CYCLES, drift)
+    final = modelled[-HOLD_CYCLES:].mean()
+    remaining = measure.remaining_error_s(modelled[:count], final, HOLD_CYCLES)
+    print(f"model_remaining_error_ps = {remaining * 1e12:.4g}")
+
+    # Show the tail that a plain phase step would leave over the same run
+    plain = model_errors(stepping, params, band, start_vctrl, start_vctrl, errors[0], hold_vctrl, hold_error,
+                         count + MODEL_TAIL_CYCLES, drift)
+    plain_final = plain[-HOLD_CYCLES:].mean()
+    print(f"model_plain_remaining_error_ps = {measure.remaining_error_s(plain[:count], plain_final, HOLD_CYCLES) * 1e12:.4g}")
+    slope = np.polyfit(np.arange(HOLD_CYCLES) * TREF, plain[count - HOLD_CYCLES:count], 1)[0]
+    print(f"model_plain_frequency_error_hz = {abs(slope) * TARGET:.4g}")
+
+    if slips:
+        return modelled[:count]
+    compared = count if settled else min(SPLIT_CYCLES, count)
+    start = errors[0] - hold_error
+    agreement = measure.step_error_pct(errors[:compared], modelled[:compared], start)
+    form = "settled run" if settled else f"first {compared} cycles of the split form"
+    print(f"loop: the model follows the transistors within {agreement:.1f}% of the step over the {form}", flush=True)
+    print(f"step_error_pct = {agreement:.4g}")
+    return modelled[:count]
 
 
 def cost(log):
-    """CPU seconds and time points of a finished run, from its log."""
-    text = log.read_text()
-    cpu = re.search(r"Transient analysis time = (\S+)", text)
-    points = re.search(r"No. of Data Rows : (\d+)", text)
+    """CPU seconds and time points of a finished run, from its log text."""
+    cpu = re.search(r"Transient analysis time = (\S+)", log)
+    points = re.search(r"No. of Data Rows : (\d+)", log)
     if not (cpu and points):
-        raise RunFailed(f"{log} gives no analysis time or row count")
+        raise RunFailed("the run's log gives no analysis time or row count")
     return float(cpu[1]), int(points[1])
 
 
 def timing(folder, nanoseconds):
     """Time the whole-loop deck for a few nanoseconds and project a settled run's CPU time."""
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    header, netlist = spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST")
     folder.mkdir(parents=True, exist_ok=True)
     stop = nanoseconds * 1e-9
-    log = ngspice(deck(header, netlist, 8, VMID, pulse(1e-9, 100), stop, "timing.data"), folder, "timing")
+    log = spice.run(deck(header, netlist, 8, VMID, pulse(1e-9, 100), stop, "timing.data", SAVED + pass_devices()),
+                    folder, "timing")
     cpu, points = cost(log)
     print(f"timed_ns = {nanoseconds}")
     print(f"cpu_s = {cpu:.2f}")
@@ -336,18 +576,18 @@ def timing(folder, nanoseconds):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=64, help="reference cycles in the lock run")
+    parser = argparse.ArgumentParser(description="Whole-loop lock run on transistors, compared with the model")
+    parser.add_argument("--cycles", type=int, help="reference cycles in the lock run; by default the model's count")
     parser.add_argument("--band", type=int, help="preset band code; by default the one nearest 8.0 GHz")
     parser.add_argument("--time", type=float, metavar="NS", help="only time the deck over NS nanoseconds")
     args = parser.parse_args()
-    folder = pathlib.Path(setting("SIGNOFF_DIR"))
     try:
+        folder = pathlib.Path(spice.setting("SIGNOFF_DIR"))
         if args.time:
             timing(folder, args.time)
         else:
-            run(folder, args.cycles, args.band)
-    except (RunFailed, ValueError, RuntimeError) as error:
+            run(folder, args.band, args.cycles)
+    except (RunFailed, ValueError, RuntimeError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -213,10 +213,31 @@ def phase_errors_s(ref_edges, osc_crossings):
     return errors
 
 
-def loop_figures(ref_edges, osc_crossings, fref_hz, n_ratio=32, hold_cycles=16):
+def wrapped_s(values_s, period_s, centre_s=0.0):
+    """Times folded into the period centred on centre_s, so [centre - T/2, centre + T/2)."""
+    values = _vector("values_s", values_s, 1)
+    period = _positive("period_s", period_s)
+    centre = _number("centre_s", centre_s)
+    return (values - centre + period / 2) % period - period / 2 + centre
+
+
+def circular_mean_s(values_s, period_s):
+    """Mean of times taken modulo the period, so values on both sides of the fold average correctly."""
+    values = _vector("values_s", values_s, 1)
+    period = _positive("period_s", period_s)
+    phasor = np.mean(np.exp(2j * np.pi * values / period))
+    if abs(phasor) < 1e-9:
+        raise ValueError("the values spread evenly over the period, so they have no mean")
+    return float(np.angle(phasor) * period / (2 * np.pi))
+
+
+def loop_figures(ref_edges, osc_crossings, fref_hz, n_ratio=32, hold_cycles=16, period_s=None):
     """Figures of the lock run, in ps, Hz and ns.
 
     The errors are taken against their mean over the last hold_cycles edges.
+    With period_s, that mean is taken modulo the oscillator period and each error
+    is folded to within half a period of it, since a nearest-crossing error near
+    half a period may fall on either side of the fold.
     settle_ns is math.inf when the last error is still outside the 2 ps band.
     """
     edges = _increasing("ref_edges", _vector("ref_edges", ref_edges, 1))
@@ -233,8 +254,12 @@ def loop_figures(ref_edges, osc_crossings, fref_hz, n_ratio=32, hold_cycles=16):
     errors = phase_errors_s(edges, crossings)
 
     # Refer the errors to the hold mean
-    mean = errors[-hold_cycles:].mean()
-    offsets = errors - mean
+    if period_s is None:
+        mean = errors[-hold_cycles:].mean()
+        offsets = errors - mean
+    else:
+        mean = circular_mean_s(errors[-hold_cycles:], period_s)
+        offsets = wrapped_s(errors, period_s, mean) - mean
 
     # Find the edge after which the error stays in the band
     outside = np.flatnonzero(np.abs(offsets) > SETTLE_BAND_S)
@@ -365,3 +390,90 @@ def worst(values, key):
         pairs.append((label, _number(f"values[{label!r}]", figure)))
     sign = 1 if key == "max" else -1
     return max(pairs, key=lambda pair: sign * pair[1])
+
+
+# Closed-loop figures
+
+def cycle_slips(errors_s, period_s):
+    """Count the edges where the phase error jumps by more than half an oscillator period.
+
+    A nearest-crossing error wraps from +T/2 to -T/2 when the loop slips a whole
+    cycle, so each wrap is one slip, whichever its direction.
+    """
+    errors = _vector("errors_s", errors_s, 2)
+    period = _positive("period_s", period_s)
+    return int(np.count_nonzero(np.abs(np.diff(errors)) > period / 2))
+
+
+def step_error_pct(measured_s, modelled_s, start_error_s):
+    """Largest difference between two trajectories of the phase error, as a share of the start error."""
+    measured = _vector("measured_s", measured_s, 2)
+    modelled = _vector("modelled_s", modelled_s, 2)
+    if measured.size != modelled.size:
+        raise ValueError(f"modelled_s: {modelled.size} edges against {measured.size} measured")
+    start = abs(_number("start_error_s", start_error_s))
+    if start == 0:
+        raise ValueError("start_error_s: zero, so no share of it can be given")
+    return float(np.max(np.abs(measured - modelled)) / start * 100)
+
+
+def remaining_error_s(errors_s, final_s, hold_cycles=16):
+    """Largest distance from the final lock point over the last hold_cycles edges."""
+    errors = _vector("errors_s", errors_s, 1)
+    final = _number("final_s", final_s)
+    if not isinstance(hold_cycles, (int, np.integer)) or not 1 <= hold_cycles <= errors.size:
+        raise ValueError(f"hold_cycles: expected a whole number from 1 to {errors.size}, got {hold_cycles!r}")
+    return float(np.max(np.abs(errors[-int(hold_cycles):] - final)))
+
+
+def cycles_to_settle(errors_s, final_s, band_s):
+    """Edges needed before the error stays within band_s of the final point (0 when it always does).
+
+    None when the last edge is still outside the band.
+    """
+    errors = _vector("errors_s", errors_s, 1)
+    final = _number("final_s", final_s)
+    band = _positive("band_s", band_s)
+    outside = np.flatnonzero(np.abs(errors - final) > band)
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def phase_modulation_s(crossings_s, f_mod_hz, t0, t1):
+    """Peak time modulation at f_mod of a train of zero crossings over whole periods from t0.
+
+    The crossings' departure from a straight line (a fixed frequency) is fitted with a
+    quadratic for the slow drift and a sine and cosine at f_mod, together by least
+    squares, so a drifting frequency does not leak into the tone.
+    """
+    crossings = _increasing("crossings_s", _vector("crossings_s", crossings_s, 3))
+    f_mod = _positive("f_mod_hz", f_mod_hz)
+    start, stop = _window(crossings, t0, t1)
+    periods = math.floor((stop - start) * f_mod + 1e-6)
+    if periods < 2:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}] s is shorter than two periods of {f_mod:.6g} Hz")
+    stop = start + periods / f_mod
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 8 * periods:
+        raise ValueError(f"{inside.size} crossings over {periods} periods of {f_mod:.6g} Hz, at least 8 a period needed")
+
+    # Fit index against time, so each crossing's phase carries the modulation
+    count = np.arange(inside.size, dtype=float)
+    x = (inside - inside.mean()) / (stop - start)
+    phase = 2 * math.pi * f_mod * (inside - start)
+    basis = np.column_stack([np.ones_like(x), x, x * x, np.cos(phase), np.sin(phase)])
+    weights, _, rank, _ = np.linalg.lstsq(basis, count, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the crossings do not span the fit")
+
+    # Turn cycles of the carrier into time with its mean period
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    return float(math.hypot(weights[3], weights[4]) * period)
+
+
+def modulation_spur_dbc(peak_rad):
+    """Sideband of a small sinusoidal phase modulation of peak_rad: 20 log10(peak / 2)."""
+    return 20 * math.log10(_positive("peak_rad", peak_rad) / 2)

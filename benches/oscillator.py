@@ -2,14 +2,13 @@
 
 import os
 import re
-import subprocess
-
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -175,18 +174,6 @@ def frequency_and_amplitude(time, signal, start):
     return frequency, amplitude
 
 
-def run_ngspice(deck_path, workdir):
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(deck_path + ".log", "w") as handle:
-        handle.write(log)
-    failed = result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M)
-    if failed or "simulation interrupted" in log or "Timestep too small" in log:
-        raise RuntimeError("ngspice failed on %s (exit %d), see %s.log"
-                           % (deck_path, result.returncode, deck_path))
-
-
 def measure_frequency(header, netlist, workdir, band, vctrl_values, loads=True):
     """Run the oscillator once per control voltage.
 
@@ -200,23 +187,16 @@ def measure_frequency(header, netlist, workdir, band, vctrl_values, loads=True):
     result["frequency"] and result["amplitude"]. Raises RuntimeError when
     ngspice fails or the tank gives too few crossings.
     """
-    os.makedirs(workdir, exist_ok=True)
-    spiceinit = os.path.join(workdir, ".spiceinit")
-    if not os.environ.get("SPICE_USERINIT_DIR") and not os.path.exists(spiceinit):
-        write_spiceinit(spiceinit)
     frequencies, amplitudes = [], []
     for vctrl in vctrl_values:
         name = "osc_b%02d_v%04d" % (band, int(round(vctrl * 1000)))
         deck, settle = oscillator_deck(os.path.abspath(header), os.path.abspath(netlist),
                                        band, vctrl, loads)
         deck = deck.replace("wrdata tank.txt", "wrdata %s.txt" % name)
-        deck_path = os.path.join(workdir, name + ".sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck)
-        run_ngspice(deck_path, workdir)
+        spice.run(deck, workdir, name)
         data_path = os.path.join(workdir, name + ".txt")
         if not os.path.exists(data_path):
-            raise RuntimeError("ngspice wrote no data for %s" % deck_path)
+            raise RuntimeError("ngspice wrote no data for %s" % name)
         data = np.loadtxt(data_path)
         if data.ndim != 2 or len(data) < 10:
             raise RuntimeError("no usable waveform in %s" % data_path)
@@ -231,12 +211,3 @@ def kv_hz_per_v(header, netlist, workdir, band, vctrl, delta=0.05, loads=True):
     frequencies, _ = measure_frequency(header, netlist, workdir, band,
                                        [vctrl - delta, vctrl + delta], loads)
     return (frequencies[1] - frequencies[0]) / (2 * delta)
-
-
-def write_spiceinit(path):
-    """Copy the kit's .spiceinit with one thread, for runs outside signoff."""
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                       "ngspice", ".spiceinit")
-    text = open(kit).read().replace("$PDK_ROOT/$PDK", "$PDK_ROOT/ihp-sg13g2")
-    with open(path, "w") as handle:
-        handle.write(text + "set num_threads=1\n")

@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 COLUMNS = ["time_ns", "error_ps"]
+MODEL_COLUMN = "model_ps"
 BAND_PS = 2.0
 HOLD_CYCLES = 16
 
@@ -23,14 +24,15 @@ def read_lock_table(path):
         raise ValueError(f"{path}: no such file")
     with path.open(newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or [cell.strip() for cell in rows[0]] != COLUMNS:
-        raise ValueError(f"{path}: the first line must be {','.join(COLUMNS)}")
+    names = [cell.strip() for cell in rows[0]] if rows else []
+    if names not in (COLUMNS, COLUMNS + [MODEL_COLUMN]):
+        raise ValueError(f"{path}: the first line must be {','.join(COLUMNS)}, optionally with ,{MODEL_COLUMN}")
 
     # Parse the edges
     values = []
     for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(row)} fields, {len(COLUMNS)} expected")
+        if len(row) != len(names):
+            raise ValueError(f"{path}:{number}: {len(row)} fields, {len(names)} expected")
         try:
             values.append([float(cell) for cell in row])
         except ValueError:
@@ -42,7 +44,7 @@ def read_lock_table(path):
         raise ValueError(f"{path}: NaN or infinite value")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: time_ns does not increase")
-    return table[:, 0], table[:, 1]
+    return table[:, 0], table[:, 1], (table[:, 2] if len(names) > 2 else None)
 
 
 def main(argv=None):
@@ -55,7 +57,7 @@ def main(argv=None):
 
     print(f"plot_lock: reading {args.table}")
     try:
-        time, error = read_lock_table(args.table)
+        time, error, model = read_lock_table(args.table)
     except ValueError as problem:
         print(f"plot_lock: {problem}", file=sys.stderr)
         return 1
@@ -68,7 +70,9 @@ def main(argv=None):
     axes.axhspan(mean - BAND_PS, mean + BAND_PS, color="tab:green", alpha=0.2,
                  label=f"hold mean ±{BAND_PS:g} ps")
     axes.axhline(mean, color="tab:green", linewidth=0.8)
-    axes.plot(time, error, color="tab:blue", marker=".", linewidth=1.0, label="phase error")
+    axes.plot(time, error, color="tab:blue", marker=".", linewidth=1.0, label="phase error (transistors)")
+    if model is not None:
+        axes.plot(time, model, color="tab:orange", linewidth=1.0, label="phase-domain model")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase error (ps)")
     axes.grid(True, alpha=0.3)

@@ -393,3 +393,186 @@ def test_plot_lock_draws_a_640_by_400_png(tmp_path):
     assert plot_lock.main([str(table), str(image)]) != 0
     write_text(table, "time,error\n0.0,25.0\n")
     assert plot_lock.main([str(table), str(image)]) != 0
+
+
+# Cycle slips
+
+def test_cycle_slips_count_wraps_either_way():
+    period = 1 / F_OSC
+    steady = [10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12]
+    assert measure.cycle_slips(steady, period) == 0
+
+    # Slip late then early, one wrap each
+    wraps = [40e-12, 55e-12, 61e-12, -62e-12, -50e-12, -61e-12, 62e-12, 50e-12]
+    assert measure.cycle_slips(wraps, period) == 2
+    assert measure.cycle_slips(wraps[::-1], period) == 2
+
+    # A fast but real move of 60 ps is no slip
+    assert measure.cycle_slips([30e-12, -30e-12], period) == 0
+
+
+def test_cycle_slips_reject_bad_input():
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.cycle_slips([1e-12], 1 / F_OSC)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.cycle_slips([1e-12, math.nan], 1 / F_OSC)
+    with pytest.raises(ValueError, match="positive"):
+        measure.cycle_slips([1e-12, 2e-12], -1 / F_OSC)
+
+
+# Step comparison
+
+def decaying_step(start, cycles, ratio):
+    return start * ratio ** np.arange(cycles)
+
+
+def test_step_error_is_the_largest_difference_of_the_start():
+    measured = decaying_step(25e-12, 40, 0.8)
+    modelled = decaying_step(25e-12, 40, 0.7)
+    expected = np.max(np.abs(measured - modelled)) / 25e-12 * 100
+    assert measure.step_error_pct(measured, modelled, 25e-12) == pytest.approx(expected)
+    assert measure.step_error_pct(modelled, measured, -25e-12) == pytest.approx(expected)
+
+    # A model of the wrong sign is off by twice the step at the first edge
+    assert measure.step_error_pct(measured, -measured, 25e-12) == pytest.approx(200)
+
+
+def test_step_error_finds_the_peak_at_either_end():
+    base = np.zeros(30)
+    early, late = base.copy(), base.copy()
+    early[0], early[-1] = 5e-12, 1e-12
+    late[0], late[-1] = 1e-12, 5e-12
+    assert measure.step_error_pct(early, base, 25e-12) == pytest.approx(20)
+    assert measure.step_error_pct(late, base, 25e-12) == pytest.approx(20)
+
+
+def test_step_error_rejects_garbled_input():
+    with pytest.raises(ValueError, match="edges against"):
+        measure.step_error_pct(np.zeros(20), np.zeros(19), 25e-12)
+    with pytest.raises(ValueError, match="zero"):
+        measure.step_error_pct(np.zeros(20), np.zeros(20), 0)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.step_error_pct([1e-12, math.nan], [0, 0], 25e-12)
+    with pytest.raises(ValueError, match="missing"):
+        measure.step_error_pct(None, [0, 0], 25e-12)
+
+
+# Remaining error and settling
+
+def test_remaining_error_against_the_final_point():
+    tail = 3e-12 + decaying_step(-4e-12, 80, 0.98)
+    expected = np.max(np.abs(tail[-16:] - 3e-12))
+    assert measure.remaining_error_s(tail, 3e-12, 16) == pytest.approx(expected)
+    assert expected > 1e-12
+
+    # The hold mean hides a slow tail that the final point shows
+    assert np.ptp(tail[-16:]) < expected / 2
+
+    # Pick the largest in either order
+    assert measure.remaining_error_s(tail[::-1], 3e-12, 80) == pytest.approx(4e-12)
+    with pytest.raises(ValueError, match="hold_cycles"):
+        measure.remaining_error_s(tail, 3e-12, 81)
+
+
+def test_cycles_to_settle_counts_the_last_edge_outside():
+    errors = np.array([25, 10, -3, 1.5, 0.5, -0.2, 0.1]) * 1e-12
+    assert measure.cycles_to_settle(errors, 0, 1e-12) == 4
+    assert measure.cycles_to_settle(errors + 2e-12, 2e-12, 1e-12) == 4
+    assert measure.cycles_to_settle(errors, 0, 2e-12) == 3
+    assert measure.cycles_to_settle(errors[:4], 0, 1e-12) is None
+    assert measure.cycles_to_settle(np.zeros(5), 0, 1e-12) == 0
+    with pytest.raises(ValueError, match="positive"):
+        measure.cycles_to_settle(errors, 0, 0)
+
+
+# Closed-loop spur from the crossings
+
+def modulated_crossings(peak_rad, stop=70e-9, drift_hz_per_s=0.0, phase=0.3):
+    """Rising zero crossings of sin(2 pi f0 t + peak sin(2 pi fref t + phase)) on a fine grid."""
+    time = np.arange(0, stop, 0.25e-12)
+    carrier = 2 * np.pi * (F_OSC * time + drift_hz_per_s * time ** 2 / 2)
+    signal = np.sin(carrier + peak_rad * np.sin(2 * np.pi * F_REF * time + phase))
+    return measure.rising_crossings(time, signal)
+
+
+def test_phase_modulation_of_a_known_tone():
+    peak = 2 * np.pi * F_OSC * 92e-15
+    crossings = modulated_crossings(peak)
+    found = measure.phase_modulation_s(crossings, F_REF, 2e-9, 66e-9)
+    assert found == pytest.approx(92e-15, rel=0.03)
+    spur = measure.modulation_spur_dbc(2 * np.pi * F_OSC * found)
+    assert spur == pytest.approx(-52.7, abs=0.3)
+
+
+def test_phase_modulation_ignores_a_drifting_frequency():
+    peak = 2 * np.pi * F_OSC * 200e-15
+    crossings = modulated_crossings(peak, drift_hz_per_s=150e3 / 64e-9)
+    assert measure.phase_modulation_s(crossings, F_REF, 2e-9, 66e-9) == pytest.approx(200e-15, rel=0.03)
+
+
+def test_phase_modulation_of_a_clean_carrier_is_small():
+    crossings = modulated_crossings(0.0)
+    assert measure.phase_modulation_s(crossings, F_REF, 2e-9, 66e-9) < 2e-15
+
+
+def test_phase_modulation_rejects_short_or_sparse_trains():
+    crossings = modulated_crossings(1e-3)
+    with pytest.raises(ValueError, match="two periods"):
+        measure.phase_modulation_s(crossings, F_REF, 2e-9, 8e-9)
+    with pytest.raises(ValueError, match="8 a period"):
+        measure.phase_modulation_s(crossings[::8], F_REF, 2e-9, 66e-9)
+    with pytest.raises(ValueError, match="outside"):
+        measure.phase_modulation_s(crossings, F_REF, 2e-9, 90e-9)
+
+
+def test_modulation_spur_of_known_numbers():
+    assert measure.modulation_spur_dbc(0.02) == pytest.approx(-40.0)
+    assert measure.modulation_spur_dbc(2e-3) == pytest.approx(-60.0)
+    with pytest.raises(ValueError):
+        measure.modulation_spur_dbc(0)
+
+
+def test_plot_lock_draws_the_model_beside_the_run(tmp_path):
+    import plot_lock
+
+    rows = ["time_ns,error_ps,model_ps"] + [f"{4 * k:.1f},{25 * 0.8 ** k:.4f},{25 * 0.78 ** k:.4f}" for k in range(40)]
+    table = write_text(tmp_path / "lock.csv", "\n".join(rows) + "\n")
+    time, error, model = plot_lock.read_lock_table(table)
+    assert model[1] == pytest.approx(25 * 0.78)
+    assert plot_lock.main([str(table), str(tmp_path / "lock.png")]) == 0
+
+    # Refuse a row that lacks the model's value
+    write_text(table, "\n".join(rows[:20] + ["80.0,0.1"] + rows[21:]) + "\n")
+    assert plot_lock.main([str(table), str(tmp_path / "lock.png")]) != 0
+
+
+# Folding nearest-crossing errors
+
+def test_wrapped_folds_into_the_period_around_the_centre():
+    period = 1 / F_OSC
+    folded = measure.wrapped_s([60e-12, -60e-12, 70e-12, 0.0], period, -24e-12)
+    assert folded == pytest.approx([-65e-12, -60e-12, -55e-12, 0.0])
+    assert measure.wrapped_s([63e-12], period)[0] == pytest.approx(-62e-12)
+
+
+def test_circular_mean_across_the_fold():
+    period = 1 / F_OSC
+    assert abs(measure.circular_mean_s([61e-12, -61e-12, 62e-12, -62e-12], period)) == pytest.approx(62.5e-12)
+    assert measure.circular_mean_s([-20e-12, -28e-12], period) == pytest.approx(-24e-12, abs=0.2e-12)
+    with pytest.raises(ValueError, match="no mean"):
+        measure.circular_mean_s([0.0, period / 2], period)
+
+
+def test_loop_figures_fold_a_start_past_half_a_period():
+    period = 1 / F_OSC
+    edges = 50e-9 + np.arange(40) * T_REF
+    errors = -24e-12 - 36e-12 * 0.5 ** np.arange(40)
+
+    # The first edge's nearest crossing is on the far side of the fold
+    errors[0] = -24e-12 - 40e-12 + period
+    crossings = np.sort(np.concatenate([edges + errors + k * period for k in (-2, -1, 0, 1, 2)]))
+    plain = measure.loop_figures(edges, crossings, F_REF, 32, 16)
+    folded = measure.loop_figures(edges, crossings, F_REF, 32, 16, period_s=period)
+    assert folded["start_error_ps"] == pytest.approx(40, abs=0.01)
+    assert plain["start_error_ps"] == pytest.approx(125 - 40, abs=0.01)
+    assert folded["mean_error_ps"] == pytest.approx(-24, abs=0.01)

@@ -1,0 +1,368 @@
+# Lock bench tests
+
+import math
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import loop  # noqa: E402
+
+F_OSC = 8.0e9
+T_OSC = 1 / F_OSC
+
+
+# Detector zero from the run's held samples
+
+def held_run(zero, cycles=30):
+    """Held samples that fall through zero at a phase error of zero, each held during its pulse."""
+    edges = 50e-9 + np.arange(cycles) * 4e-9
+    errors = zero - 27e-12 * 0.85 ** np.arange(cycles)
+    time = np.arange(49e-9, edges[-1] + 2e-9, 5e-12)
+    held = np.zeros_like(time)
+    for edge, error in zip(edges, errors):
+        held[(time >= edge + 0.3e-9) & (time < edge + 1.2e-9)] = 0.3 * np.sin(2 * np.pi * F_OSC * (zero - error))
+    return time, held, edges, errors
+
+
+@pytest.mark.parametrize("zero", [-25e-12, 3e-12, 40e-12])
+def test_held_zero_of_a_known_detector(zero):
+    time, held, edges, errors = held_run(zero)
+    assert loop.held_zero(time, held, edges, errors, 0.7e-9, 0.4e-9) == pytest.approx(zero, abs=0.1e-12)
+
+
+def test_held_zero_counts_the_pedestal():
+    # A pedestal of a tenth of the swing moves the zero by asin(0.1) of the period, later
+    time, held, edges, errors = held_run(-25e-12)
+    shifted = loop.held_zero(time, held + 0.03, edges, errors, 0.7e-9, 0.4e-9)
+    assert shifted - (-25e-12) == pytest.approx(math.asin(0.1) / (2 * np.pi * F_OSC), abs=0.1e-12)
+
+
+def test_held_zero_needs_samples_in_the_pulse():
+    time, held, edges, errors = held_run(-25e-12)
+    with pytest.raises(loop.RunFailed, match="no samples"):
+        loop.held_zero(time, held, edges, errors, 0.7e-9, 1e-12)
+
+
+# Start of the lock run from the probe
+
+def relaxing_probe(tau=14e-9, share=0.96, kv=440e6, delay=20e-12):
+    """A probe whose split decays with tau and whose tank runs at 8 GHz at its own vctrl."""
+    time = np.arange(0, 60e-9, 5e-12)
+    split = loop.PROBE_SPLIT * np.exp(-time / tau)
+    vctrl = 0.6
+    control = vctrl - share * loop.PROBE_SPLIT + share * split
+    crossings = np.arange(1, 480) * T_OSC + 3e-12
+    return {"edge_delay": delay, "time": time, "control": control,
+            "split": split, "share": share, "crossings": crossings, "kv": kv}
+
+
+def test_lock_start_meets_its_targets_at_the_first_edge():
+    probed = relaxing_probe()
+    vlock, offset = 0.61, -1.2e-3
+    vctrl0, c10, source, edge = loop.lock_start(probed, vlock, offset, -37e-12)
+    assert source == pytest.approx(edge - probed["edge_delay"])
+    assert edge < loop.QUIET - 0.1e-9
+
+    # Relax the lock run's own start as the probe's filter does
+    tau, share = 14e-9, probed["share"]
+    split0 = vctrl0 - c10
+    mean = vctrl0 - share * split0
+    split = split0 * math.exp(-edge / tau)
+    assert mean + share * split == pytest.approx(vlock, abs=20e-6)
+    assert -split == pytest.approx(offset, rel=0.02)
+
+    # A C1 offset of the other sign starts the split the other way
+    other_vctrl, other_c1, _, _ = loop.lock_start(probed, vlock, -offset, -37e-12)
+    assert (other_c1 - other_vctrl) * (c10 - vctrl0) < 0
+
+
+def test_lock_start_places_the_edge_ahead_of_the_zero():
+    probed = relaxing_probe(kv=1e-3)
+    vctrl0, c10, source, edge = loop.lock_start(probed, 0.6 - 0.96 * loop.PROBE_SPLIT, 0.0, -37e-12)
+
+    # With no shift the crossings stay put, so the error at the edge is the one asked for
+    crossings = probed["crossings"]
+    nearest = crossings[np.abs(crossings - edge).argmin()]
+    assert nearest - edge == pytest.approx(-37e-12, abs=0.05e-12)
+
+    # A late start is placed as exactly
+    _, _, _, late = loop.lock_start(probed, 0.6 - 0.96 * loop.PROBE_SPLIT, 0.0, 20e-12)
+    nearest = crossings[np.abs(crossings - late).argmin()]
+    assert nearest - late == pytest.approx(20e-12, abs=0.05e-12)
+
+
+def test_lock_start_moves_the_crossings_earlier_for_a_higher_vctrl():
+    probed = relaxing_probe()
+    _, _, _, low = loop.lock_start(probed, 0.58, 0.0, -37e-12)
+    _, _, _, high = loop.lock_start(probed, 0.585, 0.0, -37e-12)
+
+    # 5 mV at 440 MHz/V over about 50 ns moves the crossings by 2.2 MHz x 50 ns x 125 ps
+    shift = (low - high) % T_OSC
+    assert shift == pytest.approx(0.005 * 440e6 * 50e-9 * T_OSC, rel=0.15)
+
+
+# Plan from a model
+
+def fake_stepping(fast=0.7, slow=0.985, slow_per_volt=4e-9, slow_bias=1.5e-12, cancel=-1.5e-12 / 4e-9):
+    """A model whose slow mode grows with the C1 offset, and which names the offset that cancels it."""
+
+    class Loop:
+        def __init__(self, params, band, vctrl, vc1=None, phase_rad=0.0, trim=4, grid_s=4e-9):
+            self.start = phase_rad / (2 * math.pi * F_OSC)
+            self.offset = (vctrl if vc1 is None else vc1) - vctrl
+            self.lock = 0.0
+            self.edges = []
+
+        def anchor(self, vctrl_v, phase_rad):
+            self.lock = phase_rad / (2 * math.pi * F_OSC)
+
+        def advance(self, until_s, reference_edges):
+            step = self.start - self.lock
+            tail = slow_bias + slow_per_volt * self.offset
+            for k, edge in enumerate(reference_edges):
+                error = self.lock + (step - tail) * fast ** k + tail * slow ** k
+                self.edges.append((edge, error))
+            return []
+
+    def slow_mode_vc1(params, start_error_s, vctrl, anchor=None):
+        return vctrl + cancel
+
+    return types.SimpleNamespace(Loop=Loop, slow_mode_vc1=slow_mode_vc1)
+
+
+def test_plan_counts_the_cycles_with_and_without_the_offset():
+    offset, needed, plain = loop.plan(fake_stepping(), {}, 9, 0.6, -19e-12, 5e-12)
+    assert offset == pytest.approx(-1.5e-12 / 4e-9)
+
+    # The fast pole alone needs ln(1 ps / 24 ps) / ln 0.7 edges; the plain step waits for the slow one
+    assert needed == math.ceil(math.log(1e-12 / 24e-12) / math.log(0.7))
+    assert plain == math.ceil(math.log(1e-12 / 1.5e-12) / math.log(0.985))
+    assert plain > 2 * needed
+
+    # An offset of the wrong sign doubles the tail
+    _, wrong, _ = loop.plan(fake_stepping(cancel=1.5e-12 / 4e-9), {}, 9, 0.6, -19e-12, 5e-12)
+    assert wrong == math.ceil(math.log(1e-12 / 3e-12) / math.log(0.985))
+
+
+def test_plan_wraps_the_start_to_the_nearest_cycle():
+    seen = []
+    stepping = fake_stepping()
+    stepping.slow_mode_vc1 = lambda params, start, vctrl, anchor=None: seen.append(start) or vctrl
+    loop.plan(stepping, {}, 9, 0.6, -19e-12 + T_OSC, 5e-12)
+    assert seen[0] == pytest.approx(-19e-12)
+
+
+def test_plan_fails_when_the_model_never_settles():
+    with pytest.raises(loop.RunFailed, match="does not settle"):
+        loop.plan(fake_stepping(fast=-1.0), {}, 9, 0.6, -19e-12, 5e-12)
+
+
+def test_step_parameters_fill_only_what_the_step_ignores():
+    measured = {name: 1.0 for name in loop.NEEDS}
+    filled = loop.step_parameters(measured)
+    assert {name: filled[name] for name in loop.NEEDS} == measured
+    assert filled["window_low_v"] < 0 < filled["window_high_v"]
+    del measured["kd_a_per_rad"]
+    with pytest.raises(loop.RunFailed, match="kd_a_per_rad"):
+        loop.step_parameters(measured)
+
+
+def test_model_errors_count_every_edge():
+    errors = loop.model_errors(fake_stepping(), {}, 9, 0.6, 0.6, 10e-12, 0.6, 2e-12, 40)
+    assert errors.size == 40
+    assert errors[0] == pytest.approx(10e-12)
+    assert errors[-1] == pytest.approx(2e-12 + 1.5e-12 * 0.985 ** 39, abs=1e-15)
+
+
+# Run cost from the log
+
+def test_cost_reads_the_log_and_rejects_a_garbled_one():
+    log = "Transient analysis time = 1187.25\n...\nNo. of Data Rows : 123200\n"
+    assert loop.cost(log) == (1187.25, 123200)
+    with pytest.raises(loop.RunFailed, match="no analysis time"):
+        loop.cost("No. of Data Rows : 12\n")
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(sys, "argv", ["loop.py"])
+    with pytest.raises(SystemExit) as stop:
+        loop.main()
+    assert stop.value.code == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# Comparison with the run
+
+def printed(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("loop"))}
+
+
+def compare_run(capsys, errors, settled=True, slips=0, **fake):
+    loop.compare(fake_stepping(**fake), {}, 9, np.asarray(errors), 0.6, 0.6, 0.6, 0.0, settled, slips)
+    return printed(capsys.readouterr().out)
+
+
+def test_compare_gives_the_agreement_over_the_whole_settled_run(capsys):
+    model = fake_stepping(slow_bias=0.0)
+    cycles = 48
+    model_errors = loop.model_errors(model, {}, 9, 0.6, 0.6, -30e-12, 0.6, 0.0, cycles)
+
+    # A run that ends 3 ps off the model is 10% of a 30 ps step, wherever it happens
+    late = model_errors.copy()
+    late[-1] += 3e-12
+    assert compare_run(capsys, late, slow_bias=0.0)["step_error_pct"] == pytest.approx(10, rel=1e-3)
+    early = model_errors.copy()
+    early[1] -= 3e-12
+    assert compare_run(capsys, early, slow_bias=0.0)["step_error_pct"] == pytest.approx(10, rel=1e-3)
+
+    # The split form looks at the first cycles only
+    figures = compare_run(capsys, late, settled=False, slow_bias=0.0)
+    assert figures["step_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_compare_shows_the_plain_step_tail(capsys):
+    errors = loop.model_errors(fake_stepping(), {}, 9, 0.6, 0.6, -30e-12, 0.6, 0.0, 60)
+    figures = compare_run(capsys, errors)
+    tail = 1.5e-12 * 0.985 ** np.arange(44, 60)
+    assert figures["model_plain_remaining_error_ps"] == pytest.approx(tail.max() * 1e12, rel=0.01)
+    assert figures["model_remaining_error_ps"] == pytest.approx(tail.max() * 1e12, rel=0.01)
+
+    # The tail's slope over the hold window is the frequency error
+    slope = np.polyfit(np.arange(16) * 4e-9, tail, 1)[0]
+    assert figures["model_plain_frequency_error_hz"] == pytest.approx(abs(slope) * F_OSC, rel=0.01)
+
+
+def test_compare_gives_no_agreement_for_a_run_that_slipped(capsys):
+    errors = loop.model_errors(fake_stepping(), {}, 9, 0.6, 0.6, -30e-12, 0.6, 0.0, 40)
+    figures = compare_run(capsys, errors, slips=1)
+    assert "step_error_pct" not in figures
+    assert "model_remaining_error_ps" in figures
+
+
+# Lock point from the settled curve
+
+def straight_curve():
+    params = {name: 1.0 for name in loop.NEEDS}
+    params |= {"lock_band": 8, "band_step_hz": 80e6, "curve_vctrl_v": [0.35, 0.6, 0.85],
+               "curve_hz": [7.9e9, 8.0e9, 8.1e9], "kv_low_hz_per_v": 400e6, "kv_mid_hz_per_v": 400e6,
+               "kv_high_hz_per_v": 400e6, "q_phase_rad": list(np.linspace(0, 2 * np.pi, 16, endpoint=False)),
+               "q_charge_c": list(1e-15 * np.sin(np.linspace(0, 2 * np.pi, 16, endpoint=False) - 0.3)),
+               "lock_phase_rad": 0.3, "kd_a_per_rad": 1e-6, "pulse_s": 1e-9, "delay_s": 2e-9,
+               "r_ohm": 1e4, "c1_f": 40e-12, "c2_f": 1.5e-12}
+    return loop.step_parameters(params)
+
+
+def test_lock_point_in_the_lock_band_and_its_neighbour():
+    stepping = loop.load_model()
+    kv, vlock = loop.lock_point(stepping, straight_curve(), 8)
+    assert (kv, vlock) == (pytest.approx(400e6), pytest.approx(0.6, abs=1e-6))
+
+    # One band up runs 80 MHz higher, so 8.0 GHz lies 0.2 V lower
+    _, higher = loop.lock_point(stepping, straight_curve(), 9)
+    assert higher == pytest.approx(0.4, abs=1e-6)
+
+
+def test_trace_holds_the_model_beside_the_run(tmp_path):
+    path = tmp_path / "lock.csv"
+    loop.write_trace(path, [50e-9, 54e-9], [-20e-12, -15e-12], np.array([-20e-12, -14e-12]))
+    assert path.read_text().splitlines() == ["time_ns,error_ps,model_ps", "50.0000,-20.0000,-20.0000",
+                                             "54.0000,-15.0000,-14.0000"]
+    loop.write_trace(path, [50e-9], [-20e-12])
+    assert path.read_text().splitlines() == ["time_ns,error_ps", "50.0000,-20.0000"]
+
+
+# Probe of the whole deck
+
+def write_probe(folder, frequency, kv=440e6, tau=18e-9, zero=-21e-12):
+    """A probe record whose tank follows vctrl with gain kv, a relaxing filter split and a held sample."""
+    time = np.arange(0, loop.QUIET + loop.PROBE_CYCLES * loop.TREF + 0.2e-9, 2.5e-12)
+    split = loop.PROBE_SPLIT * np.exp(-time / tau)
+    control = 0.58 + 0.95 * split
+
+    # Reference edges 20 ps after each period starts, rising over 30 ps
+    edge = loop.QUIET + 20e-12
+    since = (time - edge + loop.TREF / 2) % loop.TREF - loop.TREF / 2
+    reference = np.where((time > edge - loop.TREF / 2) & (since < 1e-9), np.clip(since / 30e-12 + 0.5, 0, 1), 0.0)
+    at_edge = float(np.interp(edge, time, control))
+    rate = frequency + kv * (control - at_edge)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.diff(time) * (rate[1:] + rate[:-1]) / 2)))
+    tank = 0.6 * np.sin(phase)
+
+    # Hold a sample that falls through zero where the tank crosses at the edge plus zero
+    held = 0.3 * np.sin(phase)
+    edges = edge + np.arange(loop.PROBE_CYCLES + 1) * loop.TREF
+    errors = loop.measure.phase_errors_s(edges, loop.measure.rising_crossings(time, tank))
+    for start, error in zip(edges, errors):
+        held[(time >= start + 0.3e-9) & (time < start + loop.TREF)] = 0.3 * np.sin(2 * np.pi * 8e9 * (zero - error))
+    columns = {"v(xpll.tank_p)": 0.9 + tank / 2, "v(xpll.tank_n)": 0.9 - tank / 2, "v(ref_in)": 1.2 * reference,
+               "v(xpll.vctrl)": control, "v(xpll.xfilt.nz)": control - split,
+               "v(xpll.hold_p)": 0.3 + held / 2, "v(xpll.hold_n)": 0.3 - held / 2, "v(vdd)": np.full_like(time, 1.2)}
+    names = ["time"] + loop.PROBED
+    table = np.column_stack([time] + [columns[name] for name in loop.PROBED])
+    np.savetxt(folder / "probe.data", table, fmt="%.12e", header=" ".join(names), comments="")
+    return edge, at_edge
+
+
+def test_probe_reads_the_preset_zero_and_split(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "run", lambda text, folder, name: "")
+    edge, at_edge = write_probe(tmp_path, 7.99e9)
+    probed = loop.probe("header", "cells", tmp_path, 9, 0.58, 440e6, 0.7e-9, 0.4e-9)
+
+    # 10 MHz low at the first edge's vctrl asks for 10 MHz / Kv more
+    assert probed["corrected"] == pytest.approx(at_edge + 10e6 / 440e6, abs=0.05e-3)
+    assert probed["sampling_hz"] == pytest.approx(7.99e9, rel=5e-6)
+    assert probed["edge_delay"] == pytest.approx(20e-12, abs=1e-12)
+    assert probed["share"] == pytest.approx(0.95, rel=1e-6)
+    assert probed["zero"] == pytest.approx(-21e-12, abs=0.2e-12)
+
+    # A gain read twice too high halves the correction
+    doubled = loop.probe("header", "cells", tmp_path, 9, 0.58, 880e6, 0.7e-9, 0.4e-9)
+    assert doubled["corrected"] - at_edge == pytest.approx((probed["corrected"] - at_edge) / 2, rel=0.05)
+
+
+def test_probe_fails_on_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "run", lambda text, folder, name: "")
+    with pytest.raises(ValueError, match="no such file"):
+        loop.probe("header", "cells", tmp_path, 9, 0.58, 440e6, 0.7e-9, 0.4e-9)
+
+
+# Oscillator drift before and during the run
+
+def test_fit_drift_of_a_known_settling():
+    times = np.arange(16e-9, 50e-9, 4e-9)
+    frequencies = 8.0e9 + 7.8e6 * np.exp(-times / 27e-9)
+    amplitude, tau = loop.fit_drift(times, frequencies)
+    assert amplitude == pytest.approx(7.8e6, rel=0.02)
+    assert tau == pytest.approx(27e-9, rel=0.02)
+
+    # A rising frequency gives a negative amplitude
+    amplitude, _ = loop.fit_drift(times, 8.0e9 - 3e6 * np.exp(-times / 40e-9))
+    assert amplitude == pytest.approx(-3e6, rel=0.02)
+    with pytest.raises(loop.RunFailed, match="four windows"):
+        loop.fit_drift(times[:3], frequencies[:3])
+
+
+def test_drift_after_is_zero_at_the_reference_time():
+    drift = loop.drift_after((7.8e6, 27e-9), 50e-9, 200e-9)
+    assert drift(150e-9) == pytest.approx(0.0, abs=1e-6)
+    assert drift(0.0) == pytest.approx(7.8e6 * (math.exp(-50 / 27) - math.exp(-200 / 27)))
+
+
+def test_model_errors_follow_a_drift_with_the_detector_silent():
+    params = straight_curve()
+    params["q_charge_c"] = list(np.asarray(params["q_charge_c"]) * 1e-9)
+    stepping = loop.load_model()
+    steady = loop.model_errors(stepping, params, 8, 0.6, 0.6, 0.0, 0.6, 0.0, 10)
+    assert np.ptp(steady) < 1e-16
+
+    # 1 MHz fast moves each crossing earlier by 1 MHz x 4 ns x 125 ps a cycle
+    fast = loop.model_errors(stepping, params, 8, 0.6, 0.6, 0.0, 0.6, 0.0, 10, drift=lambda since: 1e6)
+    assert np.diff(fast) == pytest.approx(np.full(9, -1e6 * 4e-9 / 8e9), rel=1e-3)
