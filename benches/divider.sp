@@ -60,9 +60,15 @@ ib6 vdd ib6 50u
 xs1 sinp sinn s1p s1n rf4 0 ib5 cml_div2 itail=3m
 xs2 s1p s1n s2p s2n rf5 0 ib6 cml_div2 itail=2m
 
-* Break the symmetric start, which a noiseless run would otherwise hold
-.ic v(d1p)={vdd} v(d1n)={vdd-0.6} v(d2p)={vdd} v(d2n)={vdd-0.6} v(d3p)={vdd} v(d3n)={vdd-0.6}
-.ic v(s1p)={vdd} v(s1n)={vdd-0.6} v(s2p)={vdd} v(s2n)={vdd-0.6}
+* Kick each stage once to break the symmetric start
+* A noiseless run would otherwise hold the balanced state. A short differential
+* current pulse is used in place of .ic, which stops the operating point converging
+* at fast devices with wcs passives.
+ikick1 d1n d1p pulse(0 1m 0 20p 20p 40p 1)
+ikick2 d2n d2p pulse(0 1m 0 20p 20p 40p 1)
+ikick3 d3n d3p pulse(0 1m 0 20p 20p 40p 1)
+ikick4 s1n s1p pulse(0 1m 0 20p 20p 40p 1)
+ikick5 s2n s2p pulse(0 1m 0 20p 20p 40p 1)
 
 .tran 2.5p 44n 0 2.5p
 

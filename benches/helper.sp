@@ -3,6 +3,10 @@
 .include ../circuits/fll_pump.spice
 .include ../circuits/loop_filter.spice
 
+* Add a 1 TOhm shunt on every node because the operating point fails to
+* converge at slow devices and -40 C without it.
+.options rshunt=1e12
+
 * one detector, pump and filter
 .subckt channel ref_source div_source enable_source clear_source pump_out vctrl busy vmid preset vdd vss ib
 rref ref_source ref 50

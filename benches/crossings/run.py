@@ -50,6 +50,9 @@ def kicked_divider(text):
     The .ic line keeps the transient's operating point from converging at fast_wcs,
     while the same deck without it converges.
     """
+    # Leave a deck that already starts by kicks as it is
+    if not re.search(r"^\.ic ", text, re.M) and re.search(r"^ikick\d", text, re.M):
+        return text
     kick = "\n".join("ikick%d d%dn d%dp pulse(0 1m 0 20p 20p 40p 1)" % (stage, stage, stage)
                      for stage in (1, 2, 3))
     text, count = re.subn(r"^\.ic .*$", kick, text, count=1, flags=re.M)
@@ -60,6 +63,8 @@ def kicked_divider(text):
 
 def shunted_helper(text):
     """Add the divider bench's 1 TOhm shunt to the helper bench, whose operating point fails at slow_cold."""
+    if re.search(r"^\.options .*rshunt", text, re.M):
+        return text
     text, count = re.subn(r"^(\.include \.\./circuits/loop_filter\.spice)$", r"\1\n.options rshunt=1e12",
                           text, flags=re.M)
     if count != 1:
