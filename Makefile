@@ -4,10 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
+MODEL_RUN := build/signoff/pll.sim.model/spec/model/typ
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: setup lock test unit signoff timing tuning-plot
+.PHONY: setup lock test unit signoff timing tuning-plot logic model noise-plot crossings
 
 setup: build/.setup
 
@@ -32,3 +33,18 @@ signoff: setup
 # CPU time of the whole-loop deck at each corner (design review DR-8)
 timing: setup
 	for corner in typ slow fast; do $(SIGNOFF) sim signoff/pll.toml loop_timing --corner $$corner; done
+
+# sequencer reset test and logic cases around the model, typical parameters
+logic: setup
+	$(PYTHON) tb/logic.py
+
+# model figures at the typical corner and the phase-noise plot
+model: setup
+	$(SIGNOFF) sim signoff/pll.toml model --corner typ
+
+noise-plot:
+	$(PYTHON) benches/plot_noise.py $(MODEL_RUN)/phase_noise.csv --out doc/plots/phase_noise_typ.png
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings/run.py

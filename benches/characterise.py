@@ -847,6 +847,14 @@ def jitter_figures(header, netlist, folder, params):
     print("characterise: jitter is an estimate from simulated sensitivities and device noise, "
           "since ngspice's devices are silent in a transient", flush=True)
     print(f"jitter_fs = {total * 1e15:.2f}")
+
+    # Write the output phase noise by source for the plot
+    import plot_noise
+    grid = noise_model.log_grid(1e3, 1e9, 40)
+    output = noise_model.output_phase_noise(params | {"pushing_hz_per_v": pushing}, sources, grid)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    plot_noise.write_table(Path(folder).parent / "phase_noise.csv", grid, output,
+                           f"signoff bench model, corner {corner}")
     return pushing
 
 

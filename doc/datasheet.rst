@@ -4,122 +4,154 @@ babblefreeclock datasheet
 babblefreeclock is an 8.0 GHz integer-N sub-sampling PLL with its own regulator, in IHP
 SG13G2. It takes a 250 MHz reference and drives the clock-tree driver of an RF-sampling
 ADC with a differential CML clock. The core runs from 1.2 V and the regulator from 3.3 V,
-both within 5%, over -40 to 125 C.
+both within 5%, over -40 to 125 C. A sampling detector compares the oscillator itself with
+the reference, so in lock the divider is out of the loop. A frequency-locked helper with a
+dead zone, a band search and a sequencer bring the loop into lock from reset.
 
-This is a first cut. Every figure below comes from simulation of the schematic netlists
-with estimated wire loads, since no block is drawn yet. The phase-domain model and the
-sequencer do not exist yet, so jitter, bandwidth, peaking and cold start have no figure.
-ngspice has no periodic noise analysis, and no figure here is a random jitter.
+Every figure below comes from simulation. The analog figures come from the schematic
+netlists with estimated wire loads, since no block is drawn yet. Bandwidth, peaking,
+jitter and cold start come from the phase-domain model (``doc/model.rst``), with every
+parameter measured by the benches at the corner it is quoted for. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the jitter and phase noise
+are estimates from simulated sensitivities and device noise, not a random jitter of a
+run.
 
 Ports
 -----
 
-The analog top level (``circuits/pll.spice``) has these ports. The register interface,
-``lock`` and ``cal_fail`` belong to the sequencer, which is not built yet.
+The hard macro holds the analog top level (``circuits/pll.spice``) and the sequencer
+(``rtl/sequencer.sv``). You connect these ports.
 
 =====================  =========  ===========  ==============================================
 Port                   Direction  Domain       Function
 =====================  =========  ===========  ==============================================
 vdd33                  supply     3.3 V        regulator and bias
-vdd                    supply     1.2 V        core
+vdd                    supply     1.2 V        core and sequencer
 vss                    ground
 vdd_rf                 output     1.2 V        regulated rail, for decoupling and test only
 ref_in                 input      vdd          250 MHz reference
+rst_n                  input      vdd          asynchronous reset, active low
 clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock into 150 fF a side
-clk_reg                output     vdd          reference divided by 4 (62.5 MHz)
-cnt_clk                output     vdd          divider output divided by 4, for the band search count
-bias_en                input      vdd          starts the bandgap and the regulator
-filt_short             input      vdd          shorts the reference filter's resistor during start-up
-b0 to b3               input      vdd          band code, 0 is the lowest band
-fll_en, fll_clr        input      vdd          helper pump enable, busy-flag clear
-sspd_en                input      vdd          sampling detector enable
-preset                 input      vdd          ties ``vctrl`` to ``vmid``
-trim0 to trim2         input      vdd          pump gain trim, reset code 4
-rf_good                output     vdd          regulated rail up
-fll_busy               output     vdd          a helper pulse passed the dead zone since the last clear
-drift_lo, drift_hi     output     vdd          ``vctrl`` below 0.35 V or above 0.85 V
+clk_reg                output     vdd          reference divided by 4 (62.5 MHz), the register clock
+reg_addr[1:0]          input      clk_reg      register address
+reg_wdata[7:0]         input      clk_reg      register write data
+reg_we                 input      clk_reg      register write enable
+reg_rdata[7:0]         output     clk_reg      register read data
+lock                   output     clk_reg      loop locked
+cal_fail               output     clk_reg      calibration failed
 =====================  =========  ===========  ==============================================
+
+Between the analog top level and the sequencer run ``bias_en``, ``filt_short``, the band
+code, ``fll_en``, ``fll_clr``, ``sspd_en``, ``preset`` and the trim code one way, and
+``rf_good``, ``fll_busy``, ``drift_lo``, ``drift_hi`` and ``cnt_clk`` (the oscillator
+divided by 128) the other. They are internal to the macro.
+
+Registers
+---------
+
+=======  ========  ====  ========================================================  =====
+Address  Register  Bits  Function                                                  Reset
+=======  ========  ====  ========================================================  =====
+0        CTRL      0     band override enable                                      0
+0        CTRL      1     drift tracking enable                                     0
+1        BAND      3:0   band override code                                        8
+2        TRIM      2:0   pump-current trim                                         4
+3        STATUS    0     lock (read only)                                          0
+3        STATUS    1     loss of lock, sticky, write 1 to clear                    0
+3        STATUS    2     cal_fail (read only)                                      0
+3        STATUS    3     drift, ``vctrl`` outside the window (read only)           0
+3        STATUS    7:4   band in use (read only)                                   8
+=======  ========  ====  ========================================================  =====
+
+``doc/sequencer.rst`` gives the states, the band override and drift tracking in full.
+
+Start-up
+--------
+
+After you release ``rst_n`` the sequencer starts the bandgap and the regulator, waits for
+``rf_good`` (``vdd_rf`` above 1.10 V) and at least 128 cycles of ``clk_reg``, then searches
+the 16 bands by counting the oscillator against the reference, runs the helper until it
+falls quiet, checks that ``vctrl`` lies inside 0.35 to 0.85 V, and hands over to the
+sampling detector. ``lock`` rises after 32 cycles without a count slip.
+
+=========================  ====================  ===========================================
+Step                       Typical time          Source
+=========================  ====================  ===========================================
+``rf_good`` after bias     0.85 us               bench ``startup``, typical
+band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``
+helper, window, handover   3 to 8 us             bench ``model`` (cold start, typical)
+cold start to 5 ps         23.0 us               bench ``model``, typical
+=========================  ====================  ===========================================
+
+A reference outside the bank's reach ends in FAIL with ``cal_fail`` high. You can then
+write a band with the override, or reset the macro.
 
 Performance
 -----------
 
-Each figure names its bench and corner. The runs are ``signoff run signoff/pll.toml``
-on this revision, and for the lock run ``signoff sim signoff/pll.toml loop``. The full
-table of rows, with every corner, is written to ``build/signoff/pll/spec/table.md`` by each
-run.
+Each figure names its bench and the corner of its worst value. The corners are typical
+(tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), with the
+passives and bipolars at their matching corners. Source "model" means the phase-domain
+model with parameters measured at that corner, and "schematic" the transistor netlists
+with estimated wire loads.
 
-=====================================  ====================  ===================  ===================  ===========  =========
-Figure                                 Limit                 Typical              Worst                Where        Bench
-=====================================  ====================  ===================  ===================  ===========  =========
-Lowest band at 0.35 V                  at most 7.8 GHz       7.200 GHz (-40 C)    7.541 GHz            fast, -40 C  tuning
-Highest band at 0.85 V                 at least 8.2 GHz      8.720 GHz (125 C)    8.413 GHz            slow, 125 C  tuning
-Least overlap of neighbouring bands    at least 30%          40.9% (125 C)        37.3%                slow, 125 C  tuning
-Band step, mean                                              92.5 MHz (-40 C)                                       tuning
-Kv at mid-window, lock band                                  420 MHz/V (-40 C)    453 MHz/V            slow, 125 C  tuning
-Reference spur, trim at reset          at most -40 dBc       -84.6 dBc            -84.6 dBc            typical      spur
-Reference spur, 10 mismatch samples    at most -40 dBc                            -72.8 dBc            sample 8     spur
-Ripple rejection at 1 MHz              at least 30 dB        42.1 dB              40.6 dB              slow         ldo
-Regulated rail under load              1.14 to 1.26 V        1.200 V              1.190 V              slow         ldo
-rf_good after bias_en                                        0.27 us              0.38 us              slow         startup
-Lock start error                       at least 20 ps        32.6 ps              32.6 ps              typical      loop
-Lock hold error                        at most 2 ps          0.27 ps              0.71 ps              fast         loop
-Lock frequency error                   at most 80 kHz        63.6 kHz             144.7 kHz (open)     fast         loop
-Settling to 2 ps of the hold mean                            144 ns               144 ns               slow         loop
-=====================================  ====================  ===================  ===================  ===========  =========
+RESULTS_TABLE
 
-The spur bench drives the sampler from a differential 8 GHz sine behind 120 Ohm a side in
-place of the tank, with the detector, pump and filter as transistors and ``vctrl`` loaded
-by the bank and the window comparator, and takes Kv from the oscillator in the same run.
-The detector bench measures the pump's gm with DC sources on the pump's inputs. The
-regulator bench measures the load current through a zero-volt source between the
-regulator and its loads.
+The full table, with every corner, is written to ``build/signoff/pll/spec/table.md`` by
+each run of ``signoff run signoff/pll.toml``.
 
-Loop gain at typical
---------------------
+Loop dynamics
+-------------
 
-The loop gain is ``Kd Z(s) Kv / s`` with ``Kd = A gm tau / Tref``. The table gives the
-factors measured at typical and the loop gain they give against the plan's 1.2 uA/rad and
-300 MHz/V. Bandwidth and peaking hold from 0.5 to 1.9 times that product.
+The loop gain is ``Kd Z(s) 2 pi Kv / s exp(-s Td)``, with Kd the slope of the measured
+detector curve Q(phi) at the lock point. The loop is centred on the plan's product (Kd
+about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
+both window ends and of mid-window. The worst of the three stands.
 
-======================================  ===============  ============  =====================================
-Factor                                  Measured         Plan          Bench
-======================================  ===============  ============  =====================================
-Kv, lock band at mid-window             437 MHz/V        300 MHz/V     ``loop``, typical, band 9
-Sampled gain A                          0.285 V/rad      0.5 V/rad     ``detector``, typical
-Pump gm at trim code 4                  14.6 uS          24 uS         ``detector``, typical
-Pulse width tau                         0.399 ns         0.4 ns        ``detector``, typical
-Kd as A gm tau / Tref                   0.41 uA/rad      1.2 uA/rad    ``detector``, typical
-Kd from the pump's charge slope         1.10 uA/rad      1.2 uA/rad    ``detector``, typical
-Loop gain Kd Kv against the plan        0.50 and 1.34    0.5 to 1.9    from the two values of Kd
-======================================  ===============  ============  =====================================
+DYNAMICS_TABLE
 
-The sampled gain is the slope of a straight line fitted over plus and minus 20 ps (1 rad
-of oscillator phase), which reads about 14% below the slope at the zero of a sine.
+The slow corner's bandwidth sits closest to its limit, about 4% above 2.5 MHz at the high
+end of the window. The trim register can raise the pump's gain by up to 1.375 times.
 
-The two values of Kd disagree. The product of the factors takes the pump's gm at DC,
-while the charge slope integrates the pump's output current over a reference cycle, which
-also holds the pump's settling and switch charge. The lock run settles on the real value.
+Phase noise and jitter
+----------------------
 
-The local Kv falls toward both ends of the control window. In the bands that hold
-8.0 GHz the least local Kv at a window end is 0.38 to 0.56 of the mid-window value (bench
-``tuning``, every corner and temperature end), so a loop that locks near a window end runs
-at less than half its mid-window gain. The model that gives bandwidth and peaking over
-that spread is not built yet.
+.. image:: plots/phase_noise_typ.png
+
+The plot gives the output phase noise by source at typical, drawn by
+``benches/plot_noise.py`` from the model bench's typical run. Each source reaches the
+output through its own transfer: the oscillator's through ``1 - H``, the detector's and
+pump's through ``H / Kd``, the filter resistor's through the filter and ``(1 - H) Kv / f``,
+and the regulator's through the oscillator's pushing. The oscillator's noise comes from
+its impulse sensitivity function, measured with 24 small charge kicks in one settled
+transient, and from ``.noise`` at 16 bias points of the cycle. A Leeson estimate from the
+loaded tank's Q and power is printed beside it as a check.
+
+NOISE_TABLE
+
+The pump's share is above the plan's 40 fs, because its mirror devices have a flicker
+corner near 3 MHz. The reference clock's own noise is not part of the IP and is left out.
+The reference sharpener's jitter is not simulated.
 
 Power
 -----
 
 The regulator's output current is measured as the current of its pass devices. The
-figures are the mean over the last 16 reference cycles of the lock run at typical.
+figures are the mean over the last 16 reference cycles of the lock run.
 
-============================  ========  ========  ========  =======
-Rail                          typical   slow      fast      limit
-============================  ========  ========  ========  =======
-vdd (core)                    0.89 mW   0.73 mW   1.08 mW
-vdd_rf (regulator output)     22.30 mW  19.31 mW  25.42 mW
-core plus regulator output    23.18 mW  20.04 mW  26.50 mW  45 mW at typical
-vdd33 (reported)              65.96 mW  54.71 mW  78.69 mW
-============================  ========  ========  ========  =======
+POWER_TABLE
 
-The reference clock's own noise is not part of the IP and is left out of every noise
-figure.
+What was not simulated
+----------------------
+
+- No block is drawn yet, so every analog figure is from the schematic with estimated wire
+  loads. The bank is drawn and extracted next.
+- The sequencer has not been through the OpenROAD flow yet, so it has no slack or routing
+  figure.
+- The lock run holds the sequencer at its tracking state, with its outputs as sources
+  behind 1 kOhm. The sequencer's own sequence runs around the model only.
+- The spur bench drives the sampler from a sine behind 120 Ohm in place of the tank. The
+  lock run's closed-loop spur (row ``dr20_closed_loop_spur``) covers the real tank.
+- The detector bench measures the pump's gm with DC sources on the pump's inputs, and the
+  regulator bench measures the load current through a zero-volt source.
+- The crossings of the corner ranges were run once, outside CI (``doc/crossings.rst``).

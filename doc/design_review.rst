@@ -41,15 +41,15 @@ that part of the design does not exist yet, the last column says so, and the fin
      - blocks the design
      - A WINDOW state steps one band toward the middle when ``vctrl`` ends outside 0.35 to
        0.85 V, with a 512-cycle helper time-out and FAIL past band 0 or 15.
-     - not built yet: needs the sequencer and the model (pending ``dr3_search``)
+     - bench ``logic``, case ``window_step``, and every ``cold_start`` run, which at
+       typical ends the search on band 8 and is mended to band 9 in WINDOW
    * - DR-4
      - With the first filter the zero sits at a quarter of the crossover, and peaking misses
        1.5 dB at the fast corner with the trim at reset.
      - misses a limit
      - Filter R 10 kOhm, C1 40 pF, C2 1.5 pF, pulse width from a bias current into a
        cap_cmim, gm from rppd degeneration.
-     - the loop gain's factors are measured by benches ``detector`` and ``tuning``; the
-       peaking itself needs the model (pending ``dr4_loop_gain``)
+     - bench ``model``, rows ``bandwidth`` and ``peaking`` at every corner
    * - DR-5
      - Followers with 0.4 mA slew at a third of the tank's crossing rate, so the sampled gain
        drops to about 0.3 V/rad.
@@ -70,7 +70,7 @@ that part of the design does not exist yet, the last column says so, and the fin
      - misses a requirement
      - A watchdog clocked by div/4 clears ``lock`` and sets loss of lock within 8 of its
        cycles.
-     - not built yet: needs the sequencer (pending ``dr7_watchdog``)
+     - bench ``logic``, case ``watchdog``
    * - DR-8
      - The whole-loop run needs 160,000 to 270,000 time points, 13 to 40 minutes a corner.
      - weakens a margin
@@ -85,14 +85,14 @@ that part of the design does not exist yet, the last column says so, and the fin
      - In LOCKED the running div/4 and ``clk_reg`` counts are compared from handover on, and
        loss of lock is flagged once their difference has moved by more than one. HANDOVER
        raises ``lock`` only after such a check.
-     - not built yet: the rule is in ``doc/sequencer.rst`` (pending ``sequencer``)
+     - bench ``logic``, case ``slip``
    * - DR-10
      - The sticky ``fll_busy`` flag had no clear. Once set it stays high through FLL, the
        quiet test never passes, and every start ends in ``cal_fail``.
      - blocks the design
      - ``fll_pump`` has a ``fll_clr`` input from the sequencer. Set wins over clear.
-     - bench ``helper``, rows ``dr10_busy_set`` and ``dr10_busy_clear``; the sequencer side
-       is not built yet
+     - bench ``helper``, rows ``dr10_busy_set`` and ``dr10_busy_clear``; bench ``logic``,
+       case ``busy_clear``
    * - DR-11
      - The tuning rows judge the schematic bank, but about 20 fF of extracted wiring lowers
        the slow corner's top band by 1.5%, below 8.2 GHz.
@@ -108,7 +108,7 @@ that part of the design does not exist yet, the last column says so, and the fin
      - Enabling the override or writing BAND, also in FAIL, loads that band and restarts at
        FLL. While the override is enabled, SEARCH, WINDOW and DRIFT never change the band,
        and an out-of-window ``vctrl`` is only flagged.
-     - not built yet: the rule is in ``doc/sequencer.rst`` (pending ``sequencer``)
+     - bench ``logic``, cases ``override_locked`` and ``override_fail``
    * - DR-13
      - Loop gain is checked at one Kv a corner, but lock is accepted anywhere in the window,
        where the varactor's slope can be half of its mid-window value. At the low end of the
@@ -116,8 +116,125 @@ that part of the design does not exist yet, the last column says so, and the fin
      - misses a limit
      - At each corner the local Kv is measured at 0.35 V, mid-window and 0.85 V in the bands
        that reach 8.0 GHz, and the worst bandwidth, peaking and spur over them are reported.
-     - the local Kv is printed by bench ``tuning``; the model that turns it into bandwidth
-       and peaking is not built yet (pending ``model``)
+     - bench ``model`` prints bandwidth and peaking at each of the three local values of Kv,
+       and rows ``bandwidth`` and ``peaking`` take the worst
+
+Review of the model, logic and first loop
+-----------------------------------------
+
+DR-14 to DR-18 came from a reading of the plan's model, logic, layout and flow sections,
+and DR-19 to DR-25 from a reading of the first closed loop on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-14
+     - The frequency-domain model took Kd from the pump's charge slope (1.10 uA/rad) and the
+       time-domain model from A gm tau / Tref (0.41 uA/rad), so the two disagreed by 47% of a
+       25 ps step.
+     - misses a requirement
+     - The measured charge per reference cycle against phase, Q(phi), over a whole
+       oscillator cycle, is the model's only description of the detector. Kd is its slope
+       at the lock point, and A, gm and tau are printed as diagnostics.
+     - bench ``model`` (``q_*`` and ``kd_a_per_rad``); ``tests/test_characterise.py`` (Q and
+       Kd of a known curve); ``tests/test_model_stepping.py``, test
+       ``test_step_bandwidth_agrees_with_the_transfer_function`` (5%)
+   * - DR-15
+     - The loop gain sat off centre, 1.34 or 0.50 of the plan depending on Kd, and the
+       window ends' local Kv (0.38 to 0.56 of mid-window) multiplied the spread.
+     - misses a limit
+     - The pump's degeneration resistor was bypassed by its own capacitance during the
+       pulse. It was redrawn and every mirror cascoded, which brings the charge slope to
+       0.85 uA/rad at typical (slow 0.66, fast 1.04). The upper varactor pair sits in an
+       isolated well so that the local Kv at the window ends is 0.74 to 1.1 of
+       mid-window at the three corners.
+     - bench ``model``, rows ``bandwidth`` and ``peaking`` at every corner, at the three
+       local values of Kv
+   * - DR-16
+     - At 10 ms a point a settled step costs 18 to 73 minutes, and the loop bench's own
+       parameter runs add 10 more.
+     - misses a requirement
+     - The loop bench measures only Q(phi), the lock band's curve, the filter and the delay,
+       and the model sets the run's length. It presets the node between R and C1 so that
+       the slow mode is cancelled, and the run only needs the fast poles' settling.
+     - bench ``loop`` prints the form it took, the predicted count and its CPU time
+   * - DR-17
+     - A frequency mismatch of 1 MHz between decks adds 17 to 37% of the step at the
+       comparison's peak.
+     - misses a requirement
+     - The model's frequency curve is anchored at the run's final mean ``vctrl`` and its lock
+       phase at the run's final mean phase. Only the local Kv comes from the oscillator
+       runs, made at the lock deck's step and method.
+     - bench ``loop``, row ``agreement``; ``tests/test_model_stepping.py``, test
+       ``test_anchor_moves_frequency_and_lock_point``
+   * - DR-18
+     - The hold figures are measured against the run's own last 16 cycles, so a run that
+       ends before its slow pole has settled reads well.
+     - misses a requirement
+     - The bench prints the model's predicted remaining error beside ``hold_error_ps``.
+     - bench ``loop``, figure ``model_remaining_error_ps``
+   * - DR-19
+     - The tuning bench read the frequency 1.5 ns after the start while it still drifted
+       about 0.3 MHz/ns.
+     - weakens a margin
+     - Every figure the model takes comes from a settled run, read at 80 to 85 ns, whose
+       drift is printed and must stay below 0.05 MHz/ns. Settled, the local Kv at typical
+       moves from 379, 429 and 285 MHz/V to 351, 398 and 322 MHz/V, and the tuning rows'
+       ends move by 5 and 15 MHz.
+     - bench ``model`` and bench ``loop`` print each settled run's drift, and the run fails
+       above the bound
+   * - DR-20
+     - The spur bench drives the sampler from a sine in place of the tank, so the sampler's
+       kickback into the real tank is not in its figure.
+     - weakens a margin
+     - The lock run's hold window gives the closed-loop spur from the 250 MHz phase
+       modulation of the tank's zero crossings.
+     - bench ``loop``, row ``dr20_closed_loop_spur`` at every corner;
+       ``tests/test_measure.py`` (a known modulation)
+   * - DR-21
+     - The loop held 8 to 12 ps past the detector's zero.
+     - misses a limit
+     - The pump's output resistance let its zero-input current move with ``vctrl`` (+5.6,
+       +0.9 and -3.0 uA at 0.35, 0.6 and 0.85 V at typical). Cascoded mirrors bring it to
+       +0.4, 0.0 and -0.6 uA, and the offset at the held zero from -6.4 and +3.7 ps to -0.8
+       and +1.6 ps at 0.4 and 0.8 V. The slow corner keeps +3.6 ps at 0.8 V from the
+       remaining output resistance.
+     - bench ``loop``, figure ``static_offset_ps``; bench ``model`` carries the offset in
+       Q(phi)
+   * - DR-22
+     - At the fast corner ``rf_good`` rose with ``vdd_rf`` at 0.735 V, because the
+       comparator's reference was the rising bandgap itself.
+     - misses a requirement
+     - The regulator's reference is soft-started through 16 kOhm and 16 pF, the comparator's
+       threshold sits about 60 mV below ``vbg``, and the bandgap's start-up device releases
+       at 0.86 to 0.89 V.
+     - bench ``startup``, row ``dr2_rf_good_level`` at every corner
+   * - DR-23
+     - Band 0 at slow and 125 C swings 0.27 V, and the first divider stage was benched only
+       at larger swings.
+     - misses a requirement
+     - A second first stage in the divider bench is driven at 0.13 V a side through 100 Ohm
+       and loaded by its next stage.
+     - bench ``divider``, row ``dr23_smallest_swing`` at every corner
+   * - DR-24
+     - ``make test`` took 41 minutes, with the lock runs late in the queue.
+     - weakens a margin
+     - The locked rows put the lock rows first, and the loop bench reads the detector's zero
+       from its probe run.
+     - the CPU table below, from the CI run
+   * - DR-25
+     - At the fast corner the preset was a few MHz off, so the run began with a frequency
+       step, slipped a cycle and was read as a phase step.
+     - misses a requirement
+     - The preset follows DR-17. The bench prints the preset's frequency error and the
+       number of cycle slips, and a run that slips is reported as such.
+     - bench ``loop``, figures ``preset_error_hz`` and ``cycle_slips``
 
 Simulation time (DR-8)
 ----------------------
