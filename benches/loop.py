@@ -217,8 +217,12 @@ def probe(header, netlist, folder, band, vctrl, kv, delay, width):
     # Read the detector's zero from the held samples
     crossings = measure.rising_crossings(time, tank)
     held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
-    zero = held_zero(time, held, edges[:-1], measure.phase_errors_s(edges[:-1], crossings), delay, width)
-    print(f"loop: the detector's zero lies {zero * 1e12:.1f} ps after the reference edge", flush=True)
+    try:
+        zero = held_zero(time, held, edges[:-1], measure.phase_errors_s(edges[:-1], crossings), delay, width)
+        print(f"loop: the detector's zero lies {zero * 1e12:.1f} ps after the reference edge", flush=True)
+    except (RuntimeError, ValueError) as error:
+        zero = None
+        print(f"loop: the probe gives no detector zero ({error})", flush=True)
 
     # Fit the free-running drift at a fixed vctrl before the first edge
     centres, frequencies = [], []
@@ -430,7 +434,12 @@ def run(folder, band=None, cycles=None):
         print(f"loop: the model needs {needed} cycles to settle within 1 ps, past the {cycles} of this run, "
               f"so the split form serves and the agreement is taken over the first {SPLIT_CYCLES} cycles", flush=True)
 
-    vctrl0, c10, source_start, _ = lock_start(probed, vlock, c1_offset, probed["zero"] - START_OFFSET)
+    # Take the zero of Q(phi) where the probe's few edges span too little phase for a fit
+    zero = probed["zero"]
+    if zero is None:
+        zero = lock_error
+        print(f"loop: the start is placed from the detector curve's zero at {zero * 1e12:.1f} ps", flush=True)
+    vctrl0, c10, source_start, _ = lock_start(probed, vlock, c1_offset, zero - START_OFFSET)
     stop = source_start + cycles * TREF + 0.2e-9
     print(f"loop: lock run in band {band} from vctrl {vctrl0:.4f} V and C1 {c10:.4f} V, aimed at "
           f"{vlock:.4f} V and C1 {c1_offset * 1e3:+.3f} mV at the first edge, {cycles} reference cycles "
@@ -470,7 +479,12 @@ def run(folder, band=None, cycles=None):
 
     # Detector's zero from the held samples of the run's own edges
     held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
-    zero = held_zero(time, held, edges[:-1], errors[:-1], params["delay_s"], params["pulse_s"])
+    try:
+        zero = held_zero(time, held, edges[:-1], errors[:-1], params["delay_s"], params["pulse_s"])
+    except (RuntimeError, ValueError) as error:
+        zero = lock_error
+        print(f"loop: the run's held samples give no detector zero ({error}), so the offset is taken "
+              "from the detector curve's zero", flush=True)
     preset_error = kv * (start_vctrl - hold_vctrl)
 
     cpu, points = cost(log)

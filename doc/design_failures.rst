@@ -36,6 +36,13 @@ Overlap at the top bands
    amplitude rises with the band code and flattens the varactor curve. Wider varactors, a
    5.1 um unit capacitor and a retrimmed fixed capacitor raise it to 37% or more.
 
+Varactor slope at the window ends
+   With both varactor pairs in the substrate the local Kv at 0.35 and 0.85 V was 0.38 to
+   0.56 of its mid-window value, because body effect flattened the upper pair's curve. The
+   upper pair now sits in an isolated well held at 0.45 V, and the ends are 0.74 to 1.1 of
+   mid-window at the three corners (0.54 at slow and -40 C). Holding the well at the
+   source and drain voltage made ngspice stop with a time step too small at slow.
+
 Dividers
 --------
 
@@ -87,6 +94,20 @@ Pump gm too high
    A 77 kOhm degeneration gave 38 uS, because of channel-length modulation in the short
    mirrors. 120 kOhm gives 29 uS, still above the 24 uS target.
 
+Degeneration bypassed during the pulse
+   The pump's charge slope read 1.10 uA/rad at typical where its DC gm predicted
+   0.41 uA/rad, and it spread 2.3 times from slow to fast. The 122 kOhm degeneration
+   resistor carried about 20 fF at each end, which bypassed it during the 0.4 ns pulse and
+   raised the gain from 14.6 uS at DC to about 42 uS at 300 MHz. A narrower 86 kOhm
+   resistor with cascoded mirrors gives 0.85 uA/rad at typical, and a spread of 1.6.
+
+Offset from the pump's output resistance
+   The loop held 8 to 12 ps past the detector's zero. The output devices' low output
+   resistance let the pump's zero-input current follow ``vctrl``, from +5.6 uA at 0.35 V
+   to -3.0 uA at 0.85 V at typical. Cascoding every mirror and the trim segments brings it
+   to +0.4 and -0.6 uA. Widening the steering switches to cut their resistance added
+   offset, so they stay at 0.5 um.
+
 Helper and window
 -----------------
 
@@ -109,6 +130,13 @@ No hysteresis
    hysteresis. The positive-feedback load must be larger than the diode load (1.3 and
    1.475 times).
 
+Dead zone set by gate thresholds
+   The crossings showed the helper's dead zone at 90 ps at fast and hot at low supply and
+   above 300 ps at slow and cold. A ramp charged through an rppd resistor in place of the
+   current source still gave 95 ps at fast, because at slow the gates and the pump's switch
+   drive swallow short pulses whatever the ramp does. The circuit was left as it was, and
+   the crossing stays open.
+
 Supply
 ------
 
@@ -127,6 +155,14 @@ rf_good rose at 0.75 V
    The threshold follows ``vbg``, which lingered at 0.8 V for about 1 us. A faster
    bandgap loop settles ``vbg`` before the regulator, so ``vdd_rf`` is 1.12 V at the
    ``rf_good`` edge at slow.
+
+rf_good rose with the rising bandgap
+   At fast and -40 C the bandgap still paused at 0.8 V for about 0.3 us while ``vdd_rf``
+   tracked it, and the comparator, referred to ``vbg`` itself, let ``rf_good`` rise at
+   0.735 V. The regulator's reference is now soft-started through 16 kOhm and 16 pF, the
+   threshold sits about 60 mV below ``vbg``, and the start-up device releases at 0.86 to
+   0.89 V, so ``vdd_rf`` is 1.13 to 1.14 V at the edge at every corner. A 62 kOhm
+   soft-start resistor cost 4 dB of ripple rejection and was dropped.
 
 Output buffer
 -------------
@@ -169,3 +205,24 @@ Oscillator drift after start
 Pump gm read twice too high
    The detector bench stepped the pump's input by twice its step but divided by one, so
    it read gm and Kd at twice their value. The bench now divides by the whole step.
+
+Model and its benches
+---------------------
+
+Helper flag never quiet
+   In the model the helper nears the dead zone exponentially from above, so a flag set by
+   any passing pulse kept being set until floating-point resolution ran out, past the
+   512-cycle limit, and every start ended in FAIL. The logic bench sets ``fll_busy`` only
+   for a pulse that passes the dead zone by at least 5 ps.
+
+Model bench timed out
+   The model bench at slow and fast ran past its 12-minute limit on a loaded machine, in
+   its noise runs. Its limit is now 30 minutes, and its time against the plan's 10 minutes
+   is on the pending list.
+
+Oscillator still drifting in the lock run
+   The model's step missed the transistors' by 42% at typical. The free-running frequency
+   still falls about 1.2 MHz after the 50 ns start, with a 30 ns time constant, and
+   ``vctrl`` climbs 3.5 to 5 mV in the run to follow it. Feeding the fitted drift into the
+   model brought it to 35% at typical, still above the 20% row.
+

@@ -366,3 +366,17 @@ def test_model_errors_follow_a_drift_with_the_detector_silent():
     # 1 MHz fast moves each crossing earlier by 1 MHz x 4 ns x 125 ps a cycle
     fast = loop.model_errors(stepping, params, 8, 0.6, 0.6, 0.0, 0.6, 0.0, 10, drift=lambda since: 1e6)
     assert np.diff(fast) == pytest.approx(np.full(9, -1e6 * 4e-9 / 8e9), rel=1e-3)
+
+
+def test_probe_without_a_zero_leaves_it_to_the_detector_curve(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "run", lambda text, folder, name: "")
+    write_probe(tmp_path, 7.99e9)
+
+    # Make every held sample sit on a pedestal above its swing, so no zero exists
+    data = np.loadtxt(tmp_path / "probe.data", skiprows=1)
+    names = ["time"] + loop.PROBED
+    data[:, names.index("v(xpll.hold_p)")] += 0.5
+    np.savetxt(tmp_path / "probe.data", data, fmt="%.12e", header=" ".join(names), comments="")
+    probed = loop.probe("header", "cells", tmp_path, 9, 0.58, 440e6, 0.7e-9, 0.4e-9)
+    assert probed["zero"] is None
+    assert probed["sampling_hz"] == pytest.approx(7.99e9, rel=5e-6)
