@@ -95,7 +95,308 @@ passives and bipolars at their matching corners. Source "model" means the phase-
 model with parameters measured at that corner, and "schematic" the transistor netlists
 with estimated wire loads.
 
-RESULTS_TABLE
+The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
+133cd58 through ``.ci/run``. Rows whose names start with ``dr`` are the project's own, from
+the design review (``doc/design_review.rst``); stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 11 13 13 12 11
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - ``lock_typ_start``
+     - at least 20 ps
+     - 21.9
+     - 21.9 ps
+     - typ
+     - schematic, ``loop``
+     - met
+   * - ``lock_typ_hold``
+     - at most 2 ps
+     - 0.117
+     - 0.117 ps
+     - typ
+     - schematic, ``loop``
+     - met
+   * - ``lock_typ_frequency``
+     - at most 80 kHz
+     - 17.3 kHz
+     - 17.3 kHz
+     - typ
+     - schematic, ``loop``
+     - met
+   * - ``lock_start``
+     - at least 20 ps
+     - 21.9
+     - 21.9 ps
+     - typ
+     - schematic, ``loop``
+     - met
+   * - ``lock_hold``
+     - at most 2 ps
+     - 0.117
+     - 0.285 ps
+     - fast
+     - schematic, ``loop``
+     - met
+   * - ``lock_frequency``
+     - at most 80 kHz
+     - 17.3 kHz
+     - 48.9 kHz
+     - fast
+     - schematic, ``loop``
+     - met
+   * - ``agreement``
+     - at most 20 %
+     - 35.2
+     - 60.8 %
+     - fast
+     - schematic, ``loop``
+     - open
+   * - ``power``
+     - at most 45 mW
+     - 23.1
+     - 23.1 mW
+     - typ
+     - schematic, ``loop``
+     - met
+   * - ``power_vdd33``
+     - reported
+     - 65.8
+     - 65.8 mW
+     - typ
+     - schematic, ``loop``
+     - stretch, met
+   * - ``bandwidth``
+     - 2.5 to 10 MHz
+     - 3.89
+     - 2.61 MHz
+     - slow
+     - model, ``model``
+     - met
+   * - ``peaking``
+     - at most 1.5 dB
+     - 0.993
+     - 1.13 dB
+     - slow
+     - model, ``model``
+     - met
+   * - ``cold_start``
+     - at most 50 us
+     - 23.0
+     - 27.4 us
+     - slow
+     - model, ``model``
+     - met
+   * - ``jitter``
+     - at most 1500 fs
+     - 150.7
+     - 150.7 fs
+     - typ
+     - model, ``model``
+     - met
+   * - ``jitter_stretch``
+     - at most 1200 fs
+     - 150.7
+     - 150.7 fs
+     - typ
+     - model, ``model``
+     - stretch, met
+   * - ``tuning_low``
+     - at most 7.8 GHz
+     - 7.22
+     - 7.55 GHz
+     - fast -40
+     - schematic, ``tuning``
+     - met
+   * - ``tuning_high``
+     - at least 8.2 GHz
+     - 8.8
+     - 8.45 GHz
+     - slow 125
+     - schematic, ``tuning``
+     - met
+   * - ``tuning_overlap``
+     - at least 30 %
+     - 45.8
+     - 39.8 %
+     - slow -40
+     - schematic, ``tuning``
+     - met
+   * - ``spur``
+     - at most -40 dBc
+     - -92.4
+     - -87.4 dBc
+     - fast
+     - schematic, ``spur``
+     - met
+   * - ``spur_mismatch``
+     - at most -40 dBc
+     - -78.1
+     - -68.2 dBc
+     - typ, sample 10
+     - schematic, ``spur``
+     - met
+   * - ``spur_stretch``
+     - at most -45 dBc
+     - -92.4
+     - -87.4 dBc
+     - fast
+     - schematic, ``spur``
+     - stretch, met
+   * - ``ripple``
+     - at least 30 dB
+     - 42.0
+     - 40.5 dB
+     - slow
+     - schematic, ``ldo``
+     - met
+   * - ``regulated``
+     - 1.14 to 1.26 V
+     - 1.2
+     - 1.19 V
+     - slow
+     - schematic, ``ldo``
+     - met
+   * - ``logic``
+     - at most 0 failures
+     - 0
+     - 0 failures
+     - typ
+     - RTL, ``logic``
+     - met
+   * - ``logic_calibration_fail``
+     - at least 1 case
+     - 2
+     - 2 cases
+     - typ
+     - RTL, ``logic``
+     - met
+   * - ``reset``
+     - at most 0 outputs
+     - 0
+     - 0 outputs
+     - typ
+     - RTL, ``logic``
+     - met
+   * - ``slack_setup``
+     - at least 0 ns
+     - 
+     - not built
+     - 
+     - flow, ``flow``
+     - not measured
+   * - ``slack_hold``
+     - at least 0 ns
+     - 
+     - not built
+     - 
+     - flow, ``flow``
+     - not measured
+   * - ``routed``
+     - at most 0 violations
+     - 
+     - not built
+     - 
+     - flow, ``flow``
+     - not measured
+   * - ``dr5_sampled_gain``
+     - at least 0.425 V/rad
+     - 0.284
+     - 0.249 V/rad
+     - slow
+     - schematic, ``detector``
+     - open
+   * - ``dr1_toggle_8g``
+     - 0.499 to 0.501 out/in
+     - 
+     - 0.5 out/in
+     - slow
+     - schematic, ``divider``
+     - met
+   * - ``dr1_toggle_4g``
+     - 0.499 to 0.501 out/in
+     - 
+     - 0.5 out/in
+     - slow
+     - schematic, ``divider``
+     - met
+   * - ``dr1_toggle_2g``
+     - 0.499 to 0.501 out/in
+     - 
+     - 0.5 out/in
+     - slow
+     - schematic, ``divider``
+     - met
+   * - ``dr1_bias_8g``
+     - at least 0.2 V
+     - 
+     - 0.358 V
+     - fast
+     - schematic, ``divider``
+     - met
+   * - ``dr1_bias_4g``
+     - at least 0.2 V
+     - 
+     - 0.283 V
+     - fast
+     - schematic, ``divider``
+     - met
+   * - ``dr1_bias_2g``
+     - at least 0.2 V
+     - 
+     - 0.305 V
+     - fast
+     - schematic, ``divider``
+     - met
+   * - ``dr23_smallest_swing``
+     - 0.499 to 0.501 out/in
+     - 0.5
+     - 0.5 out/in
+     - typ
+     - schematic, ``divider``
+     - met
+   * - ``dr10_busy_set``
+     - at least 1 flag
+     - 1
+     - 1 flag
+     - typ
+     - schematic, ``helper``
+     - met
+   * - ``dr10_busy_clear``
+     - at most 0 flag
+     - 0
+     - 0 flag
+     - typ
+     - schematic, ``helper``
+     - met
+   * - ``dr20_closed_loop_spur``
+     - at most -40 dBc
+     - -52.7
+     - -49.7 dBc
+     - slow
+     - schematic, ``loop``
+     - met
+   * - ``dr2_rf_good``
+     - at most 2 us
+     - 0.854
+     - 1.12 us
+     - slow
+     - schematic, ``startup``
+     - met
+   * - ``dr2_rf_good_level``
+     - at least 1.1 V
+     - 1.14
+     - 1.13 V
+     - slow
+     - schematic, ``startup``
+     - met
 
 The full table, with every corner, is written to ``build/signoff/pll/spec/table.md`` by
 each run of ``signoff run signoff/pll.toml``.
@@ -108,7 +409,19 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-DYNAMICS_TABLE
+The figures below come from bench ``model`` in the CI run of commit 133cd58 (``signoff
+run signoff/pll.toml``), with the pump trim at its reset code.
+
+=======  ====  ===========  ====================  ========================  =====================
+Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
+=======  ====  ===========  ====================  ========================  =====================
+typical  9     0.86 uA/rad  351, 398, 322 MHz/V   4.26, 4.87, 3.89 MHz      0.94, 0.86, 0.99 dB
+slow     12    0.49 uA/rad  378, 352, 341 MHz/V   2.91, 2.70, 2.61 MHz      1.05, 1.10, 1.13 dB
+fast     5     1.20 uA/rad  324, 407, 307 MHz/V   4.87, 6.23, 4.60 MHz      0.99, 0.85, 1.03 dB
+=======  ====  ===========  ====================  ========================  =====================
+
+"Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
+inside which the sequencer accepts lock.
 
 The slow corner's bandwidth sits closest to its limit, about 4% above 2.5 MHz at the high
 end of the window. The trim register can raise the pump's gain by up to 1.375 times.
@@ -127,7 +440,22 @@ its impulse sensitivity function, measured with 24 small charge kicks in one set
 transient, and from ``.noise`` at 16 bias points of the cycle. A Leeson estimate from the
 loaded tank's Q and power is printed beside it as a check.
 
-NOISE_TABLE
+The jitter from 10 kHz to 100 MHz, by source, from bench ``model`` in the same CI run.
+Each figure is an estimate from simulated sensitivities and device noise.
+
+=========================  ===========  ========  =========================================
+Source                     Typical      Slow      Measured on
+=========================  ===========  ========  =========================================
+oscillator                 81 fs        136 fs    impulse sensitivity and ``.noise``
+detector pump              106 fs       166 fs    ``.noise`` of the pump during its pulse
+filter resistor            70 fs        100 fs    4kTR of the fitted R
+sampler (kT/C)             4 fs         8 fs      hold capacitance from an AC run
+regulator (pushing)        4 fs         3 fs      ``.noise`` of ``vdd_rf`` and the pushing
+total                      151 fs       237 fs    limit 1500 fs at typical
+=========================  ===========  ========  =========================================
+
+The free-running oscillator's phase noise at 1 MHz is -108.5 dBc/Hz at typical, against a
+Leeson estimate of -113.1 dBc/Hz from the loaded tank's Q of 8.0 and 0.85 mW in the tank.
 
 The pump's share is above the plan's 40 fs, because its mirror devices have a flicker
 corner near 3 MHz. The reference clock's own noise is not part of the IP and is left out.
@@ -139,7 +467,17 @@ Power
 The regulator's output current is measured as the current of its pass devices. The
 figures are the mean over the last 16 reference cycles of the lock run.
 
-POWER_TABLE
+============================  ========  ========  ========  ================
+Rail                          typical   slow      fast      limit
+============================  ========  ========  ========  ================
+vdd (core)                    0.92 mW   0.76 mW   1.10 mW
+vdd_rf (regulator output)     22.20 mW  19.20 mW  25.37 mW
+core plus regulator output    23.12 mW  19.96 mW  26.47 mW  45 mW at typical
+vdd33 (reported)              65.80 mW  54.52 mW  78.64 mW
+============================  ========  ========  ========  ================
+
+The figures come from bench ``loop`` in the same CI run. The sequencer's own power is not
+in them, since the lock run holds its outputs as sources.
 
 What was not simulated
 ----------------------

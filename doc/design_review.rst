@@ -195,8 +195,8 @@ and DR-19 to DR-25 from a reading of the first closed loop on transistors.
      - weakens a margin
      - The lock run's hold window gives the closed-loop spur from the 250 MHz phase
        modulation of the tank's zero crossings.
-     - bench ``loop``, row ``dr20_closed_loop_spur`` at every corner;
-       ``tests/test_measure.py`` (a known modulation)
+     - bench ``loop``, row ``dr20_closed_loop_spur`` at every corner (-52.7, -49.7 and
+       -56.9 dBc); ``tests/test_measure.py`` (a known modulation)
    * - DR-21
      - The loop held 8 to 12 ps past the detector's zero.
      - misses a limit
@@ -205,8 +205,8 @@ and DR-19 to DR-25 from a reading of the first closed loop on transistors.
        +0.4, 0.0 and -0.6 uA, and the offset at the held zero from -6.4 and +3.7 ps to -0.8
        and +1.6 ps at 0.4 and 0.8 V. The slow corner keeps +3.6 ps at 0.8 V from the
        remaining output resistance.
-     - bench ``loop``, figure ``static_offset_ps``; bench ``model`` carries the offset in
-       Q(phi)
+     - bench ``loop``, figure ``static_offset_ps`` (4.1, 3.9 and 7.8 ps at typical, slow and
+       fast in the CI run of commit 133cd58); bench ``model`` carries the offset in Q(phi)
    * - DR-22
      - At the fast corner ``rf_good`` rose with ``vdd_rf`` at 0.735 V, because the
        comparator's reference was the rising bandgap itself.
@@ -227,14 +227,15 @@ and DR-19 to DR-25 from a reading of the first closed loop on transistors.
      - weakens a margin
      - The locked rows put the lock rows first, and the loop bench reads the detector's zero
        from its probe run.
-     - the CPU table below, from the CI run
+     - the CPU table below, from the CI run; still open (pending ``dr24_ci_time``)
    * - DR-25
      - At the fast corner the preset was a few MHz off, so the run began with a frequency
        step, slipped a cycle and was read as a phase step.
      - misses a requirement
      - The preset follows DR-17. The bench prints the preset's frequency error and the
        number of cycle slips, and a run that slips is reported as such.
-     - bench ``loop``, figures ``preset_error_hz`` and ``cycle_slips``
+     - bench ``loop``, figures ``preset_error_hz`` and ``cycle_slips`` (-1.3, -0.74 and
+       -2.7 MHz, no slip, at typical, slow and fast in the CI run of commit 133cd58)
 
 Simulation time (DR-8)
 ----------------------
@@ -254,10 +255,20 @@ slow    10.1 ms           23 min           45 min
 fast    12.2 ms           28 min           54 min
 ======  ================  ===============  ===============
 
-The lock runs of this revision, in its CI run, each ran 50 ns with the reference low and
-then 64 reference cycles, about 123,200 time points. Their last deck took 1187 s of CPU at
-typical, 1051 s at slow and 1370 s at fast (9.6, 8.5 and 11.1 ms a point). The band,
-probe and start runs before it add about 54,000 points more. The corners run side by side,
-and the whole CI run took 41 minutes on 8 cores. A half-gain corner that needs 600 ns
-would exceed 30 minutes, and there the split form of the check takes its place once the
-model exists.
+In the CI run of commit 133cd58 the lock decks ran the model's settling count at each
+corner, with the reference low for 50 ns first. The table gives each deck's CPU time, from
+its log. Each bench also spent about 35 minutes of wall time on its characterisation and
+probe runs, on a machine loaded with the other benches, and the spec check took 66
+minutes in all.
+
+======  ======  ===========  ========  ================
+Corner  Cycles  Time points  CPU       CPU a time point
+======  ======  ===========  ========  ================
+typ     70      132,879      1631 s    12.3 ms
+slow    80      148,983      1696 s    11.4 ms
+fast    59      115,167      1647 s    14.3 ms
+======  ======  ===========  ========  ================
+
+The slow corner's model asked for 93 cycles with the C1 preset, past the bench's cap of
+80, so that corner's agreement is taken over the first 30 cycles. No corner's deck
+exceeds 30 minutes.

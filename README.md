@@ -23,9 +23,41 @@ regulator, fed from 3.3 V.
 
 ## Results
 
-RESULTS_INTRO
+Each figure is the worst over the corners that its row names, from the `signoff run
+signoff/pll.toml` of a clean clone of commit 133cd58 through `.ci/run` (the run that `make
+test` makes). Its verdict was SIGNOFF OPEN: 33 of 38 items passed, and every item that
+failed is on the pending list. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each corner at both
+temperature ends. "Schematic" figures come from the transistor netlists with estimated
+wire loads, "model" figures from the phase-domain model with every parameter measured at
+that corner, and "RTL" figures from the sequencer in Icarus.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|
+| Lock: start error | at least 20 ps | 21.9 ps | typ | schematic | `loop` |
+| Lock: hold error | at most 2 ps | 0.285 ps | fast | schematic | `loop` |
+| Lock: frequency error | at most 80 kHz | 48.9 kHz | fast | schematic | `loop` |
+| Model against transistors, phase step | at most 20 % | 60.8 %, open | fast | schematic | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 23.1 mW | typ | schematic | `loop` |
+| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.61 MHz | slow | model | `model` |
+| Peaking, trim at reset | at most 1.5 dB | 1.13 dB | slow | model | `model` |
+| Cold start to 5 ps | at most 50 us | 27.4 us | slow | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 150.7 fs | typ | model | `model` |
+| Lowest band at 0.35 V | at most 7.8 GHz | 7.55 GHz | fast, -40 C | schematic | `tuning` |
+| Highest band at 0.85 V | at least 8.2 GHz | 8.45 GHz | slow, 125 C | schematic | `tuning` |
+| Overlap of neighbouring bands | at least 30 % | 39.8 % | slow, -40 C | schematic | `tuning` |
+| Reference spur, trim at reset | at most -40 dBc | -87.4 dBc | fast | schematic | `spur` |
+| Reference spur, 10 mismatch samples | at most -40 dBc | -68.2 dBc | typ, sample 10 | schematic | `spur` |
+| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | schematic | `ldo` |
+| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | schematic | `ldo` |
+| Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
+| Out-of-range references flagged | at least 1 case | 2 cases | typ | RTL | `logic` |
+| Outputs unknown after reset | at most 0 outputs | 0 outputs | typ | RTL | `logic` |
+| Setup slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
+| Hold slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
+| Routing violations | at most 0 violations | not built |  | flow | `flow` |
+| Closed-loop spur, lock run (own row, DR-20) | at most -40 dBc | -49.7 dBc | slow | schematic | `loop` |
+| 3.3 V draw (reported) | | 65.8 mW | typ | schematic | `loop` |
 
 `signoff/pending` lists every open row with its best figure and reason, and every
 `signoff run` prints it. The datasheet (`doc/datasheet.rst`) gives the loop dynamics at
@@ -54,7 +86,10 @@ Further targets serve design work: `make logic` runs the reset test and the logi
 from it, `make timing` times the whole-loop deck, and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-CI_TIME
+`make test` took 89 minutes on 8 cores in the run above: 66 for the specification rows,
+most of it the three lock runs side by side, and 23 for the planted faults. Each lock run
+spends about 27 minutes of one core in its whole-loop deck, after about 35 minutes of
+characterisation and probing on a machine loaded with the other benches.
 
 ## The lock run
 
@@ -72,7 +107,11 @@ step's slow mode and the number of reference cycles that the step needs to settl
 
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
-LOCK_PLOT_TEXT
+The plot is the phase error of the lock run at typical in that run, with the model's
+trajectory from the same start. The transistor loop settles within 2 ps of its hold mean
+140 ns after the first edge, and holds within 0.12 ps. The model rises about 1.4 times
+faster and overshoots, so the agreement row is open (35% at typical, 61% at fast, 2.4%
+over the first 30 cycles at slow).
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
