@@ -56,6 +56,7 @@ xvap vsd vga_p vsd vbody sg13_lv_nmos w=19.5u l=0.3u ng=20 rfmode=1
 xvan vsd vga_n vsd vbody sg13_lv_nmos w=19.5u l=0.3u ng=20 rfmode=1
 xrgap vdd_rf vga_p vss rppd w=0.5u l=40u b=0
 xrgan vdd_rf vga_n vss rppd w=0.5u l=40u b=0
+* isolation box around the upper pair, 14 um square until the bank is drawn
 xiso vbody vdd_rf vss isolbox w=14u l=14u
 
 xcbp tank_p vgb_p cap_cmim w=16u l=16u

@@ -78,8 +78,9 @@ sampling detector. ``lock`` rises after 32 cycles without a count slip.
 Step                       Typical time          Source
 =========================  ====================  ===========================================
 ``rf_good`` after bias     0.85 us               bench ``startup``, typical
+BIAS state                 2.05 us at least      128 cycles of ``clk_reg``
 band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``
-helper, window, handover   3 to 8 us             bench ``model`` (cold start, typical)
+helper, window, handover   about 3.5 us          the rest of the typical cold start
 cold start to 5 ps         23.0 us               bench ``model``, typical
 =========================  ====================  ===========================================
 
@@ -424,7 +425,8 @@ fast     5     1.20 uA/rad  324, 407, 307 MHz/V   4.87, 6.23, 4.60 MHz      0.99
 inside which the sequencer accepts lock.
 
 The slow corner's bandwidth sits closest to its limit, about 4% above 2.5 MHz at the high
-end of the window. The trim register can raise the pump's gain by up to 1.375 times.
+end of the window. The trim register scales the pump's gain by (4 + code)/8 by design. Measured at DC on the
+pump alone at typical, code 7 gives 1.29 times the gain of code 4.
 
 Phase noise and jitter
 ----------------------
