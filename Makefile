@@ -7,8 +7,9 @@ LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
 MODEL_RUN := build/signoff/pll.sim.model/spec/model/typ
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup lock test unit signoff timing tuning-plot logic model noise-plot crossings
+.PHONY: setup layout layout-plot lock test unit signoff timing tuning-plot logic model noise-plot crossings
 
 setup: build/.setup
 
@@ -16,22 +17,36 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
+# drawn bank and its extraction
+layout: build/layout/bank.spice
+
+build/layout/bank.gds: layout/bank.py
+	mkdir -p build/layout
+	klayout -zz -r layout/bank.py
+
+build/layout/bank.spice: build/layout/bank.gds layout/extract.py circuits/bank.spice
+	$(PYTHON) layout/extract.py
+
+layout-plot:
+	mkdir -p build/layout
+	klayout -zz -rd png=doc/plots/bank_layout.png -r layout/bank.py
+
 # typical-corner lock run and its plot
-lock: setup
+lock: setup layout
 	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
 
 # unit tests, then every configuration whole
 test: unit signoff
 
-unit: setup
+unit: setup layout
 	$(PYTHON) -m pytest -p no:cacheprovider tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # CPU time of the whole-loop deck at each corner (design review DR-8)
-timing: setup
+timing: setup layout
 	for corner in typ slow fast; do $(SIGNOFF) sim signoff/pll.toml loop_timing --corner $$corner; done
 
 # sequencer reset test and logic cases around the model, typical parameters
@@ -39,7 +54,7 @@ logic: setup
 	$(PYTHON) tb/logic.py
 
 # model figures at the typical corner and the phase-noise plot
-model: setup
+model: setup layout
 	$(SIGNOFF) sim signoff/pll.toml model --corner typ
 
 noise-plot:

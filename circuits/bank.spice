@@ -13,36 +13,42 @@ xi2d d2 g2 vdd vss sg13g2_inv_1
 xi3g g3 b3 vdd vss sg13g2_inv_1
 xi3d d3 g3 vdd vss sg13g2_inv_1
 
-* bit 0, unit cell: 39 fF a side, 20 um switch (about 33 Ohm, Q 30 at 8 GHz)
-xc0p tank_p s0p cap_cmim w=5.1u l=5.1u
-xc0n tank_n s0n cap_cmim w=5.1u l=5.1u
+* bit 0, unit cell: 43 fF a side, 20 um switch (about 33 Ohm, Q 30 at 8 GHz)
+* The unit is sized to restore the step per unit after extraction.
+xc0p tank_p s0p cap_cmim w=5.3u l=5.3u
+xc0n tank_n s0n cap_cmim w=5.3u l=5.3u
 xm0 s0p g0 s0n vss sg13_lv_nmos w=20u l=0.13u ng=8
 xr0p s0p d0 vss rppd w=0.5u l=20u b=0
 xr0n s0n d0 vss rppd w=0.5u l=20u b=0
 
 * bit 1, two units
-xc1p tank_p s1p cap_cmim w=5.1u l=5.1u m=2
-xc1n tank_n s1n cap_cmim w=5.1u l=5.1u m=2
+xc1p tank_p s1p cap_cmim w=5.3u l=5.3u m=2
+xc1n tank_n s1n cap_cmim w=5.3u l=5.3u m=2
 xm1 s1p g1 s1n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=2
 xr1p s1p d1 vss rppd w=0.5u l=20u b=0
 xr1n s1n d1 vss rppd w=0.5u l=20u b=0
 
 * bit 2, four units
-xc2p tank_p s2p cap_cmim w=5.1u l=5.1u m=4
-xc2n tank_n s2n cap_cmim w=5.1u l=5.1u m=4
+xc2p tank_p s2p cap_cmim w=5.3u l=5.3u m=4
+xc2n tank_n s2n cap_cmim w=5.3u l=5.3u m=4
 xm2 s2p g2 s2n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=4
 xr2p s2p d2 vss rppd w=0.5u l=20u b=0
 xr2n s2n d2 vss rppd w=0.5u l=20u b=0
 
 * bit 3, eight units
-xc3p tank_p s3p cap_cmim w=5.1u l=5.1u m=8
-xc3n tank_n s3n cap_cmim w=5.1u l=5.1u m=8
+xc3p tank_p s3p cap_cmim w=5.3u l=5.3u m=8
+xc3n tank_n s3n cap_cmim w=5.3u l=5.3u m=8
 xm3 s3p g3 s3n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=8
 xr3p s3p d3 vss rppd w=0.5u l=20u b=0
 xr3n s3n d3 vss rppd w=0.5u l=20u b=0
 
-* fixed capacitance, 0.31 pF across the tank
-xcf tank_p tank_n cap_cmim w=14.3u l=14.3u
+* fixed capacitance, 0.24 pF across the tank
+* Sized to restore the bank's range after extraction, which adds the wiring's
+* and bottom plates' fixed part.
+* Two halves, one each way, so that each tank node carries one bottom plate's
+* substrate capacitance.
+xcf1 tank_p tank_n cap_cmim w=8.9u l=8.9u
+xcf2 tank_n tank_p cap_cmim w=8.9u l=8.9u
 
 * varactor pairs, inversion mode
 * A higher vctrl lowers the capacitance. The upper pair sits in an isolated
@@ -50,19 +56,21 @@ xcf tank_p tank_n cap_cmim w=14.3u l=14.3u
 * otherwise flatten its slope toward 0.85 V. The lower pair's gates sit at
 * 0.80 V, so the two slopes overlap into a curve whose local gain at both
 * window ends stays above 0.7 of mid-window.
+* Both pairs are a quarter wider than the schematic alone needs, because the
+* extracted wiring on the gate nodes cuts their range by about a tenth.
 xcap tank_p vga_p cap_cmim w=16u l=16u
 xcan tank_n vga_n cap_cmim w=16u l=16u
-xvap vsd vga_p vsd vbody sg13_lv_nmos w=19.5u l=0.3u ng=20 rfmode=1
-xvan vsd vga_n vsd vbody sg13_lv_nmos w=19.5u l=0.3u ng=20 rfmode=1
+xvap vsd vga_p vsd vbody sg13_lv_nmos w=24.4u l=0.3u ng=20 rfmode=1
+xvan vsd vga_n vsd vbody sg13_lv_nmos w=24.4u l=0.3u ng=20 rfmode=1
 xrgap vdd_rf vga_p vss rppd w=0.5u l=40u b=0
 xrgan vdd_rf vga_n vss rppd w=0.5u l=40u b=0
-* isolation box around the upper pair, 14 um square until the bank is drawn
-xiso vbody vdd_rf vss isolbox w=14u l=14u
+* isolation box around the upper pair, as drawn
+xiso vbody vdd_rf vss isolbox w=36.3u l=7u
 
 xcbp tank_p vgb_p cap_cmim w=16u l=16u
 xcbn tank_n vgb_n cap_cmim w=16u l=16u
-xvbp vsd vgb_p vsd vss sg13_lv_nmos w=17u l=0.3u ng=17 rfmode=1
-xvbn vsd vgb_n vsd vss sg13_lv_nmos w=17u l=0.3u ng=17 rfmode=1
+xvbp vsd vgb_p vsd vss sg13_lv_nmos w=21.25u l=0.3u ng=17 rfmode=1
+xvbn vsd vgb_n vsd vss sg13_lv_nmos w=21.25u l=0.3u ng=17 rfmode=1
 xrgbp vgate vgb_p vss rppd w=0.5u l=40u b=0
 xrgbn vgate vgb_n vss rppd w=0.5u l=40u b=0
 
@@ -78,30 +86,4 @@ xrv3 vbody vss vss rppd w=0.5u l=22.7u b=0
 xcvg vgate vss cap_cmim w=10u l=10u
 xcvb vbody vss cap_cmim w=10u l=10u
 
-* wire loads
-xw1 tank_p vss cparasitic c=8f
-xw2 tank_n vss cparasitic c=8f
-xw3 vga_p vss cparasitic c=2f
-xw4 vga_n vss cparasitic c=2f
-xw23 vgb_p vss cparasitic c=2f
-xw24 vgb_n vss cparasitic c=2f
-xw5 vsd vss cparasitic c=3f
-xw6 vgate vss cparasitic c=2f
-xw25 vbody vss cparasitic c=2f
-xw7 s0p vss cparasitic c=1f
-xw8 s0n vss cparasitic c=1f
-xw9 s1p vss cparasitic c=1f
-xw10 s1n vss cparasitic c=1f
-xw11 s2p vss cparasitic c=2f
-xw12 s2n vss cparasitic c=2f
-xw13 s3p vss cparasitic c=3f
-xw14 s3n vss cparasitic c=3f
-xw15 g0 vss cparasitic c=1f
-xw16 g1 vss cparasitic c=1f
-xw17 g2 vss cparasitic c=2f
-xw18 g3 vss cparasitic c=3f
-xw19 d0 vss cparasitic c=1f
-xw20 d1 vss cparasitic c=1f
-xw21 d2 vss cparasitic c=1f
-xw22 d3 vss cparasitic c=1f
 .ends bank

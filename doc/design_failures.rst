@@ -34,7 +34,8 @@ Amplitude spread
 Overlap at the top bands
    The overlap was 29.6% between bands 13 and 14 at typical and -40 C, because the
    amplitude rises with the band code and flattens the varactor curve. Wider varactors, a
-   5.1 um unit capacitor and a retrimmed fixed capacitor raise it to 37% or more.
+   5.1 um unit capacitor and a retrimmed fixed capacitor raise it to 37% or more. The
+   drawn bank later moved the unit to 5.3 um (see Drawn bank).
 
 Varactor slope at the window ends
    With both varactor pairs in the substrate the local Kv at 0.35 and 0.85 V was 0.38 to
@@ -42,6 +43,49 @@ Varactor slope at the window ends
    upper pair now sits in an isolated well held at 0.45 V, and the ends are 0.74 to 1.1 of
    mid-window at the three corners (0.54 at slow and -40 C). Holding the well at the
    source and drain voltage made ngspice stop with a time step too small at slow.
+
+Drawn bank
+----------
+
+Bank after extraction
+   Extraction raised the bank's differential capacitance at typical and -40 C from 400 to
+   673 fF (schematic without wire loads) to 487 to 722 fF, and cut the step per unit from
+   15.6 to 13.1 fF (bench ``bank``, fingers extracted one by one). Each off switch's
+   interleaved source and drain metal couples about 2.3 fF across it, and each switch node
+   carries about 1.6 fF to the substrate, so an off unit keeps about 2.5 fF more than the
+   schematic gave it. The tank buses, the fixed capacitors' crossing and the varactor gate
+   nodes add the fixed part, and the gate nodes' wiring (about 25 fF each) also cuts the
+   varactors' range by about a tenth, because it sits in series with the coupling
+   capacitors. The units went from 5.1 to 5.3 um, the two fixed capacitors from 10.1 to
+   8.9 um and both varactor pairs a quarter wider, which brings the extracted bank to 405
+   to 674 fF with a 38 fF varactor range, as the schematic had.
+
+Fingers simulated one by one
+   The first extraction wrote each varactor finger as an RF transistor of one finger. The
+   kit's RF model lengthens the gate charge of devices with fewer than three fingers, so
+   the varactors' range came out about 10% high, and a bank re-centred on that netlist
+   (units 5.45 um, fixed capacitors 8.5 um) fell to 31% overlap at slow and -40 C once the
+   fingers were joined. ``layout/extract.py`` now joins the fingers of each transistor
+   into one device of ng fingers, as the schematic has them.
+
+One fixed capacitor across the tank
+   A single cap_cmim across the tank gave ``tank_n`` its bottom plate's substrate
+   capacitance and ``tank_p`` none. It is drawn as two halves, one each way.
+
+Floating resistor bodies
+   Magic gives each rppd body a node of its own that only capacitors reach, so the first
+   extracted bank had no DC path on 16 nodes and ngspice found its operating point only
+   by its transient fallback. ``layout/extract.py`` now shares each body's capacitance
+   between the resistor's two ends.
+
+Closed tie ring
+   A closed ring of substrate ties round the bank made the kit's LVS deck take every
+   transistor inside it for an RF transistor. The ring is open at its corners in Activ,
+   and its Metal1 stays closed.
+
+Standard-cell labels
+   The labels inside the copied ``sg13g2_inv_1`` merged with the port names in the kit's
+   flat LVS ("A,b0", "VSS,vss"). They are deleted from the copy, whose geometry is kept.
 
 Dividers
 --------
