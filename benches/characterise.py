@@ -419,23 +419,43 @@ def run_oscillator(header, netlist, folder, band, vctrl, settle=SETTLE, limit=DR
                              label=f"band {band} at {vctrl:.3f} V")
 
 
+def largest_gap(phases):
+    """Widest stretch of the cycle that no phase falls in, in rad."""
+    phases = np.sort(np.mod(np.asarray(phases, dtype=float), 2 * math.pi))
+    return float(np.diff(np.concatenate((phases, [phases[0] + 2 * math.pi]))).max())
+
+
 def run_detector(header, netlist, folder, band, vctrl, expected_hz):
     """Pump charge per reference cycle against the oscillator's phase at each reference edge."""
-    period = (RATIO + WALK) / expected_hz
-    reference = (f"pulse(0 {{vdd}} {Q_SETTLE:.6g} 30p 30p {period / 2 - 30e-12:.6g} {period:.9g})")
-    stop = Q_SETTLE + Q_EDGES * period + 0.2e-9
-    deck, saved = oscillator_deck(header, netlist, band, vctrl, stop, "detector.txt", reference)
-    spice.run(deck, folder, "detector")
-    data = waveforms.read_wrdata(Path(folder) / "detector.txt", saved)
-    time_s = data["time"]
-    half = float(data["v(vdd)"][-1]) / 2
-    edges = waveforms.rising_crossings(time_s, data["v(ref)"], half)
-    if edges.size < Q_EDGES:
-        raise MeasurementFailed(f"the detector run shows {edges.size} reference edges, not {Q_EDGES}")
-    tank = data["v(tank_p)"] - data["v(tank_n)"]
-    crossings = waveforms.rising_crossings(time_s, tank)
-    used = edges[Q_SKIPPED:]
-    phases = phases_at_edges(used[:-1], crossings)
+    for attempt in (1, 2):
+        name = "detector" if attempt == 1 else "detector_again"
+        period = (RATIO + WALK) / expected_hz
+        reference = (f"pulse(0 {{vdd}} {Q_SETTLE:.6g} 30p 30p {period / 2 - 30e-12:.6g} {period:.9g})")
+        stop = Q_SETTLE + Q_EDGES * period + 0.2e-9
+        deck, saved = oscillator_deck(header, netlist, band, vctrl, stop, f"{name}.txt", reference)
+        spice.run(deck, folder, name)
+        data = waveforms.read_wrdata(Path(folder) / f"{name}.txt", saved)
+        time_s = data["time"]
+        half = float(data["v(vdd)"][-1]) / 2
+        edges = waveforms.rising_crossings(time_s, data["v(ref)"], half)
+        if edges.size < Q_EDGES:
+            raise MeasurementFailed(f"the detector run shows {edges.size} reference edges, not {Q_EDGES}")
+        tank = data["v(tank_p)"] - data["v(tank_n)"]
+        crossings = waveforms.rising_crossings(time_s, tank)
+        used = edges[Q_SKIPPED:]
+        phases = phases_at_edges(used[:-1], crossings)
+
+        # Rerun once at the frequency that the run showed
+        # The band's frequency is interpolated between the searched bands, and where the
+        # binary steps are uneven it can miss by 10 MHz, so the edges walk through only
+        # part of the cycle.
+        if attempt == 1 and largest_gap(phases) > 2 * math.pi / 6:
+            inside = crossings[(crossings >= used[0]) & (crossings <= used[-1])]
+            expected_hz = (inside.size - 1) / (inside[-1] - inside[0])
+            print(f"characterise: the detector run's phases leave a gap of {largest_gap(phases):.2f} rad; "
+                  f"running it again at {expected_hz / 1e9:.6f} GHz", flush=True)
+            continue
+        break
     charges = charges_per_cycle(time_s, data["i(vam)"], used)
     rises = waveforms.rising_crossings(time_s, data["v(pulse)"], half)
     falls = waveforms.falling_crossings(time_s, data["v(pulse)"], half)

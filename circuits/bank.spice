@@ -54,8 +54,9 @@ xcf2 tank_n tank_p cap_cmim w=8.9u l=8.9u
 * A higher vctrl lowers the capacitance. The upper pair sits in an isolated
 * p-well held at 0.45 V, which removes most of the body effect that would
 * otherwise flatten its slope toward 0.85 V. The lower pair's gates sit at
-* 0.80 V, so the two slopes overlap into a curve whose local gain at both
-* window ends stays above 0.7 of mid-window.
+* 0.85 V, so the two slopes overlap into a curve whose local gain stays within
+* about 0.8 to 1.2 of mid-window. At 0.80 V the extracted bank's gain dipped to
+* 0.7 of its ends at mid-window at slow and 125 C.
 * Both pairs are a quarter wider than the schematic alone needs, because the
 * extracted wiring on the gate nodes cuts their range by about a tenth.
 xcap tank_p vga_p cap_cmim w=16u l=16u
@@ -77,11 +78,11 @@ xrgbn vgate vgb_n vss rppd w=0.5u l=40u b=0
 * varactor feed, at least 10 kOhm at every corner
 xrs vctrl vsd vss rppd w=0.5u l=30u b=0
 
-* gate bias of the lower pair, 0.80 V, and the upper pair's well, 0.45 V
+* gate bias of the lower pair, 0.85 V, and the upper pair's well, 0.45 V
 * The well is forward biased by at most 0.1 V inside the window, which adds
 * less than 2 nA to the varactors' own leakage into vctrl (fast, 125 C, 0.35 V).
-xrv1 vdd_rf vgate vss rppd w=0.5u l=20.2u b=0
-xrv2 vgate vbody vss rppd w=0.5u l=17.7u b=0
+xrv1 vdd_rf vgate vss rppd w=0.5u l=17.7u b=0
+xrv2 vgate vbody vss rppd w=0.5u l=20.2u b=0
 xrv3 vbody vss vss rppd w=0.5u l=22.7u b=0
 xcvg vgate vss cap_cmim w=10u l=10u
 xcvb vbody vss cap_cmim w=10u l=10u

@@ -97,10 +97,16 @@ that part of the design does not exist yet, the last column says so, and the fin
      - The tuning rows judge the schematic bank, but about 20 fF of extracted wiring lowers
        the slow corner's top band by 1.5%, below 8.2 GHz.
      - misses a limit
-     - The bank is to be drawn by script with a configuration of kind analog, and the loop
-       is to run on its extracted netlist. Until then the bank keeps about 2 to 3% of margin
-       at both ends.
-     - not built yet (pending ``bank_layout``)
+     - The bank is drawn by script (``layout/bank.py``) and extracted with capacitance only
+       (``layout/extract.py``, ``doc/layout.rst``). Every bench that holds the bank
+       simulates the extracted netlist. Extraction raised the bank's capacitance by 50 to
+       87 fF and cut its step and varactor range, so the units, the fixed capacitors and
+       both varactor pairs were resized in schematic and layout together
+       (``doc/design_failures.rst``, Drawn bank).
+     - rows ``tuning_low``, ``tuning_high`` and ``tuning_overlap`` (bench ``tuning``), the
+       model's Kv (bench ``model``) and the lock rows (bench ``loop``) of
+       ``signoff/pll.toml`` on the extracted bank, and ``bank_overlap`` of
+       ``signoff/bank.toml``
    * - DR-12
      - A band override has no defined effect. From FAIL it is cleared by the reset that
        leaves FAIL, and while locked WINDOW can step away from the band written.

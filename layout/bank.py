@@ -337,8 +337,8 @@ stack(half, far_end, y, "Metal1", "Metal4", 1, 2)
 box(half, "Metal4", far_end - 0.2, 0.0, far_end + 0.2, y)
 
 # Place the divider and varactor feed
-(vdd_end, vgate_end), upper_row = resistor(top, 20.2, DIVIDER_X, 1.15)
-(vgate_end2, vbody_end), _ = resistor(top, 17.7, DIVIDER_X + 21.3, 1.15)
+(vdd_end, vgate_end), upper_row = resistor(top, 17.7, DIVIDER_X, 1.15)
+(vgate_end2, vbody_end), _ = resistor(top, 20.2, DIVIDER_X + 18.8, 1.15)
 (vbody_end2, vss_end), _ = resistor(top, 22.7, DIVIDER_X + 17.7, -0.25)
 (vsd_end, vctrl_end), lower_row = resistor(top, 30.0, DIVIDER_X, -1.65)
 

@@ -1,0 +1,80 @@
+Drawn bank
+==========
+
+The capacitor bank is the one block of the macro that is drawn. ``layout/bank.py`` places
+the kit's PCells and standard cells and wires them for this block only, and
+``layout/extract.py`` extracts the drawn bank with capacitance only. Every bench that holds
+the bank simulates that extracted netlist: the tuning rows, the model's parameters and the
+lock runs of ``signoff/pll.toml``, and the bank's own row in ``signoff/bank.toml``. The
+coil stays a pi model outside the drawn cell.
+
+Floorplan
+---------
+
+The bank is 220.5 um wide and 43.3 um high (9548 um\ :sup:`2`). It is mirrored about a
+horizontal centre line, so ``tank_p`` (a 3 um TopMetal1 bus along the top edge) and
+``tank_n`` (along the bottom edge) see the same wiring. From left to right:
+
+=====================  ==========================================================================
+Section                Content
+=====================  ==========================================================================
+Drivers                eight ``sg13g2_inv_1`` in a row on the centre line
+Binary units           15 columns side by side (bit 0 one, bit 1 two, bit 2 four, bit 3 eight),
+                       each a 5.3 um cap_cmim above, the switch on the centre line and the
+                       mirrored cap_cmim below
+Fixed capacitors       two 8.9 um cap_cmim, one each way across the tank
+Lower varactor pair    coupling capacitors and the rfnmos pair in the substrate
+Upper varactor pair    the rfnmos pair inside one isolation box (7 by 36.3 um), whose ring is
+                       tied to ``vdd_rf`` and whose inner p-well is ``vbody``
+Bias                   the gate-bias divider, the varactor feed and the two decoupling caps
+=====================  ==========================================================================
+
+The switch gates run on Metal2 along the centre line and the drive lines on Metal3 above
+and below the switches. The varactors' sources and drains meet on the centre line.
+Substrate ties run round the edge and between the switch columns. The ring is open in
+Activ at its corners, because a closed ring makes the kit's LVS deck take every transistor
+inside it for an RF transistor.
+
+Building
+--------
+
+``make layout`` writes ``build/layout/bank.gds`` and its extraction
+``build/layout/bank.spice``. ``make layout-plot`` redraws ``doc/plots/bank_layout.png``.
+Neither the GDS nor the extraction is committed.
+
+.. image:: plots/bank_layout.png
+
+Extraction
+----------
+
+Magic's IHP deck has no isolation-box device, so signoff asks for the project's own
+extraction (the cell's ``extracted`` key). ``layout/extract.py`` runs Magic on the
+flattened GDS with every coupling capacitance kept, and then:
+
+* joins Magic's substrate node to ``vss``,
+* shares each poly resistor's body capacitance between its two ends, since Magic gives the
+  body a node that only capacitors reach,
+* joins the fingers of each transistor into one device of ng fingers, as the schematic
+  has them, because the kit's RF varactor model depends on the finger count,
+* marks the varactor fingers (the kit's RF MOSFET cells) with ``rfmode=1``,
+* adds the isolation box, sized from the drawn buried layer, between the isolated p-well,
+  ``vdd_rf`` and ``vss``.
+
+signoff's ``pex`` check compares that netlist with the schematic and requires at least half
+of the capacitance that Magic finds.
+
+Checks
+------
+
+``signoff run signoff/bank.toml`` runs the kit's DRC deck, the extraction check, the bank
+bench at every corner and at both temperature ends, and the planted fault. Its LVS item is
+open: signoff extracts the bank with the kit's KLayout deck for its isolation box, but then
+refuses the isolbox in the schematic. The kit's own LVS deck stands in for it in
+``tests/test_bank_layout.py``, which matches all 57 devices and the ten ports. That deck
+never joins the isolation box's buried layer to its ring, so the test gives that terminal
+a net of its own, and the ring's tie to ``vdd_rf`` is checked only through the extraction.
+
+The planted fault (``tests/faults/bank_bit3_seven_units.patch``) draws bit 3 with seven
+units a side, and the kit's LVS deck reports that the netlists do not match. signoff's
+extraction check also refuses the faulted netlist, but as an error, which does not count
+as a catch.

@@ -66,8 +66,9 @@ each corner, the noise by source and the power by rail.
 ## What you need
 
 The project runs on a machine with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
-the kit's OSDI models, Icarus Verilog, Python 3 with cocotb and the project's sign-off
-command, `signoff`. The sign-off
+the kit's OSDI models, KLayout (for the kit's PCells and its LVS deck) and its Python
+module, Magic (for the extraction), Icarus Verilog, Python 3 with cocotb and the project's
+sign-off command, `signoff`. The sign-off
 command is a tool the project needs and does not contain. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list.
@@ -81,7 +82,9 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 | `make lock` | the whole transistor loop at the typical corner, printing its figures and writing `doc/plots/lock_typ.png` |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
-Further targets serve design work: `make logic` runs the reset test and the logic cases,
+Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
+design work: `make layout-plot` redraws the bank's picture, `make logic` runs the reset
+test and the logic cases,
 `make model` the model bench at typical, `make noise-plot` redraws the phase-noise plot
 from it, `make timing` times the whole-loop deck, and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
