@@ -68,6 +68,15 @@ Fingers simulated one by one
    fingers were joined. ``layout/extract.py`` now joins the fingers of each transistor
    into one device of ng fingers, as the schematic has them.
 
+Gain dip at mid-window
+   On the extracted bank at slow and 125 C, band 11 (the band nearest 8.0 GHz at
+   mid-window) had a local gain of 433, 307 and 356 MHz/V at the low end, the middle and
+   the high end, and the model gave a bandwidth of 2.25 MHz at the middle's gain, against
+   2.5 MHz. Raising the lower pair's gates from 0.80 to 0.85 V (the divider's top two
+   resistors swapped) moves that pair's slope toward the middle and gives 381, 369 and
+   356 MHz/V, while the fast corner's ends stay where they were (oscillator runs at
+   vctrl 0.03 V either side of 0.35, 0.6 and 0.85 V).
+
 One fixed capacitor across the tank
    A single cap_cmim across the tank gave ``tank_n`` its bottom plate's substrate
    capacitance and ``tank_p`` none. It is drawn as two halves, one each way.
@@ -252,6 +261,14 @@ Pump gm read twice too high
 
 Model and its benches
 ---------------------
+
+Reference walking through half the cycle
+   The model bench places the detector run's reference edges at 32 and 1/16 periods of the
+   band's predicted frequency, so that the edges walk through the oscillator cycle. On the
+   extracted bank at slow the prediction, interpolated between the searched bands 9 and
+   12, missed band 11 by 10 MHz, the edges covered only half the cycle, and Q(phi) could
+   not be fitted (a gap of 3.10 rad). The bench now reruns the detector once at the
+   frequency that the first run showed.
 
 Helper flag never quiet
    In the model the helper nears the dead zone exponentially from above, so a flag set by
