@@ -44,7 +44,9 @@ PROBE_SPLIT = 0.02
 SETTLE_BAND = 1e-12
 DRIFT_FROM = 14e-9
 DRIFT_WINDOW = 4e-9
-MIN_CYCLES = 32
+# The transistor loop settles slower than the model plans (row agreement), so the run
+# keeps at least this many cycles: 65 at typical left 121 kHz in the hold window.
+MIN_CYCLES = 72
 # A corner's lock run stays under 30 minutes at about 4 s of CPU a simulated nanosecond.
 MAX_CYCLES = 80
 SPLIT_CYCLES = 30
@@ -132,8 +134,9 @@ istart xpll.tank_n xpll.tank_p pulse(0 2m 0 20p 20p 40p 1)
 
 * A 1 GOhm shunt on every node lets the operating point converge, because the
 * logic's capacitor-only nodes leave the DC matrix singular. It leaks 0.6 nA
-* from vctrl, a static phase error of about 10 fs.
-.options method=trap klu rshunt=1e9
+* from vctrl, a static phase error of about 10 fs. The slow corner's operating point
+* with the drawn bank also needs gmin raised tenfold to converge.
+.options method=trap klu rshunt=1e9 gmin=1e-11
 .control
 set num_threads=1
 set wr_singlescale

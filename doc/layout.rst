@@ -78,3 +78,22 @@ The planted fault (``tests/faults/bank_bit3_seven_units.patch``) draws bit 3 wit
 units a side, and the kit's LVS deck reports that the netlists do not match. signoff's
 extraction check also refuses the faulted netlist, but as an error, which does not count
 as a catch.
+
+Results
+-------
+
+The bank bench in the ``signoff run signoff/bank.toml`` of a clean clone of commit 2a2e50a
+through ``.ci/run`` gave, against the specification's 30%:
+
+======  =========  ==============  ==========
+Corner  -40 C      125 C           Limit
+======  =========  ==============  ==========
+typ     59.8%      46.2%           at least 30%
+slow    52.4%      46.5%           at least 30%
+fast    60.3%      47.3%           at least 30%
+======  =========  ==============  ==========
+
+The same run judged the tuning rows of ``signoff/pll.toml`` on the extracted bank: the
+lowest band reaches 7.52 GHz at fast and -40 C (3.6% inside 7.8 GHz), the highest 8.51 GHz
+at slow and 125 C (3.8% beyond 8.2 GHz), and neighbouring bands overlap by at least 44.9%
+(slow, -40 C).

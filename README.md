@@ -23,31 +23,35 @@ regulator, fed from 3.3 V.
 
 ## Results
 
-Each figure is the worst over the corners that its row names, from the `signoff run
-signoff/pll.toml` of a clean clone of commit 133cd58 through `.ci/run` (the run that `make
-test` makes). Its verdict was SIGNOFF OPEN: 33 of 38 items passed, and every item that
-failed is on the pending list. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V,
-125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each corner at both
-temperature ends. "Schematic" figures come from the transistor netlists with estimated
-wire loads, "model" figures from the phase-domain model with every parameter measured at
-that corner, and "RTL" figures from the sequencer in Icarus.
+Each figure is the worst over the corners that its row names, from the `signoff run` of a
+clean clone of commit 2a2e50a through `.ci/run` (the run that `make test` makes), the first
+run with the drawn bank. Its verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the
+LVS item, a tool limitation, is open) and SIGNOFF FAIL for `signoff/pll.toml`: 28 of 38
+items passed, and the lock rows failed outside the pending list (below). The corners are
+typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the
+tuning rows also run each corner at both temperature ends. "Extracted" figures come from
+the transistor netlists with the bank extracted from its layout and the other blocks with
+estimated wire loads, "model" figures from the phase-domain model with every parameter
+measured at that corner on those netlists, and "RTL" figures from the sequencer in Icarus.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 21.9 ps | typ | schematic | `loop` |
-| Lock: hold error | at most 2 ps | 0.285 ps | fast | schematic | `loop` |
-| Lock: frequency error | at most 80 kHz | 48.9 kHz | fast | schematic | `loop` |
-| Model against transistors, phase step | at most 20 % | 60.8 %, open | fast | schematic | `loop` |
-| Power, core rail and regulator output | at most 45 mW | 23.1 mW | typ | schematic | `loop` |
-| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.61 MHz | slow | model | `model` |
-| Peaking, trim at reset | at most 1.5 dB | 1.13 dB | slow | model | `model` |
-| Cold start to 5 ps | at most 50 us | 27.4 us | slow | model | `model` |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 150.7 fs | typ | model | `model` |
-| Lowest band at 0.35 V | at most 7.8 GHz | 7.55 GHz | fast, -40 C | schematic | `tuning` |
-| Highest band at 0.85 V | at least 8.2 GHz | 8.45 GHz | slow, 125 C | schematic | `tuning` |
-| Overlap of neighbouring bands | at least 30 % | 39.8 % | slow, -40 C | schematic | `tuning` |
-| Reference spur, trim at reset | at most -40 dBc | -87.4 dBc | fast | schematic | `spur` |
-| Reference spur, 10 mismatch samples | at most -40 dBc | -68.2 dBc | typ, sample 10 | schematic | `spur` |
+| Lock: start error | at least 20 ps | 17.9 ps, failed | fast | extracted | `loop` |
+| Lock: hold error | at most 2 ps | 0.43 ps | typ | extracted | `loop` |
+| Lock: frequency error | at most 80 kHz | 121 kHz, failed | typ | extracted | `loop` |
+| Lock at slow | | no figure, failed | slow | extracted | `loop` |
+| Model against transistors, phase step | at most 20 % | 73.4 %, open | fast | extracted | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 23.1 mW | typ | extracted | `loop` |
+| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.78 MHz | slow | model | `model` |
+| Peaking, trim at reset | at most 1.5 dB | 1.08 dB | slow | model | `model` |
+| Cold start to 5 ps | at most 50 us | 23.2 us | slow | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 154.5 fs | typ | model | `model` |
+| Lowest band at 0.35 V | at most 7.8 GHz | 7.52 GHz | fast, -40 C | extracted | `tuning` |
+| Highest band at 0.85 V | at least 8.2 GHz | 8.51 GHz | slow, 125 C | extracted | `tuning` |
+| Overlap of neighbouring bands | at least 30 % | 44.9 % | slow, -40 C | extracted | `tuning` |
+| Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 46.2 % | typ, 125 C | extracted | `bank` |
+| Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | fast | extracted | `spur` |
+| Reference spur, 10 mismatch samples | at most -40 dBc | -67.9 dBc | typ, sample 10 | extracted | `spur` |
 | Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | schematic | `ldo` |
 | Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | schematic | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
@@ -56,8 +60,15 @@ that corner, and "RTL" figures from the sequencer in Icarus.
 | Setup slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
 | Hold slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
 | Routing violations | at most 0 violations | not built |  | flow | `flow` |
-| Closed-loop spur, lock run (own row, DR-20) | at most -40 dBc | -49.7 dBc | slow | schematic | `loop` |
-| 3.3 V draw (reported) | | 65.8 mW | typ | schematic | `loop` |
+| 3.3 V draw (reported) | | 65.8 mW | typ | extracted | `loop` |
+
+The lock rows failed in that run. At slow the probe deck's operating point did not
+converge, so the slow lock run gave no figure. At typical the model planned 49 settling
+cycles and the hold window still saw 121 kHz of frequency error, and at fast the run
+started 17.9 ps from the detector's zero instead of about 25 ps and held 82.4 kHz. The
+loop bench now keeps at least 72 cycles and raises the decks' gmin tenfold, which made the
+slow probe's operating point converge in a trial run. The lock rows have not been through a
+whole CI run since.
 
 `signoff/pending` lists every open row with its best figure and reason, and every
 `signoff run` prints it. The datasheet (`doc/datasheet.rst`) gives the loop dynamics at
@@ -89,8 +100,9 @@ test and the logic cases,
 from it, `make timing` times the whole-loop deck, and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 89 minutes on 8 cores in the run above: 66 for the specification rows,
-most of it the three lock runs side by side, and 23 for the planted faults. Each lock run
+`make test` took 65 minutes on 8 cores in the run above: 47 for the specification rows of
+`signoff/pll.toml`, most of it the three lock runs side by side, 17 for its planted faults,
+and 2 for `signoff/bank.toml`. Each lock run
 spends about 27 minutes of one core in its whole-loop deck, after about 35 minutes of
 characterisation and probing on a machine loaded with the other benches.
 
