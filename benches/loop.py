@@ -23,10 +23,11 @@ RATIO = 32
 TARGET = RATIO * FREF
 TREF = 1 / FREF
 HOLD_CYCLES = 16
-# The first edge comes 25 ps before the detector's zero. The pump's offset holds the lock
-# 8 to 12 ps past that zero, so the step is planned as 35 ps.
-START_OFFSET = 25e-12
-PLANNED_STEP = 35e-12
+# The first edge comes 30 ps before the detector's zero that the probe reads. On the drawn
+# bank the lock holds between 7 ps before and 13 ps past that zero (runs after commit
+# 2a2e50a), so the step stays at least 20 ps (row lock_start) with 3 ps to spare. The C1
+# preset is planned for the step from that edge to the model's lock point.
+START_OFFSET = 30e-12
 PROBE_CYCLES = 8
 STEP_CEILING = 2.5e-12
 # The reference stays low for 50 ns while the oscillator's tail mirror and the regulator
@@ -37,9 +38,10 @@ TRIM_RESET = 4
 DRIVER_OHMS = 1000
 VMID = 0.6
 
-# The probe starts vctrl this far above C1, so that its record shows how a difference
-# between the two filter nodes relaxes before the first edge.
-PROBE_SPLIT = 0.02
+# The bench holds vctrl and C1 through switches from the start until this long before the
+# first reference edge, so that the loop starts from the state that the plan gives and the
+# oscillator runs at the held vctrl while it settles.
+RELEASE_BEFORE = 0.5e-9
 
 SETTLE_BAND = 1e-12
 DRIFT_FROM = 14e-9
@@ -95,8 +97,21 @@ def pass_devices():
     return [f"@n.xpll.xldo.{name.lower()}.nsg13_hv_nmos[ids]" for name in names]
 
 
-def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None):
+def hold_lines(vctrl, c1, release):
+    """The bench's preset: vctrl and C1 held through 10 Ohm switches until release."""
+    return f"""* bench preset: vctrl and C1 held until {release * 1e9:.4f} ns, then released
+vhold_v hold_v 0 dc {vctrl:.6f}
+vhold_c hold_c 0 dc {c1:.6f}
+vrelease release 0 pwl(0 1 {release:.6g} 1 {release + 10e-12:.6g} 0)
+shold_v hold_v xpll.vctrl release 0 hold_switch
+shold_c hold_c xpll.xfilt.nz release 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+"""
+
+
+def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None, release=None):
     c1 = vctrl if c1 is None else c1
+    hold = hold_lines(vctrl, c1, release) if release is not None else ""
     return f"""Whole-loop lock run
 .include "{header}"
 .include "{netlist}"
@@ -126,7 +141,7 @@ xload_lo drift_lo 0 cparasitic c=3f
 xload_hi drift_hi 0 cparasitic c=3f
 
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilt.nz)={c1:.6f}
-
+{hold}
 * Kick the tank with one 80 fC differential pulse, so that every run starts the same
 * way. A .ic on the tank would hold vdd_rf through the coil and leave the regulator's
 * pass device off at the operating point.
@@ -180,21 +195,20 @@ def lock_point(stepping, params, band):
 def probe(header, netlist, folder, band, vctrl, kv, delay, width):
     """Run the whole deck for PROBE_CYCLES closed-loop cycles after QUIET and read what the lock run needs.
 
-    The probe gives the frequency at the preset while the detector samples, the
-    detector's zero from the held samples of its edges, the crossings before the
-    first edge, the oscillator's drift, and the relaxation of a difference between
-    vctrl and C1, which starts at PROBE_SPLIT.
+    vctrl and C1 are held at vctrl until just before the first edge. The probe gives
+    the frequency at the preset while the detector samples, the detector's zero from
+    the held samples of its edges, the crossings before the first edge and the
+    oscillator's drift.
     """
     data_path = folder / "probe.data"
     stop = QUIET + PROBE_CYCLES * TREF + 0.2e-9
-    text = deck(header, netlist, band, vctrl + PROBE_SPLIT, pulse(QUIET, PROBE_CYCLES + 1), stop, data_path.name,
-                PROBED, c1=vctrl)
+    text = deck(header, netlist, band, vctrl, pulse(QUIET, PROBE_CYCLES + 1), stop, data_path.name,
+                PROBED, c1=vctrl, release=QUIET - RELEASE_BEFORE)
     spice.run(text, folder, "probe")
     data = measure.read_wrdata(data_path, PROBED)
     time = data["time"]
     tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
     control = data["v(xpll.vctrl)"]
-    split = control - data["v(xpll.xfilt.nz)"]
     free = measure.frequency_hz(time, tank, SETTLED, QUIET)
     edges = measure.rising_crossings(time, data["v(ref_in)"], float(data["v(vdd)"][-1]) / 2)
     if len(edges) < PROBE_CYCLES:
@@ -211,11 +225,6 @@ def probe(header, netlist, folder, band, vctrl, kv, delay, width):
     corrected = reference + (TARGET - sampling) / kv
     print(f"loop: probe at {reference:.4f} V runs {free / 1e9:.6f} GHz free and {sampling / 1e9:.6f} GHz sampling "
           f"(spread {np.ptp(estimates) / 1e3:.0f} kHz), so the preset moves to {corrected:.4f} V", flush=True)
-
-    # Share of the split that vctrl carries, from the quiet part of the record
-    quiet = (time > 5e-9) & (time < QUIET - 1e-9)
-    share, _ = np.polyfit(split[quiet], control[quiet], 1)
-    print(f"loop: the filter split falls to {at(time, split, QUIET) * 1e3:.2f} mV by {QUIET * 1e9:.0f} ns", flush=True)
 
     # Read the detector's zero from the held samples
     crossings = measure.rising_crossings(time, tank)
@@ -239,8 +248,7 @@ def probe(header, netlist, folder, band, vctrl, kv, delay, width):
           f"after {QUIET * 1e9:.0f} ns with a time constant of {drift[1] * 1e9:.1f} ns", flush=True)
     return {
         "corrected": corrected, "sampling_hz": sampling, "drift": drift, "zero": zero,
-        "edge_delay": edges[0] - QUIET, "time": time, "control": control, "split": split,
-        "share": float(share), "crossings": crossings, "kv": kv,
+        "edge_delay": edges[0] - QUIET, "held": vctrl, "crossings": crossings, "kv": kv,
     }
 
 
@@ -264,44 +272,47 @@ def fit_drift(times, frequencies):
     return best[1], best[2]
 
 
+def settled_preset(probed, kv):
+    """vctrl for 8.0 GHz once the deck's start-up drift is over, and at the first edge.
+
+    The probe reads the frequency over its edges, about 4.5 cycles past QUIET, while the
+    oscillator is still settling from the deck's start (f = f_end + A exp(-t / tau)).
+    The loop ends where the drift is over, so vlock and C1 are placed there, and vctrl
+    at the first edge sits lower by the drift still to come, so that the run starts on
+    frequency. The split between them then relaxes as the drift decays, at about the
+    same rate, instead of leaving the integrator to carry the drift over its slow mode.
+    """
+    amplitude, tau = probed["drift"]
+    read_at = QUIET + (PROBE_CYCLES + 1) / 2 * TREF
+    vlock = probed["corrected"] + amplitude * math.exp(-read_at / tau) / kv
+    at_edge = vlock - amplitude * math.exp(-QUIET / tau) / kv
+    print(f"loop: with the drift over, 8.0 GHz needs {vlock:.4f} V, and at the first edge {at_edge:.4f} V",
+          flush=True)
+    return vlock, at_edge
+
+
 def drift_after(drift, first_edge, reference):
     """Frequency offset at a time since the first edge, relative to the deck time reference."""
     amplitude, tau = drift
     return lambda since: amplitude * (math.exp(-(first_edge + since) / tau) - math.exp(-reference / tau))
 
 
-def lock_start(probed, vlock, c1_offset, start_error):
-    """Initial conditions and first edge of the lock run.
+def lock_start(probed, vctrl, start_error):
+    """First edge of a lock run whose vctrl is held at vctrl, and the reference source's start.
 
-    The filter is linear, so the lock run's split between vctrl and C1 is the probe's
-    scaled, and its vctrl the probe's shifted by the difference of their starts. The
-    split is scaled so that at the first edge vctrl sits at vlock and C1 at vlock plus
-    c1_offset. The crossings before the first edge are the probe's, moved by the phase
-    that the difference in vctrl adds, and the first edge is placed start_error before
-    the last of them that the edge leaves undisturbed.
+    The crossings before the first edge are the probe's, moved by the phase that the
+    difference from the probe's held vctrl adds from the start, and the first edge is
+    placed start_error before the last of them that the release leaves undisturbed.
     """
-    time, control, split = probed["time"], probed["control"], probed["split"]
-    share, period = probed["share"], 1 / TARGET
-    first = QUIET - period
-    for _ in range(3):
-        scale = -c1_offset / at(time, split, first)
-        shift = vlock - at(time, control, first)
-        difference = shift + share * (scale - 1) * (split - at(time, split, first))
-        vctrl0 = control[0] + difference[0]
-        c10 = vctrl0 - scale * split[0]
-
-        # Move each crossing by the phase that the extra frequency has added by then
-        advance = np.concatenate(([0.0], np.cumsum(np.diff(time) * (difference[1:] + difference[:-1]) / 2)))
-        moved = probed["crossings"] - probed["kv"] * np.interp(probed["crossings"], time, advance) * period
-        usable = moved[moved < QUIET - period]
+    period = 1 / TARGET
+    offset_hz = probed["kv"] * (vctrl - probed["held"])
+    moved = probed["crossings"] - offset_hz * probed["crossings"] * period
+    usable = moved[moved < QUIET - RELEASE_BEFORE]
+    edge = usable[-1] - start_error
+    while edge > QUIET - 0.1e-9:
+        usable = usable[:-1]
         edge = usable[-1] - start_error
-        while edge > QUIET - 0.1e-9:
-            usable = usable[:-1]
-            edge = usable[-1] - start_error
-        if abs(edge - first) < 1e-12:
-            break
-        first = edge
-    return vctrl0, c10, edge - probed["edge_delay"], edge
+    return edge, edge - probed["edge_delay"]
 
 
 # Detector zero
@@ -372,24 +383,39 @@ def step_parameters(params):
     return {**idle, **params}
 
 
-def plan(stepping, params, band, vlock, start_error, lock_error):
+def plan(stepping, params, band, vlock, start_error, lock_error, at_edge=None, drift=None):
     """C1 offset that cancels the step's slow mode, and the cycles the step needs to stay within 1 ps.
 
+    With at_edge (vctrl at the first edge, where it differs from vlock) or drift (see
+    model_errors), the offset from the linearised step is corrected, by two more runs
+    of the model, so that the model's mean error over the hold window of a MIN_CYCLES
+    run sits on the lock point: the slow mode is then gone at that window.
     Returns (offset, cycles with the offset, cycles of a plain phase step).
     """
     start_error = lock_error + (start_error - lock_error + 0.5 / TARGET) % (1 / TARGET) - 0.5 / TARGET
     anchor = (vlock, 2 * math.pi * TARGET * lock_error)
     offset = stepping.slow_mode_vc1(params, start_error, vlock, anchor=anchor) - vlock
+    vctrl = vlock if at_edge is None else at_edge
 
-    def settling(c1):
-        errors = model_errors(stepping, params, band, vlock, c1, start_error, vlock, lock_error, MODEL_TAIL_CYCLES)
+    if at_edge is not None or drift is not None:
+        def late(c1):
+            errors = model_errors(stepping, params, band, vctrl, c1, start_error, vlock, lock_error, MIN_CYCLES, drift)
+            return errors[-HOLD_CYCLES:].mean() - lock_error
+        nudge = 1e-3
+        here, there = late(vlock + offset), late(vlock + offset + nudge)
+        if there != here:
+            offset -= here * nudge / (there - here)
+
+    def settling(start_vctrl, c1, with_drift):
+        errors = model_errors(stepping, params, band, start_vctrl, c1, start_error, vlock, lock_error,
+                              MODEL_TAIL_CYCLES, with_drift)
         return measure.cycles_to_settle(errors, errors[-HOLD_CYCLES:].mean(), SETTLE_BAND)
 
-    needed, plain_needed = settling(vlock + offset), settling(vlock)
+    needed, plain_needed = settling(vctrl, vlock + offset, drift), settling(vlock, vlock, None)
     if needed is None or plain_needed is None:
         raise RunFailed(f"the model does not settle within {SETTLE_BAND * 1e12:.0f} ps in {MODEL_TAIL_CYCLES} cycles")
     print(f"loop: the model settles a plain step within 1 ps in {plain_needed} cycles, "
-          f"and in {needed} with C1 {offset * 1e3:+.3f} mV from vctrl", flush=True)
+          f"and in {needed} with C1 {offset * 1e3:+.3f} mV from the settled vctrl", flush=True)
     return offset, needed, plain_needed
 
 
@@ -421,12 +447,21 @@ def run(folder, band=None, cycles=None):
     band = int(params["lock_band"]) if band is None else band
     kv, vlock = lock_point(stepping, params, band)
     probed = probe(header, netlist, folder, band, vlock, kv, params["delay_s"], params["pulse_s"])
-    vlock = probed["corrected"]
+    vlock, at_edge = settled_preset(probed, kv)
 
-    # Plan the run from the model
+    # Take the zero of Q(phi) where the probe's few edges span too little phase for a fit
     lock_error = float(measure.wrapped_s([params["lock_phase_rad"] / (2 * math.pi * TARGET)], 1 / TARGET)[0])
-    # Plan without the drift, since the C1 offset cancels the step's slow mode alone
-    c1_offset, needed, plain_needed = plan(stepping, params, band, vlock, lock_error - PLANNED_STEP, lock_error)
+    zero = probed["zero"]
+    if zero is None:
+        zero = lock_error
+        print(f"loop: the start is placed from the detector curve's zero at {zero * 1e12:.1f} ps", flush=True)
+
+    # Place the first edge, then plan the run from the model, from that edge to the model's
+    # lock point, with the drift still to come
+    edge, source_start = lock_start(probed, at_edge, zero - START_OFFSET)
+    drift = drift_after(probed["drift"], edge, math.inf)
+    c1_offset, needed, plain_needed = plan(stepping, params, band, vlock, zero - START_OFFSET, lock_error,
+                                           at_edge, drift)
     if cycles is None:
         cycles = min(MAX_CYCLES, max(MIN_CYCLES, needed + HOLD_CYCLES))
     settled = needed + HOLD_CYCLES <= cycles
@@ -437,21 +472,16 @@ def run(folder, band=None, cycles=None):
         print(f"loop: the model needs {needed} cycles to settle within 1 ps, past the {cycles} of this run, "
               f"so the split form serves and the agreement is taken over the first {SPLIT_CYCLES} cycles", flush=True)
 
-    # Take the zero of Q(phi) where the probe's few edges span too little phase for a fit
-    zero = probed["zero"]
-    if zero is None:
-        zero = lock_error
-        print(f"loop: the start is placed from the detector curve's zero at {zero * 1e12:.1f} ps", flush=True)
-    vctrl0, c10, source_start, _ = lock_start(probed, vlock, c1_offset, zero - START_OFFSET)
+    c10 = vlock + c1_offset
     stop = source_start + cycles * TREF + 0.2e-9
-    print(f"loop: lock run in band {band} from vctrl {vctrl0:.4f} V and C1 {c10:.4f} V, aimed at "
-          f"{vlock:.4f} V and C1 {c1_offset * 1e3:+.3f} mV at the first edge, {cycles} reference cycles "
+    print(f"loop: lock run in band {band} with vctrl held at {at_edge:.4f} V and C1 at {c10:.4f} V until "
+          f"{(edge - RELEASE_BEFORE) * 1e9:.2f} ns, first edge at {edge * 1e9:.3f} ns, {cycles} reference cycles "
           f"to {stop * 1e9:.1f} ns", flush=True)
 
     data_path = folder / "lock.data"
     probes = pass_devices()
-    log = spice.run(deck(header, netlist, band, vctrl0, pulse(source_start, cycles + 1), stop, data_path.name,
-                         SAVED + probes, c1=c10), folder, "lock")
+    log = spice.run(deck(header, netlist, band, at_edge, pulse(source_start, cycles + 1), stop, data_path.name,
+                         SAVED + probes, c1=c10, release=edge - RELEASE_BEFORE), folder, "lock")
     data = measure.read_wrdata(data_path, SAVED + probes)
     time = data["time"]
     half = float(data["v(vdd)"][-1]) / 2

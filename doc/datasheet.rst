@@ -8,13 +8,14 @@ both within 5%, over -40 to 125 C. A sampling detector compares the oscillator i
 the reference, so in lock the divider is out of the loop. A frequency-locked helper with a
 dead zone, a band search and a sequencer bring the loop into lock from reset.
 
-Every figure below comes from simulation. The analog figures come from the schematic
-netlists with estimated wire loads, since no block is drawn yet. Bandwidth, peaking,
-jitter and cold start come from the phase-domain model (``doc/model.rst``), with every
-parameter measured by the benches at the corner it is quoted for. ngspice has no periodic
-noise analysis and its devices are silent in a transient, so the jitter and phase noise
-are estimates from simulated sensitivities and device noise, not a random jitter of a
-run.
+Every figure below comes from simulation. The analog figures come from the transistor
+netlists with the capacitor bank extracted from its layout (``doc/layout.rst``) and the
+other blocks with estimated wire loads, since the bank is the only block drawn so far.
+Bandwidth, peaking, jitter and cold start come from the phase-domain model
+(``doc/model.rst``), with every parameter measured by the benches at the corner it is
+quoted for. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter and phase noise are estimates from simulated sensitivities and
+device noise, not a random jitter of a run.
 
 Ports
 -----
@@ -484,8 +485,9 @@ in them, since the lock run holds its outputs as sources.
 What was not simulated
 ----------------------
 
-- No block is drawn yet, so every analog figure is from the schematic with estimated wire
-  loads. The bank is drawn and extracted next.
+- Only the capacitor bank is drawn (220.5 x 43.3 um, 9548 um², ``doc/layout.rst``). Every
+  bench that holds it simulates its extraction, with capacitance only; the other blocks
+  are schematics with estimated wire loads.
 - The sequencer has not been through the OpenROAD flow yet, so it has no slack or routing
   figure.
 - The lock run holds the sequencer at its tracking state, with its outputs as sources

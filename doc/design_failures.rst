@@ -255,6 +255,22 @@ Oscillator drift after start
    slipped cycles for its whole length, and this ramp is the likely cause, although it was
    not isolated. The reference now stays low for 50 ns.
 
+Tail filter's slow bleed
+   On the drawn bank the lock runs still held 110 to 180 kHz of frequency error in their
+   hold window (runs after commit 2a2e50a), and the probe fitted a drift of 1.6 MHz still
+   to come after the 50 ns start. An oscillator deck of ``benches/oscillator.py`` with the
+   regulator, run for 200 ns at typical in band 9 at 0.54 V (a scratch run, not a signoff
+   bench), isolated it: as the oscillator starts, the emitters' swing through the tail's
+   gate-drain capacitance lifts the tail gate's mean by 4 mV, and the gate (``xcf`` and the
+   tail's own gate capacitance, about 7 pF) bleeds back through the 40-square filter
+   resistor and the diode with a time constant of about 120 ns. The frequency was still
+   falling 1.3 MHz between 55 and 195 ns. The loop carries such a drift on its proportional
+   path first, and the integrator (10 kOhm and 40 pF, about 400 ns) takes it over slowly,
+   so the hold window saw the phase still creeping. The resistor is now 4 squares: the same
+   deck settles within 0.1 MHz by 95 ns. At fast and -40 C its swing and 3.3 V current
+   settle at 0.741 V and 18.89 mA, where the old filter's run was still heading at 190 ns
+   (0.760 V and 18.98 mA, falling): the settled state is the same, only reached sooner.
+
 Pump gm read twice too high
    The detector bench stepped the pump's input by twice its step but divided by one, so
    it read gm and Kd at twice their value. The bench now divides by the whole step.
@@ -287,3 +303,35 @@ Oscillator still drifting in the lock run
    ``vctrl`` climbs 3.5 to 5 mV in the run to follow it. Feeding the fitted drift into the
    model brought it to 35% at typical, still above the 20% row.
 
+
+Lock point that never converged
+   With the faster tail filter the fast corner's lock run chose band 5 and stopped at once:
+   "no vctrl puts band 5 at 8e+09 Hz". The model's Newton search for the lock point asked
+   for a miss below 1 uHz, finer than a float resolves at 8 GHz (about 2 uHz), and its last
+   steps alternated between two floats either side of the target. The test is now 1 mHz,
+   and ``tests/test_model_stepping.py`` holds that curve.
+
+Lock run started with the drift still to come
+   With the tail filter mended, the lock run at typical still held 103 kHz of frequency
+   error, and 203 kHz at slow (``signoff sim`` loop runs after commit bee84ea). The probe
+   reads the preset's frequency about 4.5 cycles past the 50 ns start, while the oscillator
+   still settles from the deck's start (1.1 MHz left at typical, 1.8 MHz at slow), so
+   ``vctrl`` ended 1.4 mV above the preset and C1 had to follow it over the integrator's
+   slow mode. The C1 preset was also planned for a fixed step (35 ps, then 30 ps) rather
+   than the step the run makes. The bench now puts ``vlock`` and C1 where the drift ends and ``vctrl`` at
+   the first edge lower by the drift still to come, and plans C1 for the step from the
+   first edge to the model's lock point. At typical that gave 18.2 kHz and 0.12 ps of hold
+   error, still with the relaxing split below. The plan now also runs the model with the
+   drift still to come and corrects C1 so that the model's hold window sits on its lock
+   point.
+
+Start preset by a relaxing split
+   The lock run set the split between ``vctrl`` and C1 with ``.ic`` and let it relax
+   through the filter's 14.5 ns until the first edge, 50 ns later, so a split of a few
+   millivolts there needed 30 times as much at the start. The oscillator ran far off
+   frequency during the quiet time, and the placement of the first edge, which moves the
+   probe's crossings by Kv times that difference, missed: by 5 ps at typical and 15 ps at
+   fast (16.1 ps of start error against at least 20), and with the larger split of the
+   drift-aware preset by 12 ps at typical (18.4 ps). The bench now holds ``vctrl`` and C1
+   at their targets through two 10 Ohm switches, and releases them 0.5 ns before the first
+   edge.

@@ -444,10 +444,11 @@ def lock_vctrl(loop, band=None):
     band = loop.band if band is None else band
     target = loop.f0_hz
     v = loop.curve.knots[len(loop.curve.knots) // 2]
+    # 1 mHz: at 8 GHz a float resolves about 2 uHz, so a tighter test can cycle for ever
     for _ in range(50):
         miss = target - loop.frequency_hz(band, v)
         v += miss / loop.curve.slope(v)
-        if abs(miss) < 1e-6:
+        if abs(miss) < 1e-3:
             return v
     raise ValueError(f"no vctrl puts band {band} at {target:.6g} Hz")
 

@@ -51,60 +51,47 @@ def test_held_zero_needs_samples_in_the_pulse():
 
 # Start of the lock run from the probe
 
-def relaxing_probe(tau=14e-9, share=0.96, kv=440e6, delay=20e-12):
-    """A probe whose split decays with tau and whose tank runs at 8 GHz at its own vctrl."""
-    time = np.arange(0, 60e-9, 5e-12)
-    split = loop.PROBE_SPLIT * np.exp(-time / tau)
-    vctrl = 0.6
-    control = vctrl - share * loop.PROBE_SPLIT + share * split
+def held_probe(kv=440e6, delay=20e-12, held=0.6):
+    """A probe whose tank runs at 8 GHz at the vctrl it held."""
     crossings = np.arange(1, 480) * T_OSC + 3e-12
-    return {"edge_delay": delay, "time": time, "control": control,
-            "split": split, "share": share, "crossings": crossings, "kv": kv}
-
-
-def test_lock_start_meets_its_targets_at_the_first_edge():
-    probed = relaxing_probe()
-    vlock, offset = 0.61, -1.2e-3
-    vctrl0, c10, source, edge = loop.lock_start(probed, vlock, offset, -37e-12)
-    assert source == pytest.approx(edge - probed["edge_delay"])
-    assert edge < loop.QUIET - 0.1e-9
-
-    # Relax the lock run's own start as the probe's filter does
-    tau, share = 14e-9, probed["share"]
-    split0 = vctrl0 - c10
-    mean = vctrl0 - share * split0
-    split = split0 * math.exp(-edge / tau)
-    assert mean + share * split == pytest.approx(vlock, abs=20e-6)
-    assert -split == pytest.approx(offset, rel=0.02)
-
-    # A C1 offset of the other sign starts the split the other way
-    other_vctrl, other_c1, _, _ = loop.lock_start(probed, vlock, -offset, -37e-12)
-    assert (other_c1 - other_vctrl) * (c10 - vctrl0) < 0
+    return {"edge_delay": delay, "held": held, "crossings": crossings, "kv": kv}
 
 
 def test_lock_start_places_the_edge_ahead_of_the_zero():
-    probed = relaxing_probe(kv=1e-3)
-    vctrl0, c10, source, edge = loop.lock_start(probed, 0.6 - 0.96 * loop.PROBE_SPLIT, 0.0, -37e-12)
+    probed = held_probe()
+    edge, source = loop.lock_start(probed, 0.6, -37e-12)
+    assert source == pytest.approx(edge - probed["edge_delay"])
+    assert edge < loop.QUIET - 0.1e-9
 
-    # With no shift the crossings stay put, so the error at the edge is the one asked for
+    # At the probe's vctrl the crossings stay put, so the error at the edge is the one asked for
     crossings = probed["crossings"]
     nearest = crossings[np.abs(crossings - edge).argmin()]
     assert nearest - edge == pytest.approx(-37e-12, abs=0.05e-12)
 
     # A late start is placed as exactly
-    _, _, _, late = loop.lock_start(probed, 0.6 - 0.96 * loop.PROBE_SPLIT, 0.0, 20e-12)
+    late, _ = loop.lock_start(probed, 0.6, 20e-12)
     nearest = crossings[np.abs(crossings - late).argmin()]
     assert nearest - late == pytest.approx(20e-12, abs=0.05e-12)
 
 
 def test_lock_start_moves_the_crossings_earlier_for_a_higher_vctrl():
-    probed = relaxing_probe()
-    _, _, _, low = loop.lock_start(probed, 0.58, 0.0, -37e-12)
-    _, _, _, high = loop.lock_start(probed, 0.585, 0.0, -37e-12)
+    probed = held_probe()
+    low, _ = loop.lock_start(probed, 0.58, -37e-12)
+    high, _ = loop.lock_start(probed, 0.585, -37e-12)
 
     # 5 mV at 440 MHz/V over about 50 ns moves the crossings by 2.2 MHz x 50 ns x 125 ps
     shift = (low - high) % T_OSC
     assert shift == pytest.approx(0.005 * 440e6 * 50e-9 * T_OSC, rel=0.15)
+
+
+def test_deck_holds_the_filter_until_the_release():
+    text = loop.deck("header", "cells", 9, 0.545, loop.pulse(50e-9, 2), 60e-9, "x.data", ["v(vdd)"],
+                     c1=0.547, release=49.4e-9)
+    assert "vhold_v hold_v 0 dc 0.545000" in text and "vhold_c hold_c 0 dc 0.547000" in text
+    assert "shold_v hold_v xpll.vctrl release 0 hold_switch" in text
+    assert "pwl(0 1 4.94e-08 1 4.941e-08 0)" in text
+    assert "hold_switch" not in loop.deck("header", "cells", 9, 0.545, loop.pulse(1e-9, 2), 5e-9, "x.data",
+                                          ["v(vdd)"])
 
 
 # Plan from a model
@@ -281,11 +268,11 @@ def test_trace_holds_the_model_beside_the_run(tmp_path):
 
 # Probe of the whole deck
 
-def write_probe(folder, frequency, kv=440e6, tau=18e-9, zero=-21e-12):
-    """A probe record whose tank follows vctrl with gain kv, a relaxing filter split and a held sample."""
+def write_probe(folder, frequency, kv=440e6, zero=-21e-12):
+    """A probe record whose tank follows vctrl with gain kv, vctrl held then rising, and a held sample."""
     time = np.arange(0, loop.QUIET + loop.PROBE_CYCLES * loop.TREF + 0.2e-9, 2.5e-12)
-    split = loop.PROBE_SPLIT * np.exp(-time / tau)
-    control = 0.58 + 0.95 * split
+    split = np.zeros_like(time)
+    control = 0.58 + np.where(time > loop.QUIET, 1e4 * (time - loop.QUIET), 0.0)
 
     # Reference edges 20 ps after each period starts, rising over 30 ps
     edge = loop.QUIET + 20e-12
@@ -311,7 +298,7 @@ def write_probe(folder, frequency, kv=440e6, tau=18e-9, zero=-21e-12):
     return edge, at_edge
 
 
-def test_probe_reads_the_preset_zero_and_split(tmp_path, monkeypatch):
+def test_probe_reads_the_preset_and_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spice, "run", lambda text, folder, name: "")
     edge, at_edge = write_probe(tmp_path, 7.99e9)
     probed = loop.probe("header", "cells", tmp_path, 9, 0.58, 440e6, 0.7e-9, 0.4e-9)
@@ -320,7 +307,7 @@ def test_probe_reads_the_preset_zero_and_split(tmp_path, monkeypatch):
     assert probed["corrected"] == pytest.approx(at_edge + 10e6 / 440e6, abs=0.05e-3)
     assert probed["sampling_hz"] == pytest.approx(7.99e9, rel=5e-6)
     assert probed["edge_delay"] == pytest.approx(20e-12, abs=1e-12)
-    assert probed["share"] == pytest.approx(0.95, rel=1e-6)
+    assert probed["held"] == 0.58
     assert probed["zero"] == pytest.approx(-21e-12, abs=0.2e-12)
 
     # A gain read twice too high halves the correction
@@ -356,6 +343,17 @@ def test_drift_after_is_zero_at_the_reference_time():
     assert drift(0.0) == pytest.approx(7.8e6 * (math.exp(-50 / 27) - math.exp(-200 / 27)))
 
 
+def test_settled_preset_places_the_lock_past_the_drift():
+    kv, amplitude, tau = 400e6, 2e6, 25e-9
+    vlock, at_edge = loop.settled_preset({"corrected": 0.55, "drift": (amplitude, tau)}, kv)
+    read_at = loop.QUIET + (loop.PROBE_CYCLES + 1) / 2 * loop.TREF
+    # The frequency falls, so the settled loop needs more vctrl than the probe read
+    assert vlock == pytest.approx(0.55 + amplitude * math.exp(-read_at / tau) / kv)
+    # At the first edge the drift still to come stands in for the difference
+    assert kv * (vlock - at_edge) == pytest.approx(amplitude * math.exp(-loop.QUIET / tau))
+    assert loop.settled_preset({"corrected": 0.55, "drift": (0.0, tau)}, kv) == (0.55, 0.55)
+
+
 def test_model_errors_follow_a_drift_with_the_detector_silent():
     params = straight_curve()
     params["q_charge_c"] = list(np.asarray(params["q_charge_c"]) * 1e-9)
@@ -380,3 +378,21 @@ def test_probe_without_a_zero_leaves_it_to_the_detector_curve(tmp_path, monkeypa
     probed = loop.probe("header", "cells", tmp_path, 9, 0.58, 440e6, 0.7e-9, 0.4e-9)
     assert probed["zero"] is None
     assert probed["sampling_hz"] == pytest.approx(7.99e9, rel=5e-6)
+
+
+def test_plan_with_a_drift_puts_the_hold_window_on_the_lock():
+    # A detector of about 0.86 uA/rad, as at typical, so that the slowest mode is real
+    params = straight_curve()
+    params["q_charge_c"] = list(np.asarray(params["q_charge_c"]) * 3.44)
+    stepping = loop.load_model()
+    lock = 0.3 / (2 * math.pi * 8e9)
+    drift = loop.drift_after((3e6, 25e-9), 50e-9, math.inf)
+    at_edge = 0.6 - 3e6 * math.exp(-2) / 400e6
+    offset, _, _ = loop.plan(stepping, params, 8, 0.6, lock - 30e-12, lock, at_edge, drift)
+    errors = loop.model_errors(stepping, params, 8, at_edge, 0.6 + offset, lock - 30e-12, 0.6, lock,
+                               loop.MIN_CYCLES, drift)
+    assert errors[-loop.HOLD_CYCLES:].mean() == pytest.approx(lock, abs=0.05e-12)
+
+    # The linearised step alone leaves the drift's share of the slow mode
+    plain, _, _ = loop.plan(stepping, params, 8, 0.6, lock - 30e-12, lock)
+    assert abs(plain - offset) > 0.1e-3

@@ -368,3 +368,15 @@ def test_settled_after_counts_to_the_last_edge_outside():
     assert stepping.settled_after(errors[2:3], 0.0, 1e-12) == 0
     with pytest.raises(ValueError, match="no phase errors"):
         stepping.settled_after([], 0.0, 1e-12)
+
+
+def test_lock_vctrl_settles_where_the_float_grid_alternates():
+    # The fast corner's curve in band 5 from a loop run: Newton's last steps there
+    # alternate between two floats 2 uHz either side of 8.0 GHz.
+    values = typical(lock_band=5, curve_vctrl_v=[0.35, 0.6, 0.85],
+                     curve_hz=[7885369632.392595, 7974950576.41516, 8076267412.358414],
+                     kv_low_hz_per_v=322901811.3519192, kv_mid_hz_per_v=394445862.9205386,
+                     kv_high_hz_per_v=336649666.78306264, band_step_hz=92886534.29460424)
+    model = stepping.Loop(values, band=5, vctrl=0.6)
+    vctrl = stepping.lock_vctrl(model)
+    assert model.frequency_hz(5, vctrl) == pytest.approx(F0, abs=1e-3)
