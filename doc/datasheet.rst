@@ -94,11 +94,13 @@ Performance
 Each figure names its bench and the corner of its worst value. The corners are typical
 (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), with the
 passives and bipolars at their matching corners. Source "model" means the phase-domain
-model with parameters measured at that corner, and "schematic" the transistor netlists
-with estimated wire loads.
+model with parameters measured at that corner, "extracted" the transistor netlists with
+the bank extracted from its layout and the other blocks with estimated wire loads, and
+"schematic" a bench whose netlist holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-133cd58 through ``.ci/run``. Rows whose names start with ``dr`` are the project's own, from
+10ba5a6 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 33 of 38 items passed and
+every failure on the pending list). Rows whose names start with ``dr`` are the project's own, from
 the design review (``doc/design_review.rst``); stretch rows gate nothing.
 
 .. list-table::
@@ -114,157 +116,157 @@ the design review (``doc/design_review.rst``); stretch rows gate nothing.
      - Status
    * - ``lock_typ_start``
      - at least 20 ps
-     - 21.9
-     - 21.9 ps
+     - 29.97
+     - 29.97 ps
      - typ
-     - schematic, ``loop``
+     - extracted, ``loop``
      - met
    * - ``lock_typ_hold``
      - at most 2 ps
-     - 0.117
-     - 0.117 ps
+     - 0.1511
+     - 0.1511 ps
      - typ
-     - schematic, ``loop``
+     - extracted, ``loop``
      - met
    * - ``lock_typ_frequency``
      - at most 80 kHz
-     - 17.3 kHz
-     - 17.3 kHz
+     - 7.509 kHz
+     - 7.509 kHz
      - typ
-     - schematic, ``loop``
+     - extracted, ``loop``
      - met
    * - ``lock_start``
      - at least 20 ps
-     - 21.9
-     - 21.9 ps
-     - typ
-     - schematic, ``loop``
+     - 29.97
+     - 22.43 ps
+     - fast
+     - extracted, ``loop``
      - met
    * - ``lock_hold``
      - at most 2 ps
-     - 0.117
-     - 0.285 ps
-     - fast
-     - schematic, ``loop``
+     - 0.1511
+     - 0.6942 ps
+     - slow
+     - extracted, ``loop``
      - met
    * - ``lock_frequency``
      - at most 80 kHz
-     - 17.3 kHz
-     - 48.9 kHz
-     - fast
-     - schematic, ``loop``
-     - met
+     - 7.509 kHz
+     - 173.6 kHz
+     - slow
+     - extracted, ``loop``
+     - open
    * - ``agreement``
      - at most 20 %
-     - 35.2
-     - 60.8 %
+     - 10.21
+     - 13.42 %
      - fast
-     - schematic, ``loop``
-     - open
+     - extracted, ``loop``
+     - met
    * - ``power``
      - at most 45 mW
-     - 23.1
-     - 23.1 mW
+     - 23.02
+     - 23.02 mW
      - typ
-     - schematic, ``loop``
+     - extracted, ``loop``
      - met
    * - ``power_vdd33``
      - reported
-     - 65.8
-     - 65.8 mW
+     - 65.69
+     - 65.69 mW
      - typ
-     - schematic, ``loop``
-     - stretch, met
+     - extracted, ``loop``
+     - reported
    * - ``bandwidth``
      - 2.5 to 10 MHz
-     - 3.89
-     - 2.61 MHz
+     - 4.096
+     - 2.726 MHz
      - slow
      - model, ``model``
      - met
    * - ``peaking``
      - at most 1.5 dB
-     - 0.993
-     - 1.13 dB
+     - 0.9608
+     - 1.094 dB
      - slow
      - model, ``model``
      - met
    * - ``cold_start``
      - at most 50 us
-     - 23.0
-     - 27.4 us
-     - slow
+     - 22.97
+     - 27.14 us
+     - fast
      - model, ``model``
      - met
    * - ``jitter``
      - at most 1500 fs
-     - 150.7
-     - 150.7 fs
+     - 156.2
+     - 156.2 fs
      - typ
      - model, ``model``
      - met
    * - ``jitter_stretch``
      - at most 1200 fs
-     - 150.7
-     - 150.7 fs
+     - 156.2
+     - 156.2 fs
      - typ
      - model, ``model``
      - stretch, met
    * - ``tuning_low``
      - at most 7.8 GHz
-     - 7.22
-     - 7.55 GHz
+     - 7.211
+     - 7.521 GHz
      - fast -40
-     - schematic, ``tuning``
+     - extracted, ``tuning``
      - met
    * - ``tuning_high``
      - at least 8.2 GHz
-     - 8.8
-     - 8.45 GHz
+     - 8.765
+     - 8.512 GHz
      - slow 125
-     - schematic, ``tuning``
+     - extracted, ``tuning``
      - met
    * - ``tuning_overlap``
      - at least 30 %
-     - 45.8
-     - 39.8 %
+     - 48.74
+     - 44.9 %
      - slow -40
-     - schematic, ``tuning``
+     - extracted, ``tuning``
      - met
    * - ``spur``
      - at most -40 dBc
-     - -92.4
-     - -87.4 dBc
+     - -92.12
+     - -87.23 dBc
      - fast
-     - schematic, ``spur``
+     - extracted, ``spur``
      - met
    * - ``spur_mismatch``
      - at most -40 dBc
-     - -78.1
-     - -68.2 dBc
-     - typ, sample 10
-     - schematic, ``spur``
+     - -67.9
+     - -67.9 dBc
+     - typ sample 10
+     - extracted, ``spur``
      - met
    * - ``spur_stretch``
      - at most -45 dBc
-     - -92.4
-     - -87.4 dBc
+     - -92.12
+     - -87.23 dBc
      - fast
-     - schematic, ``spur``
+     - extracted, ``spur``
      - stretch, met
    * - ``ripple``
      - at least 30 dB
-     - 42.0
-     - 40.5 dB
+     - 42.02
+     - 40.47 dB
      - slow
-     - schematic, ``ldo``
+     - extracted, ``ldo``
      - met
    * - ``regulated``
      - 1.14 to 1.26 V
      - 1.2
      - 1.19 V
      - slow
-     - schematic, ``ldo``
+     - extracted, ``ldo``
      - met
    * - ``logic``
      - at most 0 failures
@@ -310,8 +312,8 @@ the design review (``doc/design_review.rst``); stretch rows gate nothing.
      - not measured
    * - ``dr5_sampled_gain``
      - at least 0.425 V/rad
-     - 0.284
-     - 0.249 V/rad
+     - 0.2842
+     - 0.2492 V/rad
      - slow
      - schematic, ``detector``
      - open
@@ -339,21 +341,21 @@ the design review (``doc/design_review.rst``); stretch rows gate nothing.
    * - ``dr1_bias_8g``
      - at least 0.2 V
      - 
-     - 0.358 V
+     - 0.3576 V
      - fast
      - schematic, ``divider``
      - met
    * - ``dr1_bias_4g``
      - at least 0.2 V
      - 
-     - 0.283 V
+     - 0.2832 V
      - fast
      - schematic, ``divider``
      - met
    * - ``dr1_bias_2g``
      - at least 0.2 V
      - 
-     - 0.305 V
+     - 0.3047 V
      - fast
      - schematic, ``divider``
      - met
@@ -381,21 +383,21 @@ the design review (``doc/design_review.rst``); stretch rows gate nothing.
    * - ``dr20_closed_loop_spur``
      - at most -40 dBc
      - -52.7
-     - -49.7 dBc
+     - -49.74 dBc
      - slow
-     - schematic, ``loop``
+     - extracted, ``loop``
      - met
    * - ``dr2_rf_good``
      - at most 2 us
-     - 0.854
-     - 1.12 us
+     - 0.8539
+     - 1.119 us
      - slow
      - schematic, ``startup``
      - met
    * - ``dr2_rf_good_level``
      - at least 1.1 V
-     - 1.14
-     - 1.13 V
+     - 1.137
+     - 1.132 V
      - slow
      - schematic, ``startup``
      - met
@@ -411,21 +413,21 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-The figures below come from bench ``model`` in the CI run of commit 133cd58 (``signoff
+The figures below come from bench ``model`` in the CI run of commit 10ba5a6 (``signoff
 run signoff/pll.toml``), with the pump trim at its reset code.
 
 =======  ====  ===========  ====================  ========================  =====================
 Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
 =======  ====  ===========  ====================  ========================  =====================
-typical  9     0.86 uA/rad  351, 398, 322 MHz/V   4.26, 4.87, 3.89 MHz      0.94, 0.86, 0.99 dB
-slow     12    0.49 uA/rad  378, 352, 341 MHz/V   2.91, 2.70, 2.61 MHz      1.05, 1.10, 1.13 dB
-fast     5     1.20 uA/rad  324, 407, 307 MHz/V   4.87, 6.23, 4.60 MHz      0.99, 0.85, 1.03 dB
+typical  9     0.82 uA/rad  363, 414, 352 MHz/V   4.23, 4.87, 4.10 MHz      0.94, 0.86, 0.96 dB
+slow     12    0.48 uA/rad  366, 399, 377 MHz/V   2.73, 2.99, 2.82 MHz      1.09, 1.03, 1.07 dB
+fast     5     1.12 uA/rad  323, 394, 337 MHz/V   4.50, 5.57, 4.70 MHz      1.04, 0.91, 1.01 dB
 =======  ====  ===========  ====================  ========================  =====================
 
 "Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
 inside which the sequencer accepts lock.
 
-The slow corner's bandwidth sits closest to its limit, about 4% above 2.5 MHz at the high
+The slow corner's bandwidth sits closest to its limit, about 9% above 2.5 MHz at the low
 end of the window. The trim register scales the pump's gain by (4 + code)/8 by design. Measured at DC on the
 pump alone at typical, code 7 gives 1.29 times the gain of code 4.
 
@@ -449,16 +451,16 @@ Each figure is an estimate from simulated sensitivities and device noise.
 =========================  ===========  ========  =========================================
 Source                     Typical      Slow      Measured on
 =========================  ===========  ========  =========================================
-oscillator                 81 fs        136 fs    impulse sensitivity and ``.noise``
-detector pump              106 fs       166 fs    ``.noise`` of the pump during its pulse
-filter resistor            70 fs        100 fs    4kTR of the fitted R
-sampler (kT/C)             4 fs         8 fs      hold capacitance from an AC run
-regulator (pushing)        4 fs         3 fs      ``.noise`` of ``vdd_rf`` and the pushing
-total                      151 fs       237 fs    limit 1500 fs at typical
+oscillator                 83 fs        138 fs    impulse sensitivity and ``.noise``
+detector pump              110 fs       183 fs    ``.noise`` of the pump during its pulse
+filter resistor            73 fs        108 fs    4kTR of the fitted R
+sampler (kT/C)             4 fs         9 fs      hold capacitance from an AC run
+regulator (pushing)        6 fs         2 fs      ``.noise`` of ``vdd_rf`` and the pushing
+total                      156 fs       253 fs    limit 1500 fs at typical
 =========================  ===========  ========  =========================================
 
-The free-running oscillator's phase noise at 1 MHz is -108.5 dBc/Hz at typical, against a
-Leeson estimate of -113.1 dBc/Hz from the loaded tank's Q of 8.0 and 0.85 mW in the tank.
+The free-running oscillator's phase noise at 1 MHz is -108.6 dBc/Hz at typical, against a
+Leeson estimate of -112.7 dBc/Hz from the loaded tank's Q of 7.8 and 0.81 mW in the tank.
 
 The pump's share is above the plan's 40 fs, because its mirror devices have a flicker
 corner near 3 MHz. The reference clock's own noise is not part of the IP and is left out.
@@ -473,10 +475,10 @@ figures are the mean over the last 16 reference cycles of the lock run.
 ============================  ========  ========  ========  ================
 Rail                          typical   slow      fast      limit
 ============================  ========  ========  ========  ================
-vdd (core)                    0.92 mW   0.76 mW   1.10 mW
-vdd_rf (regulator output)     22.20 mW  19.20 mW  25.37 mW
-core plus regulator output    23.12 mW  19.96 mW  26.47 mW  45 mW at typical
-vdd33 (reported)              65.80 mW  54.52 mW  78.64 mW
+vdd (core)                    0.86 mW   0.77 mW   1.09 mW
+vdd_rf (regulator output)     22.16 mW  19.18 mW  25.30 mW
+core plus regulator output    23.02 mW  19.95 mW  26.39 mW  45 mW at typical
+vdd33 (reported)              65.69 mW  54.44 mW  78.44 mW
 ============================  ========  ========  ========  ================
 
 The figures come from bench ``loop`` in the same CI run. The sequencer's own power is not

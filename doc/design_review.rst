@@ -278,3 +278,19 @@ fast    59      115,167      1647 s    14.3 ms
 The slow corner's model asked for 93 cycles with the C1 preset, past the bench's cap of
 80, so that corner's agreement is taken over the first 30 cycles. No corner's deck
 exceeds 30 minutes.
+
+In the CI run of commit 10ba5a6, with the drawn bank extracted and the filter held until
+the first edge, the lock decks gave:
+
+======  ======  ===========  ========  ================
+Corner  Cycles  Time points  CPU       CPU a time point
+======  ======  ===========  ========  ================
+typ     72      135,955      1203 s    8.8 ms
+slow    80      148,842      1264 s    8.5 ms
+fast    72      136,007      1369 s    10.1 ms
+======  ======  ===========  ========  ================
+
+The spec check of ``signoff/pll.toml`` took 3130 s (52 minutes) in that run. The bank's
+own bench (``benches/bank.sp``, an AC run of the extracted bank) took 6 s of wall time
+for its six runs (three corners at both temperature ends) in the same CI run, about
+0.1 CPU minutes in all.

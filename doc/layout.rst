@@ -83,7 +83,7 @@ Results
 -------
 
 The bank bench in the ``signoff run signoff/bank.toml`` of a clean clone of commit 2a2e50a
-through ``.ci/run`` gave, against the specification's 30%:
+through ``.ci/run`` gave (the CI run of commit 10ba5a6 gave the same figures), against the specification's 30%:
 
 ======  =========  ==============  ==========
 Corner  -40 C      125 C           Limit

@@ -24,51 +24,54 @@ regulator, fed from 3.3 V.
 ## Results
 
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
-clean clone of commit 2a2e50a through `.ci/run` (the run that `make test` makes), the first
-run with the drawn bank. Its verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the
-LVS item, a tool limitation, is open) and SIGNOFF FAIL for `signoff/pll.toml`: 28 of 38
-items passed, and the lock rows failed outside the pending list (below). The corners are
-typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the
-tuning rows also run each corner at both temperature ends. "Extracted" figures come from
-the transistor netlists with the bank extracted from its layout and the other blocks with
-estimated wire loads, "model" figures from the phase-domain model with every parameter
-measured at that corner on those netlists, and "RTL" figures from the sequencer in Icarus.
+clean clone of commit 10ba5a6 through `.ci/run` (the run that `make test` makes). Its
+verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the LVS item, a tool limitation,
+is open) and SIGNOFF FAIL for `signoff/pll.toml`: 33 of 38 specification items passed and
+every one that failed is on the pending list, but the planted regulator fault was counted
+as an error rather than a catch (below). The corners are typical (tt, 1.2 V, 27 C), slow
+(ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each corner
+at both temperature ends. "Extracted" figures come from the transistor netlists with the
+bank extracted from its layout and the other blocks with estimated wire loads, "model"
+figures from the phase-domain model with every parameter measured at that corner on those
+netlists, "schematic" from a bench whose netlist holds no bank, and "RTL" figures from the
+sequencer in Icarus.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 17.9 ps, failed | fast | extracted | `loop` |
-| Lock: hold error | at most 2 ps | 0.43 ps | typ | extracted | `loop` |
-| Lock: frequency error | at most 80 kHz | 121 kHz, failed | typ | extracted | `loop` |
-| Lock at slow | | no figure, failed | slow | extracted | `loop` |
-| Model against transistors, phase step | at most 20 % | 73.4 %, open | fast | extracted | `loop` |
-| Power, core rail and regulator output | at most 45 mW | 23.1 mW | typ | extracted | `loop` |
-| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.78 MHz | slow | model | `model` |
-| Peaking, trim at reset | at most 1.5 dB | 1.08 dB | slow | model | `model` |
-| Cold start to 5 ps | at most 50 us | 23.2 us | slow | model | `model` |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 154.5 fs | typ | model | `model` |
+| Lock: start error | at least 20 ps | 22.4 ps | fast | extracted | `loop` |
+| Lock: hold error | at most 2 ps | 0.69 ps | slow | extracted | `loop` |
+| Lock: frequency error | at most 80 kHz | 173.6 kHz, open | slow | extracted | `loop` |
+| Model against transistors, phase step | at most 20 % | 13.4 % | fast | extracted | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 23.0 mW | typ | extracted | `loop` |
+| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.73 MHz | slow | model | `model` |
+| Peaking, trim at reset | at most 1.5 dB | 1.09 dB | slow | model | `model` |
+| Cold start to 5 ps | at most 50 us | 27.1 us | fast | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 156.2 fs | typ | model | `model` |
 | Lowest band at 0.35 V | at most 7.8 GHz | 7.52 GHz | fast, -40 C | extracted | `tuning` |
 | Highest band at 0.85 V | at least 8.2 GHz | 8.51 GHz | slow, 125 C | extracted | `tuning` |
 | Overlap of neighbouring bands | at least 30 % | 44.9 % | slow, -40 C | extracted | `tuning` |
 | Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 46.2 % | typ, 125 C | extracted | `bank` |
 | Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | fast | extracted | `spur` |
 | Reference spur, 10 mismatch samples | at most -40 dBc | -67.9 dBc | typ, sample 10 | extracted | `spur` |
-| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | schematic | `ldo` |
-| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | schematic | `ldo` |
+| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
+| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
 | Out-of-range references flagged | at least 1 case | 2 cases | typ | RTL | `logic` |
 | Outputs unknown after reset | at most 0 outputs | 0 outputs | typ | RTL | `logic` |
 | Setup slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
 | Hold slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
 | Routing violations | at most 0 violations | not built |  | flow | `flow` |
-| 3.3 V draw (reported) | | 65.8 mW | typ | extracted | `loop` |
+| 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
 
-The lock rows failed in that run. At slow the probe deck's operating point did not
-converge, so the slow lock run gave no figure. At typical the model planned 49 settling
-cycles and the hold window still saw 121 kHz of frequency error, and at fast the run
-started 17.9 ps from the detector's zero instead of about 25 ps and held 82.4 kHz. The
-loop bench now keeps at least 72 cycles and raises the decks' gmin tenfold, which made the
-slow probe's operating point converge in a trial run. The lock rows have not been through a
-whole CI run since.
+At typical the lock run held 0.15 ps and 7.5 kHz after a 30.0 ps step, and at fast 0.13 ps
+and 23.2 kHz after 22.4 ps. At slow the step was 41.5 ps and the hold window still saw
+173.6 kHz: the probe reads the lock voltage 1.2 mV low there, so the integrator's slow
+mode has not died by the end of the run (`signoff/pending`, row `lock_frequency`).
+
+In that run the planted fault `ldo_inputs_swapped` drove `vdd_rf` to 1.97 V at typical and
+2.18 V at fast, far outside the row, but its slow deck's operating point did not converge,
+so signoff counted an error and not a catch, and the verdict was SIGNOFF FAIL. The fault
+is now on the pending list as a listed miss (row `pll:faults:ldo_inputs_swapped`).
 
 `signoff/pending` lists every open row with its best figure and reason, and every
 `signoff run` prints it. The datasheet (`doc/datasheet.rst`) gives the loop dynamics at
@@ -100,11 +103,11 @@ test and the logic cases,
 from it, `make timing` times the whole-loop deck, and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 65 minutes on 8 cores in the run above: 47 for the specification rows of
-`signoff/pll.toml`, most of it the three lock runs side by side, 17 for its planted faults,
-and 2 for `signoff/bank.toml`. Each lock run
-spends about 27 minutes of one core in its whole-loop deck, after about 35 minutes of
-characterisation and probing on a machine loaded with the other benches.
+`make test` took 71 minutes on 8 cores in the run above: 52 for the specification rows of
+`signoff/pll.toml`, most of it the three lock runs side by side, 19 for its planted faults,
+and under a minute for `signoff/bank.toml`. Each lock run spends 20 to 23 minutes of one
+core in its whole-loop deck, after its characterisation and probe on a machine loaded
+with the other benches.
 
 ## The lock run
 
@@ -112,21 +115,25 @@ The lock run holds the sequencer's outputs at the levels of the tracking state (
 helper off, detector on, preset released, trim code 4), each a DC source behind 1 kOhm,
 the output resistance of a small logic driver. It first measures what the phase step
 needs at its corner: the lock band's settled curve and local gain, the detector curve
-Q(phi), the filter and the loop delay. A probe run of the whole deck, with the reference
-low for 50 ns while the oscillator and the regulator settle and then 8 reference cycles
-with the loop closed, corrects the preset `vctrl` and reads where the detector's zero lies.
-The model then computes the voltage on the filter's series capacitor that cancels the
-step's slow mode and the number of reference cycles that the step needs to settle within
-1 ps. The lock run starts 25 ps from the detector's zero and runs that count plus the
-16-cycle hold window. The model is run from the same start and compared edge by edge.
+Q(phi), the filter and the loop delay. A probe run of the whole deck, with `vctrl` and the
+filter's series capacitor held by switches and the reference low for 50 ns while the
+oscillator and the regulator settle, then 8 reference cycles with the loop closed,
+corrects the preset `vctrl`, reads where the detector's zero lies and fits the
+oscillator's remaining start-up drift. The lock run places `vctrl` and the capacitor where
+the loop will end once that drift is over, less the drift still to come on `vctrl`, and
+the model, run with that drift, sets the capacitor's offset that cancels the step's slow
+mode and the number of reference cycles that the step needs to settle within 1 ps. The
+lock run holds both nodes until 0.5 ns before its first edge, which comes 30 ps before the
+detector's zero, and runs that count plus the 16-cycle hold window (72 to 80 cycles). The
+model is run from the same start and compared edge by edge.
 
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
-The plot is the phase error of the lock run at typical in that run, with the model's
-trajectory from the same start. The transistor loop settles within 2 ps of its hold mean
-140 ns after the first edge, and holds within 0.12 ps. The model rises about 1.4 times
-faster and overshoots, so the agreement row is open (35% at typical, 61% at fast, 2.4%
-over the first 30 cycles at slow).
+The plot is the phase error of the lock run at typical in the CI run of commit 10ba5a6,
+with the model's trajectory from the same start. The transistor loop settles within 2 ps of
+its hold mean 180 ns after the first edge and holds within 0.15 ps. The model follows it
+within 10.2% of the step at typical, 13.4% at fast and 3.0% over the first 30 cycles at
+slow.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
