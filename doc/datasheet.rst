@@ -494,6 +494,10 @@ What was not simulated
   figure.
 - The lock run holds the sequencer at its tracking state, with its outputs as sources
   behind 1 kOhm. The sequencer's own sequence runs around the model only.
+- The lock run presets ``vctrl`` and the filter's series capacitor through two ideal
+  10 Ohm switches from bench sources, in place of the sequencer's preset and the FLL, and
+  opens them (1 TOhm, about 0.5 pA) 0.5 ns before its first reference edge, so the step
+  starts from the state that the plan gives.
 - The spur bench drives the sampler from a sine behind 120 Ohm in place of the tank. The
   lock run's closed-loop spur (row ``dr20_closed_loop_spur``) covers the real tank.
 - The detector bench measures the pump's gm with DC sources on the pump's inputs, and the
