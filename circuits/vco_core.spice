@@ -9,9 +9,9 @@
 * the diode would rectify it and raise the tail current by a fifth at fast-cold.
 * xcf shunts that swing; the resistor only parts the diode from the gate. It is
 * 4 squares (about 1 kOhm): the swing also lifts the gate's mean by about 4 mV
-* as the oscillator starts, and the gate (xcf and the tail's 7 pF of Cgs) then
+* as the oscillator starts, and the gate (xcf and the tail's Cgs, about 7 pF) then
 * bleeds back through the resistor and the diode's 1/gm. With 40 squares that
-* took 120 ns, and the frequency fell 3 MHz after the start; now it takes 20 ns.
+* took about 120 ns and the frequency fell about 3 MHz after the start; now about 20 ns.
 xmd ib ib vss vss sg13_lv_nmos w=10u l=1u ng=2
 xrf ib tail_gate vss rppd w=0.5u l=2u b=0
 xcf tail_gate vss cap_cmim w=40u l=40u

@@ -96,7 +96,8 @@ Each figure names its bench and the corner of its worst value. The corners are t
 passives and bipolars at their matching corners. Source "model" means the phase-domain
 model with parameters measured at that corner, "extracted" the transistor netlists with
 the bank extracted from its layout and the other blocks with estimated wire loads, and
-"schematic" a bench whose netlist holds no bank.
+"schematic" a bench whose deck holds no bank or includes the bank's schematic itself
+(``ldo``).
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
 10ba5a6 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 33 of 38 items passed and
@@ -259,14 +260,14 @@ the design review (``doc/design_review.rst``); stretch rows gate nothing.
      - 42.02
      - 40.47 dB
      - slow
-     - extracted, ``ldo``
+     - schematic, ``ldo``
      - met
    * - ``regulated``
      - 1.14 to 1.26 V
      - 1.2
      - 1.19 V
      - slow
-     - extracted, ``ldo``
+     - schematic, ``ldo``
      - met
    * - ``logic``
      - at most 0 failures

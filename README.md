@@ -33,7 +33,8 @@ as an error rather than a catch (below). The corners are typical (tt, 1.2 V, 27 
 at both temperature ends. "Extracted" figures come from the transistor netlists with the
 bank extracted from its layout and the other blocks with estimated wire loads, "model"
 figures from the phase-domain model with every parameter measured at that corner on those
-netlists, "schematic" from a bench whose netlist holds no bank, and "RTL" figures from the
+netlists, "schematic" from a bench whose deck holds no bank or includes the bank's schematic itself
+(`ldo`), and "RTL" figures from the
 sequencer in Icarus.
 
 | Row | Limit | Worst | Where | Source | Bench |
@@ -53,8 +54,8 @@ sequencer in Icarus.
 | Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 46.2 % | typ, 125 C | extracted | `bank` |
 | Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | fast | extracted | `spur` |
 | Reference spur, 10 mismatch samples | at most -40 dBc | -67.9 dBc | typ, sample 10 | extracted | `spur` |
-| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
-| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
+| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | schematic | `ldo` |
+| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | schematic | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
 | Out-of-range references flagged | at least 1 case | 2 cases | typ | RTL | `logic` |
 | Outputs unknown after reset | at most 0 outputs | 0 outputs | typ | RTL | `logic` |
