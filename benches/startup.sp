@@ -43,6 +43,8 @@ xcm vmid 0 cap_cmim w=163u l=163u
 .control
 set num_threads=1
 tran 1n 4u 0 2n
+* A failed meas leaves its vector as it was, so a missing rf_good edge gives a negative time.
+let t_good = -1
 meas tran t_en when v(bias_en)=0.6 rise=1
 meas tran t_good when v(rf_good)=0.6 rise=1
 meas tran vdd_rf_at_good_v find v(vdd_rf) when v(rf_good)=0.6 rise=1
