@@ -13,6 +13,10 @@ RATIO = 32
 # parameter file can replace it with a measured window_hysteresis_v.
 WINDOW_HYSTERESIS_V = 0.010
 
+# The pumps' nominal core supply, which bounds vctrl. A parameter file can give
+# the corner's own as supply_v.
+SUPPLY_V = 1.2
+
 BANDS = 16
 TRIM_CODES = 8
 TRIM_RESET = 4
@@ -34,7 +38,11 @@ REQUIRED = (
 
 LISTS = ("curve_vctrl_v", "curve_hz", "q_phase_rad", "q_charge_c")
 
-OPTIONAL = ("pushing_hz_per_v", "window_hysteresis_v", "busy_min_excess_s")
+OPTIONAL = (
+    "pushing_hz_per_v", "window_hysteresis_v", "supply_v",
+    "dead_zone_up_s", "dead_zone_down_s",
+    "busy_threshold_s", "busy_threshold_up_s", "busy_threshold_down_s",
+)
 
 POSITIVE = (
     "band_step_hz", "kv_low_hz_per_v", "kv_mid_hz_per_v", "kv_high_hz_per_v",
@@ -43,7 +51,11 @@ POSITIVE = (
 )
 
 NOT_NEGATIVE = ("c2_f", "dead_zone_s", "rf_good_s")
-OPTIONAL_NOT_NEGATIVE = ("window_hysteresis_v", "busy_min_excess_s")
+OPTIONAL_POSITIVE = ("supply_v",)
+OPTIONAL_NOT_NEGATIVE = (
+    "window_hysteresis_v", "dead_zone_up_s", "dead_zone_down_s",
+    "busy_threshold_s", "busy_threshold_up_s", "busy_threshold_down_s",
+)
 
 
 def _bare_key(name):
@@ -180,6 +192,17 @@ def vector(values, name):
     return np.array([_number(name, item) for item in np.asarray(value).ravel().tolist()], dtype=float)
 
 
+def side(values, name, sign, default=None):
+    """A helper figure for up pulses (sign > 0) or down pulses, falling back to the figure for both."""
+    own = f"{name}_{'up' if sign > 0 else 'down'}_s"
+    if own in values:
+        return number(values, own)
+    both = f"{name}_s"
+    if both in values or default is None:
+        return number(values, both)
+    return float(default)
+
+
 def check(values):
     """Raise ValueError naming the first missing or unusable parameter."""
     missing = [name for name in REQUIRED if name not in values]
@@ -196,6 +219,9 @@ def check(values):
     for name in NOT_NEGATIVE:
         if number(values, name) < 0:
             raise ValueError(f"parameter {name}: must not be negative, got {number(values, name):.6g}")
+    for name in OPTIONAL_POSITIVE:
+        if name in values and number(values, name) <= 0:
+            raise ValueError(f"parameter {name}: must be positive, got {number(values, name):.6g}")
     for name in OPTIONAL_NOT_NEGATIVE:
         if name in values and number(values, name) < 0:
             raise ValueError(f"parameter {name}: must not be negative, got {number(values, name):.6g}")
@@ -204,6 +230,8 @@ def check(values):
         raise ValueError(f"parameter lock_band: must be an integer 0..{BANDS - 1}, got {band:g}")
     if not number(values, "window_low_v") < number(values, "window_high_v"):
         raise ValueError("parameters window_low_v and window_high_v: the low threshold must lie below the high one")
+    if "supply_v" in values and number(values, "supply_v") <= number(values, "vmid_v"):
+        raise ValueError(f"parameter supply_v: {number(values, 'supply_v'):.6g} V does not lie above vmid_v")
 
     # Check the band curve
     curve_v = vector(values, "curve_vctrl_v")

@@ -16,12 +16,29 @@ COUNT_HALF_PERIOD = 2 * RATIO
 
 
 class Curve:
-    """Cubic Hermite curve through knots with given slopes, straight beyond the ends."""
+    """Cubic Hermite curve through knots with given slopes, bounded by the rails.
 
-    def __init__(self, knots, values, slopes):
+    Past an end knot the slope falls linearly from its measured value to zero at
+    the rail on that side, and the curve holds flat beyond the rail, so it never
+    outruns the last slope that was measured.
+    """
+
+    def __init__(self, knots, values, slopes, low_v, high_v):
         self.knots = [float(x) for x in knots]
         self.values = [float(y) for y in values]
         self.slopes = [float(m) for m in slopes]
+        self.low_v = float(low_v)
+        self.high_v = float(high_v)
+        if not self.low_v < self.high_v:
+            raise ValueError(f"the rails {low_v!r} and {high_v!r} must rise")
+
+    def _beyond(self, x):
+        """(side, end value, end slope, distance past the end knot, span to the rail), or None inside."""
+        if x < self.knots[0]:
+            return -1, self.values[0], self.slopes[0], self.knots[0] - x, max(self.knots[0] - self.low_v, 0.0)
+        if x > self.knots[-1]:
+            return 1, self.values[-1], self.slopes[-1], x - self.knots[-1], max(self.high_v - self.knots[-1], 0.0)
+        return None
 
     def _segment(self, x):
         knots = self.knots
@@ -30,10 +47,13 @@ class Curve:
 
     def value(self, x):
         knots, values, slopes = self.knots, self.values, self.slopes
-        if x <= knots[0]:
-            return values[0] + slopes[0] * (x - knots[0])
-        if x >= knots[-1]:
-            return values[-1] + slopes[-1] * (x - knots[-1])
+        beyond = self._beyond(x)
+        if beyond is not None:
+            side, end, slope, distance, span = beyond
+            if span == 0:
+                return end
+            distance = min(distance, span)
+            return end + side * slope * (distance - distance * distance / (2 * span))
         i = self._segment(x)
         h = knots[i + 1] - knots[i]
         t = (x - knots[i]) / h
@@ -44,10 +64,10 @@ class Curve:
 
     def slope(self, x):
         knots, values, slopes = self.knots, self.values, self.slopes
-        if x <= knots[0]:
-            return slopes[0]
-        if x >= knots[-1]:
-            return slopes[-1]
+        beyond = self._beyond(x)
+        if beyond is not None:
+            _, _, slope, distance, span = beyond
+            return slope * (1 - distance / span) if distance < span else 0.0
         i = self._segment(x)
         h = knots[i + 1] - knots[i]
         t = (x - knots[i]) / h
@@ -56,12 +76,19 @@ class Curve:
                 + (6 * t - 6 * t2) * values[i + 1] / h + (3 * t2 - 2 * t) * slopes[i + 1])
 
 
+def rails_v(params):
+    """The range of vctrl: ground to the supply that the pumps run from."""
+    supply = parameters.number(params, "supply_v") if "supply_v" in params else parameters.SUPPLY_V
+    return 0.0, supply
+
+
 def band_curve(params):
     """The lock band's settled frequency against vctrl."""
     return Curve(parameters.vector(params, "curve_vctrl_v"),
                  parameters.vector(params, "curve_hz"),
                  [parameters.number(params, name)
-                  for name in ("kv_low_hz_per_v", "kv_mid_hz_per_v", "kv_high_hz_per_v")])
+                  for name in ("kv_low_hz_per_v", "kv_mid_hz_per_v", "kv_high_hz_per_v")],
+                 *rails_v(params))
 
 
 def _phi2(x):
@@ -99,8 +126,9 @@ class Loop:
         if self.c2_f <= 0:
             raise ValueError("parameter c2_f: the time-domain model needs C2 > 0")
         self.dead_zone_s = get("dead_zone_s")
-        self.busy_excess_s = (parameters.number(params, "busy_min_excess_s")
-                              if "busy_min_excess_s" in params else 0.0)
+        self.dead_zones_s = {sign: parameters.side(params, "dead_zone", sign) for sign in (1, -1)}
+        self.busy_thresholds_s = {sign: parameters.side(params, "busy_threshold", sign, 0.0) for sign in (1, -1)}
+        self.rails_v = rails_v(params)
         self.helper_current_a = get("helper_current_a")
         self.window_low_v = get("window_low_v")
         self.window_high_v = get("window_high_v")
@@ -281,9 +309,10 @@ class Loop:
         self._pfd_flagged = False
 
     def _helper_on(self, time):
-        """True while a gated helper pulse is wide enough to set fll_busy."""
-        return (self.fll_en and self.pfd_state != 0
-                and time >= self._pfd_since + self.dead_zone_s + self.busy_excess_s)
+        """True while a helper pulse has passed its dead zone by the busy threshold."""
+        state = self.pfd_state
+        return (self.fll_en and state != 0
+                and time >= self._pfd_since + self.dead_zones_s[state] + self.busy_thresholds_s[state])
 
     def _events_at(self, time):
         pending = self._pending
@@ -307,12 +336,12 @@ class Loop:
             else:
                 change = min(change, start)
         if self.fll_en and self.pfd_state != 0:
-            on = self._pfd_since + self.dead_zone_s
+            on = self._pfd_since + self.dead_zones_s[self.pfd_state]
             if time >= on:
                 current += self.pfd_state * self.helper_current_a
             else:
                 change = min(change, on)
-            flagged = on + self.busy_excess_s
+            flagged = on + self.busy_thresholds_s[self.pfd_state]
             if not self._pfd_flagged and time < flagged:
                 change = min(change, flagged)
         return current, change
@@ -404,7 +433,10 @@ class Loop:
                 toggles.append(time + h * min(max(share, 0.0), 1.0))
                 self._next_count += COUNT_HALF_PERIOD
 
-            self.vctrl_v, self.vc1_v, self.cycles = v2, v1, end_cycles
+            # Hold both filter nodes within the pumps' output range
+            low, high = self.rails_v
+            self.vctrl_v, self.vc1_v = min(max(v2, low), high), min(max(v1, low), high)
+            self.cycles = end_cycles
             self.time_s = end
             if divided:
                 self._next_divide += RATIO
@@ -447,9 +479,12 @@ def lock_vctrl(loop, band=None):
     # 1 mHz: at 8 GHz a float resolves about 2 uHz, so a tighter test can cycle for ever
     for _ in range(50):
         miss = target - loop.frequency_hz(band, v)
-        v += miss / loop.curve.slope(v)
         if abs(miss) < 1e-3:
             return v
+        slope = loop.curve.slope(v)
+        if slope <= 0:
+            break
+        v += miss / slope
     raise ValueError(f"no vctrl puts band {band} at {target:.6g} Hz")
 
 

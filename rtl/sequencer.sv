@@ -35,7 +35,7 @@ module sequencer (
     localparam int SETTLE       = 16;
     localparam int WINDOW_SPAN  = 256;
     localparam int TARGET       = 256;
-    localparam int QUIET        = 64;
+    localparam int QUIET        = 128;
     localparam int SYNC_DELAY   = 2;
     localparam int FLL_MAX      = 512;
     localparam int HANDOVER_LEN = 32;
@@ -160,34 +160,51 @@ module sequencer (
     state_t                 state_next;
     logic [10:0]            timer;
     logic [10:0]            timer_next;
-    logic [6:0]             window;
-    logic [6:0]             window_next;
+    logic [7:0]             window;
+    logic [7:0]             window_next;
     logic [3:0]             band_next;
     logic [1:0]             search_bit;
     logic [1:0]             search_bit_next;
     logic [COUNT_WIDTH-1:0] count_start;
     logic [COUNT_WIDTH-1:0] search_count;
+    logic [COUNT_WIDTH-1:0] count_kept;
+    logic [COUNT_WIDTH-1:0] count_kept_next;
+    logic [COUNT_WIDTH-1:0] count_dropped;
+    logic [COUNT_WIDTH-1:0] count_dropped_next;
+    logic                   recount;
+    logic                   recount_next;
     logic                   quiet;
     logic                   quiet_next;
     logic                   lost;
 
     assign search_count = cnt_bin - count_start;
 
+    // Distance of a search count from the target
+    function automatic logic [COUNT_WIDTH-1:0] miss(input logic [COUNT_WIDTH-1:0] count);
+        miss = count >= TARGET ? count - TARGET[COUNT_WIDTH-1:0] : TARGET[COUNT_WIDTH-1:0] - count;
+    endfunction
+
     always_comb begin
-        state_next      = state;
-        timer_next      = timer + 1'b1;
-        window_next     = window;
-        band_next       = band;
-        search_bit_next = search_bit;
-        quiet_next      = quiet;
-        lost            = 1'b0;
+        state_next         = state;
+        timer_next         = timer + 1'b1;
+        window_next        = window;
+        band_next          = band;
+        search_bit_next    = search_bit;
+        count_kept_next    = count_kept;
+        count_dropped_next = count_dropped;
+        recount_next       = recount;
+        quiet_next         = quiet;
+        lost               = 1'b0;
 
         case (state)
             BIAS: begin
                 if (rf_good_sync && timer >= BIAS_MIN - 1) begin
-                    state_next      = SEARCH;
-                    timer_next      = '0;
-                    search_bit_next = 2'd3;
+                    state_next         = SEARCH;
+                    timer_next         = '0;
+                    search_bit_next    = 2'd3;
+                    count_kept_next    = '0;
+                    count_dropped_next = '1;
+                    recount_next       = 1'b0;
                     if (!override_en)
                         band_next = 4'b1000;
                 end else if (timer == BIAS_MAX - 1) begin
@@ -205,16 +222,29 @@ module sequencer (
                 end else if (timer == SETTLE + WINDOW_SPAN - 1) begin
                     timer_next = '0;
 
-                    // Drop the trial bit when the oscillator is too fast
-                    if (search_count >= TARGET)
+                    // Drop the trial bit when the oscillator is too fast, and keep its count
+                    if (recount)
+                        count_kept_next = search_count;
+                    else if (search_count >= TARGET) begin
                         band_next[search_bit] = 1'b0;
+                        count_dropped_next    = search_count;
+                    end else
+                        count_kept_next = search_count;
 
-                    if (search_bit == 2'd0) begin
-                        state_next  = FLL;
-                        window_next = '0;
-                    end else begin
+                    // Count band 0 once more, since no trial counted it
+                    if (search_bit != 2'd0) begin
                         search_bit_next              = search_bit - 1'b1;
                         band_next[search_bit - 1'b1] = 1'b1;
+                    end else if (band_next == 4'd0 && !recount) begin
+                        recount_next = 1'b1;
+                    end else begin
+                        state_next   = FLL;
+                        window_next  = '0;
+                        recount_next = 1'b0;
+
+                        // Keep the band whose count lies nearer the target, the lower on a tie
+                        if (band_next != 4'd15 && miss(count_dropped_next) < miss(count_kept_next))
+                            band_next = band_next + 1'b1;
                     end
                 end
             end
@@ -292,9 +322,12 @@ module sequencer (
             timer_next  = '0;
             window_next = '0;
             if (state == SEARCH && !override_en) begin
-                state_next      = SEARCH;
-                search_bit_next = 2'd3;
-                band_next       = 4'b1000;
+                state_next         = SEARCH;
+                search_bit_next    = 2'd3;
+                band_next          = 4'b1000;
+                count_kept_next    = '0;
+                count_dropped_next = '1;
+                recount_next       = 1'b0;
             end else
                 state_next = FLL;
         end
@@ -317,6 +350,9 @@ module sequencer (
             window         <= '0;
             band           <= 4'd8;
             search_bit     <= 2'd3;
+            count_kept     <= '0;
+            count_dropped  <= '1;
+            recount        <= 1'b0;
             quiet          <= 1'b0;
             count_start    <= '0;
             ref_count      <= '0;
@@ -338,14 +374,17 @@ module sequencer (
             lock_held      <= 1'b0;
             cal_fail       <= 1'b0;
         end else begin
-            state      <= state_next;
-            timer      <= timer_next;
-            window     <= window_next;
-            band       <= band_next;
-            search_bit <= search_bit_next;
-            quiet      <= quiet_next;
-            ref_count  <= ref_count + 1'b1;
-            beat       <= !beat;
+            state         <= state_next;
+            timer         <= timer_next;
+            window        <= window_next;
+            band          <= band_next;
+            search_bit    <= search_bit_next;
+            count_kept    <= count_kept_next;
+            count_dropped <= count_dropped_next;
+            recount       <= recount_next;
+            quiet         <= quiet_next;
+            ref_count     <= ref_count + 1'b1;
+            beat          <= !beat;
 
             // Mark the start of each search count
             if (state == SEARCH && timer == SETTLE - 1)

@@ -5,9 +5,10 @@ import math
 from model.parameters import FREF_HZ, RATIO
 
 import checks
-from closure import ADDR_BAND, ADDR_CTRL, ADDR_STATUS, ADDR_TRIM, TUNING_RANGE_V, Closure
+from closure import ADDR_BAND, ADDR_CTRL, ADDR_STATUS, ADDR_TRIM, Closure
 
 LOCK_LIMIT_S = 80e-6
+LONGEST_LIMIT_S = 50e-6
 RELOCK_LIMIT_S = 60e-6
 FAIL_LIMIT_S = 120e-6
 WATCHDOG_CYCLES = 8
@@ -15,6 +16,19 @@ QUIET_CYCLES = 64
 FLL_MAX_CYCLES = 512
 CTRL_OVERRIDE = 0x01
 CTRL_DRIFT_TRACK = 0x02
+
+
+def reach_v(loop, share=0.5):
+    """vctrl range over which the curve keeps at least share of its end slopes."""
+    curve = loop.curve
+    low = curve.knots[0] - (1 - share) * (curve.knots[0] - curve.low_v)
+    high = curve.knots[-1] + (1 - share) * (curve.high_v - curve.knots[-1])
+    return low, high
+
+
+def count_hz(fref_hz):
+    """Output frequency of one search count."""
+    return RATIO * fref_hz / checks.TARGET_COUNT
 
 
 class Result:
@@ -39,7 +53,7 @@ def lock_band(closure, fref_hz=FREF_HZ):
     middle = 0.5 * (loop.window_low_v + loop.window_high_v)
     best = None
     for band in range(16):
-        voltage = checks.solve_voltage(lambda v: loop.frequency_hz(band, v), target, *TUNING_RANGE_V)
+        voltage = checks.solve_voltage(lambda v: loop.frequency_hz(band, v), target, *loop.rails_v)
         if voltage is not None and (best is None or abs(voltage - middle) < abs(best[1] - middle)):
             best = (band, voltage)
     return best
@@ -54,8 +68,7 @@ def override_band(closure, band):
     options = []
     for other in (band - 1, band, band + 1):
         if 0 <= other <= 15:
-            voltage = checks.solve_voltage(lambda v: loop.frequency_hz(other, v), target,
-                                           TUNING_RANGE_V[0] + 0.03, TUNING_RANGE_V[1] - 0.03)
+            voltage = checks.solve_voltage(lambda v: loop.frequency_hz(other, v), target, *reach_v(loop))
             if voltage is not None:
                 options.append((other != band, abs(voltage - middle), other, voltage))
     _, _, other, voltage = max(options)
@@ -135,30 +148,38 @@ async def cold_start(dut, params, fref_hz, result):
     check = result.check
     status = closure.status()
     check(not lock_falls(closure, locked_at), "lock fell after it was raised")
+    check(not any(value for _, value in closure.history["cal_fail"]), "cal_fail was raised")
     check(status["cal_fail"] == 0 and status["loss_of_lock"] == 0, f"unexpected STATUS flags {status}")
 
-    # Measure the settling from reset release
-    period = 1.0 / (RATIO * FREF_HZ)
+    # Measure the settling from reset release, in periods of the oscillator at this reference
+    period = closure.oscillator_period_s()
+    lock_error = closure.lock_error_s()
     try:
-        settle = checks.settling_time_s(closure.loop.edges, closure.released_s, closure.lock_error_s(),
+        settle = checks.settling_time_s(closure.loop.edges, closure.released_s, lock_error,
                                         period, band_s=5e-12, settled_s=2e-6)
     except ValueError as error:
         check(False, f"cold start not measured: {error}")
         return
-    result.figures["cold_start_us"] = settle * 1e6
+    error_s = checks.wrap(closure.loop.edges[-1][1] - lock_error, period)
+    result.figures.update(cold_start_us=settle * 1e6, band=closure.read("band"), vctrl_v=closure.loop.vctrl_v,
+                          phase_error_ps=error_s * 1e12)
     result.log(f"  lock raised {(locked_at - closure.released_s) * 1e6:.2f} us, "
                f"within 5 ps {settle * 1e6:.2f} us after reset release")
+    result.log(f"  band {closure.read('band')}, vctrl {closure.loop.vctrl_v:.4f} V, phase error "
+               f"{error_s * 1e12:.3f} ps from the lock point in a {period * 1e12:.2f} ps period")
 
 
-async def out_of_range(dut, params, fref_hz, result, side):
+async def out_of_range(dut, params, fref_hz, result, side, given):
     probe = Closure(dut, params, fref_hz, log=result.log)
     loop = probe.loop
     if side == "low":
-        fref = 0.97 * loop.frequency_hz(0, TUNING_RANGE_V[0]) / RATIO
+        fref = 0.97 * loop.frequency_hz(0, loop.rails_v[0]) / RATIO
         end_band = 0
     else:
-        fref = 1.03 * loop.frequency_hz(15, TUNING_RANGE_V[1]) / RATIO
+        fref = 1.03 * loop.frequency_hz(15, loop.rails_v[1]) / RATIO
         end_band = 15
+    if given:
+        fref = fref_hz
     result.log(f"  reference {fref / 1e6:.2f} MHz")
     closure = Closure(dut, params, fref, log=result.log)
     await closure.reset()
@@ -176,27 +197,32 @@ async def out_of_range(dut, params, fref_hz, result, side):
     result.calibration_fail = status["cal_fail"] == 1 and closure.state == "FAIL" and closure.read("cal_fail") == 1
 
 
-async def fref_low(dut, params, fref_hz, result):
-    await out_of_range(dut, params, fref_hz, result, "low")
+async def fref_low(dut, params, fref_hz, result, given=False):
+    await out_of_range(dut, params, fref_hz, result, "low", given)
 
 
-async def fref_high(dut, params, fref_hz, result):
-    await out_of_range(dut, params, fref_hz, result, "high")
+async def fref_high(dut, params, fref_hz, result, given=False):
+    await out_of_range(dut, params, fref_hz, result, "high", given)
 
 
 async def window_step(dut, params, fref_hz, result):
     probe = Closure(dut, params, fref_hz, log=result.log)
     loop = probe.loop
-    candidates = checks.offband_references(loop.frequency_hz, loop.vmid_v,
-                                           (loop.window_low_v, loop.window_high_v), TUNING_RANGE_V, fref_hz)
+
+    # Count a curve one band step fast, as if it had moved between the search and the lock
+    shift = loop.band_step_hz
+    candidates = checks.offband_references(loop.frequency_hz, loop.vmid_v, (loop.window_low_v, loop.window_high_v),
+                                           reach_v(loop), fref_hz, search_offset_hz=shift)
     if not result.check(candidates, "no reference within 6% of the nominal lets the search end below the "
                                     "band that locks"):
         return
 
     # Try references until a search ends one band low
     for fref, searched, certain in candidates:
-        result.log(f"  reference {fref / 1e6:.3f} MHz, search {'ends' if certain else 'can end'} on band {searched}")
+        result.log(f"  reference {fref / 1e6:.3f} MHz, curve {shift / 1e6:.1f} MHz fast during the search, "
+                   f"search {'ends' if certain else 'can end'} on band {searched}")
         closure = Closure(dut, params, fref, log=result.log)
+        closure.search_offset_hz = shift
         await closure.reset()
         took = await closure.run_until(lambda: closure.state == "FLL", LOCK_LIMIT_S)
         if not result.check(took is not None, "the search never finished"):
@@ -224,6 +250,91 @@ async def window_step(dut, params, fref_hz, result):
     check(closure.status()["cal_fail"] == 0, "cal_fail is set")
 
 
+async def landing_sweep(dut, params, fref_hz, result):
+    probe = Closure(dut, params, fref_hz, log=result.log)
+    loop = probe.loop
+    check = result.check
+
+    # Step the output by a quarter count over two band steps about the reference's own
+    step_hz = count_hz(fref_hz) / 4
+    points = math.ceil(2 * loop.band_step_hz / step_hz)
+    centre = RATIO * fref_hz
+    result.log(f"  {points + 1} references, {step_hz / 1e6:.3f} MHz apart at the output, "
+               f"band step {loop.band_step_hz / 1e6:.1f} MHz")
+    result.log(f"  {'reference MHz':>14} {'output GHz':>11} {'counts':>7} {'band':>5} {'vctrl V':>8} {'lock us':>8}")
+    landed = []
+    for index in range(points + 1):
+        output = centre + (index - points / 2) * step_hz
+        fref = output / RATIO
+        closure = Closure(dut, params, fref, log=lambda text: None)
+        await closure.reset()
+        took = await closure.run_until(closure.locked, LOCK_LIMIT_S)
+        counts = (output - centre) / count_hz(fref_hz)
+        if not check(took is not None, f"no lock at {fref / 1e6:.4f} MHz"):
+            result.log(f"  {fref / 1e6:14.4f} {output / 1e9:11.5f} {counts:+7.2f}   no lock")
+            continue
+
+        # Let the detector settle before reading vctrl
+        await closure.run_for(2e-6)
+        band, vctrl = closure.read("band"), closure.loop.vctrl_v
+        landed.append(vctrl)
+        result.log(f"  {fref / 1e6:14.4f} {output / 1e9:11.5f} {counts:+7.2f} {band:5d} {vctrl:8.4f} {took * 1e6:8.2f}")
+        check(closure.locked() and closure.read("cal_fail") == 0, f"lock did not hold at {fref / 1e6:.4f} MHz")
+        check(loop.window_low_v < vctrl < loop.window_high_v,
+              f"lock at {fref / 1e6:.4f} MHz lands at {vctrl:.4f} V, outside the window")
+    if landed:
+        middle = 0.5 * (loop.window_low_v + loop.window_high_v)
+        farthest = max(abs(v - middle) for v in landed)
+        result.figures.update(landing_low_v=min(landed), landing_high_v=max(landed), landing_offset_v=farthest)
+        result.log(f"  lock lands at {min(landed):.4f} to {max(landed):.4f} V, at most {farthest * 1e3:.0f} mV "
+                   f"from the window's middle ({middle:.4f} V)")
+
+
+async def longest_path(dut, params, fref_hz, result):
+    probe = Closure(dut, params, fref_hz, log=result.log)
+    loop = probe.loop
+    check = result.check
+    margin_v = 0.03
+
+    # Pick an output that band 0 misses even at the rail and band 1 locks inside the window
+    lowest = max(loop.frequency_hz(0, loop.rails_v[1]), loop.frequency_hz(1, loop.window_low_v + margin_v))
+    highest = loop.frequency_hz(1, loop.window_high_v - margin_v)
+    if not check(lowest < highest, "no output lies beyond band 0's reach and inside band 1's window"):
+        return
+    output = 0.5 * (lowest + highest)
+    fref = output / RATIO
+
+    # Count band 0 a quarter count under the target, so that the search ends on it
+    shift = output - 0.25 * count_hz(fref) - loop.frequency_hz(0, loop.vmid_v)
+    result.log(f"  reference {fref / 1e6:.3f} MHz, curve {shift / 1e6:.1f} MHz fast during the search")
+    closure = Closure(dut, params, fref, log=result.log)
+    closure.search_offset_hz = shift
+    await closure.reset()
+    took = await closure.run_until(closure.locked, LOCK_LIMIT_S)
+    if not check(took is not None, f"no lock within {LOCK_LIMIT_S * 1e6:.0f} us of reset"):
+        return
+    result.figures["longest_path_us"] = took * 1e6
+    result.log(f"  lock raised {took * 1e6:.2f} us after reset release")
+
+    # Check the path: search to band 0, helper time-out, one WINDOW step, second helper run
+    states = [state for _, state in closure.changes("state")]
+    bands = [band for time, band in closure.changes("band")]
+    fll = [time for time, state in closure.changes("state") if state == "FLL"]
+    window = [time for time, state in closure.changes("state") if state == "WINDOW"]
+    check(states.count("SEARCH") == 1, f"the search ran {states.count('SEARCH')} times")
+    check(bands[-2:] == [0, 1], f"the band went {bands}, not from the search's band 0 to band 1")
+    check(len(fll) == 2 and len(window) == 2, f"{len(fll)} helper runs and {len(window)} WINDOW visits, not 2 each")
+    if fll and window:
+        spent = round((window[0] - fll[0]) / (4 * closure.period_s))
+        result.log(f"  first helper run {spent} cycles")
+        check(FLL_MAX_CYCLES - 1 <= spent <= FLL_MAX_CYCLES + 2, f"the first helper run took {spent} cycles, "
+                                                                 "not the time-out")
+    check(closure.read("band") == 1 and loop.window_low_v < closure.loop.vctrl_v < loop.window_high_v,
+          f"locked on band {closure.read('band')} at {closure.loop.vctrl_v:.3f} V")
+    check(not any(value for _, value in closure.history["cal_fail"]), "cal_fail was raised")
+    check(took <= LONGEST_LIMIT_S, f"lock took {took * 1e6:.2f} us, over {LONGEST_LIMIT_S * 1e6:.0f} us")
+
+
 def drift_offset_hz(closure, voltage):
     """Extra curve offset that moves the present band's lock voltage to voltage."""
     loop = closure.loop
@@ -240,11 +351,11 @@ async def slip(dut, params, fref_hz, result):
 
     # Ramp the oscillator down until the detector runs out of range
     rate = closure.tracking_rate_hz_per_s()
-    reach_hz = closure.loop.frequency_hz(band, TUNING_RANGE_V[1]) - RATIO / closure.period_s
+    reach_hz = closure.loop.frequency_hz(band, closure.loop.rails_v[1]) - RATIO / closure.period_s
     slip_cycles = 2 * 4 * RATIO
     slip_s = math.sqrt(2 * slip_cycles / rate)
     limit_s = 1.5 * (reach_hz / rate + slip_s) + 10e-6
-    result.log(f"  ramp {-rate / 1e12:.2f} MHz/us, {reach_hz / 1e6:.1f} MHz to the end of the pump's range")
+    result.log(f"  ramp {-rate / 1e12:.2f} MHz/us, {reach_hz / 1e6:.1f} MHz to the curve's top at the rail")
     closure.ramp(-rate)
     took = await closure.run_until(lambda: closure.status()["loss_of_lock"] == 1, limit_s)
     closure.ramp(0.0)
@@ -280,8 +391,8 @@ async def temperature_ramp(dut, params, fref_hz, result, tracking):
         await closure.write(ADDR_CTRL, CTRL_DRIFT_TRACK)
     started = closure.time_s
 
-    # Ramp the curve so that lock needs a vctrl above the window and below the pump's limit
-    target_v = 0.5 * (loop.window_high_v + TUNING_RANGE_V[1]) + 0.01
+    # Ramp the curve so that lock needs a vctrl above the window and where the curve still tunes
+    target_v = 0.5 * (loop.window_high_v + reach_v(loop)[1]) + 0.01
     offset = drift_offset_hz(closure, target_v)
     rate = closure.tracking_rate_hz_per_s()
     ramp_s = abs(offset) / rate
@@ -309,7 +420,7 @@ async def temperature_ramp(dut, params, fref_hz, result, tracking):
         check(status["drift"] == 1, f"drift is not flagged with vctrl at {loop.vctrl_v:.3f} V")
         check(status["lock"] == 1 and not lock_falls(closure, started), "lock fell under the ramp")
         check(closure.read("band") == band, "the band moved with drift tracking off")
-        check(status["loss_of_lock"] == 0, "loss_of_lock was raised inside the pump's range")
+        check(status["loss_of_lock"] == 0, "loss_of_lock was raised where the curve still tunes")
 
 
 async def drift_on(dut, params, fref_hz, result):
@@ -395,7 +506,7 @@ async def override_locked(dut, params, fref_hz, result):
 
 async def override_fail(dut, params, fref_hz, result):
     probe = Closure(dut, params, fref_hz, log=result.log)
-    fref = 1.03 * probe.loop.frequency_hz(15, TUNING_RANGE_V[1]) / RATIO
+    fref = 1.03 * probe.loop.frequency_hz(15, probe.loop.rails_v[1]) / RATIO
     good = lock_band(probe, fref_hz)
     if not result.check(good is not None, "no band reaches the nominal reference"):
         return
@@ -500,6 +611,11 @@ CASES = {
     "override_locked": override_locked,
     "override_fail": override_fail,
     "busy_clear": busy_clear,
+    "landing_sweep": landing_sweep,
+    "longest_path": longest_path,
 }
 
 CALIBRATION_FAIL_CASES = ("fref_low", "fref_high")
+
+# Cases that take the bench's --fref as their own reference when it is given
+GIVEN_REFERENCE_CASES = ("fref_low", "fref_high")

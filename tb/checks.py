@@ -1,5 +1,7 @@
 # Logic bench measurements
 
+import math
+
 TARGET_COUNT = 256
 SEARCH_BITS = 4
 
@@ -49,31 +51,45 @@ def window_count(frequency_hz, fref_hz):
     return TARGET_COUNT * frequency_hz / (32 * fref_hz)
 
 
+def count_readings(frequency_hz, fref_hz):
+    """The counts that a window can read: the floor and the ceiling of the true count."""
+    count = window_count(frequency_hz, fref_hz)
+    return sorted({math.floor(count), math.ceil(count)})
+
+
 def search_outcomes(frequency_at_band, fref_hz):
-    """Bands the sequencer's search can end on, with whether every decision was certain.
+    """Bands the sequencer's search can end on, each with whether it is the only one.
 
-    A trial bit is dropped when the count reads 256 or more. The count reads the
-    floor or the ceiling of its true value, so a true count between 255 and 256
-    can go either way and both branches are followed.
+    A trial bit is dropped when the count reads 256 or more. The search then keeps
+    whichever of its last trial kept (band b) and last trial dropped (band b + 1)
+    read nearer 256, the lower on a tie, and counts band 0 once more when it ends
+    there. Each count reads the floor or the ceiling of its true value, and every
+    reading is followed.
     """
-    outcomes = {}
+    outcomes = set()
 
-    def decide(band, bit, certain):
+    def finish(band, kept, dropped):
+        if band < 15 and dropped is not None and abs(dropped - TARGET_COUNT) < abs(kept - TARGET_COUNT):
+            band += 1
+        outcomes.add(band)
+
+    def decide(band, bit, kept, dropped):
         if bit < 0:
-            outcomes[band] = outcomes.get(band, False) or certain
+            if band == 0:
+                for count in count_readings(frequency_at_band(0), fref_hz):
+                    finish(0, count, dropped)
+            else:
+                finish(band, kept, dropped)
             return
         trial = band | (1 << bit)
-        count = window_count(frequency_at_band(trial), fref_hz)
-        if count <= TARGET_COUNT - 1:
-            decide(trial, bit - 1, certain)
-        elif count >= TARGET_COUNT:
-            decide(band, bit - 1, certain)
-        else:
-            decide(trial, bit - 1, False)
-            decide(band, bit - 1, False)
+        for count in count_readings(frequency_at_band(trial), fref_hz):
+            if count >= TARGET_COUNT:
+                decide(band, bit - 1, kept, count)
+            else:
+                decide(trial, bit - 1, count, dropped)
 
-    decide(0, SEARCH_BITS - 1, True)
-    return outcomes
+    decide(0, SEARCH_BITS - 1, None, None)
+    return {band: len(outcomes) == 1 for band in outcomes}
 
 
 def solve_voltage(frequency_at_v, target_hz, low_v, high_v, tolerance_v=1e-6):
@@ -89,13 +105,14 @@ def solve_voltage(frequency_at_v, target_hz, low_v, high_v, tolerance_v=1e-6):
     return 0.5 * (low_v + high_v)
 
 
-def offband_references(frequency_hz, vmid_v, window, reach, fref_hz, span=0.06, steps=1200, margin_v=0.03,
-                       spacing=5e-4, count=6):
+def offband_references(frequency_hz, vmid_v, window, reach, fref_hz, search_offset_hz=0.0, span=0.06, steps=1200,
+                       margin_v=0.03, spacing=5e-4, count=6):
     """References near fref_hz at which the search can end one band below the band that locks.
 
     frequency_hz(band, vctrl) is the oscillator curve, window = (low, high) the
     comparator's thresholds and reach = (low, high) the range over which the
-    oscillator still tunes. On the searched band the lock voltage lies above the
+    oscillator still tunes. The search counts the curve shifted by
+    search_offset_hz. On the searched band the lock voltage lies above the
     window by margin_v, or out of reach, and on the next band inside the window
     by margin_v. Returns up to count (fref_hz, searched_band, certain) at least
     spacing apart, those whose search is certain first, then the nearest.
@@ -105,7 +122,8 @@ def offband_references(frequency_hz, vmid_v, window, reach, fref_hz, span=0.06, 
     for index in range(steps + 1):
         fref = fref_hz * (1 - span + 2 * span * index / steps)
         target = 32 * fref
-        for band, certain in search_outcomes(lambda b: frequency_hz(b, vmid_v), fref).items():
+        counted = lambda b: frequency_hz(b, vmid_v) + search_offset_hz  # noqa: E731
+        for band, certain in search_outcomes(counted, fref).items():
             if band >= 15:
                 continue
             searched = solve_voltage(lambda v: frequency_hz(band, v), target, reach[0], reach[1])
@@ -123,25 +141,6 @@ def offband_references(frequency_hz, vmid_v, window, reach, fref_hz, span=0.06, 
         if len(chosen) == count:
             break
     return chosen
-
-
-class RangeLimit:
-    """A tuning curve held flat outside [low_v, high_v]."""
-
-    def __init__(self, curve, low_v, high_v):
-        if not low_v < high_v:
-            raise ValueError("the tuning range must have low_v below high_v")
-        self.curve = curve
-        self.low_v = low_v
-        self.high_v = high_v
-
-    def value(self, vctrl):
-        return self.curve.value(min(max(vctrl, self.low_v), self.high_v))
-
-    def slope(self, vctrl):
-        if vctrl <= self.low_v or vctrl >= self.high_v:
-            return 0.0
-        return self.curve.slope(vctrl)
 
 
 class BusyFlag:

@@ -8,50 +8,13 @@ from cocotb.triggers import Timer
 from model import stepping
 from model.parameters import FREF_HZ, RATIO
 
-from checks import RangeLimit
-
 GRID_PS = 4000
 TSPC_DELAY_PS = 250
 WRITE_HOLD_PS = 1000
 
-# The model's curve runs on straight past its knots. Hold it flat outside the
-# pump's linear range so that a loop pushed past it slips as the circuit would.
-TUNING_RANGE_V = (0.25, 0.95)
-
-# The model's filter has no rails. Clamp vctrl to the pumps' supply.
-RAILS_V = (0.0, 1.2)
-
 STATES = ("BIAS", "SEARCH", "FLL", "WINDOW", "HANDOVER", "LOCKED", "DRIFT", "FAIL")
 
 ADDR_CTRL, ADDR_BAND, ADDR_TRIM, ADDR_STATUS = range(4)
-
-
-# Set fll_busy only for a net-error pulse that passes the dead zone by this much.
-# The model sets it for any excess, and its helper nears the dead zone
-# exponentially from above, so its flag would never fall quiet.
-BUSY_MIN_EXCESS_S = 5e-12
-
-
-class GatedLoop(stepping.Loop):
-    """The model with its helper flag set at the end of each PFD pulse that is wide enough."""
-
-    def _helper_on(self, time):
-        return False
-
-    def _pulse_end(self, time):
-        if self.fll_en and time - self._pfd_since >= self.dead_zone_s + BUSY_MIN_EXCESS_S:
-            self.fll_busy = True
-            self.busy_pulses.append((time, self.pfd_state))
-
-    def _divider_edge(self, time):
-        if self.pfd_state > 0:
-            self._pulse_end(time)
-        super()._divider_edge(time)
-
-    def _reference_edge(self, time):
-        if self.pfd_state < 0:
-            self._pulse_end(time)
-        super()._reference_edge(time)
 
 
 class Unknown(Exception):
@@ -63,9 +26,8 @@ class Closure:
         self.dut = dut
         self.params = params
         self.log = log
-        self.loop = GatedLoop(params, band=8, vctrl=0.0, phase_rad=phase_rad)
+        self.loop = stepping.Loop(params, band=8, vctrl=0.0, phase_rad=phase_rad)
         self.loop.running = False
-        self.loop.curve = RangeLimit(self.loop.curve, *TUNING_RANGE_V)
         self.base_offset_hz = self.loop.offset_hz
 
         # Time and pending events
@@ -86,9 +48,10 @@ class Closure:
         self.cnt_toggles = []
         self.writes_done = 0
 
-        # Frequency ramp
+        # Frequency ramp, and a curve shift seen only while the search counts
         self.ramp_hz_per_s = 0.0
         self.ramp_offset_hz = 0.0
+        self.search_offset_hz = 0.0
 
         # Bench-driven helper flag, used in place of the model's
         self.busy_override = None
@@ -215,12 +178,12 @@ class Closure:
         if self.ramp_hz_per_s:
             self.ramp_offset_hz += self.ramp_hz_per_s * (end_ps - self.now_ps) * 1e-12
         loop.offset_hz = self.base_offset_hz + self.ramp_offset_hz
+        if loop.preset:
+            loop.offset_hz += self.search_offset_hz
 
         # Step the model and queue the clocks it gives
         edges = self._edges_until(end_ps * 1e-12)
         toggles = loop.advance(end_ps * 1e-12, edges)
-        loop.vctrl_v = min(max(loop.vctrl_v, RAILS_V[0]), RAILS_V[1])
-        loop.vc1_v = min(max(loop.vc1_v, RAILS_V[0]), RAILS_V[1])
         for edge in edges:
             self.reference_edges += 1
             if self.reference_edges % 2 == 0:
@@ -311,14 +274,18 @@ class Closure:
         loop = self.loop
         largest_a = max(abs(q) for q in loop.q_charge) * (4 + loop.trim) / 8 / self.period_s
         slew_v_per_s = largest_a / (loop.c1_f + loop.c2_f)
-        return share * slew_v_per_s * loop.curve.curve.slope(loop.vctrl_v)
+        return share * slew_v_per_s * loop.curve.slope(loop.vctrl_v)
 
     def locked(self):
         return self.read("lock") == 1
 
+    def oscillator_period_s(self):
+        """The oscillator's period in lock at the present reference."""
+        return self.period_s / RATIO
+
     def lock_error_s(self):
         """Phase error at the detector's lock point, folded into one oscillator period."""
-        period = 1.0 / (RATIO * FREF_HZ)
+        period = self.oscillator_period_s()
         phase = self.loop.lock_phase_rad + self.loop.q_shift_rad
         return ((phase / (2 * math.pi)) % 1.0) * period
 

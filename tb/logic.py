@@ -57,7 +57,7 @@ def reset_test(folder):
     return int(counts[0].split("=")[1])
 
 
-def closed_loop(folder, names, fref_hz, params):
+def closed_loop(folder, names, fref_hz, given, params):
     """Run the cases under cocotb and return their results."""
     require("iverilog")
     try:
@@ -78,6 +78,7 @@ def closed_loop(folder, names, fref_hz, params):
         "COCOTB_RANDOM_SEED": SEED,
         "LOGIC_CASES": ",".join(names),
         "LOGIC_FREF": repr(fref_hz),
+        "LOGIC_FREF_GIVEN": "1" if given else "0",
         "LOGIC_PARAMS": str(params),
         "LOGIC_RESULTS": str(results_path),
     }
@@ -94,7 +95,8 @@ def closed_loop(folder, names, fref_hz, params):
 
 def main():
     parser = argparse.ArgumentParser(description="Sequencer bench closed around the loop model")
-    parser.add_argument("--fref", type=float, default=FREF_HZ, help="reference frequency in Hz")
+    parser.add_argument("--fref", type=float, help=f"reference frequency in Hz (default {FREF_HZ:.0f}); "
+                                                   "fref_low and fref_high take it in place of their own")
     parser.add_argument("--params", type=Path, default=DEFAULT_PARAMS, help="model parameter file")
     parser.add_argument("--case", choices=sorted(CASES), help="run one case")
     options = parser.parse_args()
@@ -109,7 +111,10 @@ def main():
 
     folder.mkdir(parents=True, exist_ok=True)
     names = [options.case] if options.case else list(CASES)
-    say(f"logic: parameters {options.params}, reference {options.fref / 1e6:.3f} MHz, run folder {folder}")
+    fref_hz = FREF_HZ if options.fref is None else options.fref
+    if not fref_hz > 0:
+        raise SystemExit(f"logic: the reference must be positive, got {options.fref}")
+    say(f"logic: parameters {options.params}, reference {fref_hz / 1e6:.3f} MHz, run folder {folder}")
 
     # Run the reset test
     unknown = None
@@ -118,7 +123,7 @@ def main():
         unknown = reset_test(folder)
 
     # Run the closed-loop cases
-    results = closed_loop(folder, names, options.fref, options.params.resolve())
+    results = closed_loop(folder, names, fref_hz, options.fref is not None, options.params.resolve())
     failures = 0
     calibration_fail = 0
     say("")
@@ -140,6 +145,14 @@ def main():
         if figure is None:
             raise SystemExit("logic: the cold start was not measured")
         say(f"cold_start_us = {figure:.3f}")
+        figures = results[0]["figures"]
+        say(f"cold_start_band = {figures['band']}")
+        say(f"cold_start_vctrl_v = {figures['vctrl_v']:.4f}")
+        say(f"cold_start_phase_error_ps = {figures['phase_error_ps']:.3f}")
+    if options.case in (None, "longest_path"):
+        figure = next(result for result in results if result["name"] == "longest_path")["figures"]
+        if "longest_path_us" in figure:
+            say(f"longest_path_us = {figure['longest_path_us']:.3f}")
 
 
 if __name__ == "__main__":

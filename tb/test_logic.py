@@ -21,6 +21,7 @@ def say(text):
 async def logic_cases(dut):
     names = os.environ["LOGIC_CASES"].split(",")
     fref_hz = float(os.environ["LOGIC_FREF"])
+    given = os.environ.get("LOGIC_FREF_GIVEN") == "1"
     params = parameters.load(os.environ["LOGIC_PARAMS"])
     results_path = os.environ["LOGIC_RESULTS"]
     results = []
@@ -32,7 +33,10 @@ async def logic_cases(dut):
 
         # Count a crash or an unknown output as a miss of the case
         try:
-            await cases.CASES[name](dut, params, fref_hz, result)
+            if name in cases.GIVEN_REFERENCE_CASES:
+                await cases.CASES[name](dut, params, fref_hz, result, given=given)
+            else:
+                await cases.CASES[name](dut, params, fref_hz, result)
         except Unknown as error:
             result.check(False, str(error))
         except Exception as error:  # noqa: BLE001

@@ -86,16 +86,39 @@ def test_window_count_is_256_at_32_times_the_reference():
     assert checks.window_count(8.0e9, 200e6) == pytest.approx(320)
 
 
-def test_search_ends_below_the_target():
-    outcomes = checks.search_outcomes(linear_bands(7.40e9), 250e6)
-    assert outcomes == {7: True}
-    outcomes = checks.search_outcomes(linear_bands(7.40e9), 255e6)
-    assert outcomes == {9: True}
+def test_count_readings_are_floor_and_ceiling():
+    assert checks.count_readings(8.0e9, 250e6) == [256]
+    assert checks.count_readings(8.01e9, 250e6) == [256, 257]
 
 
-def test_search_follows_both_branches_of_an_uncertain_count():
-    outcomes = checks.search_outcomes(linear_bands(7.35e9), 250e6)
-    assert outcomes == {7: False, 8: False}
+def test_search_keeps_the_band_nearer_the_target():
+    # Band 7 counts 255.36 and band 8 counts 257.92
+    assert checks.search_outcomes(linear_bands(7.42e9), 250e6) == {7: True}
+
+    # Band 8 counts 255.68 and band 9 counts 258.24
+    assert checks.search_outcomes(linear_bands(7.35e9), 250e6) == {8: True}
+
+    # Band 8 counts 253.44 and band 9 counts 256
+    assert checks.search_outcomes(linear_bands(7.28e9), 250e6) == {9: True}
+
+
+def test_search_follows_every_reading_of_a_close_call():
+    # Band 7 counts 254.72 and band 8 counts 257.28, so readings 254 and 257 pick band 8
+    assert checks.search_outcomes(linear_bands(7.40e9), 250e6) == {7: False, 8: False}
+
+
+def test_search_counts_band_0_when_it_ends_there():
+    # Band 0 counts 255.04 and band 1 counts 257.6
+    assert checks.search_outcomes(linear_bands(7.97e9), 250e6) == {0: True}
+
+    # Band 0 counts 254.08 and band 1 counts 256.64, a close call
+    assert checks.search_outcomes(linear_bands(7.94e9), 250e6) == {0: False, 1: False}
+
+    # Band 0 counts 256.96 and band 1 counts 259.52
+    assert checks.search_outcomes(linear_bands(8.03e9), 250e6) == {0: True}
+
+    # Band 0 counts 253.12 and band 1 counts 255.68, so band 1 is kept and band 2 dropped
+    assert checks.search_outcomes(linear_bands(7.91e9), 250e6) == {1: True}
 
 
 def test_search_clears_every_bit_when_too_fast():
@@ -114,7 +137,11 @@ def test_offband_references_end_above_the_window():
     def frequency(band, v):
         return 7.36e9 + band * 80e6 + 240e6 * (v - 0.6)
 
-    found = checks.offband_references(frequency, 0.6, (0.35, 0.85), (0.25, 0.95), 250e6)
+    # A search that nears the target has its lock inside the window
+    assert checks.offband_references(frequency, 0.6, (0.35, 0.85), (0.25, 0.95), 250e6) == []
+
+    # One that counts the curve a band step fast ends a band low
+    found = checks.offband_references(frequency, 0.6, (0.35, 0.85), (0.25, 0.95), 250e6, search_offset_hz=80e6)
     assert found
     for fref, band, certain in found:
         target = 32 * fref
@@ -122,7 +149,7 @@ def test_offband_references_end_above_the_window():
         mended = checks.solve_voltage(lambda v: frequency(band + 1, v), target, 0.25, 0.95)
         assert searched is None or searched > 0.88
         assert 0.38 < mended < 0.82
-        assert band in checks.search_outcomes(lambda b: frequency(b, 0.6), fref)
+        assert band in checks.search_outcomes(lambda b: frequency(b, 0.6) + 80e6, fref)
     assert found[0][2]
 
 
@@ -134,25 +161,6 @@ def test_offband_references_none_when_bands_reach_far():
 
 
 # Bench models
-
-class Line:
-    def value(self, v):
-        return 8.0e9 + 300e6 * (v - 0.6)
-
-    def slope(self, v):
-        return 300e6
-
-
-def test_range_limit_holds_the_curve_flat_outside():
-    curve = checks.RangeLimit(Line(), 0.25, 0.95)
-    assert curve.value(1.1) == pytest.approx(Line().value(0.95))
-    assert curve.value(0.1) == pytest.approx(Line().value(0.25))
-    assert curve.value(0.7) == pytest.approx(Line().value(0.7))
-    assert curve.slope(1.0) == 0.0 and curve.slope(0.2) == 0.0
-    assert curve.slope(0.6) == 300e6
-    with pytest.raises(ValueError, match="low_v below high_v"):
-        checks.RangeLimit(Line(), 0.95, 0.25)
-
 
 def test_busy_flag_is_cleared_on_the_rising_clear_only():
     flag = checks.BusyFlag()

@@ -64,6 +64,42 @@ def test_round_trip_keeps_every_value_and_run(tmp_path):
     assert parameters.runs(path) == runs
 
 
+def test_helper_and_supply_figures_round_trip(tmp_path):
+    values = typical(supply_v=1.14, dead_zone_up_s=140e-12, dead_zone_down_s=160e-12, busy_threshold_s=20e-12,
+                     busy_threshold_up_s=18e-12, busy_threshold_down_s=22e-12)
+    path = tmp_path / "slow.toml"
+    parameters.save(path, values, "model slow")
+    loaded = parameters.load(path)
+    for name in ("supply_v", "dead_zone_up_s", "dead_zone_down_s", "busy_threshold_s",
+                 "busy_threshold_up_s", "busy_threshold_down_s"):
+        assert name in parameters.OPTIONAL
+        assert loaded[name] == values[name]
+    assert parameters.side(loaded, "busy_threshold", 1) == 18e-12
+    assert parameters.side(loaded, "busy_threshold", -1) == 22e-12
+    assert parameters.side(loaded, "dead_zone", -1) == 160e-12
+
+
+def test_helper_sides_fall_back_to_the_shared_figure():
+    values = typical(busy_threshold_s=20e-12, dead_zone_down_s=160e-12)
+    assert parameters.side(values, "busy_threshold", -1) == 20e-12
+    assert parameters.side(values, "dead_zone", 1) == 150e-12
+    assert parameters.side(values, "dead_zone", -1) == 160e-12
+    assert parameters.side(typical(), "busy_threshold", 1, 0.0) == 0.0
+    with pytest.raises(ValueError, match="missing parameter busy_threshold_s"):
+        parameters.side(typical(), "busy_threshold", 1)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("busy_threshold_s", -1e-12, "busy_threshold_s: must not be negative"),
+    ("dead_zone_up_s", -1e-12, "dead_zone_up_s: must not be negative"),
+    ("supply_v", 0.0, "supply_v: must be positive"),
+    ("supply_v", 0.5, "supply_v: 0.5 V does not lie above vmid_v"),
+])
+def test_helper_and_supply_figures_are_checked(name, value, message):
+    with pytest.raises(ValueError, match=message):
+        parameters.check(typical(**{name: value}))
+
+
 def test_one_run_serves_every_value(tmp_path):
     path = tmp_path / "typ.toml"
     parameters.save(path, typical(), "model typ")

@@ -163,7 +163,54 @@ def test_curve_passes_its_points_and_slopes():
     for v, f, kv in zip([0.35, 0.6, 0.85], [7.94e9, 8.0e9, 8.05e9], [150e6, 300e6, 170e6]):
         assert model.curve.value(v) == pytest.approx(f, rel=1e-12, abs=0)
         assert model.curve.slope(v) == pytest.approx(kv, rel=1e-9, abs=0)
-    assert model.curve.value(1.0) == pytest.approx(8.05e9 + 0.15 * 170e6, rel=1e-9, abs=0)
+
+
+def test_curve_bends_to_flat_at_the_rails():
+    model = late_by(0.0)
+    curve = model.curve
+
+    # Let the slope fall linearly to zero at each rail
+    assert curve.slope(0.85 + 0.35 / 2) == pytest.approx(170e6 / 2, rel=1e-9, abs=0)
+    assert curve.slope(0.35 / 2) == pytest.approx(150e6 / 2, rel=1e-9, abs=0)
+    assert curve.value(1.0) == pytest.approx(8.05e9 + 170e6 * (0.15 - 0.15 ** 2 / 0.7), rel=1e-12, abs=0)
+    assert curve.value(1.0) < 8.05e9 + 0.15 * 170e6
+    assert curve.value(0.1) == pytest.approx(7.94e9 - 150e6 * (0.25 - 0.25 ** 2 / 0.7), rel=1e-12, abs=0)
+
+    # Hold it flat at and past the rails
+    top = 8.05e9 + 170e6 * 0.35 / 2
+    bottom = 7.94e9 - 150e6 * 0.35 / 2
+    for v, f in [(1.2, top), (1.5, top), (0.0, bottom), (-0.3, bottom)]:
+        assert curve.value(v) == pytest.approx(f, rel=1e-12, abs=0)
+        assert curve.slope(v) == 0.0
+
+
+def test_curve_follows_the_supply_given():
+    model = stepping.Loop(typical(supply_v=1.05), band=8, vctrl=0.6)
+    assert model.rails_v == (0.0, 1.05)
+    assert model.curve.value(1.05) == pytest.approx(8.05e9 + 170e6 * 0.2 / 2, rel=1e-12, abs=0)
+    assert model.curve.slope(0.95) == pytest.approx(170e6 / 2, rel=1e-9, abs=0)
+
+
+def test_curve_slope_matches_its_values_past_the_knots():
+    curve = late_by(0.0).curve
+    for v in (0.05, 0.2, 0.34, 0.86, 0.95, 1.15):
+        numeric = (curve.value(v + 1e-6) - curve.value(v - 1e-6)) / 2e-6
+        assert curve.slope(v) == pytest.approx(numeric, rel=1e-5, abs=1.0)
+
+
+@pytest.mark.parametrize("current, rail", [(1e-3, 1.2), (-1e-3, 0.0)])
+def test_vctrl_is_held_within_the_rails(current, rail):
+    model = stepping.Loop(typical(helper_current_a=abs(current)), band=8, vctrl=0.6)
+    model.fll_en = True
+
+    # Pump one way for many cycles with the reference far off
+    edges = [k * PERIOD for k in range(400)]
+    model.offset_hz = -1e9 if current > 0 else 1e9
+    model.advance(400 * PERIOD, edges)
+    print(f"vctrl {model.vctrl_v:.4f} V, vc1 {model.vc1_v:.4f} V")
+    assert model.vctrl_v == pytest.approx(rail, abs=1e-12)
+    assert model.vc1_v == pytest.approx(rail, abs=1e-3)
+    assert 0.0 <= model.vc1_v <= 1.2
 
 
 # Helper PFD and its flag
@@ -201,13 +248,36 @@ def test_dead_zone_drops_a_short_down_pulse(width, pumped):
         assert delivered == 0.0
 
 
-@pytest.mark.parametrize("width, flagged", [(153e-12, False), (156e-12, True)])
-def test_flag_needs_the_minimum_excess(width, flagged):
-    model = late_by(width, busy_min_excess_s=5e-12)
+@pytest.mark.parametrize("width, flagged", [(169e-12, False), (171e-12, True)])
+def test_flag_needs_the_busy_threshold(width, flagged):
+    model = late_by(width, busy_threshold_s=20e-12)
     model.fll_en = True
     before = stored_charge(model)
     model.advance(2e-9, [0.0])
     assert stored_charge(model) - before == pytest.approx(200e-6 * (width - 150e-12), rel=0.01, abs=0)
+    assert model.fll_busy is flagged
+    assert len(model.busy_pulses) == int(flagged)
+
+
+@pytest.mark.parametrize("width, flagged", [(-199e-12, False), (-201e-12, True)])
+def test_down_pulse_takes_its_own_dead_zone_and_threshold(width, flagged):
+    model = late_by(width, dead_zone_up_s=120e-12, dead_zone_down_s=170e-12,
+                    busy_threshold_s=20e-12, busy_threshold_up_s=5e-12, busy_threshold_down_s=30e-12)
+    model.fll_en = True
+    before = stored_charge(model)
+    model.advance(5e-9, [PERIOD])
+    assert stored_charge(model) - before == pytest.approx(-200e-6 * (-width - 170e-12), rel=0.01, abs=0)
+    assert model.fll_busy is flagged
+
+
+@pytest.mark.parametrize("width, flagged", [(124e-12, False), (126e-12, True)])
+def test_up_pulse_takes_its_own_dead_zone_and_threshold(width, flagged):
+    model = late_by(width, dead_zone_up_s=120e-12, dead_zone_down_s=170e-12,
+                    busy_threshold_s=20e-12, busy_threshold_up_s=5e-12)
+    model.fll_en = True
+    before = stored_charge(model)
+    model.advance(2e-9, [0.0])
+    assert stored_charge(model) - before == pytest.approx(200e-6 * (width - 120e-12), rel=0.01, abs=0)
     assert model.fll_busy is flagged
 
 
