@@ -289,8 +289,27 @@ Reference walking through half the cycle
 Helper flag never quiet
    In the model the helper nears the dead zone exponentially from above, so a flag set by
    any passing pulse kept being set until floating-point resolution ran out, past the
-   512-cycle limit, and every start ended in FAIL. The logic bench sets ``fll_busy`` only
-   for a pulse that passes the dead zone by at least 5 ps.
+   512-cycle limit, and every start ended in FAIL. The logic bench first set ``fll_busy``
+   only for a pulse 5 ps past the dead zone, a figure that no bench had measured. The
+   helper now has a designed busy threshold, measured on the helper bench at every corner,
+   and the model takes it from each corner's parameters (``busy_threshold_s``). Without it
+   the cold start at typical still ends in FAIL.
+
+Lock near the window's top
+   The plain successive-approximation search ends on the band just below the target, so
+   at typical the loop locked at 0.77 to 0.80 V, under 80 mV from the window's top. The
+   sequencer now keeps the counts of its last trial kept and last trial dropped and
+   chooses the nearer, and lock lands at 0.48 to 0.75 V over a sweep of the reference.
+
+Band 0 never counted
+   A search that ends on band 0 has dropped every trial, so band 0 itself was never
+   counted and a nearer-band choice there had nothing to compare. The sequencer counts
+   band 0 once more in that case only.
+
+Quiet window too short
+   With the helper parked on its dead zone's edge, a phase could cross both sides of the
+   dead zone unseen within one 64-cycle quiet window, leaving more frequency error at
+   handover than the detector's lock-in. The window is now 128 cycles.
 
 Model bench timed out
    The model bench at slow and fast ran past its 12-minute limit on a loaded machine, in

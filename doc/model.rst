@@ -51,37 +51,42 @@ writes it as TOML, one table a parameter, with the run that measured it:
 ``model.parameters.load`` reads it back and fails with the parameter's name when a required
 value is missing, is not a finite number or is out of range.
 
-========================  =====================================================================
-Name                      Meaning
-========================  =====================================================================
-``lock_band``             band code (0 to 15) that holds 8.0 GHz inside the window
-``band_step_hz``          frequency step per band code at mid-window, positive
-``curve_vctrl_v``         three control voltages: the window's low end, middle and high end
-``curve_hz``              the lock band's settled frequency at those voltages
-``kv_low_hz_per_v``       local Kv at the first voltage
-``kv_mid_hz_per_v``       local Kv at the middle voltage
-``kv_high_hz_per_v``      local Kv at the last voltage
-``q_phase_rad``           oscillator phase at the reference edge, increasing within 0 to 2π
-``q_charge_c``            pump charge into ``vctrl`` per reference cycle at that phase
-``lock_phase_rad``        the stable zero of Q
-``kd_a_per_rad``          slope of Q at the lock phase over the reference period
-``pulse_s``               pump pulse width
-``delay_s``               reference edge to the centre of the pump pulse
-``r_ohm``                 loop filter resistor, from an AC fit
-``c1_f``                  loop filter capacitor in series with R, from the same fit
-``c2_f``                  loop filter capacitor across the pair, from the same fit
-``dead_zone_s``           helper dead zone
-``helper_current_a``      helper pump current
-``window_low_v``          window comparator's low threshold
-``window_high_v``         window comparator's high threshold
-``vmid_v``                preset voltage
-``rf_good_s``             ``rf_good`` after ``bias_en``
-``temperature_k``         corner temperature, for the resistor's noise
-``pushing_hz_per_v``      oscillator pushing by ``vdd_rf`` (optional, needed for supply noise)
-``window_hysteresis_v``   comparator hysteresis each side (optional, 10 mV if absent)
-``busy_min_excess_s``     excess over the dead zone that a pulse needs to set ``fll_busy``
-                          (optional, 0 if absent)
-========================  =====================================================================
+==========================  =====================================================================
+Name                        Meaning
+==========================  =====================================================================
+``lock_band``               band code (0 to 15) that holds 8.0 GHz inside the window
+``band_step_hz``            frequency step per band code at mid-window, positive
+``curve_vctrl_v``           three control voltages: the window's low end, middle and high end
+``curve_hz``                the lock band's settled frequency at those voltages
+``kv_low_hz_per_v``         local Kv at the first voltage
+``kv_mid_hz_per_v``         local Kv at the middle voltage
+``kv_high_hz_per_v``        local Kv at the last voltage
+``q_phase_rad``             oscillator phase at the reference edge, increasing within 0 to 2π
+``q_charge_c``              pump charge into ``vctrl`` per reference cycle at that phase
+``lock_phase_rad``          the stable zero of Q
+``kd_a_per_rad``            slope of Q at the lock phase over the reference period
+``pulse_s``                 pump pulse width
+``delay_s``                 reference edge to the centre of the pump pulse
+``r_ohm``                   loop filter resistor, from an AC fit
+``c1_f``                    loop filter capacitor in series with R, from the same fit
+``c2_f``                    loop filter capacitor across the pair, from the same fit
+``dead_zone_s``             helper dead zone
+``helper_current_a``        helper pump current
+``window_low_v``            window comparator's low threshold
+``window_high_v``           window comparator's high threshold
+``vmid_v``                  preset voltage
+``rf_good_s``               ``rf_good`` after ``bias_en``
+``temperature_k``           corner temperature, for the resistor's noise
+``pushing_hz_per_v``        oscillator pushing by ``vdd_rf`` (optional, needed for supply noise)
+``window_hysteresis_v``     comparator hysteresis each side (optional, 10 mV if absent)
+``supply_v``                the pumps' supply, the top of ``vctrl`` (optional, 1.2 V if absent)
+``dead_zone_up_s``          helper dead zone for up pulses (optional, ``dead_zone_s`` if absent)
+``dead_zone_down_s``        helper dead zone for down pulses (optional, ``dead_zone_s`` if absent)
+``busy_threshold_s``        excess over the dead zone that a pulse needs to set ``fll_busy``
+                            (optional, 0 if absent)
+``busy_threshold_up_s``     the same for up pulses (optional, ``busy_threshold_s`` if absent)
+``busy_threshold_down_s``   the same for down pulses (optional, ``busy_threshold_s`` if absent)
+==========================  =====================================================================
 
 The phase of Q is the oscillator's lag at the reference edge: :math:`2\pi f` times the time
 from the edge to the oscillator's next rising differential crossing. A late oscillator must
@@ -92,7 +97,10 @@ measured with the opposite sign would make the model unstable. Positive charge r
 stable zero and :math:`K_d` from a measured curve.
 
 The band curve is a cubic Hermite curve through the three points with the three local
-slopes, and straight beyond the ends. Other bands are shifted by
+slopes. No point is measured outside the window, so past each end point the slope falls
+linearly from its measured value to zero at the rail on that side (ground, or
+``supply_v``), and the curve holds flat beyond the rail. The curve therefore never
+outruns its last measured slope. Other bands are shifted by
 ``(band - lock_band) * band_step_hz``.
 
 Time-domain stepping
@@ -104,7 +112,9 @@ time, ``vctrl_v`` (the C2 node), ``vc1_v`` (the node between R and C1), the osci
 cycle count, the band and the helper PFD's state. ``phase_rad`` is the oscillator's lag
 behind an ideal 8.0 GHz clock with a rising crossing at t = 0.
 
-Between events the current into ``vctrl`` is constant, and the filter moves exactly. The
+Between events the current into ``vctrl`` is constant, and the filter moves exactly.
+After each interval both filter nodes are held between ground and ``supply_v``, the range
+that the pumps can drive. The
 total charge :math:`C_2 v_2 + C_1 v_1` grows by the injected charge, and the difference
 :math:`v_2 - v_1` relaxes at the rate :math:`(C_1 + C_2)/(R C_1 C_2)`. The oscillator's
 cycles are the integral of its frequency over the interval. The integral is exact on the
@@ -120,11 +130,12 @@ taken. The helper is a three-state PFD between the reference edges and the divid
 edges, which fall every 32 oscillator cycles. With ``fll_en`` set, a net-error pulse of
 width :math:`w` drives ``helper_current_a`` from ``dead_zone_s`` after its start to its
 end, so it delivers ``helper_current_a * (w - dead_zone_s)`` when it is longer
-than the dead zone and nothing otherwise. Such a pulse sets ``fll_busy`` and is listed in
-``busy_pulses`` as its time and direction. A pulse that passes the dead zone by any margin
-sets the flag, so a helper that settles with its pulses just above the dead zone keeps it
-set. A real gate needs some excess before its output registers, and
-``busy_min_excess_s`` gives that excess when it has been measured.
+than the dead zone and nothing otherwise. Up and down pulses take their own dead zones
+when the parameters give them. A pulse sets ``fll_busy`` once it has passed its dead zone
+by the busy threshold, and it is then listed in ``busy_pulses`` as its time and direction.
+The helper nears its dead zone from above after pull-in, so a flag set by any excess would
+never fall quiet. The threshold is a designed delay in the helper, measured on the helper
+bench at every corner. Without ``busy_threshold_s`` the model takes a threshold of 0.
 
 You drive the model by setting its controls and calling ``advance(until_s, edges)``:
 

@@ -18,8 +18,8 @@ cycles (16 ns).
 State       Outputs                                                Leaves when
 ==========  =====================================================  ==========================================================
 BIAS        ``bias_en``, ``filt_short``                            ``rf_good`` after at least 128 cycles (SEARCH), or 1024 cycles (FAIL)
-SEARCH      ``bias_en``, ``preset``                                four search decisions are done (FLL)
-FLL         ``bias_en``, ``fll_en``, ``fll_clr`` pulses            one quiet window, or 512 cycles (WINDOW)
+SEARCH      ``bias_en``, ``preset``                                four decisions and the band choice, with a fifth count on band 0 (FLL)
+FLL         ``bias_en``, ``fll_en``, ``fll_clr`` pulses            one quiet window of 128 cycles, or 512 cycles (WINDOW)
 WINDOW      ``bias_en``, ``fll_en``                                one cycle: see below
 HANDOVER    ``bias_en``, ``sspd_en``                               32 cycles with a clean count check (LOCKED), or a slip (FLL)
 LOCKED      ``bias_en``, ``sspd_en``, ``lock``                     a count slip (FLL), or drift with tracking enabled (DRIFT)
@@ -30,15 +30,29 @@ FAIL        ``bias_en``, ``cal_fail``                              reset, or a b
 The band search is a successive approximation from the MSB, starting from band 8. For
 each trial bit the sequencer waits 16 cycles for the oscillator to settle at ``vmid`` and
 then counts ``cnt_clk`` over 256 cycles. At exactly 32 times the reference the count is
-256. A count of 256 or more means the oscillator is too fast and the trial bit is dropped,
-since a higher band code gives a higher frequency. The count reads the floor or the
-ceiling of its true value, so the search can end one band below the band that locks.
+256, and one count is 31.25 MHz at the output. A count of 256 or more means the oscillator
+is too fast and the trial bit is dropped, since a higher band code gives a higher
+frequency.
+
+A plain successive approximation ends on band b, the band just below the target, and its
+lock then sits near the window's top. The search has already counted both bands around
+the target, because its last trial kept is band b and its last trial dropped is band
+b + 1. The sequencer keeps both counts and chooses the band whose count lies nearer 256.
+A tie keeps band b, and band 15 is kept when no trial was dropped. A search that ends on
+band 0 has dropped every trial and never counted band 0, so it counts band 0 once more
+(another 272 cycles) before it chooses. Each count reads the floor or the ceiling of its
+true value, so lock lands up to half a band step plus about two counts from the middle of
+the window rather than exactly on it.
 
 In FLL the helper pump runs. ``fll_clr`` is high for one cycle at the start of each quiet
-window, and ``fll_busy`` is sampled 65 cycles later, when its synchronised copy covers
-about 64 cycles after the clear. A window with no helper pulse between the clear and the
-sample is quiet. The helper sets its flag when a pulse and the clear arrive together, so
-such a window is not quiet.
+window, and ``fll_busy`` is sampled 129 cycles later, when its synchronised copy covers
+about 128 cycles after the clear. A window with no helper pulse between the clear and the
+sample is quiet. The helper sets its flag only for a net-error pulse that passes its dead
+zone by the busy threshold, so the small pulses of a helper parked on its dead zone's edge
+do not keep it busy. A pulse that arrives with the clear sets the flag, so such a window is
+not quiet. A quiet window of 128 cycles (512 reference cycles) bounds the frequency error
+at handover to both sides of the dead zone plus the threshold over 2.05 us, about 1.7 MHz
+at 8 GHz for a dead zone of 200 ps a side and a 40 ps threshold.
 
 WINDOW reads the window comparator once:
 
@@ -48,8 +62,11 @@ WINDOW reads the window comparator once:
 - A step past band 15 or band 0: FAIL.
 - Inside the window but never quiet: FAIL.
 
-BIAS takes at least 128 cycles and SEARCH takes 1088 (four decisions of 272). The helper's
-time and 32 cycles of HANDOVER follow, and each WINDOW step adds one helper run.
+BIAS takes at least 128 cycles and SEARCH takes 1088 (four decisions of 272), or 1360
+when it counts band 0 again. The helper's time and 32 cycles of HANDOVER follow, and each
+WINDOW step adds one helper run. The longest path is a search that ends on band 0, a
+helper that times out after 512 cycles, one WINDOW step and a second helper run, about
+41 us in all.
 
 Lock detection
 --------------
@@ -149,36 +166,52 @@ cold_start        lock is raised and held, and the phase error settles within 5 
 fref_low          a reference below the bank's reach ends in FAIL with ``cal_fail`` on band 0
 fref_high         a reference above the bank's reach ends in FAIL with ``cal_fail`` on band 15
 window_step       a search that ends one band low is mended by one WINDOW step and locks
-slip              with tracking off a drift past the pump's range raises ``loss_of_lock``
+slip              with tracking off a drift to the curve's top raises ``loss_of_lock``
 drift_on          a drift with tracking on steps the band once and relocks without loss of lock
 drift_off         a drift with tracking off is flagged while lock and band hold
 watchdog          a stopped reference clears ``lock`` within 8 ``cnt_clk`` cycles, and the loop relocks
 override_locked   an override while locked loads a neighbouring band, holds it and relocks, twice
 override_fail     an override from FAIL leaves FAIL and locks on the written band
 busy_clear        ``fll_clr`` lasts one cycle, a pulse mid-window or with the clear is seen, 512-cycle limit
+landing_sweep     every reference of the sweep locks, inside the window
+longest_path      a search that ends on band 0, a helper time-out, one WINDOW step and a second
+                  helper run lock on band 1 within 50 us
 ================  ==============================================================================
 
 The options are ``--fref HZ``, ``--params FILE`` and ``--case NAME``. The default
-parameters are ``tests/cases/logic_typ.toml``. With ``--case cold_start`` the bench also
-prints ``cold_start_us``, the time from the release of ``rst_n`` to the first reference
-edge after which the phase error stays within 5 ps of the detector's lock point.
+parameters are ``tests/cases/logic_typ.toml``. The fref_low and fref_high cases pick a
+reference beyond the bank's reach themselves, or take ``--fref`` when you give it. With
+``--case cold_start`` the bench also prints ``cold_start_us``, the time from the release
+of ``rst_n`` to the first reference edge after which the phase error stays within 5 ps of
+the detector's lock point, and beside it the band, the lock ``vctrl`` and the final phase
+error from the lock point. The phase error is folded into the oscillator's period at the
+reference in use, not at 8.0 GHz. The longest_path case prints ``longest_path_us``.
 
-The bench changes the model in three ways, and you should keep them in mind when you read
-its results:
-
-- The oscillator's curve is held flat outside 0.25 to 0.95 V, the pump's linear range. The
-  model's curve continues straight past its knots.
-- ``vctrl`` is clamped to 0 to 1.2 V after each step. The model's filter has no rails.
-- ``fll_busy`` is set only by a helper pulse that passes the dead zone by at least 5 ps.
-  The model's helper nears the dead zone exponentially from above, so a flag set by any
-  excess would never fall quiet.
+The bench runs the model as it is. The model holds ``vctrl`` between ground and the
+pumps' supply, bends its curve flat toward the rails past its measured knots, and sets
+``fll_busy`` only past the dead zone plus the busy threshold (see the model's
+description). A parameter file without ``busy_threshold_s`` lets any pulse past the dead
+zone set the flag, and then every cold start ends in FAIL, because the helper parks on
+its dead zone's edge and a small pulse lands in every quiet window.
 
 The drift cases ramp the curve at the rate that the detector follows with a fifth of its
-largest current. A faster ramp makes the loop slip inside the window. The window_step
-case picks references near the nominal at which the search can end one band low, and it
-runs them in turn until one does. The override_locked case picks the neighbour whose lock
-voltage lies furthest from the middle of the window but inside the pump's range, and it
-expects the drift flag when that voltage is outside the window.
+largest current. A faster ramp makes the loop slip inside the window. The override_locked
+case picks the neighbour whose lock voltage lies furthest from the middle of the window
+but where the curve keeps at least half its end slopes, and it expects the drift flag when
+that voltage is outside the window.
+
+The nearer-band choice puts every lock inside the window at typical, so count quantisation
+alone no longer ends a search one band off. The window_step and longest_path cases
+therefore shift the oscillator's curve while ``preset`` is high, as a curve that moved
+between the search and the lock would. window_step counts it one band step fast and tries
+references near the nominal at which the search then ends one band low, in turn, until
+one does. longest_path picks an output that band 0 cannot reach even at the rail and that
+band 1 locks inside the window, and it counts band 0 a quarter count under the target, so
+that the search ends on band 0 and the helper on band 0 runs into its time-out.
+
+The landing_sweep case starts the loop from reset at references a quarter count apart
+(7.8 MHz at the output) over two band steps about the nominal reference and prints the
+band and ``vctrl`` at which each lock lands, 2 us after ``lock`` rises.
 
 The reset test is ``tb/reset_tb.sv``. It holds every input at X while ``rst_n`` is low,
 then drives known inputs, releases reset and samples every output bit on both edges of 64

@@ -12,7 +12,7 @@ LONGEST_LIMIT_S = 50e-6
 RELOCK_LIMIT_S = 60e-6
 FAIL_LIMIT_S = 120e-6
 WATCHDOG_CYCLES = 8
-QUIET_CYCLES = 64
+QUIET_CYCLES = 128
 FLL_MAX_CYCLES = 512
 CTRL_OVERRIDE = 0x01
 CTRL_DRIFT_TRACK = 0x02
@@ -543,13 +543,14 @@ async def busy_clear(dut, params, fref_hz, result):
     if not check(took is not None, "FLL was never reached"):
         return
     closure.busy_override = checks.BusyFlag()
-    closure.busy_override.value = True
-    closure.busy_override.clear_last = bool(closure.read("fll_clr"))
+    clear_last = closure.read("fll_clr")
+    closure.busy_override.clear_last = bool(clear_last)
+    if not check(clear_last, "fll_clr is not high on entry to FLL"):
+        return
 
     # Plant a pulse mid-window, then one with the clear, then none
-    windows = []
-    clear_last = closure.read("fll_clr")
-    pulse_at = None
+    windows = [len(closure.clk_reg_rises)]
+    pulse_at = windows[0] + 30
     deadline = closure.time_s + 20e-6
     while closure.state == "FLL" and closure.time_s < deadline:
         await closure.step()
@@ -557,8 +558,6 @@ async def busy_clear(dut, params, fref_hz, result):
         rises = len(closure.clk_reg_rises)
         if clear and not clear_last:
             windows.append(rises)
-            if len(windows) == 1:
-                pulse_at = rises + 30
         if pulse_at is not None and rises >= pulse_at:
             closure.busy_pulse = True
             closure.pulse_with_clear = True
