@@ -231,7 +231,7 @@ module sequencer (
                     end else
                         count_kept_next = search_count;
 
-                    // Count band 0 once more, since no trial counted it
+                    // Try the next bit, count band 0 once more since no trial counted it, or choose
                     if (search_bit != 2'd0) begin
                         search_bit_next              = search_bit - 1'b1;
                         band_next[search_bit - 1'b1] = 1'b1;

@@ -261,7 +261,8 @@ async def landing_sweep(dut, params, fref_hz, result):
     centre = RATIO * fref_hz
     result.log(f"  {points + 1} references, {step_hz / 1e6:.3f} MHz apart at the output, "
                f"band step {loop.band_step_hz / 1e6:.1f} MHz")
-    result.log(f"  {'reference MHz':>14} {'output GHz':>11} {'counts':>7} {'band':>5} {'vctrl V':>8} {'lock us':>8}")
+    result.log(f"  {'reference MHz':>14} {'output GHz':>11} {'counts':>7} {'search':>7} {'band':>5} {'vctrl V':>8} "
+               f"{'lock us':>8}")
     landed = []
     for index in range(points + 1):
         output = centre + (index - points / 2) * step_hz
@@ -274,11 +275,19 @@ async def landing_sweep(dut, params, fref_hz, result):
             result.log(f"  {fref / 1e6:14.4f} {output / 1e9:11.5f} {counts:+7.2f}   no lock")
             continue
 
+        # Check the search's band against the rule, over every reading of its counts
+        first_fll = next(time for time, state in closure.changes("state") if state == "FLL")
+        searched = [band for time, band in closure.changes("band") if time <= first_fll][-1]
+        expected = checks.search_outcomes(lambda band: loop.frequency_hz(band, loop.vmid_v), fref)
+        check(searched in expected, f"the search at {fref / 1e6:.4f} MHz ended on band {searched}, "
+                                    f"not on {sorted(expected)}")
+
         # Let the detector settle before reading vctrl
         await closure.run_for(2e-6)
         band, vctrl = closure.read("band"), closure.loop.vctrl_v
         landed.append(vctrl)
-        result.log(f"  {fref / 1e6:14.4f} {output / 1e9:11.5f} {counts:+7.2f} {band:5d} {vctrl:8.4f} {took * 1e6:8.2f}")
+        result.log(f"  {fref / 1e6:14.4f} {output / 1e9:11.5f} {counts:+7.2f} {searched:7d} {band:5d} {vctrl:8.4f} "
+                   f"{took * 1e6:8.2f}")
         check(closure.locked() and closure.read("cal_fail") == 0, f"lock did not hold at {fref / 1e6:.4f} MHz")
         check(loop.window_low_v < vctrl < loop.window_high_v,
               f"lock at {fref / 1e6:.4f} MHz lands at {vctrl:.4f} V, outside the window")
