@@ -299,7 +299,9 @@ Lock near the window's top
    The plain successive-approximation search ends on the band just below the target, so
    at typical the loop locked at 0.77 to 0.80 V, under 80 mV from the window's top. The
    sequencer now keeps the counts of its last trial kept and last trial dropped and
-   chooses the nearer, and lock lands at 0.48 to 0.75 V over a sweep of the reference.
+   chooses the nearer. Over a sweep of the reference in quarter counts lock lands at
+   0.48 to 0.75 V at typical (logic bench, case landing_sweep, commit 0dc1368, with a
+   provisional busy threshold of 20 ps).
 
 Band 0 never counted
    A search that ends on band 0 has dropped every trial, so band 0 itself was never

@@ -211,7 +211,27 @@ that the search ends on band 0 and the helper on band 0 runs into its time-out.
 
 The landing_sweep case starts the loop from reset at references a quarter count apart
 (7.8 MHz at the output) over two band steps about the nominal reference and prints the
-band and ``vctrl`` at which each lock lands, 2 us after ``lock`` rises.
+band and ``vctrl`` at which each lock lands, 2 us after ``lock`` rises. It also checks
+that each search ends on a band that the nearer-band rule allows for some reading of its
+counts. The table gives the sweep at each corner (26 references at typical, 27 at slow and
+25 at fast, every one locked inside the window with no WINDOW step) and the longest path.
+
+======  ============  ================  ====================  ==========  ============
+Corner  Bands locked  Lock ``vctrl``    Farthest from middle  Cold start  Longest path
+======  ============  ================  ====================  ==========  ============
+typ     8, 9, 10      0.481 to 0.746 V  147 mV                23.97 us    40.15 us
+slow    10, 11, 12    0.511 to 0.737 V  142 mV                24.08 us    41.76 us
+fast    4, 5, 6       0.458 to 0.734 V  144 mV                23.76 us    38.21 us
+======  ============  ================  ====================  ==========  ============
+
+These figures come from ``python3 tb/logic.py --case NAME --params FILE`` on the RTL of
+commit 0dc1368. The typical file is ``tests/cases/logic_typ.toml``, and the slow and fast
+files are those of ``signoff sim signoff/pll.toml model --corner slow`` and ``--corner
+fast`` on the circuits of commit 91309f2, with the corner's supply and the per-side dead
+zones that the same run printed. No bench had measured the busy threshold yet, so every
+file carried a provisional ``busy_threshold_s`` of 20 ps. The cold start did not change
+with thresholds of 10 and 40 ps at any corner, and it ends in FAIL at every corner
+without one.
 
 The reset test is ``tb/reset_tb.sv``. It holds every input at X while ``rst_n`` is low,
 then drives known inputs, releases reset and samples every output bit on both edges of 64
