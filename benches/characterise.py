@@ -20,20 +20,20 @@ sys.path.insert(0, str(ROOT))
 import measure as waveforms  # noqa: E402
 import oscillator  # noqa: E402
 import spice  # noqa: E402
+from model.parameters import FREF_HZ, RATIO  # noqa: E402
 
-FREF = 250e6
-RATIO = 32
-TARGET = RATIO * FREF
-TREF = 1 / FREF
+TARGET = RATIO * FREF_HZ
+TREF = 1 / FREF_HZ
 TRIM_RESET = 4
 DRIVER_OHMS = 1000
 WORKERS = 3
 
 # Oscillator runs use the lock deck's step ceiling and integration, because the
-# trapezoidal rule at 2.5 ps runs the tank about 10 MHz slow. The fast corner still
-# drifts 0.055 MHz/ns at 65 ns, so the frequency is read from 80 ns on.
+# trapezoidal rule at 2.5 ps runs the tank about 10 MHz slow. The varactor gates'
+# bias settles under the swing for about 50 ns: at 0.32 V the fast corner still
+# drifts 0.048 MHz/ns over 47.5 to 50 ns, so the frequency is read from 55 ns on.
 STEP_CEILING = 2.5e-12
-SETTLE = 80e-9
+SETTLE = 55e-9
 MEASURE = 5e-9
 DRIFT_LIMIT = 0.05e6 / 1e-9
 
@@ -41,7 +41,8 @@ DRIFT_LIMIT = 0.05e6 / 1e-9
 # runs stop early. Their frequencies are still falling, but by about the same in
 # every band, so the step between bands is read from them too.
 SEARCH_BANDS = (6, 9, 12)
-SEARCH_SETTLE = 15e-9
+SEARCH_SETTLE = 10e-9
+SEARCH_MEASURE = 3e-9
 MIDDLE = 0.6
 CURVE_VCTRL = (0.35, 0.6, 0.85)
 SLOPE_DELTA = 0.03
@@ -408,14 +409,14 @@ def oscillator_deck(header, netlist, band, vctrl, stop, data, reference=None):
     return "\n".join(lines) + "\n", saved
 
 
-def run_oscillator(header, netlist, folder, band, vctrl, settle=SETTLE, limit=DRIFT_LIMIT):
-    """Frequency and drift of one band at one control voltage, over MEASURE after settle."""
+def run_oscillator(header, netlist, folder, band, vctrl, settle=SETTLE, limit=DRIFT_LIMIT, measure=MEASURE):
+    """Frequency and drift of one band at one control voltage, over measure after settle."""
     name = f"osc_b{band:02d}_v{round(vctrl * 1000):04d}"
-    deck, saved = oscillator_deck(header, netlist, band, vctrl, settle + MEASURE + 0.1e-9, f"{name}.txt")
+    deck, saved = oscillator_deck(header, netlist, band, vctrl, settle + measure + 0.1e-9, f"{name}.txt")
     spice.run(deck, folder, name)
     data = waveforms.read_wrdata(Path(folder) / f"{name}.txt", saved)
     tank = data["v(tank_p)"] - data["v(tank_n)"]
-    return settled_frequency(data["time"], tank, settle, settle + MEASURE, limit,
+    return settled_frequency(data["time"], tank, settle, settle + measure, limit,
                              label=f"band {band} at {vctrl:.3f} V")
 
 
@@ -589,6 +590,30 @@ def helper_figures(up, down):
             "helper_up_a": current_up, "helper_down_a": current_down}
 
 
+def helper_pulses():
+    """The helper's pulse bench (benches/helper_pulses.py) where it exists, else None."""
+    if not (HERE / "helper_pulses.py").is_file():
+        return None
+    import helper_pulses as module
+    return module
+
+
+def pulse_figures(found):
+    """Dead zones, busy threshold and currents from the helper's pulse bench."""
+    names = ("dead_zone_up_s", "dead_zone_down_s", "dead_zone_s", "busy_threshold_s",
+             "helper_up_a", "helper_down_a", "helper_current_a")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementFailed(f"the helper's pulse bench gave no {', '.join(missing)}")
+    values = {name: float(value) for name, value in found.items() if isinstance(value, (int, float))}
+    if min(values[name] for name in names) < 0:
+        raise MeasurementFailed("the helper's pulse bench gave a negative dead zone, threshold or current")
+    print(f"helper: up {values['helper_up_a'] * 1e6:.1f} uA past {values['dead_zone_up_s'] * 1e12:.1f} ps, "
+          f"down {values['helper_down_a'] * 1e6:.1f} uA past {values['dead_zone_down_s'] * 1e12:.1f} ps, "
+          f"busy {values['busy_threshold_s'] * 1e12:.1f} ps past the dead zone", flush=True)
+    return values | {"busy_min_excess_s": values["busy_threshold_s"]}
+
+
 def window_deck(header, netlist):
     """bias and ldo started from bias_en, then vctrl ramped through the window comparator."""
     rise, top, fall = WINDOW_RAMP
@@ -668,7 +693,7 @@ GROUPS = {
     "q": ("q_phase_rad", "q_charge_c", "lock_phase_rad", "kd_a_per_rad"),
     "delay": ("pulse_s", "delay_s"),
     "filter": ("r_ohm", "c1_f", "c2_f"),
-    "helper": ("dead_zone_s", "helper_current_a"),
+    "helper": ("dead_zone_s", "helper_current_a", "busy_min_excess_s"),
     "window": ("window_low_v", "window_high_v", "window_hysteresis_v", "vmid_v", "rf_good_s"),
 }
 PARAMETER_NAMES = {name for names in GROUPS.values() for name in names} | {"temperature_k"}
@@ -697,7 +722,7 @@ def schedule(pool, header, netlist, folder, corner, needs, values):
     if "kv" in needs:
         print(f"characterise: corner {corner}, band search at {MIDDLE} V in bands {SEARCH_BANDS}", flush=True)
         search = {band: pool.submit(run_oscillator, header, netlist, folder / "search", band, MIDDLE,
-                                    SEARCH_SETTLE, math.inf)
+                                    SEARCH_SETTLE, math.inf, SEARCH_MEASURE)
                   for band in SEARCH_BANDS}
 
     def side_decks():
@@ -705,8 +730,12 @@ def schedule(pool, header, netlist, folder, corner, needs, values):
         if "filter" in needs:
             side["filter"] = pool.submit(run_filter, header, netlist, folder / "filter")
         if "helper" in needs:
-            side["helper"] = [pool.submit(run_helper_side, header, netlist, folder / "helper", sign)
-                              for sign in (1, -1)]
+            pulses = helper_pulses()
+            if pulses is not None:
+                side["helper"] = pool.submit(pulses.measure, header, netlist, folder / "helper", workers=1)
+            else:
+                side["helper"] = [pool.submit(run_helper_side, header, netlist, folder / "helper", sign)
+                                  for sign in (1, -1)]
         if "window" in needs:
             side["window"] = pool.submit(run_window, header, netlist, folder / "window")
         return side
@@ -761,7 +790,10 @@ def schedule(pool, header, netlist, folder, corner, needs, values):
     if "filter" in side:
         found |= side["filter"].result()
     if "helper" in side:
-        found |= helper_figures(*(future.result() for future in side["helper"]))
+        if isinstance(side["helper"], list):
+            found |= helper_figures(*(future.result() for future in side["helper"]))
+        else:
+            found |= pulse_figures(side["helper"].result())
     if "window" in side:
         found |= side["window"].result()
     values |= {key: value for key, value in found.items() if key in PARAMETER_NAMES}
@@ -839,43 +871,33 @@ def loop_figures(params):
     print(f"peaking_db = {dynamics['worst_peaking_db']:.4f}")
 
 
-def tail_figures(params):
-    """The slow pole near the zero, and what it leaves of the loop bench's phase step."""
-    import loop as loop_bench
-    cycles, start = loop_bench.MAX_CYCLES, loop_bench.START_OFFSET
+def handover_figures(params, diagnostics):
+    """Lock-in at both window ends beside the quiet test's bound; False when the bound cannot be given."""
+    from model import loop as loop_model
+    low = loop_model.lock_in_hz(params, params["kv_low_hz_per_v"])
+    high = loop_model.lock_in_hz(params, params["kv_high_hz_per_v"])
+    print(f"lock_in_low_mhz = {low / 1e6:.4f}")
+    print(f"lock_in_high_mhz = {high / 1e6:.4f}")
+    if "busy_threshold_s" not in diagnostics:
+        print("characterise: the busy threshold was not measured (no benches/helper_pulses.py), "
+              "so the quiet test's bound and lock_in_margin are not given", flush=True)
+        return False
+    handover = loop_model.handover(params, diagnostics["dead_zone_up_s"], diagnostics["dead_zone_down_s"],
+                                   diagnostics["busy_threshold_s"])
+    print(f"quiet_bound_mhz = {handover['quiet_bound_hz'] / 1e6:.4f}")
+    print(f"lock_in_margin = {handover['margin']:.4f}")
+    return True
+
+
+def tail_figures(params, cycles, start_error):
+    """The slow pole near the zero, and what it leaves of a phase step after cycles."""
     for key in ("kv_low", "kv_mid", "kv_high"):
-        tail = slow_tail(params, params[f"{key}_hz_per_v"], cycles, start)
+        tail = slow_tail(params, params[f"{key}_hz_per_v"], cycles, start_error)
         print(f"slow_pole_{key}_ns = {tail['time_constant_s'] * 1e9:.2f}")
         print(f"slow_tail_{key}_ps = {tail['left_s'] * 1e12:.4f}")
         print(f"slow_mode_{key}_ps = {tail['slow_left_s'] * 1e12:.4f}")
-    print(f"characterise: a {start * 1e12:.0f} ps phase step leaves slow_tail after {cycles} reference "
-          "cycles (the loop bench's longest run), slow_mode of it in the slowest pole", flush=True)
-
-
-def jitter_figures(header, netlist, folder, params):
-    """Jitter from the noise sources; returns the supply pushing that the estimate used."""
-    import noise
-    from model import noise as noise_model
-    sources, info = noise.measure(header, netlist, folder, params)
-    pushing = float(info["pushing_hz_per_v"])
-    total, shares = noise_model.jitter_s(params | {"pushing_hz_per_v": pushing}, sources)
-    for name, share in sorted(shares.items()):
-        print(f"jitter_{name}_fs = {share * 1e15:.2f}")
-    print(f"oscillator_1mhz_dbc_hz = {info['l_1mhz_dbc_hz']:.2f}")
-    print(f"leeson_1mhz_dbc_hz = {info['leeson_1mhz_dbc_hz']:.2f}")
-    print(f"pushing_hz_per_v = {pushing:.6g}")
-    print("characterise: jitter is an estimate from simulated sensitivities and device noise, "
-          "since ngspice's devices are silent in a transient", flush=True)
-    print(f"jitter_fs = {total * 1e15:.2f}")
-
-    # Write the output phase noise by source for the plot
-    import plot_noise
-    grid = noise_model.log_grid(1e3, 1e9, 40)
-    output = noise_model.output_phase_noise(params | {"pushing_hz_per_v": pushing}, sources, grid)
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    plot_noise.write_table(Path(folder).parent / "phase_noise.csv", grid, output,
-                           f"signoff bench model, corner {corner}")
-    return pushing
+    print(f"characterise: a {start_error * 1e12:.0f} ps phase step leaves slow_tail after {cycles} reference "
+          "cycles, slow_mode of it in the slowest pole", flush=True)
 
 
 def cold_start_figure(parameter_file):
@@ -891,7 +913,7 @@ def cold_start_figure(parameter_file):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Measure the model's parameters and print its figures")
+    parser = argparse.ArgumentParser(description="Measure the loop's parameters and print its dynamics")
     parser.add_argument("--only", nargs="+", choices=sorted(ALL), help="measure only these groups")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("CHARACTERISE_WORKERS", WORKERS)),
                         help="ngspice runs side by side (default $CHARACTERISE_WORKERS, else 3)")
@@ -903,7 +925,9 @@ def main():
     failures = []
 
     # Measure and save the parameters
-    values = measure(header, netlist, folder / "characterise", corner, needs, args.workers)
+    values, diagnostics = measure_parameters(header, netlist, folder / "characterise", corner, needs, args.workers)
+    for name, value in diagnostics.items():
+        print(f"{name} = {value:.6g}")
     print_parameters(values)
     if args.only:
         return 0
@@ -912,28 +936,17 @@ def main():
     parameters.save(parameter_file, values, f"signoff bench model, corner {corner}")
     values = parameters.load(parameter_file)
 
-    # Run the cold start beside the noise runs
-    found = {}
-    with ThreadPoolExecutor(1) as pool:
-        cold = pool.submit(cold_start_figure, parameter_file)
-        for label, step in (("loop dynamics", lambda: loop_figures(values)),
-                            ("slow tail", lambda: tail_figures(values)),
-                            ("jitter", lambda: found.update(pushing=jitter_figures(
-                                header, netlist, folder / "noise", values)))):
-            try:
-                step()
-            except Exception as error:  # noqa: BLE001
-                failures.append(f"{label}: {error}")
+    # Judge the loop, then run the cold start on the model
+    for label, step in (("loop dynamics", lambda: loop_figures(values)),
+                        ("handover", lambda: handover_figures(values, diagnostics))):
         try:
-            print(f"cold_start_us = {cold.result():.3f}")
+            step()
         except Exception as error:  # noqa: BLE001
-            failures.append(f"cold start: {error}")
-
-    # Keep the pushing beside the parameters, named by its own run
-    if "pushing" in found:
-        run = f"signoff bench model, corner {corner}"
-        names = {name: run for name in values} | {"pushing_hz_per_v": f"{run}, noise runs"}
-        parameters.save(parameter_file, values | {"pushing_hz_per_v": found["pushing"]}, names)
+            failures.append(f"{label}: {error}")
+    try:
+        print(f"cold_start_us = {cold_start_figure(parameter_file):.3f}")
+    except Exception as error:  # noqa: BLE001
+        failures.append(f"cold start: {error}")
     for failure in failures:
         print(f"characterise: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -42,6 +42,9 @@ GRID_HZ = np.logspace(3, 9, 121)
 WHITE_FLOOR_HZ = 1e8
 CAPTION = "estimate from simulated sensitivities and device noise"
 
+# Loop gain that the jitter needs, measured by this bench itself
+LOOP_NEEDS = ("kv", "q", "delay", "filter")
+
 # Devices whose noise belongs to each source
 OSCILLATOR_BLOCKS = ("xvco", "xbank", "xbias")
 SUPPLY_BLOCKS = ("xldo", "xbias")
@@ -603,14 +606,16 @@ def run_tank(folder, name, text):
 
 
 def lock_vctrl(params):
-    """The lock band's control voltage at RATIO * FREF_HZ, or vmid outside its curve."""
+    """The lock band's control voltage at RATIO * FREF_HZ; outside its curve vmid, else the curve's middle."""
     volts = np.asarray(parameters.vector(params, "curve_vctrl_v"), float)
     hertz = np.asarray(parameters.vector(params, "curve_hz"), float)
     target = RATIO * FREF_HZ
     if hertz.min() <= target <= hertz.max():
         order = np.argsort(hertz)
         return float(np.interp(target, hertz[order], volts[order]))
-    return parameters.number(params, "vmid_v")
+    if "vmid_v" in params:
+        return parameters.number(params, "vmid_v")
+    return float(volts[volts.size // 2])
 
 
 def measure_sources(header, netlist, folder, params):
@@ -835,19 +840,65 @@ def load_sources(folder):
     return sources, info
 
 
+# Bench noise
+
+def jitter_figures(folder, params, sources, info, run):
+    """Print the jitter by source and write the output phase noise for the plot."""
+    import plot_noise
+    values = params | {"pushing_hz_per_v": float(info["pushing_hz_per_v"])}
+    total, shares = model_noise.jitter_s(values, sources)
+    for name, share in sorted(shares.items()):
+        print("jitter_%s_fs = %.2f" % (name, share * 1e15))
+    print("oscillator_1mhz_dbc_hz = %.2f" % info["l_1mhz_dbc_hz"])
+    print("leeson_1mhz_dbc_hz = %.2f" % info["leeson_1mhz_dbc_hz"])
+    print("pushing_hz_per_v = %.6g" % values["pushing_hz_per_v"])
+    say("jitter is %s, since ngspice's devices are silent in a transient" % CAPTION)
+    print("jitter_fs = %.2f" % (total * 1e15))
+
+    # Write the output phase noise by source
+    grid = model_noise.log_grid(1e3, 1e9, 40)
+    output = model_noise.output_phase_noise(values, sources, grid)
+    plot_noise.write_table(Path(folder) / "phase_noise.csv", grid, output, run)
+    return total
+
+
+def bench(workers):
+    """Loop gain and noise sources measured at this corner, then the jitter by source."""
+    import characterise
+    header, netlist = spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST")
+    folder = Path(spice.setting("SIGNOFF_DIR"))
+    corner = spice.setting("SIGNOFF_CORNER")
+    run = "signoff bench noise, corner %s" % corner
+
+    # Measure the loop's gain for this bench alone
+    params = characterise.measure(header, netlist, folder / "characterise", corner, LOOP_NEEDS, workers)
+    names = {name: run for name in params}
+    parameters.save(folder / "loop_parameters.toml", params, names)
+
+    # Run the noise decks and judge
+    sources, info = measure(header, netlist, folder / "noise", params)
+    jitter_figures(folder, params, sources, info, run)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Noise sources at one corner")
-    parser.add_argument("--params", required=True, help="parameter file (TOML)")
+    parser = argparse.ArgumentParser(description="Jitter by source at one corner, or only the noise sources "
+                                                 "for a parameter file")
+    parser.add_argument("--params", help="parameter file (TOML); without it the bench measures the loop itself")
     parser.add_argument("--header", help="model header, default $SIGNOFF_HEADER")
     parser.add_argument("--netlist", help="cells, default $SIGNOFF_NETLIST")
     parser.add_argument("--folder", help="run folder, default $SIGNOFF_DIR/noise")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("CHARACTERISE_WORKERS", 3)),
+                        help="ngspice runs side by side while the loop is measured (default 3)")
     arguments = parser.parse_args()
     try:
+        if not arguments.params:
+            bench(arguments.workers)
+            return
         header = arguments.header or spice.setting("SIGNOFF_HEADER")
         netlist = arguments.netlist or spice.setting("SIGNOFF_NETLIST")
         folder = arguments.folder or os.path.join(spice.setting("SIGNOFF_DIR"), "noise")
         measure(header, netlist, folder, read_params(arguments.params))
-    except (spice.SimulationFailed, ValueError, OSError) as error:
+    except (spice.SimulationFailed, ValueError, OSError, RuntimeError) as error:
         sys.exit("noise: %s" % error)
 
 

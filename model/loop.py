@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from . import parameters
-from .parameters import TRIM_CODES, TRIM_RESET
+from .parameters import FREF_HZ, RATIO, TRIM_CODES, TRIM_RESET
 
 # The specification's bandwidth row, used only to rank the three Kv cases
 BANDWIDTH_LOW_HZ = 2.5e6
@@ -16,6 +16,9 @@ GRID_HIGH_HZ = 1e9
 GRID_POINTS = 2401
 
 KV_NAMES = ("kv_low_hz_per_v", "kv_mid_hz_per_v", "kv_high_hz_per_v")
+
+# The quiet test watches 128 clk_reg cycles, each four reference cycles
+QUIET_REFERENCE_CYCLES = 512
 
 
 def _loop_numbers(params, kv):
@@ -138,3 +141,40 @@ def worst_dynamics(params, trim=TRIM_RESET, low=BANDWIDTH_LOW_HZ, high=BANDWIDTH
     result["worst_peaking_db"] = peaks[worst]
     result["worst_peaking_kv"] = worst
     return result
+
+
+# Handover
+
+def quiet_bound_hz(dead_up_s, dead_down_s, busy_s, cycles=QUIET_REFERENCE_CYCLES, fref_hz=FREF_HZ, ratio=RATIO):
+    """Output frequency error that can cross the helper's dead zone unseen in one quiet window.
+
+    A phase parked on one edge of the dead zone can walk across both sides and the busy
+    threshold before the window ends, so the sum over the window's length is the
+    fractional error that the quiet test leaves, here scaled to the output frequency.
+    """
+    if min(dead_up_s, dead_down_s, busy_s) < 0 or cycles <= 0:
+        raise ValueError("the dead zones and busy threshold must not be negative, the window positive")
+    return (dead_up_s + dead_down_s + busy_s) * fref_hz / cycles * ratio * fref_hz
+
+
+def lock_in_hz(params, kv):
+    """Largest frequency error that the detector loop pulls in without the helper.
+
+    This is the plan's estimate: the peak of Q(phi) each reference cycle is a current
+    through R, and that voltage times the local Kv is the largest correction the
+    detector can hold against.
+    """
+    charge = parameters.vector(params, "q_charge_c")
+    r = parameters.number(params, "r_ohm")
+    if kv <= 0 or r <= 0:
+        raise ValueError(f"lock-in needs positive R and Kv, got {r:.4g} Ohm and {kv:.4g} Hz/V")
+    return float(np.max(np.abs(charge))) * FREF_HZ * r * kv
+
+
+def handover(params, dead_up_s, dead_down_s, busy_s):
+    """Quiet bound, lock-in at both window ends and their smallest ratio."""
+    bound = quiet_bound_hz(dead_up_s, dead_down_s, busy_s)
+    low = lock_in_hz(params, parameters.number(params, "kv_low_hz_per_v"))
+    high = lock_in_hz(params, parameters.number(params, "kv_high_hz_per_v"))
+    return {"quiet_bound_hz": bound, "lock_in_low_hz": low, "lock_in_high_hz": high,
+            "margin": min(low, high) / bound}

@@ -108,3 +108,41 @@ def test_missing_parameter_is_named():
     del values["kd_a_per_rad"]
     with pytest.raises(ValueError, match="missing parameter kd_a_per_rad"):
         loop.bandwidth_hz(values)
+
+
+# Quiet-test bound and lock-in
+
+def test_quiet_bound_at_the_plan_limits():
+    bound = loop.quiet_bound_hz(200e-12, 200e-12, 40e-12)
+    print(f"quiet bound {bound / 1e6:.3f} MHz at 200 ps a side and 40 ps busy threshold")
+    assert bound == pytest.approx(440e-12 / (512 * 4e-9) * 8e9, rel=1e-12)
+    assert 1.70e6 < bound < 1.73e6
+    assert loop.quiet_bound_hz(100e-12, 100e-12, 20e-12) == pytest.approx(bound / 2)
+    assert loop.quiet_bound_hz(200e-12, 200e-12, 40e-12, cycles=256) == pytest.approx(2 * bound)
+    with pytest.raises(ValueError):
+        loop.quiet_bound_hz(200e-12, -1e-12, 40e-12)
+
+
+def test_lock_in_from_the_peak_of_q():
+    values = typical()
+    peak = max(abs(charge) for charge in values["q_charge_c"])
+    kv = values["kv_high_hz_per_v"]
+    expected = peak / 4e-9 * values["r_ohm"] * kv
+    print(f"lock-in {expected / 1e6:.3f} MHz from a {peak * 1e15:.2f} fC peak")
+    assert loop.lock_in_hz(values, kv) == pytest.approx(expected, rel=1e-12)
+    assert loop.lock_in_hz(values | {"q_charge_c": [-2 * q for q in values["q_charge_c"]]}, kv) == \
+        pytest.approx(2 * expected)
+    with pytest.raises(ValueError):
+        loop.lock_in_hz(values, -kv)
+    with pytest.raises(ValueError):
+        loop.lock_in_hz({key: value for key, value in values.items() if key != "q_charge_c"}, kv)
+
+
+def test_handover_takes_the_smaller_end_in_either_order():
+    values = typical(kv_low_hz_per_v=200e6, kv_high_hz_per_v=500e6)
+    result = loop.handover(values, 150e-12, 150e-12, 20e-12)
+    assert result["margin"] == pytest.approx(result["lock_in_low_hz"] / result["quiet_bound_hz"])
+    swapped = loop.handover(values | {"kv_low_hz_per_v": 500e6, "kv_high_hz_per_v": 200e6},
+                            150e-12, 150e-12, 20e-12)
+    assert swapped["margin"] == pytest.approx(result["margin"])
+    assert swapped["lock_in_high_hz"] == pytest.approx(result["lock_in_low_hz"])
