@@ -4,12 +4,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
-MODEL_RUN := build/signoff/pll.sim.model/spec/model/typ
+NOISE_RUN := build/signoff/pll.sim.noise/spec/noise/typ
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup layout layout-plot lock test unit signoff timing tuning-plot logic model noise-plot crossings
+.PHONY: setup layout layout-plot lock test unit signoff timing tuning-plot logic model noise noise-plot crossings
 
 setup: build/.setup
 
@@ -53,12 +53,15 @@ timing: setup layout
 logic: setup
 	$(PYTHON) tb/logic.py
 
-# model figures at the typical corner and the phase-noise plot
+# loop dynamics and jitter at the typical corner, and the phase-noise plot
 model: setup layout
 	$(SIGNOFF) sim signoff/pll.toml model --corner typ
 
+noise: setup layout
+	$(SIGNOFF) sim signoff/pll.toml noise --corner typ
+
 noise-plot:
-	$(PYTHON) benches/plot_noise.py $(MODEL_RUN)/phase_noise.csv --out doc/plots/phase_noise_typ.png
+	$(PYTHON) benches/plot_noise.py $(NOISE_RUN)/phase_noise.csv --out doc/plots/phase_noise_typ.png
 
 # each block's shortest bench at the crossings of the corner ranges, outside CI
 crossings: setup

@@ -276,3 +276,81 @@ def test_groups_accept_group_and_parameter_names():
     assert characterise.measurement_groups({"lock_band", "r_ohm", "delay_s", "temperature_k"}) == {"kv", "filter", "delay"}
     with pytest.raises(MeasurementFailed, match="no measurement gives 'pushing'"):
         characterise.measurement_groups({"pushing"})
+
+
+def test_the_loop_bench_needs_are_groups_of_this_bench():
+    assert characterise.measurement_groups({"busy_min_excess_s"}) == {"helper"}
+    assert characterise.measurement_groups({"kv", "q", "delay", "filter"}) == {"kv", "q", "delay", "filter"}
+
+
+def test_characterise_does_not_import_the_loop_bench():
+    import subprocess
+    benches = str(Path(__file__).resolve().parents[1] / "benches")
+    done = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, sys.argv[1]); import characterise; "
+                           "print('loop' in sys.modules)", benches], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "False"
+
+
+def test_reference_and_ratio_come_from_the_model():
+    from model import parameters
+    assert characterise.TREF == 1 / parameters.FREF_HZ
+    assert characterise.TARGET == parameters.RATIO * parameters.FREF_HZ
+
+
+# Helper pulses
+
+PULSES = {"dead_zone_up_s": 150e-12, "dead_zone_down_s": 170e-12, "dead_zone_s": 160e-12,
+          "busy_threshold_s": 25e-12, "busy_threshold_up_s": 20e-12, "busy_threshold_down_s": 25e-12,
+          "helper_up_a": 40e-6, "helper_down_a": 44e-6, "helper_current_a": 42e-6}
+
+
+def test_pulse_figures_carry_the_busy_threshold_into_the_model():
+    found = characterise.pulse_figures(PULSES)
+    assert found["busy_min_excess_s"] == 25e-12
+    assert found["dead_zone_up_s"] == 150e-12 and found["dead_zone_down_s"] == 170e-12
+
+
+@pytest.mark.parametrize("name", ["busy_threshold_s", "dead_zone_down_s", "helper_current_a"])
+def test_pulse_figures_refuse_a_missing_figure(name):
+    with pytest.raises(MeasurementFailed, match=name):
+        characterise.pulse_figures({key: value for key, value in PULSES.items() if key != name})
+
+
+def test_pulse_figures_refuse_a_negative_threshold():
+    with pytest.raises(MeasurementFailed, match="negative"):
+        characterise.pulse_figures(PULSES | {"busy_threshold_s": -1e-12})
+
+
+def test_helper_pulses_is_optional(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "HERE", tmp_path)
+    assert characterise.helper_pulses() is None
+
+
+# Bench model figures
+
+def test_handover_figures_give_no_bound_without_a_busy_threshold(capsys):
+    from test_model_parameters import typical
+    assert characterise.handover_figures(typical(), {"dead_zone_up_s": 150e-12, "dead_zone_down_s": 150e-12}) is False
+    printed = capsys.readouterr().out
+    assert "lock_in_low_mhz = " in printed and "lock_in_high_mhz = " in printed
+    assert "lock_in_margin" not in printed.replace("and lock_in_margin are not given", "")
+    assert "quiet_bound_mhz =" not in printed
+
+
+def test_handover_figures_judge_the_smaller_end(capsys):
+    from test_model_parameters import typical
+    from model import loop as loop_model
+    values = typical(kv_low_hz_per_v=250e6, kv_high_hz_per_v=500e6)
+    assert characterise.handover_figures(values, PULSES) is True
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    bound = loop_model.quiet_bound_hz(150e-12, 170e-12, 25e-12)
+    assert float(printed["quiet_bound_mhz"]) == pytest.approx(bound / 1e6, rel=1e-3)
+    assert float(printed["lock_in_margin"]) == pytest.approx(
+        loop_model.lock_in_hz(values, 250e6) / bound, rel=1e-3)
+
+
+def test_tail_figures_take_the_step_as_arguments(capsys):
+    from test_model_parameters import typical
+    characterise.tail_figures(typical(), 80, 30e-12)
+    assert "after 80 reference cycles" in capsys.readouterr().out

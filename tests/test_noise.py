@@ -334,3 +334,48 @@ def test_raw_nan_noise_fails(tmp_path):
     path.write_text(RAW.replace("\t2e-11", "\tnan"))
     with pytest.raises(ValueError, match="NaN"):
         noise.device_psd(noise.read_raw(path), ("xvco",))
+
+
+def test_lock_vctrl_without_vmid_takes_the_curve_middle():
+    params = {"curve_vctrl_v": [0.35, 0.6, 0.85], "curve_hz": [7.7e9, 7.8e9, 7.9e9]}
+    assert noise.lock_vctrl(params) == 0.6
+
+
+def test_bench_jitter_writes_the_plot_table(tmp_path, capsys):
+    sys.path.insert(0, os.path.join(ROOT, "tests"))
+    from test_model_parameters import typical
+    import plot_noise
+    grid = noise.GRID_HZ
+    sources = {"oscillator": ("oscillator", grid, 1e-2 / grid ** 2),
+               "pump": ("pump_current", grid, np.full(grid.size, 1e-24)),
+               "supply": ("supply_voltage", grid, np.full(grid.size, 1e-16))}
+    info = {"pushing_hz_per_v": 20e6, "l_1mhz_dbc_hz": -110.0, "leeson_1mhz_dbc_hz": -115.0}
+    total = noise.jitter_figures(tmp_path, typical(), sources, info, "test run")
+    printed = capsys.readouterr().out
+    shares = {line.split()[0]: float(line.split()[-1]) for line in printed.splitlines()
+              if line.startswith("jitter_") and line.split()[0] != "jitter_fs"}
+    print(printed)
+    assert set(shares) == {"jitter_oscillator_fs", "jitter_pump_fs", "jitter_supply_fs"}
+    assert math.sqrt(sum(value ** 2 for value in shares.values())) == pytest.approx(total * 1e15, rel=1e-3)
+    assert "jitter_fs = %.2f" % (total * 1e15) in printed
+    run, f, columns = plot_noise.read_table(tmp_path / "phase_noise.csv")
+    assert run == "test run"
+    assert set(columns) == {"oscillator", "pump", "supply", "total"}
+
+    # A pushing twice as large quadruples the supply's power share
+    noise.jitter_figures(tmp_path, typical(), sources, info | {"pushing_hz_per_v": 40e6}, "test run")
+    doubled = {line.split()[0]: float(line.split()[-1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("jitter_supply_fs")}
+    assert doubled["jitter_supply_fs"] == pytest.approx(2 * shares["jitter_supply_fs"], rel=0.01)
+
+
+def test_bench_needs_the_signoff_settings(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(noise.spice.SimulationFailed, match="SIGNOFF_HEADER"):
+        noise.bench(1)
+
+
+def test_bench_takes_the_reference_from_the_model():
+    from model import parameters
+    assert noise.FREF_HZ is parameters.FREF_HZ and noise.RATIO is parameters.RATIO
