@@ -36,6 +36,31 @@ ratio. The worst peaking is the highest.
 The pump trim scales the detector gain to :math:`(4 + k)/8` of its value at the reset code
 4. The functions of ``model.loop`` take ``trim``, which defaults to the reset code.
 
+Handover to the detector
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quiet test watches the helper for 128 ``clk_reg`` cycles (512 reference cycles). A
+phase parked on one edge of the helper's dead zone can cross both sides and the busy
+threshold in that time without setting ``fll_busy``, so the frequency error that the test
+can leave is
+
+.. math::
+
+   \Delta f_\text{quiet} = \frac{t_\text{dz,up} + t_\text{dz,down} + t_\text{busy}}{512\,T_\text{ref}}
+   \cdot 8.0\,\text{GHz}
+
+which is about 1.7 MHz at 200 ps a side and a 40 ps threshold
+(``model.loop.quiet_bound_hz``). The detector loop pulls in an error up to about its
+largest correction, the peak of Q(phi) each reference cycle through R times the local Kv:
+
+.. math::
+
+   \Delta f_\text{lock-in} \approx \frac{\max|Q|}{T_\text{ref}} \, R \, K_{v,\text{local}}
+
+``model.loop.lock_in_hz`` gives this estimate, and ``model.loop.handover`` evaluates it at
+both window ends and divides the smaller by the quiet bound. A ratio under 1 means that the
+loop can slip after handover while ``lock`` rises.
+
 Parameters
 ----------
 
@@ -207,15 +232,33 @@ printed beside the oscillator's noise as a check of its order of magnitude.
 Figures
 -------
 
-=====================  =============================================================
-Figure                 Meaning
-=====================  =============================================================
-``bandwidth_mhz``      worst -3 dB frequency of :math:`|H|` over the three local Kv
-``peaking_db``         worst largest :math:`|H|` over the three local Kv
-``jitter_fs``          rms jitter from the output phase noise, 10 kHz to 100 MHz
-``cold_start_us``      from ``rst_n`` released to the last time the phase error leaves
-                       5 ps, from the stepping closed around the sequencer
-=====================  =============================================================
+Two benches print the model's figures, and each measures its own parameters at the corner.
+Bench ``model`` (``benches/characterise.py``) measures the lock band's curve and local Kv,
+Q(phi), the filter, the delay, the helper and the window comparator, and prints the loop's
+dynamics. A fault that moves the loop reruns only this bench. Bench ``noise``
+(``benches/noise.py``) measures the loop's gain again, then the noise sources, and prints
+the jitter. It runs at every corner, although the specification judges jitter at typical
+only, so that each corner's noise is simulated.
+
+=======================  =======  ===========================================================
+Figure                   Bench    Meaning
+=======================  =======  ===========================================================
+``bandwidth_mhz``        model    worst -3 dB frequency of :math:`|H|` over the three local Kv
+``peaking_db``           model    worst largest :math:`|H|` over the three local Kv
+``cold_start_us``        model    from ``rst_n`` released to the last time the phase error
+                                  leaves 5 ps, from the stepping closed around the sequencer
+``lock_in_low_mhz``      model    lock-in estimate at the local Kv of 0.35 V
+``lock_in_high_mhz``     model    lock-in estimate at the local Kv of 0.85 V
+``quiet_bound_mhz``      model    frequency error that the quiet test can leave
+``lock_in_margin``       model    smaller lock-in over the quiet bound
+``jitter_fs``            noise    rms jitter from the output phase noise, 10 kHz to 100 MHz
+``jitter_<source>_fs``   noise    each source's share of it
+=======================  =======  ===========================================================
+
+The quiet bound needs the helper's busy threshold, which ``benches/helper_pulses.py``
+measures. Without that file bench ``model`` keeps its own dead-zone fit, says that the
+threshold was not measured and prints neither ``quiet_bound_mhz`` nor ``lock_in_margin``,
+so their row fails.
 
 Tests
 -----

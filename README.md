@@ -100,8 +100,8 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
 design work: `make layout-plot` redraws the bank's picture, `make logic` runs the reset
 test and the logic cases,
-`make model` the model bench at typical, `make noise-plot` redraws the phase-noise plot
-from it, `make timing` times the whole-loop deck, and `make crossings` runs each block's
+`make model` the loop-dynamics bench at typical, `make noise` the jitter bench at typical,
+`make noise-plot` redraws the phase-noise plot from the latter, `make timing` times the whole-loop deck, and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
 `make test` took 71 minutes on 8 cores in the run above: 52 for the specification rows of
