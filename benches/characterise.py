@@ -45,6 +45,7 @@ SEARCH_SETTLE = 10e-9
 SEARCH_MEASURE = 3e-9
 MIDDLE = 0.6
 CURVE_VCTRL = (0.35, 0.6, 0.85)
+KV_NAMES = {0.35: "kv_low_hz_per_v", 0.6: "kv_mid_hz_per_v", 0.85: "kv_high_hz_per_v"}
 SLOPE_DELTA = 0.03
 
 # The Q(phi) run sets its reference period so that the oscillator walks a sixteenth
@@ -715,7 +716,7 @@ def measurement_groups(needs):
     return groups
 
 
-def schedule(pool, header, netlist, folder, corner, needs, values):
+def schedule(pool, header, netlist, folder, corner, needs, values, points=CURVE_VCTRL):
     """Run the decks on the pool, the band search first since the detector run waits on it."""
     diagnostics = {}
     search = {}
@@ -751,16 +752,16 @@ def schedule(pool, header, netlist, folder, corner, needs, values):
             detector = pool.submit(run_detector, header, netlist, folder / "detector", band, MIDDLE, expected)
         pairs = {(vctrl, sign): pool.submit(run_oscillator, header, netlist, folder / "curve", band,
                                            vctrl + sign * SLOPE_DELTA)
-                 for vctrl in CURVE_VCTRL for sign in (-1, 1)}
+                 for vctrl in points for sign in (-1, 1)}
         side = side_decks()
         curve, slopes = [], []
-        for vctrl in CURVE_VCTRL:
+        for vctrl in points:
             below, above = pairs[(vctrl, -1)].result()[0], pairs[(vctrl, 1)].result()[0]
             curve.append((below + above) / 2)
             slopes.append((above - below) / (2 * SLOPE_DELTA))
         if min(slopes) <= 0:
             raise MeasurementFailed(f"band {band} has a local gain of {min(slopes) / 1e6:.1f} MHz/V")
-        mid = curve[CURVE_VCTRL.index(MIDDLE)]
+        mid = curve[points.index(MIDDLE)]
         if abs(mid - TARGET) > 0.5 * step:
             print(f"characterise: note that settled band {band} is {abs(mid - TARGET) / 1e6:.1f} MHz from "
                   "8.0 GHz at mid-window, more than half a band step", flush=True)
@@ -768,9 +769,8 @@ def schedule(pool, header, netlist, folder, corner, needs, values):
             raise MeasurementFailed(f"band {band} runs at {mid / 1e9:.4f} GHz at {MIDDLE} V, "
                                     f"more than 0.75 of a band step from 8.0 GHz")
         values |= {"lock_band": band, "band_step_hz": step,
-                   "curve_vctrl_v": list(CURVE_VCTRL), "curve_hz": curve,
-                   "kv_low_hz_per_v": slopes[0], "kv_mid_hz_per_v": slopes[1],
-                   "kv_high_hz_per_v": slopes[2]}
+                   "curve_vctrl_v": list(points), "curve_hz": curve}
+        values |= {KV_NAMES[vctrl]: slope for vctrl, slope in zip(points, slopes)}
         for searched, frequency in sorted(middle.items()):
             diagnostics[f"search_band{searched}_ghz"] = frequency / 1e9
         if detector is not None:
@@ -801,8 +801,15 @@ def schedule(pool, header, netlist, folder, corner, needs, values):
     return values, diagnostics
 
 
-def measure_parameters(header, netlist, folder, corner, needs=ALL, workers=WORKERS):
-    """Every parameter of the phase-domain model that needs names, measured at this corner."""
+def measure_parameters(header, netlist, folder, corner, needs=ALL, workers=WORKERS, points=CURVE_VCTRL):
+    """Every parameter of the phase-domain model that needs names, measured at this corner.
+
+    points are the control voltages of the lock band's curve, each with its local Kv; a
+    caller that needs only mid-window Kv passes (MIDDLE,) and saves four oscillator runs.
+    """
+    if MIDDLE not in points or any(point not in KV_NAMES for point in points):
+        raise MeasurementFailed(f"the curve's points must hold {MIDDLE} V and lie among {sorted(KV_NAMES)}")
+    points = tuple(sorted(points))
     needs = measurement_groups(needs)
     if "q" in needs or "delay" in needs:
         needs.add("kv")
@@ -816,7 +823,7 @@ def measure_parameters(header, netlist, folder, corner, needs=ALL, workers=WORKE
 
     pool = ThreadPoolExecutor(workers)
     try:
-        values, diagnostics = schedule(pool, header, netlist, folder, corner, needs, values)
+        values, diagnostics = schedule(pool, header, netlist, folder, corner, needs, values, points)
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         raise
@@ -832,9 +839,9 @@ def measure_parameters(header, netlist, folder, corner, needs=ALL, workers=WORKE
     return values, diagnostics
 
 
-def measure(header, netlist, folder, corner, needs=ALL, workers=WORKERS):
+def measure(header, netlist, folder, corner, needs=ALL, workers=WORKERS, points=CURVE_VCTRL):
     """The parameter dict of the model at this corner (diagnostics are printed, not returned)."""
-    values, diagnostics = measure_parameters(header, netlist, folder, corner, needs, workers)
+    values, diagnostics = measure_parameters(header, netlist, folder, corner, needs, workers, points)
     for name, value in diagnostics.items():
         print(f"{name} = {value:.6g}")
     return values

@@ -44,6 +44,7 @@ CAPTION = "estimate from simulated sensitivities and device noise"
 
 # Loop gain that the jitter needs, measured by this bench itself
 LOOP_NEEDS = ("kv", "q", "delay", "filter")
+LOCK_WINDOW_V = (0.35, 0.85)
 
 # Devices whose noise belongs to each source
 OSCILLATOR_BLOCKS = ("xvco", "xbank", "xbias")
@@ -606,10 +607,18 @@ def run_tank(folder, name, text):
 
 
 def lock_vctrl(params):
-    """The lock band's control voltage at RATIO * FREF_HZ; outside its curve vmid, else the curve's middle."""
+    """The lock band's control voltage at RATIO * FREF_HZ; outside its curve vmid, else the curve's middle.
+
+    A curve of one point is extended by its local Kv inside the lock window.
+    """
     volts = np.asarray(parameters.vector(params, "curve_vctrl_v"), float)
     hertz = np.asarray(parameters.vector(params, "curve_hz"), float)
     target = RATIO * FREF_HZ
+    if volts.size == 1:
+        slope = parameters.number(params, "kv_mid_hz_per_v")
+        if slope <= 0:
+            raise ValueError("the lock band's Kv must be positive to place its lock voltage")
+        return float(np.clip(volts[0] + (target - hertz[0]) / slope, *LOCK_WINDOW_V))
     if hertz.min() <= target <= hertz.max():
         order = np.argsort(hertz)
         return float(np.interp(target, hertz[order], volts[order]))
@@ -871,7 +880,9 @@ def bench(workers):
     run = "signoff bench noise, corner %s" % corner
 
     # Measure the loop's gain for this bench alone
-    params = characterise.measure(header, netlist, folder / "characterise", corner, LOOP_NEEDS, workers)
+    # The jitter needs mid-window Kv only, so the window's ends are not run
+    params = characterise.measure(header, netlist, folder / "characterise", corner, LOOP_NEEDS, workers,
+                                  points=(characterise.MIDDLE,))
     names = {name: run for name in params}
     parameters.save(folder / "loop_parameters.toml", params, names)
 

@@ -354,3 +354,10 @@ def test_tail_figures_take_the_step_as_arguments(capsys):
     from test_model_parameters import typical
     characterise.tail_figures(typical(), 80, 30e-12)
     assert "after 80 reference cycles" in capsys.readouterr().out
+
+
+def test_curve_points_must_hold_mid_window(tmp_path):
+    with pytest.raises(MeasurementFailed, match="0.6 V"):
+        characterise.measure_parameters(tmp_path / "h", tmp_path / "n", tmp_path, "typ", {"kv"}, 1, (0.35, 0.85))
+    with pytest.raises(MeasurementFailed, match="0.6 V"):
+        characterise.measure_parameters(tmp_path / "h", tmp_path / "n", tmp_path, "typ", {"kv"}, 1, (0.6, 0.7))

@@ -379,3 +379,12 @@ def test_bench_needs_the_signoff_settings(monkeypatch):
 def test_bench_takes_the_reference_from_the_model():
     from model import parameters
     assert noise.FREF_HZ is parameters.FREF_HZ and noise.RATIO is parameters.RATIO
+
+
+def test_lock_vctrl_of_one_point_follows_its_kv():
+    params = {"curve_vctrl_v": [0.6], "curve_hz": [7.98e9], "kv_mid_hz_per_v": 400e6}
+    assert noise.lock_vctrl(params) == pytest.approx(0.65)
+    assert noise.lock_vctrl(params | {"curve_hz": [8.02e9]}) == pytest.approx(0.55)
+    assert noise.lock_vctrl(params | {"curve_hz": [7.5e9]}) == 0.85
+    with pytest.raises(ValueError):
+        noise.lock_vctrl(params | {"kv_mid_hz_per_v": -400e6})
