@@ -31,7 +31,8 @@ WORKERS = 3
 # Oscillator runs use the lock deck's step ceiling and integration, because the
 # trapezoidal rule at 2.5 ps runs the tank about 10 MHz slow. The varactor gates'
 # bias settles under the swing for about 50 ns: at 0.32 V the fast corner still
-# drifts 0.048 MHz/ns over 47.5 to 50 ns, so the frequency is read from 55 ns on.
+# drifts 0.048 MHz/ns over 47.5 to 50 ns, so the frequency is read from 55 ns on,
+# where the three corners drifted at most 0.032 MHz/ns.
 STEP_CEILING = 2.5e-12
 SETTLE = 55e-9
 MEASURE = 5e-9
