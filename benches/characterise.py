@@ -613,7 +613,7 @@ def pulse_figures(found):
     print(f"helper: up {values['helper_up_a'] * 1e6:.1f} uA past {values['dead_zone_up_s'] * 1e12:.1f} ps, "
           f"down {values['helper_down_a'] * 1e6:.1f} uA past {values['dead_zone_down_s'] * 1e12:.1f} ps, "
           f"busy {values['busy_threshold_s'] * 1e12:.1f} ps past the dead zone", flush=True)
-    return values | {"busy_min_excess_s": values["busy_threshold_s"]}
+    return values
 
 
 def window_deck(header, netlist):
@@ -695,10 +695,11 @@ GROUPS = {
     "q": ("q_phase_rad", "q_charge_c", "lock_phase_rad", "kd_a_per_rad"),
     "delay": ("pulse_s", "delay_s"),
     "filter": ("r_ohm", "c1_f", "c2_f"),
-    "helper": ("dead_zone_s", "helper_current_a", "busy_min_excess_s"),
+    "helper": ("dead_zone_s", "dead_zone_up_s", "dead_zone_down_s", "helper_current_a",
+               "busy_threshold_s", "busy_threshold_up_s", "busy_threshold_down_s"),
     "window": ("window_low_v", "window_high_v", "window_hysteresis_v", "vmid_v", "rf_good_s"),
 }
-PARAMETER_NAMES = {name for names in GROUPS.values() for name in names} | {"temperature_k"}
+PARAMETER_NAMES = {name for names in GROUPS.values() for name in names} | {"temperature_k", "supply_v"}
 
 
 def measurement_groups(needs):
@@ -707,7 +708,7 @@ def measurement_groups(needs):
     for need in needs:
         if need in GROUPS:
             groups.add(need)
-        elif need == "temperature_k":
+        elif need in ("temperature_k", "supply_v"):
             continue
         else:
             owner = [group for group, names in GROUPS.items() if need in names]
@@ -819,7 +820,8 @@ def measure_parameters(header, netlist, folder, corner, needs=ALL, workers=WORKE
     for path in (header, netlist):
         if not Path(path).is_file():
             raise MeasurementFailed(f"{path} is missing")
-    values = {"temperature_k": float(spice.setting("SIGNOFF_TEMP")) + 273.15}
+    values = {"temperature_k": float(spice.setting("SIGNOFF_TEMP")) + 273.15,
+              "supply_v": float(spice.setting("SIGNOFF_VDD"))}
     started = time.monotonic()
 
     pool = ThreadPoolExecutor(workers)

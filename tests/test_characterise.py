@@ -279,7 +279,7 @@ def test_groups_accept_group_and_parameter_names():
 
 
 def test_the_loop_bench_needs_are_groups_of_this_bench():
-    assert characterise.measurement_groups({"busy_min_excess_s"}) == {"helper"}
+    assert characterise.measurement_groups({"busy_threshold_s"}) == {"helper"}
     assert characterise.measurement_groups({"kv", "q", "delay", "filter"}) == {"kv", "q", "delay", "filter"}
 
 
@@ -307,7 +307,7 @@ PULSES = {"dead_zone_up_s": 150e-12, "dead_zone_down_s": 170e-12, "dead_zone_s":
 
 def test_pulse_figures_carry_the_busy_threshold_into_the_model():
     found = characterise.pulse_figures(PULSES)
-    assert found["busy_min_excess_s"] == 25e-12
+    assert found["busy_threshold_s"] == 25e-12
     assert found["dead_zone_up_s"] == 150e-12 and found["dead_zone_down_s"] == 170e-12
 
 
