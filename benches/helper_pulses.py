@@ -15,27 +15,32 @@ MIDDLE = 0.6
 
 # Pulse timing. A first edge pair with no offset puts every detector in its reset
 # state, because the flip-flops may come out of the operating point with an output
-# high. The detector's reset then holds for about 0.8 ns.
+# high. The detector's reset then holds until about 2 ns at the slow corner, and
+# an earlier divider edge is lost. The filter is preset from a stiff vmid until the
+# detectors are idle, because a pump left on by the operating point would otherwise
+# charge C1 and lower the pump's headroom in that channel only.
 CLEAN_EDGE = 0.2e-9
-CLEAR_EDGE = 1.2e-9
-TEST_EDGE = 1.9e-9
+PRESET_END = 1.6e-9
+CLEAR_EDGE = 1.9e-9
+TEST_EDGE = 2.6e-9
 EDGE = 30e-12
-CHARGE_FROM = 1.3e-9
-FLAG_READ = 2.8e-9
-SECOND_CLEAR = 2.9e-9
-READ = 3.4e-9
-STOP = 3.45e-9
+CHARGE_FROM = 2.0e-9
+FLAG_READ = 4.1e-9
+SECOND_CLEAR = 4.2e-9
+READ = 5.0e-9
+STOP = 5.05e-9
 MAX_STEP = 5e-12
 CHANNELS_PER_RUN = 3
 
 # Widths searched. The first run spans the whole range on a coarse grid and also
 # holds the baseline and the two wide pulses that give the current.
-FIRST_GRID = tuple(step * 1e-12 for step in range(30, 421, 30))
+FIRST_GRID = tuple(step * 1e-12 for step in range(60, 361, 30))
 BASELINE_WIDTH = 0.0
-WIDE = (420e-12, 520e-12)
-ROUND_POINTS = (5, 4)
-RESOLUTION = 1.2e-12
-FLAG_WIDTH = 420e-12
+WIDE = (360e-12, 460e-12)
+ROUND_POINTS = (4, 4)
+RESOLUTION = 1.25e-12
+FLAG_WIDTH = 300e-12
+LEAST_CURRENT = 20e-6
 
 # Charge starts once a pulse has moved this many seconds of pump current
 CHARGE_START_S = 1e-12
@@ -100,11 +105,16 @@ def crossing(bracket):
 
 
 def pump_current(wide_charges, widths=WIDE):
-    """Current from the charge of two wide pulses, positive in the pumping direction."""
+    """Current from the charge of two wide pulses, positive in the pumping direction.
+
+    A detector that missed an edge leaves the pump on for the rest of the run, which
+    gives the same charge at every width, so a current under LEAST_CURRENT fails.
+    """
     (narrow_width, wide_width), (narrow_charge, wide_charge) = widths, wide_charges
     current = (wide_charge - narrow_charge) / (wide_width - narrow_width)
-    if not np.isfinite(current) or current <= 0:
-        raise MeasurementFailed(f"the charge does not grow with the pulse width ({current:.3g} A)")
+    if not np.isfinite(current) or current < LEAST_CURRENT or narrow_charge <= 0:
+        raise MeasurementFailed(f"the charge does not grow with the pulse width as a pump's would "
+                                f"({current:.3g} A, {narrow_charge:.3g} C at {narrow_width * 1e12:.0f} ps)")
     return float(current)
 
 
@@ -158,8 +168,8 @@ def deck(header, netlist, sign, widths, flag_channel=False):
         f".include {netlist}",
         "vdd vdd 0 dc {vdd}",
         f"vmid vmid_src 0 dc {MIDDLE}",
-        "rmid vmid_src vmid 1k",
-        "vpre pre_src 0 pwl(0 {vdd} 0.5n {vdd} 0.53n 0)",
+        "rmid vmid_src vmid 50",
+        f"vpre pre_src 0 pwl(0 {{vdd}} {PRESET_END:.6g} {{vdd}} {PRESET_END + EDGE:.6g} 0)",
         "rpre pre_src preset 50",
         "ven en_src 0 dc {vdd}",
         clear_source("clr", "clr_src", False),

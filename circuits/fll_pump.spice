@@ -31,13 +31,14 @@ xdn_inv dn_b dn vdd vss sg13g2_inv_1
 xlead lead_b up dn_b vdd vss sg13g2_nand2_2
 xlag lag_b dn up_b vdd vss sg13g2_nand2_2
 
-* dead zone ramps, about 85 uA into 12 fF, the inverter threshold reached after 80 ps
+* dead zone ramps, sized for about 150 ps of net error at typ
 * The ramp sources run all the time into the reset devices, because a source switched
-* on with each pulse has to charge its own gate and source first and starts late.
-xlead_source lead_ramp bias_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+* on with each pulse has to charge its own gate and source first and starts late. The
+* lag source is wider because its pump switch sits one inverter further down.
+xlead_source lead_ramp bias_p vdd vdd sg13_lv_pmos w=4.2u l=0.13u
 xlead_reset lead_ramp lead_b vss vss sg13_lv_nmos w=2u l=0.13u
 xlead_cap lead_ramp vss cap_cmim w=1u l=1u
-xlag_source lag_ramp bias_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlag_source lag_ramp bias_p vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 xlag_reset lag_ramp lag_b vss vss sg13_lv_nmos w=2u l=0.13u
 xlag_cap lag_ramp vss cap_cmim w=1u l=1u
 
@@ -60,15 +61,36 @@ xup_switch vctrl up_switch_b up_drain vdd sg13_lv_pmos w=4u l=0.13u
 xdn_switch vctrl dn_switch dn_drain vss sg13_lv_nmos w=2u l=0.13u
 xdn_source dn_drain pump_n vss vss sg13_lv_nmos w=2u l=0.5u m=4
 
+* busy timers
+* Each timer is a small copy of a pump side, switched with the pump's own switch, that
+* discharges its capacitor for as long as the pump is on. It holds until both detector
+* outputs are low again, so the flag sees the pump's on-time and not how short a pulse
+* the latch accepts. The inverter threshold is crossed about 20 ps after charge starts.
+xidle idle up dn vdd vss sg13g2_nor2_1
+xidle_inv idle_b idle vdd vss sg13g2_inv_1
+xup_timer_go up_timer_on up_switch_b vdd vss sg13g2_inv_1
+* 9u source: the up timer starts one inverter after the up switch, so it runs faster
+xup_timer_source up_timer_drain pump_n vss vss sg13_lv_nmos w=9u l=0.5u
+xup_timer_switch up_timer up_timer_on up_timer_drain vss sg13_lv_nmos w=1u l=0.13u
+xup_timer_reset up_timer idle_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xup_timer_cap up_timer vss cap_cmim w=1u l=1u
+xup_timer_sense up_late up_timer vdd vss sg13g2_inv_1
+* 3.2u source: about 80 uA into some 5 fF
+xdn_timer_source dn_timer_drain pump_n vss vss sg13_lv_nmos w=3.2u l=0.5u
+xdn_timer_switch dn_timer dn_switch dn_timer_drain vss sg13_lv_nmos w=1u l=0.13u
+xdn_timer_reset dn_timer idle_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdn_timer_cap dn_timer vss cap_cmim w=1u l=1u
+xdn_timer_sense dn_late dn_timer vdd vss sg13g2_inv_1
+
 * busy flag
 * The rising edge of fll_clr clears fll_busy with a pulse of about 130 ps, and the high
-* level that follows does not clear. A passed pulse sets the flag at any time, so set
-* wins over clear unless the pulse ends inside that 130 ps. The flag is unknown until
-* the first rising edge of fll_clr.
+* level that follows does not clear. A timer past its threshold sets the flag until the
+* detector is idle again, 0.3 to 0.7 ns after the pulse, and set wins over clear in that
+* time. The flag is unknown until the first rising edge of fll_clr.
 xclr_delay clr_late fll_clr vdd vss sg13g2_dlygate4sd1_1
 xclr_inv clr_late_b clr_late vdd vss sg13g2_inv_1
 xclr_edge clear_b fll_clr clr_late_b vdd vss sg13g2_nand2_1
-xset set_b pass_up pass_dn vdd vss sg13g2_nor2_1
+xset set_b up_late dn_late vdd vss sg13g2_nor2_1
 xlatch_q busy set_b hold vdd vss sg13g2_nand2_1
 xlatch_hold hold busy clear_b vdd vss sg13g2_nand2_1
 xbusy_out fll_busy busy vdd vss sg13g2_buf_1
@@ -78,6 +100,10 @@ xc_lead lead_b vss cparasitic c=1f
 xc_lag lag_b vss cparasitic c=1f
 xc_lead_ramp lead_ramp vss cparasitic c=1f
 xc_lag_ramp lag_ramp vss cparasitic c=1f
+xc_up_timer up_timer vss cparasitic c=1f
+xc_dn_timer dn_timer vss cparasitic c=1f
+xc_idle idle vss cparasitic c=2f
+xc_idle_b idle_b vss cparasitic c=1f
 xc_pass_up pass_up vss cparasitic c=2f
 xc_pass_dn pass_dn vss cparasitic c=2f
 xc_up_switch up_switch_b vss cparasitic c=2f
