@@ -65,17 +65,18 @@ xdn_source dn_drain pump_n vss vss sg13_lv_nmos w=2u l=0.5u m=4
 * Each timer is a small copy of a pump side, switched with the pump's own switch, that
 * discharges its capacitor for as long as the pump is on. It holds until both detector
 * outputs are low again, so the flag sees the pump's on-time and not how short a pulse
-* the latch accepts. The inverter threshold is crossed about 20 ps after charge starts.
+* the latch accepts. The flag sets 18 to 37 ps after charge starts (bench helper).
 xidle idle up dn vdd vss sg13g2_nor2_1
 xidle_inv idle_b idle vdd vss sg13g2_inv_1
 xup_timer_go up_timer_on up_switch_b vdd vss sg13g2_inv_1
-* 9u source: the up timer starts one inverter after the up switch, so it runs faster
+* 9u source: the up timer starts one inverter after the up switch, so it runs faster.
+* The slow corner's up threshold no longer moves with it (37 ps from 6.5u on).
 xup_timer_source up_timer_drain pump_n vss vss sg13_lv_nmos w=9u l=0.5u
 xup_timer_switch up_timer up_timer_on up_timer_drain vss sg13_lv_nmos w=1u l=0.13u
 xup_timer_reset up_timer idle_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup_timer_cap up_timer vss cap_cmim w=1u l=1u
 xup_timer_sense up_late up_timer vdd vss sg13g2_inv_1
-* 3.2u source: about 80 uA into some 5 fF
+* 3.2u source: about 22 ps at every corner
 xdn_timer_source dn_timer_drain pump_n vss vss sg13_lv_nmos w=3.2u l=0.5u
 xdn_timer_switch dn_timer dn_switch dn_timer_drain vss sg13_lv_nmos w=1u l=0.13u
 xdn_timer_reset dn_timer idle_b vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -48,7 +48,7 @@ Ports
      - three-state PFD; ``up`` when ``ref`` leads
    * - fll_pump
      - ``up dn fll_en fll_clr vctrl fll_busy vdd vss ib``
-     - drops pulses under the dead zone; 200 uA into ``vctrl``; ``fll_busy`` is set by any passed pulse and cleared by ``fll_clr``, set winning
+     - drops pulses under the dead zone; 200 uA into ``vctrl``; ``fll_busy`` is set by a pulse that passes the dead zone by the busy threshold and cleared by ``fll_clr``, set winning
    * - cml_div2
      - ``inp inn outp outn vdd_rf vss ib``
      - NMOS CML divide-by-2, tail current set per instance by the parameter ``itail``
@@ -70,6 +70,39 @@ Ports
    * - bias
      - ``vdd33 vdd vss bias_en filt_short vbg en33 vmid vlo vhi ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo``
      - bandgap, ``bias_en`` shifted to ``en33``, the 50 uA currents, ``vmid`` 0.6 V and the window thresholds 0.35 and 0.85 V
+
+Helper pump
+-----------
+
+A net-error pulse passes ``fll_pump`` once it outlasts a current ramp into a cap_cmim,
+and the pump switches then open. The busy flag comes from two small timers, copies of
+the pump sides switched by the pump's own switches, which integrate the pump's on-time
+and hold it until the detector is idle, so ``fll_busy`` sets only when a pulse passes
+the dead zone by the busy threshold. Bench ``helper`` (``benches/helper_pulses.py``)
+finds both figures by bisection on single pulses through the real ``pfd``, to about
+1 ps. The table gives the ``signoff sim signoff/pll.toml helper --corner CORNER`` runs
+of the schematic at this commit's circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - dead zone, up / down (ps)
+     - 149.4 / 153.0
+     - 177.0 / 185.4
+     - 127.8 / 131.4
+   * - busy threshold, up / down (ps)
+     - 24.0 / 21.6
+     - 37.2 / 22.8
+     - 18.0 / 22.8
+   * - pump current, up / down (uA)
+     - 196.0 / 199.3
+     - 159.4 / 178.7
+     - 227.0 / 209.1
 
 Loop polarity
 -------------

@@ -190,6 +190,33 @@ Dead zone set by gate thresholds
    drive swallow short pulses whatever the ramp does. The circuit was left as it was, and
    the crossing stays open.
 
+Busy flag timed by the gates
+   With ``fll_busy`` set by the same pass signal as the pump, a pulse had to pass the
+   dead zone by 21 ps on the up side and 5 ps on the down side before the flag set (trial
+   runs of ``benches/helper_pulses.py`` at typical), a figure made only by the latch and
+   the switch drivers. A second dead-zone ramp with a larger capacitor, sensed like the
+   first, came out 80 ps early with equal capacitors, because the pump's drive swallows
+   that much of a short pulse and the latch does not, so the threshold would have been the
+   difference of two large and differently scaling delays. The flag now comes from two
+   timers switched by the pump's own switches, which hold their charge until the detector
+   is idle.
+
+Up timer spread over the corners
+   The down timer held 21 to 23 ps at every corner, while the up side read 19 ps at fast
+   and 41 ps at slow with a PMOS timer on the switch's gate or an NMOS one behind an
+   inverter. A wider up timer source moved the slow corner from 41 ps at 4 um to 37 ps at
+   6.5 um and no further at 9 um, so the rest is the up switch drive at slow. The up side
+   stays at 37.2 ps at slow, inside the 40 ps limit with little margin.
+
+Helper pulse bench
+   A deck of 17 channels took 92 s where one channel takes about 2 s, because every
+   channel's edges set the step for all, and gmin stepping failed on every operating
+   point before source stepping found one. The bench now runs three channels a deck and
+   goes straight to source stepping. A channel whose detector left the operating point
+   with ``up`` high charged C1 to 0.88 V through the 1 kOhm ``vmid`` source, and its wide
+   pulse then read less charge than a narrower one at slow. ``vmid`` is now fed through
+   50 Ohm and the filter is preset until the detectors are idle.
+
 Supply
 ------
 
