@@ -16,9 +16,9 @@ MIDDLE = 0.6
 # Pulse timing. A first edge pair with no offset puts every detector in its reset
 # state, because the flip-flops may come out of the operating point with an output
 # high. The detector's reset then holds until about 2 ns at the slow corner, and
-# an earlier divider edge is lost. The filter is preset from a stiff vmid until the
-# detectors are idle, because a pump left on by the operating point would otherwise
-# charge C1 and lower the pump's headroom in that channel only.
+# an earlier divider edge is lost. vmid is fed through 50 Ohm and the preset holds
+# until the detectors are idle, because a pump left on by the operating point charged
+# C1 to 0.88 V through a 1 kOhm feed and cut the pump's headroom in that channel only.
 CLEAN_EDGE = 0.2e-9
 PRESET_END = 1.6e-9
 CLEAR_EDGE = 1.9e-9
@@ -32,7 +32,7 @@ STOP = 5.05e-9
 MAX_STEP = 5e-12
 CHANNELS_PER_RUN = 3
 
-# Widths searched. The first run spans the whole range on a coarse grid and also
+# Widths searched. The first round spans the whole range on a coarse grid and also
 # holds the baseline and the two wide pulses that give the current.
 FIRST_GRID = tuple(step * 1e-12 for step in range(60, 361, 30))
 BASELINE_WIDTH = 0.0
