@@ -888,12 +888,13 @@ def handover_figures(params, diagnostics):
     high = loop_model.lock_in_hz(params, params["kv_high_hz_per_v"])
     print(f"lock_in_low_mhz = {low / 1e6:.4f}")
     print(f"lock_in_high_mhz = {high / 1e6:.4f}")
-    if "busy_threshold_s" not in diagnostics:
+    found = params | diagnostics
+    if "busy_threshold_s" not in found:
         print("characterise: the busy threshold was not measured (no benches/helper_pulses.py), "
               "so the quiet test's bound and lock_in_margin are not given", flush=True)
         return False
-    handover = loop_model.handover(params, diagnostics["dead_zone_up_s"], diagnostics["dead_zone_down_s"],
-                                   diagnostics["busy_threshold_s"])
+    handover = loop_model.handover(params, found["dead_zone_up_s"], found["dead_zone_down_s"],
+                                   found["busy_threshold_s"])
     print(f"quiet_bound_mhz = {handover['quiet_bound_hz'] / 1e6:.4f}")
     print(f"lock_in_margin = {handover['margin']:.4f}")
     return True

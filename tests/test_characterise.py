@@ -361,3 +361,9 @@ def test_curve_points_must_hold_mid_window(tmp_path):
         characterise.measure_parameters(tmp_path / "h", tmp_path / "n", tmp_path, "typ", {"kv"}, 1, (0.35, 0.85))
     with pytest.raises(MeasurementFailed, match="0.6 V"):
         characterise.measure_parameters(tmp_path / "h", tmp_path / "n", tmp_path, "typ", {"kv"}, 1, (0.6, 0.7))
+
+
+def test_handover_figures_read_the_saved_threshold(capsys):
+    from test_model_parameters import typical
+    assert characterise.handover_figures(typical() | PULSES, {}) is True
+    assert "quiet_bound_mhz = " in capsys.readouterr().out
