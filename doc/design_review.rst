@@ -243,6 +243,128 @@ and DR-19 to DR-25 from a reading of the first closed loop on transistors.
      - bench ``loop``, figures ``preset_error_hz`` and ``cycle_slips`` (-1.3, -0.74 and
        -2.7 MHz, no slip, at typical, slow and fast in the CI run of commit 133cd58)
 
+Review of the drawn bank, the model and the sequencer
+-----------------------------------------------------
+
+DR-26 to DR-35 came from a reading of the landed loop with the drawn bank, and DR-36 to
+DR-40 from a check of the plan's fixes for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-26
+     - The logic bench set ``fll_busy`` only for a pulse at least 5 ps past the dead zone,
+       a figure no bench measured. With any excess setting the flag, every in-range cold
+       start at typical ended in FAIL, because the helper sits on its dead zone's edge and
+       fires a small pulse in every quiet window.
+     - blocks the design
+     - ``fll_pump`` has a busy threshold of its own: two timers, copies of the pump's
+       sides discharging their own cap_cmim, let the flag set only once a pulse has
+       passed the dead zone by about 20 ps. The model takes the measured threshold from
+       the corner's parameters, and the bench's gate is gone from ``tb/closure.py``.
+     - bench ``helper``, rows ``dr26_busy_threshold_up`` and ``dr26_busy_threshold_down``
+       (10 to 40 ps) at every corner; bench ``model``, row ``cold_start``
+   * - DR-27
+     - The search ended on the band below the target, so lock landed 46 to 80 mV under
+       the window's top and a small warming drift left the window.
+     - weakens a margin
+     - The sequencer keeps whichever of the last kept and last dropped bands counts nearer
+       256 (DR-36, DR-37).
+     - bench ``logic``, case ``landing_sweep``
+   * - DR-28
+     - The regulator's thin-oxide ``xmnr`` has its drain on a 3.3 V PMOS diode and sees
+       1.77 to 2.21 V.
+     - blocks the design (reliability)
+     - No fix yet.
+     - none yet; the device-voltage bench ``soa`` is not built
+   * - DR-29
+     - The CML dividers' tail rows are judged only at fast, where the tails have the most
+       room. Slow leaves 0.25 V, slow at -40 C 0.21 V and the crossings 0.10 to 0.16 V.
+     - weakens a margin
+     - No fix yet.
+     - rows ``dr1_bias_*`` still at fast only; pending ``crossings_divider_tail``
+   * - DR-30
+     - The bank's off switches see about 1.48 V drain-gate at fast.
+     - weakens a margin (reliability)
+     - No fix yet.
+     - none yet; the ``soa`` bench is not built
+   * - DR-31
+     - The oscillator's tail mirror sits on its knee, so Vbe and the triode tail set the
+       swing (0.47 V at slow).
+     - weakens a margin
+     - No fix yet.
+     - pending ``vco_amplitude``
+   * - DR-32
+     - At slow the lock run ended 173.6 kHz off, because the loop's slow mode outlived
+       the 80-cycle run and the C1 preset rested on a probe 41 ps from lock.
+     - misses a limit
+     - Not fixed. A trial split form (behavioural oscillator and dividers for the settling, ten
+       whole-deck cycles from lock) ran once at slow outside signoff, and the lock run is
+       still sized by the C1-preset count.
+     - pending ``pll:spec:lock_frequency`` and ``split_form``, with the attempts
+   * - DR-33
+     - The project's extraction writes the isolation box's well terminal as the constant
+       ``vdd_rf``, so a box with its ring unconnected would pass.
+     - weakens a margin
+     - No fix yet.
+     - row ``bank:lvs:bank`` stays a ``tool:`` row
+   * - DR-34
+     - The regulator fault's slow deck did not converge, so the fault counted as an error.
+     - misses a requirement
+     - The fault now aims at a row of its own on the start-up deck, the rail 4 us after
+       ``bias_en`` under a 20 mA resistive load, with the rf_good measures allowed to fail
+       there. The faulted rail stays near 0 V at every corner. The design is unchanged.
+     - bench ``rail``, row ``dr34_rail_after_start``; fault ``ldo_inputs_swapped``
+   * - DR-35
+     - CI took 70 to 81 minutes on 8 cores. The model bench ran again for the filter fault
+       at every corner, and each lock run spent about 5 minutes on 50 ns quiet starts.
+     - weakens a margin (CI time)
+     - The jitter moved to its own bench ``noise``, so the filter fault reruns only bench
+       ``model``. The lock run's quiet start and probe are shorter. The model bench is
+       still above its 5-minute aim (see the table below).
+     - the CPU table below; pending ``dr24_ci_time``
+   * - DR-36
+     - Comparing rounded counts of a fifth trial still kept the far band for some targets.
+     - weakens a margin
+     - The search compares the two counts it already holds, and the logic bench sweeps the
+       reference in quarter counts and prints where lock lands.
+     - bench ``logic``, case ``landing_sweep`` (lock at 0.481 to 0.746 V at typical)
+   * - DR-37
+     - A search ending on band 0 had never counted band 0, and the longest path was not
+       budgeted.
+     - weakens a margin
+     - Only a search that ends on band 0 counts it once more. The longest path (band 0,
+       helper time-out, WINDOW step, second helper run) is a case.
+     - bench ``logic``, case ``longest_path`` (``longest_path_us``)
+   * - DR-38
+     - With the helper parked on its dead zone's edge, a phase could cross both sides and
+       the threshold unseen in a 64-cycle window, above the detector loop's lock-in.
+     - weakens a margin
+     - The quiet window is 128 cycles. The dead zone is measured where charge starts to
+       flow and the threshold on the same pulses, by bisection, and bench ``model``
+       prints the quiet test's bound beside the lock-in at both window ends.
+     - bench ``helper``, rows ``dr38_dead_zone_up`` and ``dr38_dead_zone_down`` (100 to
+       200 ps); bench ``model``, row ``dr38_quiet_bound`` (lock-in over bound at least 1)
+   * - DR-39
+     - The plan's split left the locked model rows without a bench, and the noise bench
+       without a loop gain.
+     - misses a limit
+     - The short bench keeps the name ``model``. Bench ``noise`` measures its own Kv,
+       Q(phi), filter and delay, and runs at every corner through an own row.
+     - bench ``noise``, rows ``jitter`` and ``noise_corners``
+   * - DR-40
+     - Device voltages from locked cycles miss FAIL with ``vctrl`` at a rail, band 15 and
+       the supply order.
+     - misses a requirement (reliability)
+     - No fix yet.
+     - none yet; the ``soa`` bench is not built
+
 Simulation time (DR-8)
 ----------------------
 
