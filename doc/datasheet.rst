@@ -71,19 +71,28 @@ Start-up
 
 After you release ``rst_n`` the sequencer starts the bandgap and the regulator, waits for
 ``rf_good`` (``vdd_rf`` above 1.10 V) and at least 128 cycles of ``clk_reg``, then searches
-the 16 bands by counting the oscillator against the reference, runs the helper until it
-falls quiet, checks that ``vctrl`` lies inside 0.35 to 0.85 V, and hands over to the
-sampling detector. ``lock`` rises after 32 cycles without a count slip.
+the 16 bands by counting the oscillator against the reference. Of the last band kept and
+the last band dropped, it keeps the one whose count lies nearer 256. It runs the helper
+until no pulse passes the dead zone by the busy threshold for 128 cycles, checks that
+``vctrl`` lies inside 0.35 to 0.85 V, and hands over to the sampling detector. ``lock``
+rises after 32 cycles without a count slip.
 
 =========================  ====================  ===========================================
 Step                       Typical time          Source
 =========================  ====================  ===========================================
 ``rf_good`` after bias     0.85 us               bench ``startup``, typical
 BIAS state                 2.05 us at least      128 cycles of ``clk_reg``
-band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``
-helper, window, handover   about 3.5 us          the rest of the typical cold start
-cold start to 5 ps         23.0 us               bench ``model``, typical
+band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``,
+                                                 a fifth only when the search ends on band 0
+helper, window, handover   4.7 us                bench ``logic``, case ``cold_start``
+cold start to 5 ps         21.7 us               bench ``model``, typical
+longest path               40.1 us               bench ``logic``, case ``longest_path``
 =========================  ====================  ===========================================
+
+The longest path is a search that ends on band 0, a helper time-out of 512 cycles, a
+WINDOW step and a second helper run. Across two band steps of reference, swept in quarter
+counts, lock lands at 0.487 to 0.725 V, at most 125 mV from the window's middle (bench
+``logic``, case ``landing_sweep``, typical parameters).
 
 A reference outside the bank's reach ends in FAIL with ``cal_fail`` high. You can then
 write a band with the override, or reset the macro.
@@ -96,312 +105,16 @@ Each figure names its bench and the corner of its worst value. The corners are t
 passives and bipolars at their matching corners. Source "model" means the phase-domain
 model with parameters measured at that corner, "extracted" the transistor netlists with
 the bank extracted from its layout and the other blocks with estimated wire loads, and
-"schematic" a bench whose deck holds no bank or includes the bank's schematic itself
-(``ldo``).
+"schematic" a bench whose deck holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-10ba5a6 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 33 of 38 items passed and
-every failure on the pending list). Rows whose names start with ``dr`` are the project's own, from
-the design review (``doc/design_review.rst``); stretch rows gate nothing.
+651dd37 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 40 of 45 specification items
+passed and every failure on the pending list). Rows whose names start with ``dr`` and the
+row ``noise_corners`` are the project's own, from the design review
+(``doc/design_review.rst``). Stretch rows gate nothing. The table is written by
+``doc/performance.py`` from that run's ``table.md`` and ``values.csv``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 24 16 11 13 13 12 11
-
-   * - Row
-     - Limit
-     - Typical
-     - Worst
-     - Where
-     - Source
-     - Status
-   * - ``lock_typ_start``
-     - at least 20 ps
-     - 29.97
-     - 29.97 ps
-     - typ
-     - extracted, ``loop``
-     - met
-   * - ``lock_typ_hold``
-     - at most 2 ps
-     - 0.1511
-     - 0.1511 ps
-     - typ
-     - extracted, ``loop``
-     - met
-   * - ``lock_typ_frequency``
-     - at most 80 kHz
-     - 7.509 kHz
-     - 7.509 kHz
-     - typ
-     - extracted, ``loop``
-     - met
-   * - ``lock_start``
-     - at least 20 ps
-     - 29.97
-     - 22.43 ps
-     - fast
-     - extracted, ``loop``
-     - met
-   * - ``lock_hold``
-     - at most 2 ps
-     - 0.1511
-     - 0.6942 ps
-     - slow
-     - extracted, ``loop``
-     - met
-   * - ``lock_frequency``
-     - at most 80 kHz
-     - 7.509 kHz
-     - 173.6 kHz
-     - slow
-     - extracted, ``loop``
-     - open
-   * - ``agreement``
-     - at most 20 %
-     - 10.21
-     - 13.42 %
-     - fast
-     - extracted, ``loop``
-     - met
-   * - ``power``
-     - at most 45 mW
-     - 23.02
-     - 23.02 mW
-     - typ
-     - extracted, ``loop``
-     - met
-   * - ``power_vdd33``
-     - reported
-     - 65.69
-     - 65.69 mW
-     - typ
-     - extracted, ``loop``
-     - reported
-   * - ``bandwidth``
-     - 2.5 to 10 MHz
-     - 4.096
-     - 2.726 MHz
-     - slow
-     - model, ``model``
-     - met
-   * - ``peaking``
-     - at most 1.5 dB
-     - 0.9608
-     - 1.094 dB
-     - slow
-     - model, ``model``
-     - met
-   * - ``cold_start``
-     - at most 50 us
-     - 22.97
-     - 27.14 us
-     - fast
-     - model, ``model``
-     - met
-   * - ``jitter``
-     - at most 1500 fs
-     - 156.2
-     - 156.2 fs
-     - typ
-     - model, ``model``
-     - met
-   * - ``jitter_stretch``
-     - at most 1200 fs
-     - 156.2
-     - 156.2 fs
-     - typ
-     - model, ``model``
-     - stretch, met
-   * - ``tuning_low``
-     - at most 7.8 GHz
-     - 7.211
-     - 7.521 GHz
-     - fast -40
-     - extracted, ``tuning``
-     - met
-   * - ``tuning_high``
-     - at least 8.2 GHz
-     - 8.765
-     - 8.512 GHz
-     - slow 125
-     - extracted, ``tuning``
-     - met
-   * - ``tuning_overlap``
-     - at least 30 %
-     - 48.74
-     - 44.9 %
-     - slow -40
-     - extracted, ``tuning``
-     - met
-   * - ``spur``
-     - at most -40 dBc
-     - -92.12
-     - -87.23 dBc
-     - fast
-     - extracted, ``spur``
-     - met
-   * - ``spur_mismatch``
-     - at most -40 dBc
-     - -67.9
-     - -67.9 dBc
-     - typ sample 10
-     - extracted, ``spur``
-     - met
-   * - ``spur_stretch``
-     - at most -45 dBc
-     - -92.12
-     - -87.23 dBc
-     - fast
-     - extracted, ``spur``
-     - stretch, met
-   * - ``ripple``
-     - at least 30 dB
-     - 42.02
-     - 40.47 dB
-     - slow
-     - schematic, ``ldo``
-     - met
-   * - ``regulated``
-     - 1.14 to 1.26 V
-     - 1.2
-     - 1.19 V
-     - slow
-     - schematic, ``ldo``
-     - met
-   * - ``logic``
-     - at most 0 failures
-     - 0
-     - 0 failures
-     - typ
-     - RTL, ``logic``
-     - met
-   * - ``logic_calibration_fail``
-     - at least 1 case
-     - 2
-     - 2 cases
-     - typ
-     - RTL, ``logic``
-     - met
-   * - ``reset``
-     - at most 0 outputs
-     - 0
-     - 0 outputs
-     - typ
-     - RTL, ``logic``
-     - met
-   * - ``slack_setup``
-     - at least 0 ns
-     - 
-     - not built
-     - 
-     - flow, ``flow``
-     - not measured
-   * - ``slack_hold``
-     - at least 0 ns
-     - 
-     - not built
-     - 
-     - flow, ``flow``
-     - not measured
-   * - ``routed``
-     - at most 0 violations
-     - 
-     - not built
-     - 
-     - flow, ``flow``
-     - not measured
-   * - ``dr5_sampled_gain``
-     - at least 0.425 V/rad
-     - 0.2842
-     - 0.2492 V/rad
-     - slow
-     - schematic, ``detector``
-     - open
-   * - ``dr1_toggle_8g``
-     - 0.499 to 0.501 out/in
-     - 
-     - 0.5 out/in
-     - slow
-     - schematic, ``divider``
-     - met
-   * - ``dr1_toggle_4g``
-     - 0.499 to 0.501 out/in
-     - 
-     - 0.5 out/in
-     - slow
-     - schematic, ``divider``
-     - met
-   * - ``dr1_toggle_2g``
-     - 0.499 to 0.501 out/in
-     - 
-     - 0.5 out/in
-     - slow
-     - schematic, ``divider``
-     - met
-   * - ``dr1_bias_8g``
-     - at least 0.2 V
-     - 
-     - 0.3576 V
-     - fast
-     - schematic, ``divider``
-     - met
-   * - ``dr1_bias_4g``
-     - at least 0.2 V
-     - 
-     - 0.2832 V
-     - fast
-     - schematic, ``divider``
-     - met
-   * - ``dr1_bias_2g``
-     - at least 0.2 V
-     - 
-     - 0.3047 V
-     - fast
-     - schematic, ``divider``
-     - met
-   * - ``dr23_smallest_swing``
-     - 0.499 to 0.501 out/in
-     - 0.5
-     - 0.5 out/in
-     - typ
-     - schematic, ``divider``
-     - met
-   * - ``dr10_busy_set``
-     - at least 1 flag
-     - 1
-     - 1 flag
-     - typ
-     - schematic, ``helper``
-     - met
-   * - ``dr10_busy_clear``
-     - at most 0 flag
-     - 0
-     - 0 flag
-     - typ
-     - schematic, ``helper``
-     - met
-   * - ``dr20_closed_loop_spur``
-     - at most -40 dBc
-     - -52.7
-     - -49.74 dBc
-     - slow
-     - extracted, ``loop``
-     - met
-   * - ``dr2_rf_good``
-     - at most 2 us
-     - 0.8539
-     - 1.119 us
-     - slow
-     - schematic, ``startup``
-     - met
-   * - ``dr2_rf_good_level``
-     - at least 1.1 V
-     - 1.137
-     - 1.132 V
-     - slow
-     - schematic, ``startup``
-     - met
+.. include:: performance.rst
 
 The full table, with every corner, is written to ``build/signoff/pll/spec/table.md`` by
 each run of ``signoff run signoff/pll.toml``.
@@ -414,15 +127,15 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-The figures below come from bench ``model`` in the CI run of commit 10ba5a6 (``signoff
+The figures below come from bench ``model`` in the CI run of commit 651dd37 (``signoff
 run signoff/pll.toml``), with the pump trim at its reset code.
 
 =======  ====  ===========  ====================  ========================  =====================
 Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
 =======  ====  ===========  ====================  ========================  =====================
-typical  9     0.82 uA/rad  363, 414, 352 MHz/V   4.23, 4.87, 4.10 MHz      0.94, 0.86, 0.96 dB
-slow     12    0.48 uA/rad  366, 399, 377 MHz/V   2.73, 2.99, 2.82 MHz      1.09, 1.03, 1.07 dB
-fast     5     1.12 uA/rad  323, 394, 337 MHz/V   4.50, 5.57, 4.70 MHz      1.04, 0.91, 1.01 dB
+typical  9     0.82 uA/rad  363, 414, 351 MHz/V   4.24, 4.88, 4.08 MHz      0.94, 0.86, 0.96 dB
+slow     12    0.48 uA/rad  367, 399, 376 MHz/V   2.73, 2.99, 2.80 MHz      1.09, 1.03, 1.07 dB
+fast     5     1.12 uA/rad  323, 395, 335 MHz/V   4.52, 5.59, 4.70 MHz      1.04, 0.91, 1.01 dB
 =======  ====  ===========  ====================  ========================  =====================
 
 "Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
@@ -446,17 +159,17 @@ its impulse sensitivity function, measured with 24 small charge kicks in one set
 transient, and from ``.noise`` at 16 bias points of the cycle. A Leeson estimate from the
 loaded tank's Q and power is printed beside it as a check.
 
-The jitter from 10 kHz to 100 MHz, by source, from bench ``model`` in the same CI run.
+The jitter from 10 kHz to 100 MHz, by source, from bench ``noise`` in the same CI run.
 Each figure is an estimate from simulated sensitivities and device noise.
 
 =========================  ===========  ========  =========================================
 Source                     Typical      Slow      Measured on
 =========================  ===========  ========  =========================================
-oscillator                 83 fs        138 fs    impulse sensitivity and ``.noise``
+oscillator                 83 fs        137 fs    impulse sensitivity and ``.noise``
 detector pump              110 fs       183 fs    ``.noise`` of the pump during its pulse
 filter resistor            73 fs        108 fs    4kTR of the fitted R
 sampler (kT/C)             4 fs         9 fs      hold capacitance from an AC run
-regulator (pushing)        6 fs         2 fs      ``.noise`` of ``vdd_rf`` and the pushing
+regulator (pushing)        6 fs         1 fs      ``.noise`` of ``vdd_rf`` and the pushing
 total                      156 fs       253 fs    limit 1500 fs at typical
 =========================  ===========  ========  =========================================
 
@@ -476,9 +189,9 @@ figures are the mean over the last 16 reference cycles of the lock run.
 ============================  ========  ========  ========  ================
 Rail                          typical   slow      fast      limit
 ============================  ========  ========  ========  ================
-vdd (core)                    0.86 mW   0.77 mW   1.09 mW
+vdd (core)                    1.04 mW   0.96 mW   1.42 mW
 vdd_rf (regulator output)     22.16 mW  19.18 mW  25.30 mW
-core plus regulator output    23.02 mW  19.95 mW  26.39 mW  45 mW at typical
+core plus regulator output    23.20 mW  20.13 mW  26.72 mW  45 mW at typical
 vdd33 (reported)              65.69 mW  54.44 mW  78.44 mW
 ============================  ========  ========  ========  ================
 

@@ -416,3 +416,46 @@ The spec check of ``signoff/pll.toml`` took 3130 s (52 minutes) in that run. The
 own bench (``benches/bank.sp``, an AC run of the extracted bank) took 6 s of wall time
 for its six runs (three corners at both temperature ends) in the same CI run, about
 0.1 CPU minutes in all.
+
+In the CI run of commit 651dd37 (``.ci/run`` on a clean clone, with an empty HOME) the
+whole of ``make test`` took 81 minutes of wall time and 435 CPU minutes (user and system,
+from ``/usr/bin/time``), on a machine that ran other simulations on about three of its
+cores for the first 25 minutes. The spec check of ``signoff/pll.toml`` took 65 minutes,
+its three planted faults 15 and ``signoff/bank.toml`` under a minute. The lock decks gave:
+
+======  ======  ===========  ========  ================
+Corner  Cycles  Time points  CPU       CPU a time point
+======  ======  ===========  ========  ================
+typ     72      135,953      1622 s    11.9 ms
+slow    80      148,839      1687 s    11.3 ms
+fast    72      136,011      1728 s    12.7 ms
+======  ======  ===========  ========  ================
+
+The other benches' CPU minutes come from single ``signoff sim`` runs with ``/usr/bin/time``
+on the revisions that built them, since signoff does not report a bench's CPU time. The
+model bench's typical figure is from commit a117239, with the helper's bisection included,
+and the slow and fast figures add the helper bench's 3.4 minutes to runs made before it.
+
+=========  ======  ======  ======  =======================================================
+Bench      typ     slow    fast    Note
+=========  ======  ======  ======  =======================================================
+loop       27.0    28.1    28.8    the deck alone; the characterisation and probe add about
+                                   20 more a corner, not measured on their own
+model      19.6    17.6    20.4    six settled Kv runs about 55%, the detector run 30%;
+                                   run again at every corner for the filter fault
+noise      12.4    12.5    14.4    its own Kv, Q(phi), filter and delay, then the noise runs
+spur       26.7                    typical with 10 mismatch samples of 2.4 minutes each
+tuning     10.5                    both temperature ends, about 5.2 minutes each
+helper     3.4     3.4     3.5     bisection of the dead zone and busy threshold
+detector   1.4
+divider    0.8
+logic      1.5                     no corner
+others     0.5                     vco, ldo, rail, startup, window, buffer at typical
+=========  ======  ======  ======  =======================================================
+
+Half of the 435 CPU minutes is 218, above the 100 that a 2-core machine needs to finish CI
+within its 120 minutes, and the wall time is twice the 40-minute aim. The lock runs and
+bench ``model`` hold it there. A shorter quiet start for the lock runs and three faster
+ways of measuring the model's Kv were tried and did not hold (``signoff/pending``, row
+``dr24_ci_time``).
+

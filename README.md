@@ -24,38 +24,36 @@ regulator, fed from 3.3 V.
 ## Results
 
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
-clean clone of commit 10ba5a6 through `.ci/run` (the run that `make test` makes). Its
+clean clone of commit 651dd37 through `.ci/run` (the run that `make test` makes). Its
 verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the LVS item, a tool limitation,
-is open) and SIGNOFF FAIL for `signoff/pll.toml`: 33 of 38 specification items passed and
-every one that failed is on the pending list, but the planted regulator fault was counted
-as an error rather than a catch (below). The corners are typical (tt, 1.2 V, 27 C), slow
-(ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each corner
-at both temperature ends. "Extracted" figures come from the transistor netlists with the
-bank extracted from its layout and the other blocks with estimated wire loads, "model"
-figures from the phase-domain model with every parameter measured at that corner on those
-netlists, "schematic" from a bench whose deck holds no bank or includes the bank's schematic itself
-(`ldo`), and "RTL" figures from the
-sequencer in Icarus.
+is open) and SIGNOFF OPEN for `signoff/pll.toml`, with 40 of 45 specification items passed and
+every one that failed on the pending list. The corners are typical (tt, 1.2 V, 27 C),
+slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each
+corner at both temperature ends. "Extracted" figures come from the transistor netlists
+with the bank extracted from its layout and the other blocks with estimated wire loads,
+"model" figures from the phase-domain model with every parameter measured at that corner
+on those netlists, "schematic" from a bench whose deck holds no bank, and "RTL" figures
+from the sequencer in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 22.4 ps | fast | extracted | `loop` |
-| Lock: hold error | at most 2 ps | 0.69 ps | slow | extracted | `loop` |
-| Lock: frequency error | at most 80 kHz | 173.6 kHz, open | slow | extracted | `loop` |
-| Model against transistors, phase step | at most 20 % | 13.4 % | fast | extracted | `loop` |
-| Power, core rail and regulator output | at most 45 mW | 23.0 mW | typ | extracted | `loop` |
+| Lock: start error | at least 20 ps | 26.0 ps | typ | extracted | `loop` |
+| Lock: hold error | at most 2 ps | 0.62 ps | slow | extracted | `loop` |
+| Lock: frequency error | at most 80 kHz | 153.0 kHz, open | slow | extracted | `loop` |
+| Model against transistors, phase step | at most 20 % | 11.9 % | typ | extracted | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 23.2 mW | typ | extracted | `loop` |
 | Bandwidth, trim at reset | 2.5 to 10 MHz | 2.73 MHz | slow | model | `model` |
 | Peaking, trim at reset | at most 1.5 dB | 1.09 dB | slow | model | `model` |
-| Cold start to 5 ps | at most 50 us | 27.1 us | fast | model | `model` |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 156.2 fs | typ | model | `model` |
+| Cold start to 5 ps | at most 50 us | 24.1 us | slow | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 156.1 fs | typ | model | `noise` |
 | Lowest band at 0.35 V | at most 7.8 GHz | 7.52 GHz | fast, -40 C | extracted | `tuning` |
 | Highest band at 0.85 V | at least 8.2 GHz | 8.51 GHz | slow, 125 C | extracted | `tuning` |
 | Overlap of neighbouring bands | at least 30 % | 44.9 % | slow, -40 C | extracted | `tuning` |
 | Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 46.2 % | typ, 125 C | extracted | `bank` |
 | Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | fast | extracted | `spur` |
 | Reference spur, 10 mismatch samples | at most -40 dBc | -67.9 dBc | typ, sample 10 | extracted | `spur` |
-| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | schematic | `ldo` |
-| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | schematic | `ldo` |
+| Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
+| Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
 | Out-of-range references flagged | at least 1 case | 2 cases | typ | RTL | `logic` |
 | Outputs unknown after reset | at most 0 outputs | 0 outputs | typ | RTL | `logic` |
@@ -64,15 +62,16 @@ sequencer in Icarus.
 | Routing violations | at most 0 violations | not built |  | flow | `flow` |
 | 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
 
-At typical the lock run held 0.15 ps and 7.5 kHz after a 30.0 ps step, and at fast 0.13 ps
-and 23.2 kHz after 22.4 ps. At slow the step was 41.5 ps and the hold window still saw
-173.6 kHz: the probe reads the lock voltage 1.2 mV low there, so the integrator's slow
-mode has not died by the end of the run (`signoff/pending`, row `lock_frequency`).
+At typical the lock run held 0.17 ps and 30.3 kHz after a 26.0 ps step, and at fast 0.13 ps
+and 9.3 kHz after 32.3 ps. At slow the step was 33.1 ps and the hold window still saw
+153.0 kHz: a plain step needs about 212 reference cycles to settle there, the run stops at
+80, and the probe finds no detector zero at slow, so the C1 preset that should cancel the
+slow mode starts short (`signoff/pending`, rows `lock_frequency` and `split_form`).
 
-In that run the planted fault `ldo_inputs_swapped` drove `vdd_rf` to 1.97 V at typical and
-2.18 V at fast, far outside the row, but its slow deck's operating point did not converge,
-so signoff counted an error and not a catch, and the verdict was SIGNOFF FAIL. The fault
-is now on the pending list as a listed miss (row `pll:faults:ldo_inputs_swapped`).
+The helper's busy threshold is measured at every corner on its own bench: the flag sets
+18 to 37 ps after charge starts to flow, past dead zones of 128 to 185 ps a side. With
+those figures the quiet test's frequency bound lies below the detector loop's lock-in by a
+factor of 1.43 or more (slow is the least), and the cold start locks at every corner.
 
 `signoff/pending` lists every open row with its best figure and reason, and every
 `signoff run` prints it. The datasheet (`doc/datasheet.rst`) gives the loop dynamics at
@@ -104,11 +103,11 @@ test and the logic cases,
 `make noise-plot` redraws the phase-noise plot from the latter, `make timing` times the whole-loop deck, and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 71 minutes on 8 cores in the run above: 52 for the specification rows of
-`signoff/pll.toml`, most of it the three lock runs side by side, 19 for its planted faults,
-and under a minute for `signoff/bank.toml`. Each lock run spends 20 to 23 minutes of one
-core in its whole-loop deck, after its characterisation and probe on a machine loaded
-with the other benches.
+`make test` took 81 minutes and 435 CPU minutes on 8 cores in the run above: 65 for the
+specification rows of `signoff/pll.toml`, most of it the three lock runs side by side, 15
+for its planted faults, and under a minute for `signoff/bank.toml`. Each lock run spends
+27 to 29 minutes of one core in its whole-loop deck, after its characterisation and probe.
+That is twice CI's aim of 40 minutes (`doc/design_review.rst`, simulation time).
 
 ## The lock run
 
@@ -130,11 +129,11 @@ model is run from the same start and compared edge by edge.
 
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
-The plot is the phase error of the lock run at typical in the CI run of commit 10ba5a6,
+The plot is the phase error of the lock run at typical in the CI run of commit 651dd37,
 with the model's trajectory from the same start. The transistor loop settles within 2 ps of
-its hold mean 180 ns after the first edge and holds within 0.15 ps. The model follows it
-within 10.2% of the step at typical, 13.4% at fast and 3.0% over the first 30 cycles at
-slow.
+its hold mean 164 ns after the first edge and holds within 0.17 ps. The model
+follows it within 11.9% of the step at typical, 9.9% at fast and 3.9% over the first 30
+cycles at slow.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
