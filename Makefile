@@ -32,9 +32,12 @@ layout-plot:
 	klayout -zz -rd png=doc/plots/bank_layout.png -r layout/bank.py
 
 # typical-corner lock run and its plot
+# The run takes about 30 minutes, so the bench's log is followed while it runs.
 lock: setup layout
-	$(SIGNOFF) sim signoff/pll.toml loop --corner typ
+	$(PYTHON) benches/follow.py signoff/pll.toml loop --corner typ \
+		--show start_error_ps hold_error_ps frequency_error_hz step_error_pct power_mw
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
+	@echo "lock plot: doc/plots/lock_typ.png"
 
 # unit tests, then every configuration whole
 test: unit signoff
