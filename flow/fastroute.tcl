@@ -1,0 +1,5 @@
+# Global routing layers
+
+# Leave 30% of each layer's tracks to the detailed router, which then needs far fewer repair passes.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
