@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/typ
 NOISE_RUN := build/signoff/pll.sim.noise/spec/noise/typ
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
 
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup layout layout-plot lock test unit signoff timing tuning-plot logic model noise noise-plot crossings
+.PHONY: setup layout layout-plot lock test unit signoff timing tuning-plot logic model noise noise-plot crossings flow flow-plot
 
 setup: build/.setup
 
@@ -52,6 +53,13 @@ timing: setup layout
 # sequencer reset test and logic cases around the model, typical parameters
 logic: setup
 	$(PYTHON) tb/logic.py
+
+# sequencer through the stock OpenROAD flow, and the routed layout's image
+flow:
+	$(PYTHON) flow/run.py
+
+flow-plot:
+	klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/plots/sequencer_layout.png -r flow/plot.py
 
 # loop dynamics and jitter at the typical corner, and the phase-noise plot
 model: setup layout

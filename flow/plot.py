@@ -8,7 +8,7 @@ import pya
 
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 LAYERS = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "sg13g2.lyp")
-SIZE = 800
+SIZE = 640
 
 # Load the final GDS with the kit's layer colours
 view = pya.LayoutView()
@@ -20,6 +20,6 @@ view.load_layer_props(LAYERS)
 view.max_hier()
 view.zoom_fit()
 
-# Save a small image, then reduce its palette
+# Save a small image
 view.save_image(png, SIZE, SIZE)
 print(f"plot: wrote {png} ({os.path.getsize(png) // 1024} kB)", flush=True)

@@ -107,7 +107,7 @@ def drc_markers(text):
 
 def read(path):
     if not path.is_file():
-        raise ReportError(f"{path.relative_to(ROOT)} is missing")
+        raise ReportError(f"{path} is missing")
     return path.read_text(errors="replace")
 
 

@@ -121,6 +121,35 @@ def test_garbled_drc_fails():
         run.drc_markers(drc_with(1, 0).replace("'M2.b'", "'V9.x'"))
 
 
-def test_missing_report_fails():
-    with pytest.raises(run.ReportError, match="missing"):
-        run.read(run.ROOT / "build" / "flow" / "no_such_report.rpt")
+def test_missing_report_prints_no_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(run, "WORK", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["run.py", "--reports-only"])
+    assert run.main() == 1
+    output = capsys.readouterr()
+    assert "=" not in output.out
+    assert "6_corner_slack.rpt is missing" in output.err
+
+
+def test_stopped_flow_prints_no_figure(monkeypatch, capsys):
+    def stop():
+        raise run.ReportError("step route stopped with exit code 2")
+
+    monkeypatch.setattr(run, "run_flow", stop)
+    monkeypatch.setattr(sys, "argv", ["run.py"])
+    assert run.main() == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_known_figures(monkeypatch, tmp_path, capsys):
+    reports = tmp_path / "reports" / run.PLATFORM / run.DESIGN / "base"
+    logs = tmp_path / "logs" / run.PLATFORM / run.DESIGN / "base"
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    (reports / "6_corner_slack.rpt").write_text(slack_report(GROUPS, GROUPS, GROUPS, {"clk_reg": -0.05}))
+    (reports / "6_drc.lyrdb").write_text(drc_with(2, 5))
+    (logs / "5_2_route.log").write_text(ROUTE_LOG.replace("= 0.", "= 1."))
+    monkeypatch.setattr(run, "WORK", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["run.py", "--reports-only"])
+    assert run.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-3:] == ["setup_slack_ns = 8.740", "hold_slack_ns = -0.050", "violations = 3"]
