@@ -56,7 +56,7 @@ logic: setup
 
 # sequencer through the stock OpenROAD flow, and the routed layout's image
 flow:
-	$(PYTHON) flow/run.py
+	$(PYTHON) flow/implement.py
 
 flow-plot:
 	klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/plots/sequencer_layout.png -r flow/plot.py

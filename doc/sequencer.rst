@@ -148,6 +148,63 @@ value, and every output is known after reset with all inputs unknown during it.
 The analog inputs ``rf_good``, ``fll_busy``, ``drift_lo`` and ``drift_hi`` pass through
 two-flop synchronisers into ``clk_reg``, and so does the Gray count.
 
+Implementation
+--------------
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow on ihp-sg13g2.
+``flow/config.mk`` and ``flow/constraint.sdc`` hold its configuration. You run it with
+``make flow`` (``python3 flow/implement.py``), which takes the RTL to GDS in ``build/flow/``, runs
+the flow's KLayout DRC deck on the GDS and prints ``setup_slack_ns``, ``hold_slack_ns`` and
+``violations``. A step that stops or a report that is missing ends the script with an error
+and no figure. Bench ``flow`` of ``signoff/pll.toml`` runs the same script.
+
+==============================  ================================================================
+Constraint                      Value
+==============================  ================================================================
+``clk_reg``                     16 ns
+``cnt_clk``                     13 ns (div/4 of 9.8 GHz, above the highest band at fast)
+Clock relation                  asynchronous
+Derate                          0.95 early, 1.05 late, on every cell and net
+Inputs                          3.2 ns after ``clk_reg``, driven by ``sg13g2_buf_2``
+Outputs                         3.2 ns before ``clk_reg``, 10 fF load
+False paths                     into the first flops of ``sync_count``, ``sync_status`` and
+                                the watchdog's beat synchroniser, and from ``rst_n``
+==============================  ================================================================
+
+The slack is the worst over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners, both loaded in one session, with the parasitics that OpenRCX extracts from the
+routed layout. Note that one extraction serves both corners. Setup slack includes recovery,
+and hold slack includes removal. ``violations`` counts the detailed router's violations
+after its last pass and the markers of the KLayout deck, except the deck's global density
+and coverage rules. Those are met by the chip's fill, not by a 250 um block, and the script
+prints their count beside the figures. ``lock`` and STATUS bit 1, which come from the
+watchdog's flop, are not timed, because the clock groups cut every ``cnt_clk`` path into
+the ``clk_reg`` ports.
+
+The routing tracks are put on the cells' grid (``flow/tracks.tcl``), and the global router
+leaves 30% of every layer to the detailed router (``flow/fastroute.tcl``). With the
+platform's tracks the same run took 12.4 CPU minutes up to the GDS, and with these 5.9
+minutes including the DRC deck.
+
+=========================================  ==============================================
+Result                                     Value
+=========================================  ==============================================
+``setup_slack_ns``                         7.66 ns (``clk_reg`` at slow)
+``hold_slack_ns``                          0.10 ns (``clk_reg`` at fast)
+``violations``                             0
+Density markers left to the chip's fill    15
+Block                                      250 um x 250 um, core 210 um x 210 um
+Standard-cell area                         22,210 um² (52% of the core)
+Cells, without fill                        1,547, of which 163 flip-flops and 59 clock buffers and inverters
+Run time                                   RUNTIME
+=========================================  ==============================================
+
+These figures come from ``signoff sim signoff/pll.toml flow`` on commit COMMIT. The image
+below is the routed GDS of that run, made by ``make flow-plot``.
+
+.. image:: plots/sequencer_layout.png
+   :width: 480
+
 Verification
 ------------
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 
-import run  # noqa: E402
+import implement  # noqa: E402
 
 
 def section(check, corner, groups):
@@ -57,7 +57,7 @@ def drc_with(spacing, density):
 def test_known_slack():
     text = slack_report(GROUPS, {"clk_reg": 12.5}, {"clk_reg": 0.31, "cnt_clk": 0.44},
                         {"asynchronous": 0.52, "clk_reg": 0.12})
-    worst = run.corner_slack(text)
+    worst = implement.corner_slack(text)
     assert worst["setup"] == pytest.approx(8.74)
     assert worst["hold"] == pytest.approx(0.12)
 
@@ -65,7 +65,7 @@ def test_known_slack():
 @pytest.mark.parametrize("slow, fast", [(-0.25, 0.40), (0.40, -0.25)])
 def test_worst_of_corners(slow, fast):
     text = slack_report({"clk_reg": slow}, {"clk_reg": fast}, {"clk_reg": fast}, {"clk_reg": slow})
-    worst = run.corner_slack(text)
+    worst = implement.corner_slack(text)
     assert worst["setup"] == pytest.approx(-0.25)
     assert worst["hold"] == pytest.approx(-0.25)
 
@@ -73,58 +73,58 @@ def test_worst_of_corners(slow, fast):
 @pytest.mark.parametrize("first, second", [(0.9, 0.3), (0.3, 0.9)])
 def test_worst_of_groups(first, second):
     groups = {"clk_reg": first, "cnt_clk": second}
-    worst = run.corner_slack(slack_report(groups, groups, groups, groups))
+    worst = implement.corner_slack(slack_report(groups, groups, groups, groups))
     assert worst["setup"] == pytest.approx(0.3)
 
 
 def test_missing_corner_fails():
     text = section("setup", "slow", GROUPS) + section("hold", "slow", GROUPS)
-    with pytest.raises(run.ReportError, match="fast"):
-        run.corner_slack(text)
+    with pytest.raises(implement.ReportError, match="fast"):
+        implement.corner_slack(text)
 
 
 def test_empty_section_fails():
-    with pytest.raises(run.ReportError, match="no path group"):
-        run.corner_slack(slack_report(GROUPS, GROUPS, {}, GROUPS))
+    with pytest.raises(implement.ReportError, match="no path group"):
+        implement.corner_slack(slack_report(GROUPS, GROUPS, {}, GROUPS))
 
 
 def test_garbled_slack_fails():
     text = slack_report(GROUPS, GROUPS, GROUPS, GROUPS).replace("8.74", "INF")
-    with pytest.raises(run.ReportError, match="unread"):
-        run.corner_slack(text)
+    with pytest.raises(implement.ReportError, match="unread"):
+        implement.corner_slack(text)
 
 
 def test_route_violations_last_iteration():
-    assert run.route_violations(ROUTE_LOG) == 0
-    assert run.route_violations(ROUTE_LOG.replace("= 0.", "= 3.")) == 3
+    assert implement.route_violations(ROUTE_LOG) == 0
+    assert implement.route_violations(ROUTE_LOG.replace("= 0.", "= 3.")) == 3
 
 
 def test_unfinished_route_fails():
-    with pytest.raises(run.ReportError, match="did not finish"):
-        run.route_violations(ROUTE_LOG.replace("[INFO DRT-0198] Complete detail routing.\n", ""))
-    with pytest.raises(run.ReportError, match="no violation count"):
-        run.route_violations("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(implement.ReportError, match="did not finish"):
+        implement.route_violations(ROUTE_LOG.replace("[INFO DRT-0198] Complete detail routing.\n", ""))
+    with pytest.raises(implement.ReportError, match="no violation count"):
+        implement.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
 def test_drc_markers():
-    assert run.drc_markers(DRC_EMPTY) == (0, 0)
-    assert run.drc_markers(drc_with(3, 1)) == (3, 1)
-    assert run.drc_markers(drc_with(1, 3)) == (1, 3)
+    assert implement.drc_markers(DRC_EMPTY) == (0, 0)
+    assert implement.drc_markers(drc_with(3, 1)) == (3, 1)
+    assert implement.drc_markers(drc_with(1, 3)) == (1, 3)
 
 
 def test_garbled_drc_fails():
-    with pytest.raises(run.ReportError):
-        run.drc_markers(DRC_EMPTY[: len(DRC_EMPTY) // 2])
-    with pytest.raises(run.ReportError, match="item or category"):
-        run.drc_markers(DRC_EMPTY.replace(" <items/>\n", ""))
-    with pytest.raises(run.ReportError, match="unknown rule"):
-        run.drc_markers(drc_with(1, 0).replace("'M2.b'", "'V9.x'"))
+    with pytest.raises(implement.ReportError):
+        implement.drc_markers(DRC_EMPTY[: len(DRC_EMPTY) // 2])
+    with pytest.raises(implement.ReportError, match="item or category"):
+        implement.drc_markers(DRC_EMPTY.replace(" <items/>\n", ""))
+    with pytest.raises(implement.ReportError, match="unknown rule"):
+        implement.drc_markers(drc_with(1, 0).replace("'M2.b'", "'V9.x'"))
 
 
 def test_missing_report_prints_no_figure(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(run, "WORK", tmp_path)
-    monkeypatch.setattr(sys, "argv", ["run.py", "--reports-only"])
-    assert run.main() == 1
+    monkeypatch.setattr(implement, "WORK", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["implement.py", "--reports-only"])
+    assert implement.main() == 1
     output = capsys.readouterr()
     assert "=" not in output.out
     assert "6_corner_slack.rpt is missing" in output.err
@@ -132,24 +132,24 @@ def test_missing_report_prints_no_figure(monkeypatch, tmp_path, capsys):
 
 def test_stopped_flow_prints_no_figure(monkeypatch, capsys):
     def stop():
-        raise run.ReportError("step route stopped with exit code 2")
+        raise implement.ReportError("step route stopped with exit code 2")
 
-    monkeypatch.setattr(run, "run_flow", stop)
-    monkeypatch.setattr(sys, "argv", ["run.py"])
-    assert run.main() == 1
+    monkeypatch.setattr(implement, "run_flow", stop)
+    monkeypatch.setattr(sys, "argv", ["implement.py"])
+    assert implement.main() == 1
     assert "=" not in capsys.readouterr().out
 
 
 def test_known_figures(monkeypatch, tmp_path, capsys):
-    reports = tmp_path / "reports" / run.PLATFORM / run.DESIGN / "base"
-    logs = tmp_path / "logs" / run.PLATFORM / run.DESIGN / "base"
+    reports = tmp_path / "reports" / implement.PLATFORM / implement.DESIGN / "base"
+    logs = tmp_path / "logs" / implement.PLATFORM / implement.DESIGN / "base"
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     (reports / "6_corner_slack.rpt").write_text(slack_report(GROUPS, GROUPS, GROUPS, {"clk_reg": -0.05}))
     (reports / "6_drc.lyrdb").write_text(drc_with(2, 5))
     (logs / "5_2_route.log").write_text(ROUTE_LOG.replace("= 0.", "= 1."))
-    monkeypatch.setattr(run, "WORK", tmp_path)
-    monkeypatch.setattr(sys, "argv", ["run.py", "--reports-only"])
-    assert run.main() == 0
+    monkeypatch.setattr(implement, "WORK", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["implement.py", "--reports-only"])
+    assert implement.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-3:] == ["setup_slack_ns = 8.740", "hold_slack_ns = -0.050", "violations = 3"]

@@ -100,7 +100,9 @@ Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targe
 design work: `make layout-plot` redraws the bank's picture, `make logic` runs the reset
 test and the logic cases,
 `make model` the loop-dynamics bench at typical, `make noise` the jitter bench at typical,
-`make noise-plot` redraws the phase-noise plot from the latter, `make timing` times the whole-loop deck, and `make crossings` runs each block's
+`make noise-plot` redraws the phase-noise plot from the latter, `make timing` times the whole-loop deck,
+`make flow` takes the sequencer through the stock OpenROAD flow and `make flow-plot` draws its routed layout
+(`doc/sequencer.rst`), and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
 `make test` took 81 minutes and 435 CPU minutes on 8 cores in the run above: 65 for the
@@ -150,6 +152,7 @@ converge.
 | `benches/bringup/` | the behavioural bring-up loop, which no configuration runs |
 | `model/` | the phase-domain model (`doc/model.rst`) |
 | `rtl/`, `tb/` | the sequencer and its reset test and logic bench (`doc/sequencer.rst`) |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `signoff/` | `pll.toml`, the locked limits, the bench fragments and `pending` |
 | `tests/` | unit tests; `tests/cases` holds the logic bench's parameters, `tests/faults` the planted faults |
 | `doc/` | datasheet, design review, design failures, crossings, model, sequencer, plots |
