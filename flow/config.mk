@@ -16,10 +16,13 @@ export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# Repair to 100 ps of margin, which the slack after extraction then keeps.
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The platform's power ring needs a core of 100 um or more, 20 um inside the die.
+# Size the core for about half utilisation. The platform's power ring needs a core of 100 um or more,
+# 20 um inside the die.
 export DIE_AREA = 0 0 250 250
 export CORE_AREA = 20 20 230 230
 export PLACE_DENSITY = 0.60

@@ -2,7 +2,7 @@
 
 current_design sequencer
 
-# clocks: ref/4 and the oscillator's div/4 at its fastest band
+# Time cnt_clk at 13 ns, div/4 of 9.8 GHz, which lies above the highest band at the fast corner.
 create_clock -name clk_reg -period 16.0 [get_ports clk_reg]
 create_clock -name cnt_clk -period 13.0 [get_ports cnt_clk]
 
