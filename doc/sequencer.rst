@@ -183,8 +183,9 @@ the ``clk_reg`` ports.
 
 The routing tracks are put on the cells' grid (``flow/tracks.tcl``), and the global router
 leaves 30% of every layer to the detailed router (``flow/fastroute.tcl``). With the
-platform's tracks the same run took 12.4 CPU minutes up to the GDS, and with these 5.9
-minutes including the DRC deck.
+platform's tracks a trial run up to the GDS (``make finish`` of the stock flow, before
+commit f3c6066) took 12.4 CPU minutes, most of it in routing, and the bench run below
+takes 6.2 with the DRC deck.
 
 =========================================  ==============================================
 Result                                     Value
@@ -196,10 +197,10 @@ Density markers left to the chip's fill    15
 Block                                      250 um x 250 um, core 210 um x 210 um
 Standard-cell area                         22,210 um² (52% of the core)
 Cells, without fill                        1,547, of which 163 flip-flops and 59 clock buffers and inverters
-Run time                                   RUNTIME
+Run time                                   6.2 CPU minutes (user and system), 5.2 minutes on 2 cores
 =========================================  ==============================================
 
-These figures come from ``signoff sim signoff/pll.toml flow`` on commit COMMIT. The image
+These figures come from ``signoff sim signoff/pll.toml flow`` on commit 3ae81a4. The image
 below is the routed GDS of that run, made by ``make flow-plot``.
 
 .. image:: plots/sequencer_layout.png
