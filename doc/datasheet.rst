@@ -198,14 +198,33 @@ vdd33 (reported)              65.69 mW  54.44 mW  78.44 mW
 The figures come from bench ``loop`` in the same CI run. The sequencer's own power is not
 in them, since the lock run holds its outputs as sources.
 
+Layout
+------
+
+======================  ==================  ====================================================
+Block                   Size                Figures
+======================  ==================  ====================================================
+capacitor bank          220.5 x 43.3 um     drawn by ``layout/bank.py``, ``doc/layout.rst``
+sequencer               250 x 250 um        22,210 um² of 1,547 cells (52% of its 210 um core),
+                                            setup slack 7.66 ns, hold slack 0.10 ns, no
+                                            routing or DRC violation
+======================  ==================  ====================================================
+
+The sequencer's figures come from bench ``flow`` (``signoff sim signoff/pll.toml flow`` on
+commit 3ae81a4), which takes it through the stock OpenROAD flow on ihp-sg13g2 and times it
+at the slow and fast corners with a 5% derate. ``doc/sequencer.rst`` gives its constraints.
+
+.. image:: plots/sequencer_layout.png
+
 What was not simulated
 ----------------------
 
 - Only the capacitor bank is drawn (220.5 x 43.3 um, 9548 um², ``doc/layout.rst``). Every
   bench that holds it simulates its extraction, with capacitance only; the other blocks
   are schematics with estimated wire loads.
-- The sequencer has not been through the OpenROAD flow yet, so it has no slack or routing
-  figure.
+- The sequencer's routed netlist is timed by static timing analysis only (``doc/sequencer.rst``).
+  Its gate-level netlist is not simulated, and one parasitic extraction serves both
+  timing corners.
 - The lock run holds the sequencer at its tracking state, with its outputs as sources
   behind 1 kOhm. The sequencer's own sequence runs around the model only.
 - The lock run presets ``vctrl`` and the filter's series capacitor through two ideal
