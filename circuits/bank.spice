@@ -2,16 +2,27 @@
 .subckt bank tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss
 
 * switch drive
-* A high bit turns its switch off and lifts both switch nodes to vdd through
-* the bias resistors, which reverse-biases the junctions and removes the capacitance.
+* A high bit turns its switch off and lifts both switch nodes to vlift, half of
+* vdd, through the bias resistors, which reverse-biases the junctions and removes
+* the capacitance. An off switch node carries 0.69 of the tank swing, about
+* 0.55 V at fast in band 15 with vctrl at vdd. Lifted to vdd it reached 1.72 V
+* to the bulk, and lifted to 0.6 of vdd 1.31 V, so the lift is half of vdd.
 xi0g g0 b0 vdd vss sg13g2_inv_1
-xi0d d0 g0 vdd vss sg13g2_inv_1
+xi0d d0 g0 vlift vss sg13g2_inv_1
 xi1g g1 b1 vdd vss sg13g2_inv_1
-xi1d d1 g1 vdd vss sg13g2_inv_1
+xi1d d1 g1 vlift vss sg13g2_inv_1
 xi2g g2 b2 vdd vss sg13g2_inv_1
-xi2d d2 g2 vdd vss sg13g2_inv_1
+xi2d d2 g2 vlift vss sg13g2_inv_1
 xi3g g3 b3 vdd vss sg13g2_inv_1
-xi3d d3 g3 vdd vss sg13g2_inv_1
+xi3d d3 g3 vlift vss sg13g2_inv_1
+
+* lift divider, six 10 um segments, about 45 uA at fast
+xrl1 vdd vl1 vss rppd w=0.5u l=10u b=0
+xrl2 vl1 vl2 vss rppd w=0.5u l=10u b=0
+xrl3 vl2 vlift vss rppd w=0.5u l=10u b=0
+xrl4 vlift vl3 vss rppd w=0.5u l=10u b=0
+xrl5 vl3 vl4 vss rppd w=0.5u l=10u b=0
+xrl6 vl4 vss vss rppd w=0.5u l=10u b=0
 
 * bit 0, unit cell: 43 fF a side, 20 um switch (about 33 Ohm, Q 30 at 8 GHz)
 * The unit is sized to restore the step per unit after extraction.

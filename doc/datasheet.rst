@@ -201,7 +201,7 @@ in them, since the lock run holds its outputs as sources.
 What was not simulated
 ----------------------
 
-- Only the capacitor bank is drawn (220.5 x 43.3 um, 9548 um², ``doc/layout.rst``). Every
+- Only the capacitor bank is drawn (222.8 x 43.3 um, 9648 um², ``doc/layout.rst``). Every
   bench that holds it simulates its extraction, with capacitance only; the other blocks
   are schematics with estimated wire loads.
 - The sequencer has not been through the OpenROAD flow yet, so it has no slack or routing

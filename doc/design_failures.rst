@@ -96,6 +96,14 @@ Standard-cell labels
    The labels inside the copied ``sg13g2_inv_1`` merged with the port names in the kit's
    flat LVS ("A,b0", "VSS,vss"). They are deleted from the copy, whose geometry is kept.
 
+Switch nodes lifted to vdd
+   An off switch's nodes were lifted to ``vdd`` and carry 0.69 of the tank swing, so at
+   fast in band 15 with ``vctrl`` at ``vdd`` the extracted switch saw 1.72 V from drain to
+   bulk, against the 1.32 V that a thin-oxide device may see. A first lower lift at 0.6 of
+   ``vdd`` still gave 1.31 V on the schematic bank. The second inverter of each bit now
+   runs from ``vlift``, half of ``vdd`` from a divider in the bank, and the off switch sees
+   at most 1.08 V (bench ``bank_stress``).
+
 Dividers
 --------
 

@@ -290,10 +290,14 @@ DR-40 from a check of the plan's fixes for them.
      - No fix yet.
      - rows ``dr1_bias_*`` still at fast only; pending ``crossings_divider_tail``
    * - DR-30
-     - The bank's off switches see about 1.48 V drain-gate at fast.
+     - The bank's off switches see about 1.48 V drain-gate at fast, and 1.72 V drain to bulk
+       in band 15 with ``vctrl`` at ``vdd``.
      - weakens a margin (reliability)
-     - No fix yet.
-     - none yet; the ``soa`` bench is not built
+     - The off switch nodes are lifted to ``vlift``, half of ``vdd`` from a divider drawn in
+       the bank, which powers the second inverter of each bit. The extracted switch sees at
+       most 1.29 V (its gate to bulk when on), and 1.08 V when off, at fast.
+     - bench ``bank_stress`` (bands 0 and 15, ``vctrl`` at each rail); the ``soa`` bench
+       for the rest of the macro is not built
    * - DR-31
      - The oscillator's tail mirror sits on its knee, so Vbe and the triode tail set the
        swing (0.47 V at slow).

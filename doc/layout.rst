@@ -11,14 +11,16 @@ coil stays a pi model outside the drawn cell.
 Floorplan
 ---------
 
-The bank is 220.5 um wide and 43.3 um high (9548 um\ :sup:`2`). It is mirrored about a
+The bank is 222.8 um wide and 43.3 um high (9648 um\ :sup:`2`). It is mirrored about a
 horizontal centre line, so ``tank_p`` (a 3 um TopMetal1 bus along the top edge) and
 ``tank_n`` (along the bottom edge) see the same wiring. From left to right:
 
 =====================  ==========================================================================
 Section                Content
 =====================  ==========================================================================
-Drivers                eight ``sg13g2_inv_1`` in a row on the centre line
+Drivers                eight ``sg13g2_inv_1`` on the centre line, the four on ``vdd`` and, 2.3 um
+                       apart, the four on ``vlift``, with the ``vlift`` divider (six 10 um
+                       rppd) above them
 Binary units           15 columns side by side (bit 0 one, bit 1 two, bit 2 four, bit 3 eight),
                        each a 5.3 um cap_cmim above, the switch on the centre line and the
                        mirrored cap_cmim below
@@ -30,7 +32,10 @@ Bias                   the gate-bias divider, the varactor feed and the two deco
 =====================  ==========================================================================
 
 The switch gates run on Metal2 along the centre line and the drive lines on Metal3 above
-and below the switches. The varactors' sources and drains meet on the centre line.
+and below the switches. The second inverter of each bit runs from ``vlift``, half of
+``vdd``, so an off switch's nodes sit at about 0.6 V and its largest terminal-pair voltage
+stays under 1.32 V. Those four inverters have an n-well of their own, kept 1.8 um of
+p-well from the first four. The varactors' sources and drains meet on the centre line.
 Substrate ties run round the edge and between the switch columns. The ring is open in
 Activ at its corners, because a closed ring makes the kit's LVS deck take every transistor
 inside it for an RF transistor.

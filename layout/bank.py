@@ -31,7 +31,9 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 # Floorplan in um, P half above y = 0
-FIRST_COLUMN = 13.5
+WELL_GAP = 2.3
+LIFT_X = 4 * 1.44 + WELL_GAP
+FIRST_COLUMN = LIFT_X + 7.74
 PITCH = UNIT_SIDE + 1.6
 SWITCH_X = 1.2
 BITS = [[0], [1, 2], [3, 4, 5, 6], list(range(7, 15))]
@@ -43,6 +45,9 @@ UNIT_CAP_Y = 5.8
 VGATE_TRACK = 7.2
 BUS = (18.65, 21.65)
 DRIVER_Y = -1.89
+DIVIDER_LEFT = 0.4
+LIFT_SEGMENT = 10.0
+LIFT_ROWS = [14.6, 13.2, 11.8, 10.4, 9.0, 7.6]
 FIXED_X = FIRST_COLUMN + 15 * PITCH + 1.0
 LOWER_CAP_X = FIXED_X + FIXED_SIDE + 1.8
 LOWER_PAIR_X = LOWER_CAP_X + 17.1
@@ -177,19 +182,19 @@ for index in ly.layer_indexes():
         inverter.shapes(index).erase(shape)
 
 # Place the drivers
-for slot in range(8):
-    place(top, inverter, 1.44 * slot, DRIVER_Y)
+# The second inverter of each bit runs from vlift, so the two groups' n-wells sit
+# on different nets and are kept WELL_GAP apart.
+for bit in range(4):
+    place(top, inverter, 1.44 * bit, DRIVER_Y)
+    place(top, inverter, LIFT_X + 1.44 * bit, DRIVER_Y)
 
 for bit in range(4):
-    first = 1.44 * 2 * bit
-    second = first + 1.44
+    first = 1.44 * bit
+    second = LIFT_X + 1.44 * bit
 
     # Label the input
     box(top, "Via1", first + 0.375, DRIVER_Y + 1.61, first + 0.565, DRIVER_Y + 1.80)
     port(top, "Metal2", "b%d" % bit, first + 0.27, -0.35, first + 0.665, 0.13)
-
-    # Join the two inverters
-    box(top, "Metal1", first + 1.0, DRIVER_Y + 1.52, first + 1.80, DRIVER_Y + 1.85)
 
     # Run the gate track
     x = first + 0.97
@@ -197,13 +202,23 @@ for bit in range(4):
     via(top, "Via1", x, y)
     box(top, "Metal2", x - 0.145, y - 0.1, column_x(BITS[bit][-1]) + 1.095, y + 0.1)
 
+    # Drop the gate track to the second inverter
+    x = second + 0.47
+    box(top, "Via1", second + 0.375, DRIVER_Y + 1.61, second + 0.565, DRIVER_Y + 1.80)
+    box(top, "Metal2", second + 0.30, -0.35, second + 0.63, 0.13)
+    via(top, "Via2", x, DRIVER_Y + 1.705)
+    box(top, "Metal3", x - 0.11, min(y, DRIVER_Y + 1.705) - 0.145, x + 0.11, max(y, DRIVER_Y + 1.705) + 0.145)
+    via(top, "Via2", x, y)
+
     # Lift the drive to Metal4
     x = second + 0.97
-    via(top, "Via1", x, 0.0)
-    for metal in ("Metal2", "Metal3", "Metal4"):
-        box(top, metal, x - 0.38, -0.1, x + 0.38, 0.1)
-    via(top, "Via2", x - 0.2, 0.0)
-    via(top, "Via3", x + 0.2, 0.0)
+    lift = -0.02
+    via(top, "Via1", x, lift)
+    via(top, "Via2", x, lift)
+    via(top, "Via3", x, lift)
+    box(top, "Metal2", second + 0.85, lift - 0.145, second + 1.52, lift + 0.145)
+    for metal in ("Metal3", "Metal4"):
+        box(top, metal, second + 0.80, lift - 0.145, second + 1.56, lift + 0.145)
 
     # Run the drive track
     y = DRIVE_TRACKS[bit]
@@ -211,10 +226,40 @@ for bit in range(4):
     via(half, "Via3", x, y)
     box(half, "Metal3", x - 0.15, y - 0.1, x + 0.15, y + 0.1)
 
-# Join the drivers' ground to the centre track
-box(top, "Metal1", 11.52, DRIVER_Y - 0.22, 12.4, DRIVER_Y + 0.22)
-box(top, "Metal1", 12.0, DRIVER_Y - 0.22, 12.4, 0.15)
-via(top, "Via1", 12.2, 0.0)
+# Join the two groups' ground rails, and the ground to the centre track
+box(top, "Metal1", 5.76, DRIVER_Y - 0.22, LIFT_X, DRIVER_Y + 0.22)
+box(top, "Metal1", LIFT_X + 5.76, DRIVER_Y - 0.22, LIFT_X + 6.64, DRIVER_Y + 0.22)
+box(top, "Metal1", LIFT_X + 6.24, DRIVER_Y - 0.22, LIFT_X + 6.64, 0.15)
+via(top, "Via1", LIFT_X + 6.44, 0.0)
+
+# Place the lift divider
+ends = [resistor(top, LIFT_SEGMENT, DIVIDER_LEFT, row) for row in LIFT_ROWS]
+for upper, lower in zip(ends, ends[1:]):
+    side = 1 if ends.index(upper) % 2 == 0 else 0
+    x = upper[0][side]
+    box(top, "Metal1", x - 0.15, lower[1] - 0.2, x + 0.15, upper[1] + 0.2)
+
+# Feed the divider from the drivers' vdd rail
+(left_end, _), top_row = ends[0]
+box(top, "Metal1", -0.65, DRIVER_Y + 3.56, 0.0, DRIVER_Y + 4.0)
+box(top, "Metal1", -0.65, DRIVER_Y + 3.56, -0.35, top_row + 0.15)
+box(top, "Metal1", -0.65, top_row - 0.15, left_end + 0.15, top_row + 0.15)
+
+# Ground its foot at the edge ties
+(left_end, _), foot = ends[-1]
+via(top, "Via1", left_end, foot)
+box(top, "Metal2", RING_X[0] + 0.155, foot - 0.1, left_end + 0.145, foot + 0.1)
+via(top, "Via1", RING_X[0] + 0.3, foot)
+
+# Run vlift to the second group's vdd rail
+(_, right_end), upper = ends[2]
+_, lower = ends[3]
+tap = (upper + lower) / 2
+rail_x = LIFT_X + 5.46
+via(top, "Via1", right_end, tap)
+box(top, "Metal2", right_end - 0.145, tap - 0.1, rail_x + 0.15, tap + 0.1)
+box(top, "Metal2", rail_x - 0.15, DRIVER_Y + 3.635, rail_x + 0.15, tap + 0.1)
+via(top, "Via1", rail_x, DRIVER_Y + 3.78)
 
 # Place the switches
 for index in range(15):
@@ -246,7 +291,7 @@ for index in range(16):
     left = column_x(index)
     tie(top, left - 0.55, -1.0, left + 0.15, 1.0)
     via(top, "Via1", left - 0.2, 0.0)
-box(top, "Metal2", 12.0, -0.1, column_x(15) + 0.15, 0.1)
+box(top, "Metal2", LIFT_X + 6.24, -0.1, column_x(15) + 0.15, 0.1)
 
 # Place the unit capacitors
 for columns in BITS:
@@ -273,7 +318,7 @@ for bit, row, x in ((0, 0, column_x(0) + 2.0), (1, 1, column_x(1) + 2.0),
     via(half, "Via1", drive_end, y)
     box(half, "Metal2", drive_end - 0.15, y - 0.145, drive_end + 0.15, track + 0.145)
     via(half, "Via2", drive_end, track)
-    box(half, "Metal3", 1.44 * (2 * bit + 1) + 0.82, track - 0.1, drive_end + 0.15, track + 0.1)
+    box(half, "Metal3", LIFT_X + 1.44 * bit + 0.82, track - 0.1, drive_end + 0.15, track + 0.1)
 
 # Place the fixed capacitors
 place(half, pcell("cmim", w="%gu" % FIXED_SIDE, l="%gu" % FIXED_SIDE), FIXED_X, UNIT_CAP_Y)
