@@ -104,6 +104,13 @@ Switch nodes lifted to vdd
    runs from ``vlift``, half of ``vdd`` from a divider in the bank, and the off switch sees
    at most 1.08 V (bench ``bank_stress``).
 
+Isolation ring taken on trust
+   ``layout/extract.py`` wrote the isolation box's ring as the constant ``vdd_rf``, and the
+   kit-deck test gave the box's buried layer a net of its own, so a ring left open still
+   passed both. The extraction now asks Magic for the net on the buried layer at each box's
+   centre, and the kit's deck also compares that extraction with the schematic as written
+   (planted case ``tests/faults/bank_isolation_ring_open.patch``).
+
 Dividers
 --------
 

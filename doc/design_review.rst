@@ -316,8 +316,11 @@ DR-40 from a check of the plan's fixes for them.
      - The project's extraction writes the isolation box's well terminal as the constant
        ``vdd_rf``, so a box with its ring unconnected would pass.
      - weakens a margin
-     - No fix yet.
-     - row ``bank:lvs:bank`` stays a ``tool:`` row
+     - ``layout/extract.py`` takes the ring's net from Magic at the box's buried layer, and
+       the kit-deck test also compares that extraction with the schematic as written.
+     - ``tests/test_bank_layout.py`` with the planted open ring
+       (``tests/faults/bank_isolation_ring_open.patch``); row ``bank:lvs:bank`` stays a
+       ``tool:`` row
    * - DR-34
      - The regulator fault's slow deck did not converge, so the fault counted as an error.
      - misses a requirement

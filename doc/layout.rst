@@ -63,7 +63,8 @@ flattened GDS with every coupling capacitance kept, and then:
   has them, because the kit's RF varactor model depends on the finger count,
 * marks the varactor fingers (the kit's RF MOSFET cells) with ``rfmode=1``,
 * adds the isolation box, sized from the drawn buried layer, between the isolated p-well,
-  ``vdd_rf`` and ``vss``.
+  the net that Magic finds on the buried layer at the box's centre (joined to the ring and
+  to whatever the ring is wired to, ``vdd_rf`` as drawn) and ``vss``.
 
 signoff's ``pex`` check compares that netlist with the schematic and requires at least half
 of the capacitance that Magic finds.
@@ -74,15 +75,24 @@ Checks
 ``signoff run signoff/bank.toml`` runs the kit's DRC deck, the extraction check, the bank
 bench at every corner and at both temperature ends, and the planted fault. Its LVS item is
 open: signoff extracts the bank with the kit's KLayout deck for its isolation box, but then
-refuses the isolbox in the schematic. The kit's own LVS deck stands in for it in
-``tests/test_bank_layout.py``, which matches all 57 devices and the ten ports. That deck
-never joins the isolation box's buried layer to its ring, so the test gives that terminal
-a net of its own, and the ring's tie to ``vdd_rf`` is checked only through the extraction.
+refuses the isolbox in the schematic before it runs the deck. The kit's own LVS deck stands
+in for it in ``tests/test_bank_layout.py`` in two comparisons, both of which must match:
+
+* the deck's own extraction of the GDS, which matches all 59 devices and the ten ports,
+  with the box's buried layer given a net of its own, because that deck never joins the
+  buried layer to the ring,
+* the deck's comparison of ``build/layout/bank.spice`` (devices and isolation box, without
+  the wiring capacitance) with the schematic as written, which holds the box's three
+  terminals as the extraction took them from the layout.
 
 The planted fault (``tests/faults/bank_bit3_seven_units.patch``) draws bit 3 with seven
 units a side, and the kit's LVS deck reports that the netlists do not match. signoff's
 extraction check also refuses the faulted netlist, but as an error, which does not count
-as a catch.
+as a catch. A second planted case, ``tests/faults/bank_isolation_ring_open.patch``, leaves
+out the via stack that joins the box's ring to ``vdd_rf``. The test
+``test_kit_lvs_refuses_an_open_isolation_ring`` draws and extracts it in a copy of the
+tree and expects the second comparison to fail. The deck's own extraction still matches
+on it, which is why the second comparison is there.
 
 Results
 -------

@@ -21,6 +21,7 @@ load {cell}_flat
 select top cell
 extract path {folder}
 extract all
+{probes}
 ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice -p {folder} -o {folder}/{cell}_flat.spice {cell}_flat
@@ -37,8 +38,20 @@ def schematic_ports(schematic, cell):
     return match.group(1).split()
 
 
+RING_PROBE = """set probe [open {path} w]
+{points}
+close $probe"""
+
+# Probe the buried layer at a box's centre: Magic joins it to the ring and whatever the ring is wired to.
+RING_POINT = """box position {x:.3f}um {y:.3f}um
+box size 0.01um 0.01um
+select clear
+select area dnwell
+puts $probe [getnode]"""
+
+
 def isolation_boxes(gds, cell):
-    """Outer size (l along x, w along y) of every drawn isolation box, in um."""
+    """Outer size (l along x, w along y) and centre of every drawn isolation box, in um."""
     layout = kdb.Layout()
     layout.read(gds)
     top = layout.cell(cell)
@@ -52,16 +65,42 @@ def isolation_boxes(gds, cell):
     for polygon in region.each():
         box = polygon.bbox()
         boxes.append((box.width() * layout.dbu + 2 * NBULAY_INSET_UM,
-                      box.height() * layout.dbu + 2 * NBULAY_INSET_UM))
+                      box.height() * layout.dbu + 2 * NBULAY_INSET_UM,
+                      box.center().x * layout.dbu, box.center().y * layout.dbu))
     return boxes
 
 
-def run_magic(gds, cell, folder):
+def ring_probe(folder, boxes):
+    """Magic commands that write the net of each box's buried layer and ring, one a line."""
+    if not boxes:
+        return ""
+    points = "\n".join(RING_POINT.format(x=x, y=y) for _, _, x, y in boxes)
+    return RING_PROBE.format(path=os.path.join(folder, "rings.txt"), points=points)
+
+
+def ring_nets(folder, count):
+    """The nets that Magic found on the boxes' rings, in the boxes' order."""
+    path = os.path.join(folder, "rings.txt")
+    if count == 0:
+        return []
+    if not os.path.exists(path):
+        raise RuntimeError("Magic wrote no ring nets (%s)" % path)
+    nets = [line.strip() for line in open(path)]
+    if len(nets) != count or not all(nets) or any(len(net.split()) != 1 for net in nets):
+        raise RuntimeError("unread ring nets in %s: %s" % (path, nets))
+    return nets
+
+
+def run_magic(gds, cell, folder, boxes=()):
     """Flatten, extract and write Magic's netlist with every coupling capacitance."""
     os.makedirs(folder, exist_ok=True)
     script = os.path.abspath(os.path.join(folder, "extract.tcl"))
+    for stale in ("rings.txt", "%s_flat.spice" % cell):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
     with open(script, "w") as handle:
-        handle.write(MAGIC_SCRIPT.format(gds=os.path.abspath(gds), cell=cell, folder=os.path.abspath(folder)))
+        handle.write(MAGIC_SCRIPT.format(gds=os.path.abspath(gds), cell=cell, folder=os.path.abspath(folder),
+                                         probes=ring_probe(os.path.abspath(folder), boxes)))
     with open(os.path.join(folder, "magic.log"), "w") as log:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=900)
@@ -151,13 +190,14 @@ def main():
     parser.add_argument("--schematic", default="circuits/bank.spice")
     parser.add_argument("--out", default="build/layout/bank.spice")
     parser.add_argument("--substrate", default="vss")
-    parser.add_argument("--well", default="vdd_rf")
     args = parser.parse_args()
 
     # extract with Magic
     folder = os.path.join(os.path.dirname(args.out), "magic")
     print("extract: Magic on %s" % args.gds, flush=True)
-    lines = run_magic(args.gds, args.cell, folder)
+    boxes = isolation_boxes(args.gds, args.cell)
+    lines = run_magic(args.gds, args.cell, folder, boxes)
+    rings = [args.substrate if ring == "sub" else ring for ring in ring_nets(folder, len(boxes))]
     ports = schematic_ports(args.schematic, args.cell)
 
     # join Magic's substrate node to the ground port
@@ -202,14 +242,17 @@ def main():
     body = merge_fingers(body)
 
     # add the isolation box that Magic leaves out
-    # Magic extracts the isolated p-well as its own net but has no isolbox device, so the
-    # box's two junctions are added from the drawn buried layer.
-    boxes = isolation_boxes(args.gds, args.cell)
+    # Magic extracts the isolated p-well and the ring as nets but has no isolbox device, so
+    # the box's two junctions are added from the drawn buried layer, on the nets found there.
     wells = sorted(body_nets(body, args.substrate))
     if len(boxes) != len(wells):
         raise RuntimeError("%d isolation boxes but %d isolated bulk nets (%s)" % (len(boxes), len(wells), wells))
-    for index, ((length, width), well) in enumerate(zip(boxes, wells)):
-        body.append("xiso%d %s %s %s isolbox l=%.3fu w=%.3fu" % (index, well, args.well, args.substrate, length, width))
+    text = "\n".join(body)
+    for ring in rings:
+        if ring != args.substrate and not re.search(r"(^|\s)%s(\s|$)" % re.escape(ring), text, re.M):
+            raise RuntimeError("ring net %s is not in the extracted netlist" % ring)
+    for index, ((length, width, _, _), well, ring) in enumerate(zip(boxes, wells, rings)):
+        body.append("xiso%d %s %s %s isolbox l=%.3fu w=%.3fu" % (index, well, ring, args.substrate, length, width))
 
     # check that every port is there
     text = "\n".join(body)
