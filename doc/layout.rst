@@ -97,18 +97,43 @@ on it, which is why the second comparison is there.
 Results
 -------
 
-The bank bench in the ``signoff run signoff/bank.toml`` of a clean clone of commit 2a2e50a
-through ``.ci/run`` gave (the CI run of commit 10ba5a6 gave the same figures), against the specification's 30%:
+The bank bench in ``signoff run signoff/bank.toml`` on commit 370e8f4 gave, against the
+specification's 30%:
 
 ======  =========  ==============  ==========
 Corner  -40 C      125 C           Limit
 ======  =========  ==============  ==========
-typ     59.8%      46.2%           at least 30%
-slow    52.4%      46.5%           at least 30%
-fast    60.3%      47.3%           at least 30%
+typ     60.6%      47.4%           at least 30%
+slow    53.3%      47.5%           at least 30%
+fast    61.2%      48.6%           at least 30%
 ======  =========  ==============  ==========
 
-The same run judged the tuning rows of ``signoff/pll.toml`` on the extracted bank: the
-lowest band reaches 7.52 GHz at fast and -40 C (3.6% inside 7.8 GHz), the highest 8.51 GHz
-at slow and 125 C (3.8% beyond 8.2 GHz), and neighbouring bands overlap by at least 44.9%
-(slow, -40 C).
+``signoff sim signoff/pll.toml tuning --corner C`` at each corner on commit f3de519 judged
+the tuning rows on the extracted bank:
+
+======  ======================  ======================  ==========
+Corner  Lowest band, low end    Highest band, high end  Overlap
+======  ======================  ======================  ==========
+typ     7.211 GHz (-40 C)       8.728 GHz (125 C)       49.9%
+slow    6.934 GHz (-40 C)       8.477 GHz (125 C)       46.0%
+fast    7.521 GHz (-40 C)       8.993 GHz (125 C)       52.6%
+======  ======================  ======================  ==========
+
+Each entry is the worse of the two temperature ends, so the bank reaches 3.6% inside
+7.8 GHz and 3.4% beyond 8.2 GHz at its worst, and neighbouring bands overlap by at least
+46.0%.
+
+``signoff sim signoff/pll.toml bank_stress --corner C`` on commit 370e8f4 gave the largest
+voltage across two terminals of a bank switch, over bands 0 and 15 with ``vctrl`` at 0 V
+and at ``vdd``:
+
+======  =====================  =====================  =========
+Corner  Any switch             Off switch (band 15)   Limit
+======  =====================  =====================  =========
+typ     1.215 V (gate-bulk)    0.953 V (source-bulk)  1.32 V
+slow    1.148 V (gate-source)  0.837 V (source-bulk)  1.32 V
+fast    1.287 V (gate-bulk)    1.081 V (source-bulk)  1.32 V
+======  =====================  =====================  =========
+
+The largest is an on switch's gate at ``vdd``. With the nodes lifted to ``vdd`` the off
+switch had reached 1.72 V at fast.
