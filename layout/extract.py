@@ -42,7 +42,10 @@ RING_PROBE = """set probe [open {path} w]
 {points}
 close $probe"""
 
-# Probe the buried layer at a box's centre: Magic joins it to the ring and whatever the ring is wired to.
+# Magic joins a box's buried layer to its ring and to whatever the ring is wired to, so the
+# net at the box's centre is the ring's. getnode names an unlabelled net after the tile it
+# is asked about, which matches the extraction only for a one-tile layer such as this, so
+# main() refuses a name that the netlist does not hold.
 RING_POINT = """box position {x:.3f}um {y:.3f}um
 box size 0.01um 0.01um
 select clear
