@@ -219,7 +219,7 @@ at the slow and fast corners with a 5% derate. ``doc/sequencer.rst`` gives its c
 What was not simulated
 ----------------------
 
-- Only the capacitor bank is drawn (220.5 x 43.3 um, 9548 um², ``doc/layout.rst``). Every
+- Only the capacitor bank is drawn (222.8 x 43.3 um, 9648 um², ``doc/layout.rst``). Every
   bench that holds it simulates its extraction, with capacitance only; the other blocks
   are schematics with estimated wire loads.
 - The sequencer's routed netlist is timed by static timing analysis only (``doc/sequencer.rst``).
