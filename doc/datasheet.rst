@@ -204,7 +204,7 @@ Layout
 ======================  ==================  ====================================================
 Block                   Size                Figures
 ======================  ==================  ====================================================
-capacitor bank          220.5 x 43.3 um     drawn by ``layout/bank.py``, ``doc/layout.rst``
+capacitor bank          222.8 x 43.3 um     drawn by ``layout/bank.py``, ``doc/layout.rst``
 sequencer               250 x 250 um        22,210 um² of 1,547 cells (52% of its 210 um core),
                                             setup slack 7.66 ns, hold slack 0.10 ns, no
                                             routing or DRC violation
