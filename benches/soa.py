@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 import characterise  # noqa: E402
 import loop  # noqa: E402
+import measure  # noqa: E402
 import spice  # noqa: E402
 import terminals  # noqa: E402
 
@@ -107,7 +108,7 @@ def judge(folder, name, deck, netlists, stop, step, window_start):
     for kind, item in worst.items():
         print(f"soa: {name}: {KINDS[kind][0]} {item.volts:.3f} V on {item.device} {item.pair} "
               f"at {item.time * 1e9:.2f} ns", flush=True)
-    return worst
+    return worst, time[keep][1:], {key: value[1:] for key, value in voltages.items()}
 
 
 # States
@@ -144,13 +145,25 @@ def lock_state(folder, header, netlist):
                      ["v(vdd)"], c1=vctrl, release=edge - loop.RELEASE_BEFORE)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
-    return judge(folder, "lock", deck, [netlist, ROOT / "circuits" / "pll.spice"], stop, loop.STEP_CEILING, edge)
+    worst, time, voltages = judge(folder, "lock", deck, [netlist, ROOT / "circuits" / "pll.spice"], stop,
+                                  loop.STEP_CEILING, edge)
+
+    # Show how near lock the judged cycles ran
+    tank = voltages["xpll.tank_p"] - voltages["xpll.tank_n"]
+    crossings = measure.rising_crossings(time, tank)
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    print(f"lock_offset_mhz = {(frequency - loop.TARGET) / 1e6:.3f}")
+    print(f"lock_swing_v = {np.ptp(tank) / 2:.4f}")
+    return worst
 
 
 def rail_state(folder, header, netlist, band, vctrl, name):
     """Oscillator, bank and tank loads on the regulator with vctrl parked at a rail."""
     deck, _ = characterise.oscillator_deck(header, netlist, band, vctrl, RAIL_STOP, "unused.txt")
-    return judge(folder, name, deck, [netlist], RAIL_STOP, characterise.STEP_CEILING, RAIL_STOP - RAIL_WINDOW)
+    worst, time, voltages = judge(folder, name, deck, [netlist], RAIL_STOP, characterise.STEP_CEILING,
+                                  RAIL_STOP - RAIL_WINDOW)
+    print(f"swing_{name}_v = {np.ptp(voltages['tank_p'] - voltages['tank_n']) / 2:.4f}")
+    return worst
 
 
 def startup_deck(header, netlist, first):
@@ -202,7 +215,10 @@ xwg rf_good 0 cparasitic c=5f
 
 def startup_state(folder, header, netlist, first):
     name = f"{first}_first"
-    return judge(folder, name, startup_deck(header, netlist, first), [netlist], STARTUP_STOP, 2e-9, 0.0)
+    worst, time, voltages = judge(folder, name, startup_deck(header, netlist, first), [netlist], STARTUP_STOP,
+                                  2e-9, 0.0)
+    print(f"rail_peak_{name}_v = {voltages['vdd_rf'].max():.4f}")
+    return worst
 
 
 def states(corner, chosen=None):
