@@ -32,6 +32,12 @@ VCB_LIMIT = 3.8
 LOCK_QUIET = 25e-9
 LOCK_CYCLES = 4
 CURVE_SETTLE = 25e-9
+
+# The transient operating point of the whole deck fails at some held vctrl values (at slow
+# in band 12, 0.480 and 0.486 V fail where 0.490 V converges), so the held value is
+# rounded to 10 mV and stepped up by 10 mV when the operating point fails.
+OP_STEP = 0.01
+OP_ATTEMPTS = 3
 WORKERS = 2
 
 # Rail states: the oscillator swings fully by about 15 ns, and the window holds the last 8 ns
@@ -138,15 +144,25 @@ def lock_estimate(folder, header, netlist):
 
 def lock_state(folder, header, netlist):
     """The whole deck at the lock estimate, released just before the first of a few reference edges."""
-    band, vctrl = lock_estimate(folder, header, netlist)
+    band, estimate = lock_estimate(folder, header, netlist)
     edge = LOCK_QUIET
     stop = edge + LOCK_CYCLES * loop.TREF + 0.2e-9
-    deck = loop.deck(header, netlist, band, vctrl, loop.pulse(edge, LOCK_CYCLES + 1), stop, "unused.data",
-                     ["v(vdd)"], c1=vctrl, release=edge - loop.RELEASE_BEFORE)
+    for attempt in range(OP_ATTEMPTS):
+        vctrl = round(estimate / OP_STEP) * OP_STEP + attempt * OP_STEP
+        deck = loop.deck(header, netlist, band, vctrl, loop.pulse(edge, LOCK_CYCLES + 1), stop, "unused.data",
+                         ["v(vdd)"], c1=vctrl, release=edge - loop.RELEASE_BEFORE)
+        try:
+            worst, time, voltages = judge(folder, "lock", deck, [netlist, ROOT / "circuits" / "pll.spice"], stop,
+                                          loop.STEP_CEILING, edge)
+            break
+        except spice.SimulationFailed:
+            log = (folder / "lock.log").read_text() if (folder / "lock.log").is_file() else ""
+            if "Transient op failed" not in log or attempt == OP_ATTEMPTS - 1:
+                raise
+            print(f"soa: the lock deck's operating point fails with vctrl held at {vctrl:.3f} V, "
+                  f"so it is held {OP_STEP * 1e3:.0f} mV higher", flush=True)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
-    worst, time, voltages = judge(folder, "lock", deck, [netlist, ROOT / "circuits" / "pll.spice"], stop,
-                                  loop.STEP_CEILING, edge)
 
     # Show how near lock the judged cycles ran
     tank = voltages["xpll.tank_p"] - voltages["xpll.tank_n"]
