@@ -27,23 +27,25 @@ HV_LIMIT = 3.63
 VCB_LIMIT = 3.8
 
 # Lock: vctrl held at the lock estimate through a short quiet start, then four reference
-# cycles. The estimate comes from runs read at 25 ns, where the oscillator still drifts
+# cycles. The estimate comes from runs read at 18 ns, where the oscillator still drifts
 # by a few MHz, which the closed loop takes up within the cycles judged.
-LOCK_QUIET = 25e-9
+LOCK_QUIET = 20e-9
 LOCK_CYCLES = 4
-CURVE_SETTLE = 25e-9
+CURVE_SETTLE = 18e-9
+WORKERS = 2
 
 # The transient operating point of the whole deck fails at some held vctrl values (at slow
 # in band 12, 0.480 and 0.486 V fail where 0.490 V converges), so the held value is
 # rounded to 10 mV and stepped up by 10 mV when the operating point fails.
 OP_STEP = 0.01
 OP_ATTEMPTS = 3
-WORKERS = 2
 
-# Rail states: the oscillator swings fully by about 15 ns, and the window holds the last 8 ns
+# Rail states: the tank's swing is up by 6 ns and then falls about 1% every 2 ns as the
+# tail filter settles (fast, band 15), so the window from 14 to 20 ns reads it a few
+# percent high rather than low.
 RAIL_BANDS = (0, 15)
-RAIL_STOP = 25e-9
-RAIL_WINDOW = 8e-9
+RAIL_STOP = 20e-9
+RAIL_WINDOW = 6e-9
 RAIL_CORNERS = ("fast",)
 
 # Start-up: each supply ramps over 1 us, the second 1 us after the first is up, and
@@ -108,6 +110,7 @@ def judge(folder, name, deck, netlists, stop, step, window_start):
             worst[kind] = ranked[0]
             shown = ", ".join(f"{item.device} {item.pair} {item.volts:.3f} V" for item in ranked[:RANKED])
             print(f"soa: {name}: highest {KINDS[kind][0]}: {shown}", flush=True)
+            print(f"soa: {name}: {KINDS[kind][0]} by block: {by_block(ranked)}", flush=True)
     cpu = re.search(r"Transient analysis time = (\S+)", log)
     if cpu:
         print(f"soa: {name}: {float(cpu[1]):.0f} s of transient", flush=True)
@@ -115,6 +118,17 @@ def judge(folder, name, deck, netlists, stop, step, window_start):
         print(f"soa: {name}: {KINDS[kind][0]} {item.volts:.3f} V on {item.device} {item.pair} "
               f"at {item.time * 1e9:.2f} ns", flush=True)
     return worst, time[keep][1:], {key: value[1:] for key, value in voltages.items()}
+
+
+def by_block(ranked):
+    """The worst device of each block, blocks in falling order; the lock deck's blocks sit inside xpll."""
+    seen = {}
+    for item in ranked:
+        parts = item.device.split(".")
+        block = ".".join(parts[:2]) if parts[0] == "xpll" and len(parts) > 2 else parts[0]
+        seen.setdefault(block, item)
+    return ", ".join(f"{block} {item.device.split('.')[-1]} {item.pair} {item.volts:.3f} V"
+                     for block, item in seen.items())
 
 
 # States
