@@ -125,10 +125,9 @@ def by_block(ranked):
     seen = {}
     for item in ranked:
         parts = item.device.split(".")
-        block = ".".join(parts[:2]) if parts[0] == "xpll" and len(parts) > 2 else parts[0]
-        seen.setdefault(block, item)
-    return ", ".join(f"{block} {item.device.split('.')[-1]} {item.pair} {item.volts:.3f} V"
-                     for block, item in seen.items())
+        depth = 2 if parts[0] == "xpll" and len(parts) > 2 else 1
+        seen.setdefault(".".join(parts[:depth]), (".".join(parts[depth:]), item))
+    return ", ".join(f"{block} {inner} {item.pair} {item.volts:.3f} V" for block, (inner, item) in seen.items())
 
 
 # States

@@ -192,6 +192,7 @@ def test_by_block_keeps_each_block_worst_first():
     ranked = [terminals.Worst(2.0, "xpll.xldo.xmnr", "d-s", 0.0, "lock"),
               terminals.Worst(1.5, "xpll.xbank.x2", "d-g", 0.0, "lock"),
               terminals.Worst(1.4, "xpll.xldo.xmnd", "d-s", 0.0, "lock"),
+              terminals.Worst(1.35, "xpll.xpfd.xref_flop.xp5", "d-s", 0.0, "lock"),
               terminals.Worst(1.3, "xbank.x7", "g-s", 0.0, "band15_vctrl_0")]
     assert soa.by_block(ranked) == ("xpll.xldo xmnr d-s 2.000 V, xpll.xbank x2 d-g 1.500 V, "
-                                    "xbank x7 g-s 1.300 V")
+                                    "xpll.xpfd xref_flop.xp5 d-s 1.350 V, xbank x7 g-s 1.300 V")
