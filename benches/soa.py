@@ -97,6 +97,8 @@ def judge(folder, name, deck, netlists, stop, step, window_start):
     if "time" not in vectors:
         raise BenchFailed(f"{name}: the run wrote no time vector")
     time = vectors["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchFailed(f"{name}: the run ends at {time[-1] * 1e9:.3f} ns, not {stop * 1e9:.3f} ns")
     keep = (time >= window_start) | (np.arange(time.size) == 0)
     if np.count_nonzero(keep) < 10:
         raise BenchFailed(f"{name}: the run holds too few points after {window_start * 1e9:.1f} ns")
