@@ -114,49 +114,51 @@ Isolation ring taken on trust
 Varactor stress
 ---------------
 
-The varactors are still over the 1.32 V that a thin-oxide device may see. On the
-drawn bank at fast the upper pair sees 1.51 V from gate to drain with ``vctrl`` at
-0 V and the lower pair 1.42 V from gate to bulk with ``vctrl`` at ``vdd`` (bench
-``bank_stress`` at fast, commit 9649ff5). The three designs below were run on the schematic bank outside
-signoff, with the corner's model header, the bench's oscillator deck and its real
-loads. On that bank the present design gives 1.53 and 1.50 V, and at typical band 8
-has a local gain of 0.86 and 0.68 of mid-window at the low and high ends.
+The varactors are still over the 1.32 V that a thin-oxide device may see. On the drawn
+bank at fast the upper pair sees 1.51 V from gate to drain with ``vctrl`` at 0 V and the
+lower pair 1.42 V from gate to bulk with ``vctrl`` at ``vdd`` (bench ``bank_stress`` at
+fast, commit 9649ff5). The same bank's high end is already 0.56 of mid-window at slow
+and -40 C (band 11, bench ``tuning`` at slow, same circuits). The three designs below
+were run on the schematic bank outside signoff, with the corner's model header, the
+bench's oscillator deck and its real loads. On that bank the present design gives 1.53
+and 1.50 V, and at typical band 8 has a local gain of 0.86 and 0.68 of mid-window at the
+low and high ends.
 
-Note that an inversion varactor whose capacitance turns at a control voltage V
-sees about V plus its threshold plus the gate's share of the swing once ``vctrl``
-sits at 0 V. The upper pair turns near 0.8 V, so it sees about 1.2 V plus 0.3 V
-of swing, and a gate low enough for 1.32 V moves its turn down the window.
+Note that an inversion varactor whose capacitance turns at a control voltage V sees
+about V plus its threshold plus the gate's share of the swing once ``vctrl`` sits
+at 0 V. The upper pair turns near 0.8 V, so it sees about 1.2 V plus 0.3 V of swing, and
+a gate low enough for 1.32 V moves its turn down the window.
 
 Lower gate bias
    The upper pair's gates were taken from a 0.98 V tap of the divider instead of
-   ``vdd_rf`` and the lower pair's lowered to 0.66 V. At fast the largest gate to
-   drain voltage fell to 1.30 V, and the lower pair's drain to bulk reached 1.335 V
-   in band 15 with ``vctrl`` at ``vdd``, because ``vsd`` carries about 75 mV of
-   ripple. At typical the high end of band 8 fell to 0.44 of mid-window and the
-   spans of bands 0 and 15 shrank by 15 and 17%, because both pairs now turn about
-   0.2 V lower in the window.
+   ``vdd_rf`` and the lower pair's lowered to 0.66 V. At fast the largest gate to drain
+   voltage fell to 1.30 V, and the lower pair's drain to bulk reached 1.335 V in band 15
+   with ``vctrl`` at ``vdd``, because ``vsd`` carries about 75 mV of ripple. At typical
+   the high end of band 8 fell to 0.44 of mid-window and the spans of bands 0 and 15
+   shrank by 15 and 17%, because both pairs now turn about 0.2 V lower in the window.
 
 Forward-biased upper well
    With the gates as above, the upper pair's well was raised from 0.45 to 0.60 V to
    lower its threshold. The high end of band 8 rose only to 0.47 of mid-window at
-   typical, because the body moves the threshold by a few tens of millivolts, and
-   the well is then forward biased by 0.25 V at ``vctrl`` 0.35 V.
+   typical, because the body moves the threshold by a few tens of millivolts, and the
+   well is then forward biased by 0.25 V at ``vctrl`` 0.35 V.
 
 Thick-oxide varactors
-   A thick-oxide inversion pair (``sg13_hv_nmos``) with its gate at 1.2 V turns
-   near ``vctrl`` 0.5 V at typical (small-signal C-V), where the lower pair turns
-   already. It would need a gate bias of about 1.5 V to take the upper pair's place,
-   and the bank has no supply above ``vdd_rf``. Both pairs were then replaced by two
-   of the kit's accumulation varactors (``sg13_hv_svaricap``, w 9.74 um, l 0.8 um,
-   Nx 10), with each gate coupled by a 1.5 pF capacitor (31.6 um) and biased at
-   0.3 V, the well on ``vsd`` and the fixed capacitors cut to 4.4 um. At fast the
-   gates see at most 1.52 V to the well, against the 3.63 V of thick oxide, and the
-   switches 1.30 V. The local gain at the low and high ends was 0.91 and 0.81 of
-   mid-window at typical (band 8), 0.86 and 0.74 at slow and -40 C and 0.91 and 0.77
-   at fast and -40 C (band 4). Both 125 C corners stopped with a time step too small
-   at the first point, in the oscillator's npn, after ngspice reported a NaN to its
-   temperature limiting function. Band 0 starts at 7.79 GHz at fast and -40 C,
-   above the 7.64 GHz that a 2% margin under 7.8 GHz allows before extraction. This
+   A thick-oxide inversion pair (``sg13_hv_nmos``) with its gate at 1.2 V turns near
+   ``vctrl`` 0.5 V at typical (small-signal C-V), where the lower pair turns already. It
+   would need a gate bias of about 1.5 V to take the upper pair's place, and the bank
+   has no supply above ``vdd_rf``. Both pairs were then replaced by two of the kit's
+   accumulation varactors (``sg13_hv_svaricap``, w 9.74 um, l 0.8 um, Nx 10), with each
+   gate coupled by a 1.5 pF capacitor (31.6 um) and biased at 0.3 V, the well on ``vsd``
+   and the fixed capacitors cut to 4.4 um. At fast the gates see at most 1.52 V to the
+   well, against the 3.63 V of thick oxide, and the switches 1.30 V. The local gain at
+   the low and high ends was 0.91 and 0.81 of mid-window at typical (band 8), 0.86 and
+   0.74 at slow and -40 C and 0.91 and 0.77 at fast and -40 C (band 4). Both 125 C
+   corners stopped with a time step too small at the first point. A lone svaricap driven
+   by a sine does the same from between 45 and 60 C, and ngspice names the well's
+   substrate diode (its model has a junction potential of only 0.1 V), so the kit's
+   varactor cannot be run at the hot end here. Band 0 starts at 7.79 GHz at fast and
+   -40 C, above the 7.64 GHz that a 2% margin under 7.8 GHz allows before extraction. This
    form is not drawn, because ``layout/bank.py`` and ``layout/extract.py`` have no
    svaricap and bench ``bank_stress`` reads MOS devices only.
 
