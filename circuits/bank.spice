@@ -65,9 +65,10 @@ xcf2 tank_n tank_p cap_cmim w=8.9u l=8.9u
 * A higher vctrl lowers the capacitance. The upper pair sits in an isolated
 * p-well held at 0.45 V, which removes most of the body effect that would
 * otherwise flatten its slope toward 0.85 V. The lower pair's gates sit at
-* 0.85 V, so the two slopes overlap into a curve whose local gain stays within
-* about 0.8 to 1.2 of mid-window. At 0.80 V the extracted bank's gain dipped to
-* 0.7 of its ends at mid-window at slow and 125 C.
+* 0.85 V, so the two slopes overlap into one curve. Its local gain stays within
+* 0.56 to 1.15 of mid-window over the corners, the low end at -40 C near
+* vctrl 0.85 V. At 0.80 V the extracted bank's gain dipped to 0.7 of its ends
+* at mid-window at slow and 125 C.
 * Both pairs are a quarter wider than the schematic alone needs, because the
 * extracted wiring on the gate nodes cuts their range by about a tenth.
 xcap tank_p vga_p cap_cmim w=16u l=16u
