@@ -5,6 +5,12 @@
 xmne en33_b en33 vss vss sg13_hv_nmos w=1u l=0.45u
 xmpe en33_b en33 vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 
+* load on en33_b, about 40 fF
+* The plate spreads the node's edge over several time steps. On the bare node
+* the start-up bench's trapezoidal run rang 0.26 V below vss as en33 rose,
+* 3.8 V across xmne at fast, where a gear run of the same deck shows 26 mV.
+xcen en33_b vss cap_cmim w=5u l=5u
+
 * bias diode, 50 uA
 xmnd ib ib vss vss sg13_lv_nmos w=4u l=1u
 
@@ -38,13 +44,21 @@ xmgo gate en33_b vss vss sg13_hv_nmos w=2u l=0.45u
 * output decoupling, 200 pF in 8 plates of 129 um
 xco vdd_rf vss cap_cmim w=129u l=129u m=8
 
-* rf_good reference, vdd_rf lifted by 10 uA into 4.4 kOhm
+* rf_good reference, vdd_rf lifted by 12.5 uA into 4.4 kOhm
 * The lift tracks vbg through the bias current, so the threshold stays near
-* vbg less 60 mV (1.14 V) over the corners.
-xmnr ir ib vss vss sg13_lv_nmos w=4u l=1u
+* vbg less 55 mV (1.14 V) over the corners. The sink copies the 4/1 um bias
+* diode at 50 uA, and the 5/20 um output mirror sets the 12.5 uA.
+xmnr irc ib vss vss sg13_lv_nmos w=4u l=1u
 xmpr ir ir vdd33 vdd33 sg13_hv_pmos w=20u l=2u
-xmpo lift ir vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xmpo lift ir vdd33 vdd33 sg13_hv_pmos w=5u l=2u
 xrl lift vdd_rf vss rppd w=1u l=17u b=0
+
+* thick-oxide cascode on the sink, gate on vdd
+* The diode holds ir near 2 V, beyond the thin sink's rating, so the cascode
+* takes that drop. Its gate on vdd keeps irc below vdd less a threshold with
+* either supply first (0.28 to 0.44 V settled). At 10/0.45 um it needs only
+* 0.82 to 0.86 V of gate drive at 50 uA, which leaves the sink in saturation.
+xmnrc ir vdd irc vss sg13_hv_nmos w=10u l=0.45u
 
 * rf_good comparator
 xmnct ctail ib vss vss sg13_lv_nmos w=4u l=1u
@@ -53,6 +67,11 @@ xmc2 cmp vbg ctail vss sg13_hv_nmos w=10u l=1u
 xmpc1 dc1 dc1 vdd33 vdd33 sg13_hv_pmos w=8u l=1u
 xmpc2 cmp dc1 vdd33 vdd33 sg13_hv_pmos w=8u l=1u
 xmco cmp en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* load on cmp, about 25 fF
+* The plate takes the channel charge that xmco injects as it turns off. On the
+* bare node cmp fell to -0.12 V, 3.58 V across xmng1 and xmpc2 at fast.
+xccmp cmp vss cap_cmim w=4u l=4u
 
 * gain stage and shift down to vdd
 xmng1 cmp_b cmp vss vss sg13_hv_nmos w=1u l=0.45u
