@@ -80,7 +80,7 @@ rises after 32 cycles without a count slip.
 =========================  ====================  ===========================================
 Step                       Typical time          Source
 =========================  ====================  ===========================================
-``rf_good`` after bias     0.85 us               bench ``startup``, typical
+``rf_good`` after bias     0.87 us               bench ``startup``, typical, commit 8c053b7
 BIAS state                 2.05 us at least      128 cycles of ``clk_reg``
 band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``,
                                                  a fifth only when the search ends on band 0
@@ -88,6 +88,10 @@ helper, window, handover   4.7 us                bench ``logic``, case ``cold_st
 cold start to 5 ps         21.7 us               bench ``model``, typical
 longest path               40.1 us               bench ``logic``, case ``longest_path``
 =========================  ====================  ===========================================
+
+The ``rf_good`` time comes from ``signoff sim signoff/pll.toml startup --corner typ`` on
+commit 8c053b7, after the regulator's reference sink was cascoded. It is 1.14 us at slow
+and 0.71 us at fast, with ``vdd_rf`` at 1.136 to 1.141 V when ``rf_good`` rises.
 
 The longest path is a search that ends on band 0, a helper time-out of 512 cycles, a
 WINDOW step and a second helper run. Across two band steps of reference, swept in quarter

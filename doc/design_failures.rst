@@ -244,6 +244,29 @@ rf_good rose with the rising bandgap
    0.89 V, so ``vdd_rf`` is 1.13 to 1.14 V at the edge at every corner. A 62 kOhm
    soft-start resistor cost 4 dB of ripple rejection and was dropped.
 
+Thin sink under the 3.3 V diode
+   The rf_good reference's thin-oxide sink ``xmnr`` had its drain on the PMOS diode
+   ``xmpr``, about 2 V below ``vdd33``. It saw 1.98 V drain-source at the typical
+   operating point and 2.80 V in the start-up bench before the bias current arrived,
+   against 1.32 V. A thick-oxide cascode with its gate on ``vdd`` now takes that drop,
+   and the sink sees at most 0.84 V at any corner and in either supply order.
+
+Lift fell with the cascode
+   At 2 V of drain the sink ran 28% more current than it does under the cascode, through
+   channel-length modulation, and that excess was part of the lift. With the cascode the
+   lift fell from 56 to 44 mV at typical and the ``rf_good`` level rose by 12 mV. The
+   output mirror is now 5 um wide instead of 4 um, which restores a lift of 55 mV.
+
+Edge kicks in the trapezoidal start-up run
+   The start-up bench integrates with the trapezoidal rule, and at fast ``en33_b`` rang
+   0.26 V below ``vss`` as ``en33`` rose, which put 3.8 V across ``xmne`` and ``xmpe``.
+   A gear run of the same deck shows only 26 mV, so the ringing is numerical. A 40 fF
+   plate on ``en33_b`` spreads its edge over several steps and ends it. The gear run also
+   shows ``cmp`` falling to -0.12 V from the channel charge of ``xmco``, 3.58 V across
+   ``xmng1`` and ``xmpc2``, which a 25 fF plate on ``cmp`` reduces to -0.04 V. Supply-order
+   runs with a 2 ns step ceiling rang in the same way when the bias level shifter flipped,
+   so they are run with gear and a 0.5 ns ceiling.
+
 Output buffer
 -------------
 

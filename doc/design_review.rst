@@ -281,7 +281,8 @@ DR-40 from a check of the plan's fixes for them.
      - The regulator's thin-oxide ``xmnr`` has its drain on a 3.3 V PMOS diode and sees
        1.77 to 2.21 V.
      - blocks the design (reliability)
-     - No fix yet.
+     - A thick-oxide cascode with its gate on ``vdd`` takes the drop, so ``xmnr`` sees at
+       most 0.84 V with either supply first.
      - none yet; the device-voltage bench ``soa`` is not built
    * - DR-29
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
