@@ -249,7 +249,7 @@ Thin sink under the 3.3 V diode
    ``xmpr``, about 2 V below ``vdd33``. It saw 1.98 V drain-source at the typical
    operating point and 2.80 V in the start-up bench before the bias current arrived,
    against 1.32 V. A thick-oxide cascode with its gate on ``vdd`` now takes that drop,
-   and the sink sees at most 0.84 V at any corner and in either supply order.
+   and the sink sees at most 0.81 V at any corner and in either supply order.
 
 Lift fell with the cascode
    At 2 V of drain the sink ran 28% more current than it does under the cascode, through

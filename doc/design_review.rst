@@ -282,7 +282,7 @@ DR-40 from a check of the plan's fixes for them.
        1.77 to 2.21 V.
      - blocks the design (reliability)
      - A thick-oxide cascode with its gate on ``vdd`` takes the drop, so ``xmnr`` sees at
-       most 0.84 V with either supply first.
+       most 0.81 V with either supply first.
      - none yet; the device-voltage bench ``soa`` is not built
    * - DR-29
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
