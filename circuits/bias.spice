@@ -3,15 +3,22 @@
 + ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo
 
 * enable level shifter
-xien en_b bias_en vdd vss sg13g2_inv_1
-xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=4u l=0.45u
-xmnl2 ls en_b vss vss sg13_hv_nmos w=4u l=0.45u
-xmpl1 ls_b ls vdd33 vdd33 sg13_hv_pmos w=0.6u l=1u
-xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=0.6u l=1u
-xmne1 en33_b ls vss vss sg13_hv_nmos w=2u l=0.45u
-xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=4u l=0.45u
-xmne2 en33 en33_b vss vss sg13_hv_nmos w=2u l=0.45u
-xmpe2 en33 en33_b vdd33 vdd33 sg13_hv_pmos w=4u l=0.45u
+* Only bias_en can pull ls_b down, against a weak pull-up from vdd33, so the
+* shifter reads disabled while vdd is absent and bias_en cannot be driven. A
+* cross-coupled latch here came up enabled at random with vdd33 first.
+xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=1u l=0.45u
+xmpl1 ls_b vss vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u
+xmnl2 ls ls_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
+xmne1 en33_b ls vss vss sg13_hv_nmos w=1u l=0.45u
+xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
+xmne2 en33 en33_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmpe2 en33 en33_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+
+* plate from ls_b to vdd33, about 25 fF
+* Below a threshold of vdd33 the weak pull-up conducts almost nothing, and ls_b
+* lagged the ramp far enough that en33 followed vdd33 to 0.86 V.
+xcls ls_b vdd33 cap_cmim w=4u l=4u
 
 * filter short level shifter
 xifs fs_b filt_short vdd vss sg13g2_inv_1
@@ -47,17 +54,30 @@ xmps g_core pg vdd33 vdd33 sg13_hv_pmos w=16u l=2u
 xcc g_core cz cap_cmim w=18u l=18u
 xrz cz d2 vss rppd w=1u l=20u b=0
 xmnf vdd33 g_core vcore vss sg13_hv_nmos w=10u l=0.45u
+
+* amplifier off, d2 held at vdd33
+* Turning off with only g_core pulled down, the compensation dragged d2 0.4 V
+* below vss (3.7 V drain-body on xmpi2). With d2 held at the top, xmns pulls
+* g_core down as well and any dip through the compensation starts from vdd33.
 xmngo g_core en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpdo d2 en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
 
 * start-up pull on vcore until the emitters conduct
 * Below about 0.6 V both amplifier inputs sit at vcore and the loop has no gain,
 * so vcore is pulled up directly while it is low. The sense device is drawn
 * at half width (1/1 um) so that the pull lets go near 0.9 V. Released at 0.8 V,
 * the core sat there for 0.3 us at fast and -40 C before the amplifier took over.
-xmpsd ns en33_b vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u
+* The pull-up copies pg rather than switching on en33_b, because the channel that
+* a gate edge of 3.3 V forms drew ns 0.5 V below vss and put 4 V on xmnsu.
+xmpsd ns pg vdd33 vdd33 sg13_hv_pmos w=2u l=2u
 xmnsd ns vcore vss vss sg13_hv_nmos w=1u l=1u
 xmnso ns en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmnsu vdd33 ns vcore vss sg13_hv_nmos w=2u l=0.45u
+
+* load on ns, about 40 fF
+* The plate takes the channel charge that xmnso releases as the bias turns on.
+* On the bare node ns fell 0.28 V below vss at typical.
+xcns ns vss cap_cmim w=5u l=5u
 
 * follower load, 100 uA
 * The extra current keeps the follower pole well above the loop crossover

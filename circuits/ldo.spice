@@ -74,12 +74,19 @@ xmco cmp en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 xccmp cmp vss cap_cmim w=4u l=4u
 
 * gain stage and shift down to vdd
+* The vdd stage takes the buffered cmp, which is low for a bad rail and also
+* while vdd33 is absent. Driven from cmp_b it read a good rail with vdd first.
 xmng1 cmp_b cmp vss vss sg13_hv_nmos w=1u l=0.45u
 xmpg1 cmp_b cmp vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
-xmng2 good cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
-xmpg2 good cmp_b vdd vdd sg13_hv_pmos w=4u l=0.45u
-xig1 good_b good vdd vss sg13g2_inv_1
-xig2 rf_good good_b vdd vss sg13g2_inv_1
+xmng3 good33 cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpg3 good33 cmp_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+xmng2 good_b good33 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmpg2 good_b good33 vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmpgw good_b vss vdd vdd sg13_lv_pmos w=0.15u l=1u
+xig1 rf_good good_b vdd vss sg13g2_inv_1
+
+* plate from good_b to vdd, about 25 fF
+xcgb good_b vdd cap_cmim w=4u l=4u
 
 * wire loads
 xw1 gate vss cparasitic c=20f
