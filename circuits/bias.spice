@@ -10,10 +10,13 @@ xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=1u l=0.45u
 xmpl1 ls_b vss vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u
 xmnl2 ls ls_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
-xmne1 en33_b ls vss vss sg13_hv_nmos w=1u l=0.45u
+xmne1 en33_b ls vss vss sg13_hv_nmos w=0.5u l=1u
 xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 xmne2 en33 en33_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmpe2 en33 en33_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+
+* load on en33_b, about 40 fF
+xcen en33_b vss cap_cmim w=5u l=5u
 
 * plate from ls_b to vdd33, about 25 fF
 * Below a threshold of vdd33 the weak pull-up conducts almost nothing, and ls_b
@@ -55,12 +58,13 @@ xcc g_core cz cap_cmim w=18u l=18u
 xrz cz d2 vss rppd w=1u l=20u b=0
 xmnf vdd33 g_core vcore vss sg13_hv_nmos w=10u l=0.45u
 
-* amplifier off, d2 held at vdd33
-* Turning off with only g_core pulled down, the compensation dragged d2 0.4 V
-* below vss (3.7 V drain-body on xmpi2). With d2 held at the top, xmns pulls
-* g_core down as well and any dip through the compensation starts from vdd33.
-xmngo g_core en33_b vss vss sg13_hv_nmos w=1u l=0.45u
-xmpdo d2 en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+* amplifier off, d2 held low and g_core let down slowly
+* Pulled down at 0.5 mA, g_core dragged d2 through the compensation 0.4 V below
+* vss (3.7 V drain-body on xmpi2) when the bias turned off. The 0.3/2 um device
+* sinks about 50 uA, which the 2/0.45 um switch on d2 (0.7 kOhm) takes with 40 mV.
+* Holding d2 at vdd33 instead ran current back through the input pair.
+xmngo g_core en33_b vss vss sg13_hv_nmos w=0.3u l=2u
+xmndo d2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * start-up pull on vcore until the emitters conduct
 * Below about 0.6 V both amplifier inputs sit at vcore and the loop has no gain,

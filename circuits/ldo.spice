@@ -82,8 +82,9 @@ xmng3 good33 cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpg3 good33 cmp_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
 xmng2 good_b good33 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmpg2 good_b good33 vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmpgw good_b vss vdd vdd sg13_lv_pmos w=0.15u l=1u
-xig1 rf_good good_b vdd vss sg13g2_inv_1
+xmpgw good_b vss vdd vdd sg13_hv_pmos w=0.3u l=0.45u
+xmnq rf_good good_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpq rf_good good_b vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * plate from good_b to vdd, about 25 fF
 xcgb good_b vdd cap_cmim w=4u l=4u
