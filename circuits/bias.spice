@@ -7,7 +7,7 @@
 * shifter reads disabled while vdd is absent and bias_en cannot be driven. A
 * cross-coupled latch here came up enabled at random with vdd33 first.
 xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=1u l=0.45u
-xmpl1 ls_b vss vdd33 vdd33 sg13_hv_pmos w=0.5u l=10u
+xmpl1 ls_b vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=6u
 xmnl2 ls ls_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 xmne1 en33_b ls vss vss sg13_hv_nmos w=0.5u l=1u
@@ -15,13 +15,13 @@ xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 xmne2 en33 en33_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmpe2 en33 en33_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
 
-* load on en33_b, about 40 fF
-xcen en33_b vss cap_cmim w=5u l=5u
+* plate from en33_b to vdd33, about 40 fF
+xcen en33_b vdd33 cap_cmim w=5u l=5u
 
-* plate from ls_b to vdd33, about 25 fF
+* plate from ls_b to vdd33, about 55 fF
 * Below a threshold of vdd33 the weak pull-up conducts almost nothing, and ls_b
 * lagged the ramp far enough that en33 followed vdd33 to 0.86 V.
-xcls ls_b vdd33 cap_cmim w=4u l=4u
+xcls ls_b vdd33 cap_cmim w=6u l=6u
 
 * filter short level shifter
 xifs fs_b filt_short vdd vss sg13g2_inv_1

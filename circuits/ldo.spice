@@ -81,7 +81,7 @@ xmpg1 cmp_b cmp vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
 xmng3 good33 cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpg3 good33 cmp_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
 xmng2 good_b good33 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xmpg2 good_b good33 vdd vdd sg13_hv_pmos w=1u l=0.45u
+xmpg2 good_b good33 vdd vdd sg13_hv_pmos w=2u l=0.45u
 xmpgw good_b vss vdd vdd sg13_hv_pmos w=0.3u l=0.45u
 xmnq rf_good good_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpq rf_good good_b vdd vdd sg13_hv_pmos w=2u l=0.45u
