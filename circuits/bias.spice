@@ -3,24 +3,30 @@
 + ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo
 
 * enable level shifter
-* Only bias_en can pull ls_b down, against a weak pull-up from vdd33, so the
-* shifter reads disabled while vdd is absent and bias_en cannot be driven. A
-* cross-coupled latch here came up enabled at random with vdd33 first.
+* Only bias_en can pull ls_b down, so the shifter reads off while vdd is absent.
+* A cross-coupled latch here came up enabled at random with vdd33 first. The
+* 0.3/6 um pull-up gives about 5 uA, far below what the 1/0.45 um input sinks
+* from a vdd-level gate (some 40 uA at typical), and draws current only while on.
 xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=1u l=0.45u
 xmpl1 ls_b vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=6u
 xmnl2 ls ls_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
+
+* enable buffers, drawn small for edges of about 1 ns
+* The weak 0.5/1 um pull-down and the plate spread the fall of en33_b over
+* 0.9 to 1.5 ns, so the switches on d2, g_core and ns release their channel
+* charge slowly. The plate also ends a ring of the trapezoidal start-up run,
+* 3.8 V across xmne1 at fast, that a gear run of the same deck does not show.
 xmne1 en33_b ls vss vss sg13_hv_nmos w=0.5u l=1u
 xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 xmne2 en33 en33_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmpe2 en33 en33_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
-
-* plate from en33_b to vdd33, about 40 fF
 xcen en33_b vdd33 cap_cmim w=5u l=5u
 
 * plate from ls_b to vdd33, about 55 fF
-* Below a threshold of vdd33 the weak pull-up conducts almost nothing, and ls_b
-* lagged the ramp far enough that en33 followed vdd33 to 0.86 V.
+* Below a threshold of vdd33 the weak pull-up conducts almost nothing, so the
+* plate carries ls_b up with the ramp. Without it en33 followed vdd33 to 0.86 V.
+* The enable plates go to vdd33 rather than vss for the same reason.
 xcls ls_b vdd33 cap_cmim w=6u l=6u
 
 * filter short level shifter
@@ -61,7 +67,7 @@ xmnf vdd33 g_core vcore vss sg13_hv_nmos w=10u l=0.45u
 * amplifier off, d2 held low and g_core let down slowly
 * Pulled down at 0.5 mA, g_core dragged d2 through the compensation 0.4 V below
 * vss (3.7 V drain-body on xmpi2) when the bias turned off. The 0.3/2 um device
-* sinks about 50 uA, which the 2/0.45 um switch on d2 (0.7 kOhm) takes with 40 mV.
+* sinks about 50 uA, and the 1/0.45 um switch (1.5 kOhm) holds d2 within 80 mV.
 * Holding d2 at vdd33 instead ran current back through the input pair.
 xmngo g_core en33_b vss vss sg13_hv_nmos w=0.3u l=2u
 xmndo d2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
@@ -71,8 +77,9 @@ xmndo d2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 * so vcore is pulled up directly while it is low. The sense device is drawn
 * at half width (1/1 um) so that the pull lets go near 0.9 V. Released at 0.8 V,
 * the core sat there for 0.3 us at fast and -40 C before the amplifier took over.
-* The pull-up copies pg rather than switching on en33_b, because the channel that
-* a gate edge of 3.3 V forms drew ns 0.5 V below vss and put 4 V on xmnsu.
+* The pull-up copies pg at 2/2 um (about 5 uA, a quarter of xmpg) rather than
+* switching on en33_b, because the channel that a gate edge of 3.3 V formed drew
+* ns 0.5 V below vss and put 4 V on xmnsu.
 xmpsd ns pg vdd33 vdd33 sg13_hv_pmos w=2u l=2u
 xmnsd ns vcore vss vss sg13_hv_nmos w=1u l=1u
 xmnso ns en33_b vss vss sg13_hv_nmos w=1u l=0.45u
@@ -80,7 +87,7 @@ xmnsu vdd33 ns vcore vss sg13_hv_nmos w=2u l=0.45u
 
 * load on ns, about 40 fF
 * The plate takes the channel charge that xmnso releases as the bias turns on.
-* On the bare node ns fell 0.28 V below vss at typical.
+* On the bare node ns fell 0.28 V below vss at typical, and 30 mV with it.
 xcns ns vss cap_cmim w=5u l=5u
 
 * follower load, 100 uA

@@ -74,19 +74,31 @@ xmco cmp en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 xccmp cmp vss cap_cmim w=4u l=4u
 
 * gain stage and shift down to vdd
-* The vdd stage takes the buffered cmp, which is low for a bad rail and also
-* while vdd33 is absent. Driven from cmp_b it read a good rail with vdd first.
+* The vdd stage takes good33, a buffered cmp, which is low for a bad rail and
+* also while vdd33 is absent. Driven from cmp_b it read a good rail with vdd
+* first. The devices on vdd are thick-oxide too, because the trapezoidal
+* start-up run rang good_b 40 mV below vss and put 1.32 to 1.36 V across a
+* thin inverter at fast.
 xmng1 cmp_b cmp vss vss sg13_hv_nmos w=1u l=0.45u
 xmpg1 cmp_b cmp vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
 xmng3 good33 cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpg3 good33 cmp_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+
+* good_b, pulled up from vdd unless good33 is high
+* The narrow 0.5 um pull-down releases little charge into good_b as it turns
+* off. The 0.3/0.45 um pull-up (about 4 uA) holds good_b high with good33
+* undriven, and the 2 um device lowers rf_good within a few ns of a rail going off.
 xmng2 good_b good33 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmpg2 good_b good33 vdd vdd sg13_hv_pmos w=2u l=0.45u
 xmpgw good_b vss vdd vdd sg13_hv_pmos w=0.3u l=0.45u
+
+* output inverter, about 25 uA of pull-up at 1.2 V
 xmnq rf_good good_b vss vss sg13_hv_nmos w=1u l=0.45u
 xmpq rf_good good_b vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 * plate from good_b to vdd, about 25 fF
+* Below the thick devices' threshold nothing drives good_b, so the plate
+* carries it up with a vdd ramp and rf_good stays low.
 xcgb good_b vdd cap_cmim w=4u l=4u
 
 * wire loads
