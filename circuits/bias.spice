@@ -67,7 +67,7 @@ xmnf vdd33 g_core vcore vss sg13_hv_nmos w=10u l=0.45u
 * amplifier off, d2 held low and g_core let down slowly
 * Pulled down at 0.5 mA, g_core dragged d2 through the compensation 0.4 V below
 * vss (3.7 V drain-body on xmpi2) when the bias turned off. The 0.3/2 um device
-* sinks about 50 uA, and the 1/0.45 um switch (1.5 kOhm) holds d2 within 80 mV.
+* sinks about 50 uA, and the 1/0.45 um switch (1.5 kOhm) holds d2 within 0.1 V.
 * Holding d2 at vdd33 instead ran current back through the input pair.
 xmngo g_core en33_b vss vss sg13_hv_nmos w=0.3u l=2u
 xmndo d2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u

@@ -80,7 +80,7 @@ rises after 32 cycles without a count slip.
 =========================  ====================  ===========================================
 Step                       Typical time          Source
 =========================  ====================  ===========================================
-``rf_good`` after bias     0.87 us               bench ``startup``, typical, commit 8c053b7
+``rf_good`` after bias     0.88 us               bench ``startup``, typical, commit b2af6a8
 BIAS state                 2.05 us at least      128 cycles of ``clk_reg``
 band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``,
                                                  a fifth only when the search ends on band 0
@@ -90,8 +90,14 @@ longest path               40.1 us               bench ``logic``, case ``longest
 =========================  ====================  ===========================================
 
 The ``rf_good`` time comes from ``signoff sim signoff/pll.toml startup --corner typ`` on
-commit 8c053b7, after the regulator's reference sink was cascoded. It is 1.14 us at slow
-and 0.71 us at fast, with ``vdd_rf`` at 1.136 to 1.141 V when ``rf_good`` rises.
+commit b2af6a8, after the bias block's enable shifter and the regulator's ``rf_good``
+stage were made safe for either supply order. It is 1.16 us at slow and 0.69 us at fast,
+with ``vdd_rf`` at 1.136 to 1.140 V when ``rf_good`` rises.
+
+With ``vdd`` up first, ``rf_good`` stays low until ``vdd33`` is up and the rail has
+passed its threshold. With ``vdd33`` up first, the bias block stays off until
+``bias_en`` is driven high from ``vdd``, and ``en33`` stays below 0.17 V while ``vdd33``
+ramps.
 
 The longest path is a search that ends on band 0, a helper time-out of 512 cycles, a
 WINDOW step and a second helper run. Across two band steps of reference, swept in quarter

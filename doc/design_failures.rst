@@ -249,7 +249,7 @@ Thin sink under the 3.3 V diode
    ``xmpr``, about 2 V below ``vdd33``. It saw 1.98 V drain-source at the typical
    operating point and 2.80 V in the start-up bench before the bias current arrived,
    against 1.32 V. A thick-oxide cascode with its gate on ``vdd`` now takes that drop,
-   and the sink sees at most 0.81 V at any corner and in either supply order.
+   and the sink sees at most 0.84 V at any corner and in either supply order.
 
 Lift fell with the cascode
    At 2 V of drain the sink ran 28% more current than it does under the cascode, through
@@ -266,6 +266,48 @@ Edge kicks in the trapezoidal start-up run
    ``xmng1`` and ``xmpc2``, which a 25 fF plate on ``cmp`` reduces to -0.04 V. Supply-order
    runs with a 2 ns step ceiling rang in the same way when the bias level shifter flipped,
    so they are run with gear and a 0.5 ns ceiling.
+
+Start-up pull switched on en33_b
+   The bandgap's start-up pull-up ``xmpsd`` had its gate on ``en33_b``. When the bias
+   turned on, the channel that the 3.3 V gate edge formed drew ``ns`` 0.5 V below
+   ``vss``, so ``xmnsu`` and ``xmpsd`` saw 3.85 V at typical and 4.0 V at fast in a gear
+   run. The pull-up now copies ``pg`` at a quarter of ``xmpg`` (about 5 uA), and a 40 fF
+   plate on ``ns`` takes the channel charge of ``xmnso``. ``ns`` stays within 34 mV of
+   ``vss`` and both devices see at most 3.50 V.
+
+Latched enable shifter without vdd
+   The bias block's enable shifter was a cross-coupled latch. With ``vdd33`` up first
+   and ``vdd`` at 0, neither input was driven and the latch came up enabled, so the
+   regulator ran before ``bias_en`` was valid and dropped out as ``vdd`` rose. Its flips
+   also kicked ``ls`` 0.3 V below ``vss``, 3.6 V across ``xmpl1`` and ``xmne1`` at typical.
+   Only ``bias_en`` now pulls ``ls_b`` down, against a 5 uA pull-up, so the shifter reads
+   off without ``vdd``. With the pull-up alone, ``ls_b`` lagged the ``vdd33`` ramp and
+   ``en33`` followed ``vdd33`` to 0.86 V, and with the plate on ``en33_b`` tied to
+   ``vss`` it still reached 0.37 V at slow. Plates from ``ls_b`` and ``en33_b`` to
+   ``vdd33`` hold it below 0.17 V.
+
+rf_good high without vdd33
+   The stage that shifts ``rf_good`` down to ``vdd`` took ``cmp_b``, which is 0 while
+   ``vdd33`` is absent and then reads as a good rail. With ``vdd`` first, ``rf_good`` rose
+   0.5 us into the ``vdd`` ramp with ``vdd33`` still at 0. The stage now takes a buffered
+   ``cmp``. With thin-oxide inverters behind it, ``good_b`` was left undriven while
+   ``vdd`` was below the thick devices' threshold, and ``rf_good`` followed ``vdd`` to
+   0.89 V. A plate from ``good_b`` to ``vdd`` and a weak pull-up end that. The
+   trapezoidal start-up run then rang ``good_b`` 40 mV below ``vss``, which put 1.32 V
+   across the thin output inverter at fast, and an 80 fF plate made the ring larger
+   (1.36 V). The output inverter is now thick-oxide.
+
+Amplifier turned off through g_core
+   When the bias turned off, ``xmngo`` pulled ``g_core`` down at 0.5 mA and the
+   compensation dragged ``d2`` 0.4 V below ``vss``, 3.70 V drain-body on ``xmpi2`` at
+   typical. Holding ``d2`` at ``vdd33`` instead ran current from ``d2`` back through the
+   input pair into ``xmnl3``, and the pair's channels pulled ``ea`` to -0.27 V as the
+   bias turned on (3.74 V on ``xmpi2`` at fast). A long 0.5/10 um ``xmngo`` with a switch
+   on ``d2`` kicked ``g_core`` to -0.5 V with its own channel charge (3.8 V on ``xmps``
+   at typical).
+   ``g_core`` is now let down by a 0.3/2 um device and ``d2`` held by a 1/0.45 um switch,
+   with ``en33_b`` slowed to about 1 ns, so ``d2`` stays within 0.1 V of ``vss`` and
+   ``xmpi2`` sees at most 3.56 V.
 
 Output buffer
 -------------

@@ -282,7 +282,7 @@ DR-40 from a check of the plan's fixes for them.
        1.77 to 2.21 V.
      - blocks the design (reliability)
      - A thick-oxide cascode with its gate on ``vdd`` takes the drop, so ``xmnr`` sees at
-       most 0.81 V with either supply first.
+       most 0.84 V with either supply first.
      - none yet; the device-voltage bench ``soa`` is not built
    * - DR-29
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
@@ -363,7 +363,9 @@ DR-40 from a check of the plan's fixes for them.
      - Device voltages from locked cycles miss FAIL with ``vctrl`` at a rail, band 15 and
        the supply order.
      - misses a requirement (reliability)
-     - No fix yet.
+     - Supply order: the bias block reads off without ``vdd``, ``rf_good`` reads a bad
+       rail without ``vdd33``, and the bias and regulator devices stay within their
+       ratings with either supply first. FAIL and band 15 have no fix yet.
      - none yet; the ``soa`` bench is not built
 
 Simulation time (DR-8)
