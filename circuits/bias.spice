@@ -6,7 +6,7 @@
 * Only bias_en can pull ls_b down, so the shifter reads off while vdd is absent.
 * A cross-coupled latch here came up enabled at random with vdd33 first. The
 * 0.3/6 um pull-up gives about 5 uA, far below what the 1/0.45 um input sinks
-* from a vdd-level gate (some 40 uA at typical), and draws current only while on.
+* from a vdd-level gate (some 40 uA at typical), and flows only while enabled.
 xmnl1 ls_b bias_en vss vss sg13_hv_nmos w=1u l=0.45u
 xmpl1 ls_b vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=6u
 xmnl2 ls ls_b vss vss sg13_hv_nmos w=1u l=0.45u
@@ -15,7 +15,7 @@ xmpl2 ls ls_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 * enable buffers, drawn small for edges of about 1 ns
 * The weak 0.5/1 um pull-down and the plate spread the fall of en33_b over
 * 0.9 to 1.5 ns, so the switches on d2, g_core and ns release their channel
-* charge slowly. The plate also ends a ring of the trapezoidal start-up run,
+* charge slowly. The slower edge also ends a ring of the trapezoidal start-up run,
 * 3.8 V across xmne1 at fast, that a gear run of the same deck does not show.
 xmne1 en33_b ls vss vss sg13_hv_nmos w=0.5u l=1u
 xmpe1 en33_b ls vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
