@@ -5,6 +5,12 @@
 xmne en33_b en33 vss vss sg13_hv_nmos w=1u l=0.45u
 xmpe en33_b en33 vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u
 
+* load on en33_b, about 40 fF
+* The plate spreads the node's edge over several time steps. On the bare node
+* the start-up bench's trapezoidal run rang 0.26 V below vss as en33 rose,
+* 3.8 V across xmne at fast, where a gear run of the same deck shows 26 mV.
+xcen en33_b vss cap_cmim w=5u l=5u
+
 * bias diode, 50 uA
 xmnd ib ib vss vss sg13_lv_nmos w=4u l=1u
 
@@ -38,13 +44,21 @@ xmgo gate en33_b vss vss sg13_hv_nmos w=2u l=0.45u
 * output decoupling, 200 pF in 8 plates of 129 um
 xco vdd_rf vss cap_cmim w=129u l=129u m=8
 
-* rf_good reference, vdd_rf lifted by 10 uA into 4.4 kOhm
+* rf_good reference, vdd_rf lifted by 12.5 uA into 4.4 kOhm
 * The lift tracks vbg through the bias current, so the threshold stays near
-* vbg less 60 mV (1.14 V) over the corners.
-xmnr ir ib vss vss sg13_lv_nmos w=4u l=1u
+* vbg less 55 mV (1.14 V) over the corners. The sink copies the 4/1 um bias
+* diode at 50 uA, and the 5/20 um output mirror sets the 12.5 uA.
+xmnr irc ib vss vss sg13_lv_nmos w=4u l=1u
 xmpr ir ir vdd33 vdd33 sg13_hv_pmos w=20u l=2u
-xmpo lift ir vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xmpo lift ir vdd33 vdd33 sg13_hv_pmos w=5u l=2u
 xrl lift vdd_rf vss rppd w=1u l=17u b=0
+
+* thick-oxide cascode on the sink, gate on vdd
+* The diode holds ir near 2 V, beyond the thin sink's rating, so the cascode
+* takes that drop. Its gate on vdd keeps irc below vdd less a threshold with
+* either supply first (0.28 to 0.44 V settled). At 10/0.45 um it needs only
+* 0.82 to 0.86 V of gate drive at 50 uA, which leaves the sink in saturation.
+xmnrc ir vdd irc vss sg13_hv_nmos w=10u l=0.45u
 
 * rf_good comparator
 xmnct ctail ib vss vss sg13_lv_nmos w=4u l=1u
@@ -54,13 +68,38 @@ xmpc1 dc1 dc1 vdd33 vdd33 sg13_hv_pmos w=8u l=1u
 xmpc2 cmp dc1 vdd33 vdd33 sg13_hv_pmos w=8u l=1u
 xmco cmp en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 
+* load on cmp, about 25 fF
+* The plate takes the channel charge that xmco injects as it turns off. On the
+* bare node cmp fell to -0.12 V, 3.58 V across xmng1 and xmpc2 at fast.
+xccmp cmp vss cap_cmim w=4u l=4u
+
 * gain stage and shift down to vdd
+* The vdd stage takes good33, a buffered cmp, which is low for a bad rail and
+* also while vdd33 is absent. Driven from cmp_b it read a good rail with vdd
+* first. The devices on vdd are thick-oxide too, because the trapezoidal
+* start-up run rang good_b 40 mV below vss and put 1.32 to 1.36 V across a
+* thin inverter at fast.
 xmng1 cmp_b cmp vss vss sg13_hv_nmos w=1u l=0.45u
 xmpg1 cmp_b cmp vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
-xmng2 good cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
-xmpg2 good cmp_b vdd vdd sg13_hv_pmos w=4u l=0.45u
-xig1 good_b good vdd vss sg13g2_inv_1
-xig2 rf_good good_b vdd vss sg13g2_inv_1
+xmng3 good33 cmp_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpg3 good33 cmp_b vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+
+* good_b, pulled up from vdd unless good33 is high
+* The narrow 0.5 um pull-down releases little charge into good_b as it turns
+* off. The 0.3/0.45 um pull-up (about 4 uA) holds good_b high with good33
+* undriven, and the 2 um device lowers rf_good within a few ns of a rail going off.
+xmng2 good_b good33 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmpg2 good_b good33 vdd vdd sg13_hv_pmos w=2u l=0.45u
+xmpgw good_b vss vdd vdd sg13_hv_pmos w=0.3u l=0.45u
+
+* output inverter, about 25 uA of pull-up at 1.2 V
+xmnq rf_good good_b vss vss sg13_hv_nmos w=1u l=0.45u
+xmpq rf_good good_b vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* plate from good_b to vdd, about 25 fF
+* Below the thick devices' threshold nothing drives good_b, so the plate
+* carries it up with a vdd ramp and rf_good stays low.
+xcgb good_b vdd cap_cmim w=4u l=4u
 
 * wire loads
 xw1 gate vss cparasitic c=20f
