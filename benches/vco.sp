@@ -5,21 +5,33 @@
 .include ../circuits/cml_buffer.spice
 .include ../circuits/cml_div2.spice
 .include ../circuits/sspd.spice
+.include ../circuits/ldo.spice
+.include ../circuits/bias.spice
 
-* supplies and bias
-* vdd_rf is held at the regulator's 1.2 V, since it does not follow vdd.
+* supplies, regulator and bias
+* The reference filter is shorted, since a 20 ns run starts from the operating point.
 vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
-vrf vrf_src 0 dc 1.2
-rrf vrf_src vdd_rf 0.5
-xcrf vdd_rf vss cap_cmim w=70u l=70u
-iib vdd ib dc 50u
-iibb vdd ib_buf dc 50u
-iibd vdd ib_div dc 50u
-iibs vdd ib_sspd dc 50u
+vdd33 vdd33 0 dc {vdd33}
+ven ven 0 dc {vdd}
+ren ven bias_en 1k
+rsh ven filt_short 1k
+xbias vdd33 vdd vss bias_en filt_short vbg en33 vmid vlo vhi
++ ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo bias
+xldo vdd33 vdd vss en33 vbg ib_ldo vdd_rf rf_good ldo
+xwrg rf_good vss cparasitic c=5f
 
-* oscillator, coil current sensed at the centre tap
+* sinks for the currents this bench does not use
+xsink1 ib_pump ib_pump vss vss sg13_lv_nmos w=2u l=0.5u
+xsink2 ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=0.5u
+xsink3 ib_div2 ib_div2 vss vss sg13_lv_nmos w=2u l=0.5u
+xsink4 ib_div3 ib_div3 vss vss sg13_lv_nmos w=2u l=0.5u
+xsink5 ib_c2c ib_c2c vss vss sg13_lv_nmos w=2u l=0.5u
+xsink6 ib_win ib_win vss vss sg13_lv_nmos w=2u l=0.5u
+
+* oscillator, coil current and mirror input sensed
 vct vdd_rf ct dc 0
+vib ib_vco ib dc 0
 xcoil tank_p tank_n ct vss coil
 xvco tank_p tank_n vdd_rf vss ib vco_core
 xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss bank
@@ -40,13 +52,19 @@ rb3 b3_src b3 1k
 xbuf tank_p tank_n clk_p clk_n vdd_rf vss ib_buf cml_buffer
 xcl1 clk_p vss cap_cmim w=10u l=10u
 xcl2 clk_n vss cap_cmim w=10u l=10u
-xdiv1 tank_p tank_n d4g_p d4g_n vdd_rf vss ib_div cml_div2 itail=3m
+xdiv1 tank_p tank_n d4g_p d4g_n vdd_rf vss ib_div1 cml_div2 itail=3m
 xwd1 d4g_p vss cparasitic c=20f
 xwd2 d4g_n vss cparasitic c=20f
 rref ref vss 50
 xsspd tank_p tank_n ref hold_p hold_n pulse pulse_b vdd vdd vdd_rf vss ib_sspd sspd
 xwh1 hold_p vss cparasitic c=10f
 xwh2 hold_n vss cparasitic c=10f
+
+* One finger of the tail, swept in drain at the tail's gate voltage
+* Its size must stay that of xmt in vco_core (tests/test_vco_bench.py holds it).
+vrg rep_gate 0 dc 0.5
+vrd rep_drain 0 dc 0.3
+xrep rep_drain rep_gate vss vss sg13_lv_nmos w=10u l=1u ng=2
 
 * start kick
 istart tank_n tank_p pulse(0 2m 0 20p 20p 40p 1)
@@ -60,6 +78,10 @@ let vbc_n = v(xvco.base_n) - v(tank_n)
 meas tran t_first when vd=0 rise=1 td=18n
 meas tran t_last when vd=0 rise=15 td=18n
 meas tran coil_current avg i(vct) from=18n to=20n
+meas tran mirror_current avg i(vib) from=18n to=20n
+meas tran gate_v avg v(xvco.tail_gate) from=18n to=20n
+meas tran diode_v avg v(ib) from=18n to=20n
+meas tran rail_v avg v(vdd_rf) from=18n to=20n
 meas tran tail_v avg v(xvco.tail) from=18n to=20n
 meas tran tail_min min v(xvco.tail) from=18n to=20n
 meas tran vd_max max vd from=18n to=20n
@@ -68,11 +90,44 @@ meas tran vbc_p_max max vbc_p from=18n to=20n
 meas tran vbc_n_max max vbc_n from=18n to=20n
 let frequency_ghz = 14 / (t_last - t_first) / 1e9
 let tail_current_ma = coil_current * 1000
+let design_current_ma = 70 * mirror_current * 1000
+let tail_share = coil_current / (70 * mirror_current)
 let amplitude_v = (vd_max - vd_min) / 2
 let vbc_forward_v = (vbc_p_max + vbc_n_max + abs(vbc_p_max - vbc_n_max)) / 2
-echo "tail_ma = $&tail_current_ma"
-echo "amplitude_v = $&amplitude_v"
-echo "frequency_ghz = $&frequency_ghz"
-echo "vbc_forward_v = $&vbc_forward_v"
+
+* Sweep the replica's drain at the tail's gate voltage. The tail's saturation
+* voltage is taken where the current falls 5% below the saturation line, drawn
+* through the currents at the mirror diode's drain voltage and 0.2 V above it.
+* A plain 5% drop from the diode's current would read the channel-length
+* modulation (about 10% over 0.2 V at l = 1 um) as the knee.
+set gate = "$&gate_v"
+set diode = "$&diode_v"
+let upper_v = diode_v + 0.2
+set upper = "$&upper_v"
+set low = "$&tail_min"
+set mean = "$&tail_v"
+alter vrg dc = $gate
+dc vrd 0 0.8 1m
+let rep_current = -i(vrd)
+meas dc rep_at_diode find rep_current at=$diode
+meas dc rep_at_upper find rep_current at=$upper
+let slope = (rep_at_upper - rep_at_diode) / 0.2
+set base = "$&rep_at_diode"
+set rise = "$&slope"
+let rep_share = rep_current / ($base + $rise * (v(rep_drain) - $diode))
+meas dc vdsat_v when rep_share=0.95 cross=1
+let tail_margin_v = $low - vdsat_v
+let tail_mean_margin_v = $mean - vdsat_v
+
+echo "tail_ma = $&tran1.tail_current_ma"
+echo "design_ma = $&tran1.design_current_ma"
+echo "tail_share = $&tran1.tail_share"
+echo "rail_v = $&tran1.rail_v"
+echo "tail_vdsat_v = $&vdsat_v"
+echo "tail_margin_v = $&tail_margin_v"
+echo "tail_mean_margin_v = $&tail_mean_margin_v"
+echo "amplitude_v = $&tran1.amplitude_v"
+echo "frequency_ghz = $&tran1.frequency_ghz"
+echo "vbc_forward_v = $&tran1.vbc_forward_v"
 .endc
 .end
