@@ -64,7 +64,7 @@ xwh2 hold_n vss cparasitic c=10f
 * Its size must stay that of xmt in vco_core (tests/test_vco_bench.py holds it).
 vrg rep_gate 0 dc 0.5
 vrd rep_drain 0 dc 0.3
-xrep rep_drain rep_gate vss vss sg13_lv_nmos w=10u l=1u ng=2
+xrep rep_drain rep_gate vss vss sg13_lv_nmos w=20u l=1u ng=4
 
 * start kick
 istart tank_n tank_p pulse(0 2m 0 20p 20p 40p 1)

@@ -1,21 +1,31 @@
 * Oscillator core
 .subckt vco_core tank_p tank_n vdd_rf vss ib
 
-* tail mirror, 3.5 mA from 50 uA (1:70)
-* The tail runs at 1:70 rather than 1:100 because 5 mA swings the tank far enough
-* to forward-bias the base-collector junctions by about 0.7 V at fast-cold.
+* tail mirror, 3.2 mA from 50 uA (1:64)
+* The tail runs at 1:64 rather than 1:100 because 5 mA swings the tank far enough
+* to forward-bias the base-collector junctions by about 0.7 V at fast-cold, and
+* 1:64 keeps the typical swing where the loop gain and the lock presets put it.
+* The tail is drawn twice as wide as at first (20 um a finger) so that it saturates
+* near 0.13 V at typical and 0.15 V at slow, below the 0.18 V troughs of its drain.
+* A wider tail swung the tank harder than its current alone explains, through
+* the tail node's larger capacitance at 2f, so the width stops at twice.
+* xrs drops about 50 mV, so the diode's drain sits near the tail node rather than
+* at its own gate voltage, because at l = 1 um the drain voltage moves the current
+* by about 5% per 0.1 V. The drop tracks the bias across the corners, since the
+* bias current is vbg across the same kind of resistor.
 * The tail gate is fed through an RC filter. The tail's gate-drain capacitance,
 * large whenever the tail dips into triode, carries the emitters' 2f swing, and
 * the diode would rectify it and raise the tail current by a fifth at fast-cold.
 * xcf shunts that swing; the resistor only parts the diode from the gate. It is
 * 4 squares (about 1 kOhm): the swing also lifts the gate's mean by about 4 mV
-* as the oscillator starts, and the gate (xcf and the tail's Cgs, about 7 pF) then
+* as the oscillator starts, and the gate (xcf and the tail's Cgs) then
 * bleeds back through the resistor and the diode's 1/gm. With 40 squares that
-* took about 120 ns and the frequency fell about 3 MHz after the start; now about 20 ns.
-xmd ib ib vss vss sg13_lv_nmos w=10u l=1u ng=2
+* took about 120 ns and the frequency fell about 3 MHz after the start.
+xmd diode_drain ib vss vss sg13_lv_nmos w=20u l=1u ng=4
+xrs ib diode_drain vss rppd w=0.5u l=2u b=0
 xrf ib tail_gate vss rppd w=0.5u l=2u b=0
 xcf tail_gate vss cap_cmim w=40u l=40u
-xmt tail tail_gate vss vss sg13_lv_nmos w=10u l=1u ng=2 m=70
+xmt tail tail_gate vss vss sg13_lv_nmos w=20u l=1u ng=4 m=64
 
 * cross-coupled pair
 xq1 tank_p base_p tail vss npn13G2 Nx=4
@@ -45,4 +55,5 @@ xw5 tail vss cparasitic c=8f
 xw6 vb vss cparasitic c=3f
 xw7 ib vss cparasitic c=3f
 xw8 tail_gate vss cparasitic c=3f
+xw9 diode_drain vss cparasitic c=2f
 .ends vco_core
