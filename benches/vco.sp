@@ -60,8 +60,9 @@ xsspd tank_p tank_n ref hold_p hold_n pulse pulse_b vdd vdd vdd_rf vss ib_sspd s
 xwh1 hold_p vss cparasitic c=10f
 xwh2 hold_n vss cparasitic c=10f
 
-* One finger of the tail, swept in drain at the tail's gate voltage
-* Its size must stay that of xmt in vco_core (tests/test_vco_bench.py holds it).
+* one finger of the tail, swept in drain at the tail's gate voltage
+* Its size and the ratio below must stay those of xmt in vco_core, and
+* tests/test_vco_bench.py holds them together.
 vrg rep_gate 0 dc 0.5
 vrd rep_drain 0 dc 0.3
 xrep rep_drain rep_gate vss vss sg13_lv_nmos w=20u l=1u ng=4
@@ -75,6 +76,8 @@ tran 2.5p 20n 0 2.5p
 let vd = v(tank_p) - v(tank_n)
 let vbc_p = v(xvco.base_p) - v(tank_p)
 let vbc_n = v(xvco.base_n) - v(tank_n)
+let vcb_p = v(tank_p) - v(xvco.base_p)
+let vcb_n = v(tank_n) - v(xvco.base_n)
 meas tran t_first when vd=0 rise=1 td=18n
 meas tran t_last when vd=0 rise=15 td=18n
 meas tran coil_current avg i(vct) from=18n to=20n
@@ -88,46 +91,31 @@ meas tran vd_max max vd from=18n to=20n
 meas tran vd_min min vd from=18n to=20n
 meas tran vbc_p_max max vbc_p from=18n to=20n
 meas tran vbc_n_max max vbc_n from=18n to=20n
+meas tran vcb_p_max max vcb_p from=18n to=20n
+meas tran vcb_n_max max vcb_n from=18n to=20n
+let tail_ratio = 64
 let frequency_ghz = 14 / (t_last - t_first) / 1e9
 let tail_current_ma = coil_current * 1000
-let design_current_ma = 70 * mirror_current * 1000
-let tail_share = coil_current / (70 * mirror_current)
+let design_current_ma = tail_ratio * mirror_current * 1000
+let tail_share = coil_current / (tail_ratio * mirror_current)
 let amplitude_v = (vd_max - vd_min) / 2
 let vbc_forward_v = (vbc_p_max + vbc_n_max + abs(vbc_p_max - vbc_n_max)) / 2
+let vcb_reverse_v = (vcb_p_max + vcb_n_max + abs(vcb_p_max - vcb_n_max)) / 2
 
-* Sweep the replica's drain at the tail's gate voltage. The tail's saturation
-* voltage is taken where the current falls 5% below the saturation line, drawn
-* through the currents at the mirror diode's drain voltage and 0.2 V above it.
-* A plain 5% drop from the diode's current would read the channel-length
-* modulation (about 10% over 0.2 V at l = 1 um) as the knee.
+* Sweep the replica's drain at the tail's gate voltage for benches/tail_knee.py
 set gate = "$&gate_v"
-set diode = "$&diode_v"
-let upper_v = diode_v + 0.2
-set upper = "$&upper_v"
-set low = "$&tail_min"
-set mean = "$&tail_v"
 alter vrg dc = $gate
 dc vrd 0 0.8 1m
 let rep_current = -i(vrd)
-meas dc rep_at_diode find rep_current at=$diode
-meas dc rep_at_upper find rep_current at=$upper
-let slope = (rep_at_upper - rep_at_diode) / 0.2
-set base = "$&rep_at_diode"
-set rise = "$&slope"
-let rep_share = rep_current / ($base + $rise * (v(rep_drain) - $diode))
-meas dc vdsat_v when rep_share=0.95 cross=1
-let tail_margin_v = $low - vdsat_v
-let tail_mean_margin_v = $mean - vdsat_v
+wrdata replica.txt rep_current
 
 echo "tail_ma = $&tran1.tail_current_ma"
 echo "design_ma = $&tran1.design_current_ma"
 echo "tail_share = $&tran1.tail_share"
 echo "rail_v = $&tran1.rail_v"
-echo "tail_vdsat_v = $&vdsat_v"
-echo "tail_margin_v = $&tail_margin_v"
-echo "tail_mean_margin_v = $&tail_mean_margin_v"
 echo "amplitude_v = $&tran1.amplitude_v"
 echo "frequency_ghz = $&tran1.frequency_ghz"
 echo "vbc_forward_v = $&tran1.vbc_forward_v"
+echo "vcb_reverse_v = $&tran1.vcb_reverse_v"
 .endc
 .end
