@@ -31,6 +31,34 @@ Amplitude spread
    and 0.365 V of forward bias at fast. The lowest bands at slow-hot are still below
    0.5 V.
 
+Tail on its knee
+   The first tail (10 um fingers at l = 1 um, 1:70) saturated near 0.16 V at typical and
+   0.19 V at slow, while its drain's 2f troughs fell to 0.16 and 0.19 V. Its diode's drain
+   sat at its gate voltage (0.41 V) against the tail's 0.21 V, and at l = 1 um that cost
+   about 5% of current per 0.1 V, so the tail carried 93% of its design current at typical
+   and 91% at slow (``vco`` bench under the regulator, on a trial revision). The tail now
+   has 20 um fingers at 1:64, and ``xrs`` drops the diode's drain by about 50 mV.
+
+Tail four times wider
+   40 um fingers left 0.09 V over the knee, but the typical swing rose from 0.617 to
+   0.708 V for 6% more current, the fast corner swung 0.97 V with 0.52 V of base-collector
+   forward bias, and band 8 fell 77 MHz at typical (trial revision). The tail node's
+   capacitance at 2f, not the current alone, set the swing, so the width stops at twice.
+
+Shorter tail
+   l = 0.5 um at the first width lowered the knee to 0.14 V at typical, but the channel
+   length modulation cut the tail to 89% of its design current at every corner (trial
+   revision).
+
+Slow swing with the tail off its knee
+   Holding the tail's design current did not bring the slow corner to 0.5 V. Under the
+   regulator band 8 swings 0.424 V at slow (0.437 V before) and 0.615 V at typical
+   (``signoff sim signoff/pll.toml vco`` at commit 7440911). The bias current is 44.7 uA
+   at slow against 50.6 uA at typical, because it is ``vbg`` across rppd, and the hot tank
+   gives 0.153 V per mA of tail current against 0.195 V at typical. With the typical swing
+   held within 5%, no tail ratio reaches 0.5 V at slow. A fix needs a tail current that is
+   larger at slow than at typical, and it is still open.
+
 Overlap at the top bands
    The overlap was 29.6% between bands 13 and 14 at typical and -40 C, because the
    amplitude rises with the band code and flattens the varactor curve. Wider varactors, a

@@ -298,8 +298,13 @@ DR-40 from a check of the plan's fixes for them.
      - The oscillator's tail mirror sits on its knee, so Vbe and the triode tail set the
        swing (0.47 V at slow).
      - weakens a margin
-     - No fix yet.
-     - pending ``vco_amplitude``
+     - The tail has 20 um fingers at 1:64 and its diode's drain is dropped to near the
+       tail node, so it holds 97 to 102% of its design current with 44 mV or more over its
+       knee. The slow swing is still short, because the bias current and the tank's loss
+       set it there.
+     - bench ``vco`` under the regulator, rows ``dr31_tail_margin``,
+       ``dr31_tail_current``, ``dr31_swing`` and ``dr31_base_collector``; pending
+       ``vco_amplitude``
    * - DR-32
      - At slow the lock run ended 173.6 kHz off, because the loop's slow mode outlived
        the 80-cycle run and the C1 preset rested on a probe 41 ps from lock.
