@@ -30,7 +30,7 @@ Ports
      - 0.6 nH differential pi model, Q 11 at 8 GHz, centre tap ``ct`` to ``vdd_rf``
    * - vco_core
      - ``tank_p tank_n vdd_rf vss ib``
-     - npn13G2 cross-coupled pair, 5 mA tail
+     - npn13G2 cross-coupled pair, 1:64 tail mirror (3.2 mA from 50 uA)
    * - bank
      - ``tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss``
      - 4-bit cap_cmim bank and varactor pair; code 0 is the lowest band, a 1 on ``bN`` removes capacitance
