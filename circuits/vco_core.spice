@@ -6,7 +6,7 @@
 * to forward-bias the base-collector junctions by about 0.7 V at fast-cold, and
 * 1:64 keeps the typical swing where the loop gain and the lock presets put it.
 * The tail is drawn twice as wide as at first (20 um a finger) so that it saturates
-* near 0.13 V at typical and 0.15 V at slow, below the 0.18 V troughs of its drain.
+* near 0.13 V at typical and 0.15 V at slow, about 45 mV under its drain's 2f troughs.
 * A wider tail swung the tank harder than its current alone explains, through
 * the tail node's larger capacitance at 2f, so the width stops at twice.
 * xrs drops about 50 mV, so the diode's drain sits near the tail node rather than
