@@ -283,7 +283,9 @@ DR-40 from a check of the plan's fixes for them.
      - blocks the design (reliability)
      - A thick-oxide cascode with its gate on ``vdd`` takes the drop, so ``xmnr`` sees at
        most 0.84 V with either supply first.
-     - none yet; the device-voltage bench ``soa`` is not built
+     - bench ``soa``, rows ``soa_lv_max`` and ``soa_hv_max`` at every corner, pending
+       because the varactors, the divider's and buffer's tank-driven inputs and kit-cell
+       nodes still exceed 1.32 V
    * - DR-29
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
        room. Slow leaves 0.25 V, slow at -40 C 0.21 V and the crossings 0.10 to 0.16 V.
@@ -300,8 +302,8 @@ DR-40 from a check of the plan's fixes for them.
      - The off switch nodes are lifted to ``vlift``, half of ``vdd`` from a divider drawn in
        the bank, which powers the second inverter of each bit. The extracted switch sees at
        most 1.29 V (its gate to bulk when on), and 1.08 V when off, at fast.
-     - bench ``bank_stress`` (bands 0 and 15, ``vctrl`` at each rail); the ``soa`` bench
-       for the rest of the macro is not built
+     - bench ``bank_stress`` (bands 0 and 15, ``vctrl`` at each rail) and bench ``soa``
+       (row ``soa_lv_max``)
    * - DR-31
      - The oscillator's tail mirror sits on its knee, so Vbe and the triode tail set the
        swing (0.47 V at slow).
@@ -380,8 +382,12 @@ DR-40 from a check of the plan's fixes for them.
      - misses a requirement (reliability)
      - Supply order: the bias block reads off without ``vdd``, ``rf_good`` reads a bad
        rail without ``vdd33``, and the bias and regulator devices stay within their
-       ratings with either supply first. FAIL and band 15 have no fix yet.
-     - none yet; the ``soa`` bench is not built
+       ratings with either supply first. FAIL and band 15 have no fix yet, since the
+       varactors exceed 1.32 V with ``vctrl`` at a rail and three varactor designs did
+       not hold (``doc/design_failures.rst``, Varactor stress).
+     - bench ``soa`` (lock at every corner, bands 0 and 15 with ``vctrl`` at each rail at
+       fast, start-up with each supply first at every corner), rows ``soa_lv_max``,
+       ``soa_hv_max`` and ``soa_npn_vcb``; pending ``dr28_bank_varactors``
 
 Simulation time (DR-8)
 ----------------------
