@@ -1,7 +1,6 @@
 * Divider chain from the tank to the 250 MHz output
 
 .include ../circuits/cml_div2.spice
-.include ../circuits/cml_couple.spice
 .include ../circuits/cml2cmos.spice
 .include ../circuits/tspc_div2.spice
 
@@ -34,10 +33,8 @@ rtn tn inn 100
 
 * Chain
 x1 inp inn d1p d1n rf1 0 ib1 cml_div2 itail=3m
-xc2 d1p d1n g2p g2n rf2 0 cml_couple
-x2 g2p g2n d2p d2n rf2 0 ib2 cml_div2 itail=2m
-xc3 d2p d2n g3p g3n rf3 0 cml_couple
-x3 g3p g3n d3p d3n rf3 0 ib3 cml_div2 itail=1.5m
+x2 d1p d1n d2p d2n rf2 0 ib2 cml_div2 itail=2m
+x3 d2p d2n d3p d3n rf3 0 ib3 cml_div2 itail=1.5m
 x4 d3p d3n c2c vdd_c2c 0 ib4 cml2cmos
 x5 c2c t1 t1b vdd_div 0 tspc_div2
 x6 t1 div divb vdd_div 0 tspc_div2
@@ -61,8 +58,7 @@ vrf5 vdd_rf rf5 0
 ib5 vdd ib5 50u
 ib6 vdd ib6 50u
 xs1 sinp sinn s1p s1n rf4 0 ib5 cml_div2 itail=3m
-xcs2 s1p s1n gs2p gs2n rf5 0 cml_couple
-xs2 gs2p gs2n s2p s2n rf5 0 ib6 cml_div2 itail=2m
+xs2 s1p s1n s2p s2n rf5 0 ib6 cml_div2 itail=2m
 
 * Kick each stage once to break the symmetric start
 * A noiseless run would otherwise hold the balanced state. A short differential

@@ -7,7 +7,6 @@
 .include ../circuits/bank.spice
 .include ../circuits/cml_buffer.spice
 .include ../circuits/cml_div2.spice
-.include ../circuits/cml_couple.spice
 .include ../circuits/cml2cmos.spice
 .include ../circuits/tspc_div2.spice
 .include ../circuits/sspd.spice
@@ -58,10 +57,8 @@ xfilt vctrl vmid preset vdd 0 loop_filter
 
 * divider front end
 xdiv1 tank_p tank_n d4g_p d4g_n vdd_rf 0 ib_div1 cml_div2 itail=3m
-xcouple2 d4g_p d4g_n c4g_p c4g_n vdd_rf 0 cml_couple
-xdiv2 c4g_p c4g_n d2g_p d2g_n vdd_rf 0 ib_div2 cml_div2 itail=2m
-xcouple3 d2g_p d2g_n c2g_p c2g_n vdd_rf 0 cml_couple
-xdiv3 c2g_p c2g_n d1g_p d1g_n vdd_rf 0 ib_div3 cml_div2 itail=1.5m
+xdiv2 d4g_p d4g_n d2g_p d2g_n vdd_rf 0 ib_div2 cml_div2 itail=2m
+xdiv3 d2g_p d2g_n d1g_p d1g_n vdd_rf 0 ib_div3 cml_div2 itail=1.5m
 xc2c d1g_p d1g_n d1g vdd 0 ib_c2c cml2cmos
 xdiv4 d1g d500m d500m_b vdd 0 tspc_div2
 

@@ -51,10 +51,7 @@ Ports
      - drops pulses under the dead zone; 200 uA into ``vctrl``; ``fll_busy`` is set by a pulse that passes the dead zone by the busy threshold and cleared by ``fll_clr``, set winning
    * - cml_div2
      - ``inp inn outp outn vdd_rf vss ib``
-     - NMOS CML divide-by-2, tail current set per instance by the parameter ``itail``, which also selects the stage's device sizes and load
-   * - cml_couple
-     - ``inp inn outp outn vdd_rf vss``
-     - AC coupling of a CML clock (380 fF a side) onto a bias level of 0.88 ``vdd_rf``
+     - NMOS CML divide-by-2, tail current set per instance by the parameter ``itail``
    * - cml2cmos
      - ``inp inn out vdd vss ib``
      - 1 GHz CML to CMOS
@@ -122,11 +119,3 @@ Divider chain
 1.5 mA), then ``cml2cmos`` (1 GHz), then two ``tspc_div2`` stages, which give ``div``
 at 250 MHz. Two more ``tspc_div2`` stages give the count clock (div/4), and two on the
 reference give ``clk_reg`` (ref/4).
-
-The first stage takes the tank directly, so its clock gates sit at ``vdd_rf``. Stages 2
-and 3 take their clock through ``cml_couple``, which moves it from the previous stage's
-output level (about 0.85 V at slow) to 0.88 of ``vdd_rf`` (1.0 V at 1.14 V). Each tail
-node must stay at 0.2 V or more at every corner (rows ``dr1_bias_*``), and the stack of
-clock pair, data or hold pair and load leaves room for that at ss and -40 C only with the
-higher clock level, the widened pairs and a first-stage load set for 0.45 V a side. The two
-couplers draw about 12 uA each from ``vdd_rf``.

@@ -68,9 +68,6 @@ Results
 
 The runs used the circuits of commit ``a30f628`` (helper and detector) and ``bdcb671``
 (all others). No circuit and none of the copied benches differ between the two commits.
-The divider was run again at slow_cold, fast_hot_low and slow_bcs on commit ``b00c720``,
-after the tail fix, and those three columns of its rows are from that run. Its fast_wcs
-column and ``divider_kicked`` are still from ``bdcb671``.
 Every figure is from the schematic with estimated wire loads. A row marked *miss* failed
 its limit, and *no OP* means that ngspice found no operating point.
 
@@ -89,10 +86,13 @@ band_ends             crossing_bottom_band_amplitude  at least 0.5 V  0.396     
 band_ends             crossing_top_band_amplitude     at least 0.5 V  0.678      0.956         0.922      0.696
 buffer                crossing_buffer_swing           at least 0.4 V  0.485      0.409         0.430      0.470
 divider               crossing_div1/2/3_toggle        0.499 to 0.501  0.500      0.500         0.500      *no OP*
-divider               crossing_div1_tail              at least 0.2 V  0.220      0.355         0.277      *no OP*
-divider               crossing_div2_tail              at least 0.2 V  0.216      0.350         0.270      *no OP*
-divider               crossing_div3_tail              at least 0.2 V  0.219      0.336         0.254      *no OP*
-divider               crossing_converter_duty         45 to 55%       50.6       49.9          50.1       *no OP*
+divider               crossing_div1_tail              at least 0.2 V  0.163      0.300         0.228      *no OP*
+                                                                      *miss*
+divider               crossing_div2_tail              at least 0.2 V  0.100      0.238         0.171      *no OP*
+                                                                      *miss*                   *miss*
+divider               crossing_div3_tail              at least 0.2 V  0.125      0.249         0.185      *no OP*
+                                                                      *miss*                   *miss*
+divider               crossing_converter_duty         45 to 55%       50.0       49.7          50.1       *no OP*
 divider_kicked        crossing_kicked_div1/3_toggle   0.499 to 0.501  not run    not run       not run    0.500
 divider_kicked        crossing_kicked_div2_tail       at least 0.2 V  not run    not run       not run    0.238
                       (tails 1 and 3: 0.322, 0.263)
@@ -119,10 +119,8 @@ The figures without a row that the findings below refer to are these.
 =========================================  ===========  ============  ============  =============
 Figure                                     slow_cold    fast_hot_low  slow_bcs      fast_wcs
 =========================================  ===========  ============  ============  =============
-Divider tails, mA (3.0, 2.0, 1.5 planned)  2.74, 1.81,  3.10, 2.07,   2.89, 1.91,   3.16, 2.01,
-                                           1.36         1.55          1.43          1.54 (kicked)
-Divider's first stage from 0.13 V a side,  0.197        0.009         0.009         not run
-output peak, V                                          *no count*    *no count*
+Divider tails, mA (3.0, 2.0, 1.5 planned)  2.76, 1.66,  3.17, 2.01,   2.92, 1.78,   3.16, 2.01,
+                                           1.31         1.52          1.36          1.54 (kicked)
 Helper pump current, uA (200 planned)      *no OP*      183           174           213
 Helper dead zone, up and down sides, ps    *no OP*      89.7, 113.0   192.3, 200.3  128.1, 141.5
 Pump gm at trim 4 and 0.6 V, uS            4.33         23.1          16.8          14.9
@@ -134,16 +132,16 @@ Window hysteresis, low and high, mV        23.9, 18.8   11.3, 18.7    20.9, 21.2
 Findings
 --------
 
-Divider tail nodes
-   On ``bdcb671`` the least tail voltage was 0.10 to 0.16 V at slow_cold and 0.17 to
-   0.19 V at slow_bcs, against the 0.2 V that keeps the tail device in saturation. Stages
-   2 and 3 took their clock at the previous stage's output level (0.84 to 0.87 V), and
-   stage 1 lost its room to its data and hold pairs. On ``b00c720`` stages 2 and 3 take
-   their clock through ``cml_couple`` at 0.88 of ``vdd_rf``, the data and hold pairs are
-   wider, and the first stage's load is set for 0.45 V a side (``doc/blocks.rst``). Stage
-   1 keeps its clock pair, so its load on the tank changes only through its bias. The
-   tails now hold 0.216 V or more at every crossing that was run, every stage divides,
-   and the tail currents are at most 10% below plan (at slow_cold).
+Divider tail nodes at slow_cold and slow_bcs
+   All three stages divide correctly and the converter's duty cycle is 50%, but the
+   least tail voltage is 0.10 to 0.16 V at slow_cold and 0.17 to 0.19 V at slow_bcs,
+   against the 0.2 V that keeps the tail device in saturation. The tail currents fall to
+   8 to 17% below plan at slow_cold. Stages 2 and 3 take their clock at the previous
+   stage's output common mode (0.84 to 0.87 V), and slow devices need most of that as
+   gate-source voltage, the more so at -40 C. A proposed fix is to raise the gate common mode of the
+   clock pairs in stages 2 and 3 (cap_cmim coupling and an rppd bias near ``vdd_rf``),
+   and to widen the clock pair of stage 1, whose clock already sits at ``vdd_rf``, at some
+   cost in input capacitance on the tank. The rows stay in ``crossings.toml``.
 
 Divider at fast_wcs finds no operating point
    The transient's operating point fails and every node reads NaN. It converges with
@@ -193,14 +191,6 @@ Oscillator amplitude in band 0
    drives it with 0.4 V a side. The proposed action is a divider run at slow_cold with the
    drive set to the band 0 amplitude, and, if it fails, more tail current in the low
    bands.
-
-   The bench's own first stage at 0.13 V a side (the drive of row ``dr23_smallest_swing``)
-   divides at slow_cold on ``b00c720`` (0.197 V out), which it did not in a copy of the
-   bench on the circuits of ``2aa122e``. It does not divide at slow_bcs and fast_hot_low.
-   On ``2aa122e`` it divided at fast_hot_low (0.205 V out), and slow_bcs was not run.
-   Band 0 swings 0.29 and 0.31 V a side at these two crossings, and a copy of the bench
-   driven at 0.2 V a side divided at both, with 0.06 and 0.04 V out. Only the three
-   corners hold that drive to a row.
 
 rf_good at fast_wcs
    ``rf_good`` rises at ``vdd_rf`` 0.734 V. This is the cause already listed for the fast

@@ -219,37 +219,6 @@ Symmetric start
    A noiseless symmetric divider stays balanced in simulation, so benches start it with
    ``.ic`` on its outputs.
 
-Tails below 0.2 V at slow and -40 C
-   The tail rows were judged at fast only. At slow the tails sat at 0.14 to 0.20 V and at
-   slow_cold at 0.10 to 0.16 V. Stages 2 and 3 lost the room to their clock pairs, whose
-   gates sat at the previous stage's output level (about 0.84 V), and stage 1 to its data
-   and hold pairs. The fix is the coupler below with wider pairs and a smaller first-stage
-   load.
-
-Smaller loads in every stage
-   Loads of 0.75/``itail`` (0.375 V a side) lifted the outputs by 0.1 V and the slow_cold
-   tails to 0.16 to 0.22 V, but at slow the second stage stayed balanced and the first
-   stage no longer divided from 0.13 V a side. Only the first stage's load is reduced,
-   to 0.9/``itail``.
-
-Widest pairs in stage 1
-   Data and hold pairs 1.5 times as wide, with a 1.0/``itail`` load, gave the first
-   stage's tail the most room, but at slow the stage then ran at its own 3.2 GHz from
-   0.13 V a side. Data pairs 1.5 times as wide with the old hold pairs ran at 6.4 GHz
-   instead. Both pairs are now 1.25 times as wide.
-
-Coupled clock into stage 3
-   With its clock coupled at 1.0 V and its pairs 1.25 to 1.5 times as wide, stage 3 had
-   its clock pair in triode, steered too little with the coupled swing, and ran at its
-   own 1.6 to 1.8 GHz at slow. A clock pair
-   twice as wide loaded stage 2 and failed the same way. A coupled level of 0.82 of
-   ``vdd_rf`` let it divide but left its tail at 0.197 V at slow. A hold pair twice the
-   old width makes it divide at 0.88 of ``vdd_rf``.
-
-Mirror kept 8% wide
-   With the tails higher, the 8% wider tail fingers gave 3.13, 2.09 and 1.56 mA at
-   typical, 4% over the plan. The fingers are now 4% wider than the diode's.
-
 Sampling detector and pump
 --------------------------
 

@@ -24,7 +24,7 @@ that part of the design does not exist yet, the last column says so, and the fin
      - ``cml_div2`` and ``cml_buffer`` are sg13_lv NMOS CML with rppd loads. The npn13G2
        stays in the oscillator core and the sampler's followers.
      - bench ``divider``, rows ``dr1_toggle_*`` (each stage divides by 2 at slow) and
-       ``dr1_bias_*`` (each tail node at every corner)
+       ``dr1_bias_*`` (each tail node at fast)
    * - DR-2
      - The reference filter (below 20 kHz) holds vdd_rf at a fifth of its value when BIAS
        ends. The oscillator gives no edges, the search counts zero and ends in FAIL at every
@@ -290,11 +290,8 @@ DR-40 from a check of the plan's fixes for them.
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
        room. Slow leaves 0.25 V, slow at -40 C 0.21 V and the crossings 0.10 to 0.16 V.
      - weakens a margin
-     - Stages 2 and 3 take their clock through ``cml_couple`` at 0.88 of ``vdd_rf``, the
-       data and hold pairs are wider, and the first stage's load is set for 0.45 V a side. The
-       lowest tail is 0.249 V at slow and 0.216 V at slow_cold.
-     - rows ``dr1_bias_*`` at every corner; crossing rows ``crossing_div*_tail`` at
-       slow_cold, slow_bcs and fast_hot_low (``doc/crossings.rst``)
+     - No fix yet.
+     - rows ``dr1_bias_*`` still at fast only; pending ``crossings_divider_tail``
    * - DR-30
      - The bank's off switches see about 1.48 V drain-gate at fast, and 1.72 V drain to bulk
        in band 15 with ``vctrl`` at ``vdd``.

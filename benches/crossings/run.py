@@ -22,7 +22,7 @@ CELLS = [
     "coil", "vco_core", "bank",
     "sspd", "gm_pump", "loop_filter",
     "pfd", "fll_pump",
-    "cml_div2", "cml_couple", "cml2cmos", "tspc_div2", "cml_buffer",
+    "cml_div2", "cml2cmos", "tspc_div2", "cml_buffer",
     "window_comp", "ldo", "bias",
 ]
 BENCH_FILES = ["vco.sp", "divider.sp", "helper.sp", "window.sp", "ldo.sp", "startup.sp",
