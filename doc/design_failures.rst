@@ -461,6 +461,25 @@ Pump gm read twice too high
    The detector bench stepped the pump's input by twice its step but divided by one, so
    it read gm and Kd at twice their value. The bench now divides by the whole step.
 
+Slow operating point after the supply and oscillator mends
+   With the regulator's cascode, the bias block's ratioed enable, the oscillator's wider
+   tail, the bank's lowered lift and the dividers' couplers together, the whole deck's
+   operating point failed at slow (timestep too small at the initial point, trouble at
+   ``xvco.xq1``, a singular node inside the extracted bank) in the CI run of commit
+   b9ddc51, at the probe's 0.585 V. Benches ``loop`` and ``soa`` could not run at slow,
+   so the run failed. Raising gmin to 3e-11 or 1e-10, more gmin and source steps, a
+   1e8 Ohm shunt and ``vctrl`` from 0.57 to 0.60 V all failed. The old bias block or the
+   old regulator converged at 0.585 V but not at 0.590 or 0.600 V, and a ``.nodeset`` on
+   the CML stages' outputs helped two of four decks. The same deck with the dividers as
+   before (no couplers, the earlier ``cml_div2``) and every other new block converged at
+   0.570, 0.585, 0.590 and 0.600 V. With the couplers and the earlier stages it failed at
+   0.585, 0.590 and 0.600 V, and without the couplers but with the new stages it converged
+   at two of the three, so the couplers are the main cause. They bias both clock inputs
+   of stages 2 and 3 to one level, which leaves those latches with no clock at DC, but a
+   25 mV offset between the two feeds failed at all six values tried. The dividers are back
+   to their earlier stages, couplers removed, until the couplers get a bias that leaves
+   the operating point defined.
+
 Model and its benches
 ---------------------
 
