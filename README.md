@@ -57,9 +57,9 @@ from the sequencer in Icarus. `doc/datasheet.rst` gives every row, the project's
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
 | Out-of-range references flagged | at least 1 case | 2 cases | typ | RTL | `logic` |
 | Outputs unknown after reset | at most 0 outputs | 0 outputs | typ | RTL | `logic` |
-| Setup slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
-| Hold slack, slow and fast | at least 0 ns | not built |  | flow | `flow` |
-| Routing violations | at most 0 violations | not built |  | flow | `flow` |
+| Setup slack, slow and fast | at least 0 ns | 7.66 ns | slow | flow | `flow` |
+| Hold slack, slow and fast | at least 0 ns | 0.10 ns | fast | flow | `flow` |
+| Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
 | 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
 
 At typical the lock run held 0.17 ps and 30.3 kHz after a 26.0 ps step, and at fast 0.13 ps
@@ -105,11 +105,15 @@ test and the logic cases,
 (`doc/sequencer.rst`), and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 81 minutes and 435 CPU minutes on 8 cores in the run above: 65 for the
-specification rows of `signoff/pll.toml`, most of it the three lock runs side by side, 15
-for its planted faults, and under a minute for `signoff/bank.toml`. Each lock run spends
-27 to 29 minutes of one core in its whole-loop deck, after its characterisation and probe.
-That is twice CI's aim of 40 minutes (`doc/design_review.rst`, simulation time).
+`make test` took 61 minutes and 339 CPU minutes on 8 cores in the clean-clone CI run of
+commit 05ef4ff, which ran on an otherwise quiet machine and repeated every figure of the
+run above, with the flow's figures added (setup slack 7.66 ns, hold slack 0.10 ns, no
+violation): 46 minutes for the specification rows of `signoff/pll.toml`, most of it the
+three lock runs side by side, 14 for its planted faults, and under a minute for
+`signoff/bank.toml`. Each lock run spends 27 to 29 minutes of one core in its whole-loop
+deck, after its characterisation and probe. That is over CI's aim of 40 minutes, and half
+the CPU minutes (170) is over the 100 that a 2-core machine needs (`doc/design_review.rst`,
+simulation time).
 
 ## The lock run
 
