@@ -33,7 +33,7 @@ layout-plot:
 	klayout -zz -rd png=doc/plots/bank_layout.png -r layout/bank.py
 
 # typical-corner lock run and its plot
-# The run takes about 30 minutes, so the bench's log is followed while it runs.
+# The run takes most of an hour, so the bench's log is followed while it runs.
 lock: setup layout
 	$(PYTHON) benches/follow.py signoff/pll.toml loop --corner typ \
 		--show start_error_ps hold_error_ps frequency_error_hz step_error_pct power_mw

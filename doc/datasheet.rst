@@ -210,8 +210,8 @@ sequencer               250 x 250 um        22,210 um² of 1,547 cells (52% of i
                                             routing or DRC violation
 ======================  ==================  ====================================================
 
-The sequencer's figures come from bench ``flow`` (``signoff sim signoff/pll.toml flow`` on
-commit 3ae81a4), which takes it through the stock OpenROAD flow on ihp-sg13g2 and times it
+The sequencer's figures come from bench ``flow`` in the clean-clone CI run of commit 05ef4ff
+(the same as ``signoff sim signoff/pll.toml flow`` on commit 3ae81a4), which takes it through the stock OpenROAD flow on ihp-sg13g2 and times it
 at the slow and fast corners with a 5% derate. ``doc/sequencer.rst`` gives its constraints.
 
 .. image:: plots/sequencer_layout.png

@@ -93,7 +93,7 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 
 | Command | What it does |
 |---|---|
-| `make lock` | the whole transistor loop at the typical corner, about 30 minutes on one core (the lock deck alone took 27 CPU minutes in the CI run of commit 651dd37); it prints the bench's progress as it runs, a line every two minutes while the deck simulates, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
+| `make lock` | the whole transistor loop at the typical corner, most of an hour (in the CI run of commit 651dd37 its lock deck took 27 CPU minutes, after a characterisation and probe of about 20 more, which were not timed on their own); it prints the bench's progress as it runs, a line every two minutes while the deck simulates, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
