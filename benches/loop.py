@@ -6,6 +6,7 @@ import math
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,9 +18,9 @@ sys.path.insert(0, str(ROOT))
 import detector  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import split  # noqa: E402
+from model.parameters import FREF_HZ as FREF, RATIO  # noqa: E402
 
-FREF = 250e6
-RATIO = 32
 TARGET = RATIO * FREF
 TREF = 1 / FREF
 HOLD_CYCLES = 16
@@ -31,7 +32,8 @@ START_OFFSET = 30e-12
 PROBE_CYCLES = 8
 STEP_CEILING = 2.5e-12
 # The reference stays low for 50 ns while the oscillator's tail mirror and the regulator
-# settle, because the free-running frequency still falls by about 0.3 MHz/ns at 12 ns.
+# settle. At 30 ns the typical corner still had 1.9 MHz of drift to come, and its start
+# missed the row by 11 ps.
 QUIET = 50e-9
 SETTLED = 40e-9
 TRIM_RESET = 4
@@ -55,6 +57,19 @@ SPLIT_CYCLES = 30
 MODEL_TAIL_CYCLES = 1500
 CHARACTERISE_WORKERS = 2
 
+# Split form: the behavioural oscillator needs no settling of its own, only the regulator's
+# and the bias's, and the check on transistors starts a few ps from the zero so that the
+# pump's correction has a sign to read.
+SPLIT_QUIET = 20e-9
+SPLIT_CALIBRATION = 12e-9
+SPLIT_MAX_CYCLES = 400
+CHECK_CYCLES = 10
+CHECK_OFFSET = 6e-12
+CHECK_SKIP = 2
+# The behavioural oscillator's phase is held at zero with vctrl until the release. A .ic
+# on it left the typical corner's transient operating point unsolved.
+PHASE_HOLD = "sosc xpll.osc_adv 0 release 0 hold_switch\n"
+
 NEEDS = {
     "lock_band", "band_step_hz", "curve_vctrl_v", "curve_hz",
     "kv_low_hz_per_v", "kv_mid_hz_per_v", "kv_high_hz_per_v",
@@ -74,6 +89,12 @@ PORTS = ("vdd33 vdd 0 vdd_rf ref_in clk_out_p clk_out_n clk_reg cnt_clk bias_en 
 
 class RunFailed(RuntimeError):
     pass
+
+
+def say(text):
+    """Print one line in one write, because the split form's runs report from their own threads."""
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
 
 
 def sequencer_sources(band, vdd_name="{vdd}"):
@@ -109,13 +130,14 @@ shold_c hold_c xpll.xfilt.nz release 0 hold_switch
 """
 
 
-def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None, release=None):
+def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None, release=None,
+         top=ROOT / "circuits" / "pll.spice", cell="pll", extra=""):
     c1 = vctrl if c1 is None else c1
     hold = hold_lines(vctrl, c1, release) if release is not None else ""
     return f"""Whole-loop lock run
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT / 'circuits' / 'pll.spice'}"
+.include "{top}"
 
 * supplies
 vdd33 vdd33 0 dc {{vdd33}}
@@ -128,7 +150,7 @@ rref ref_src ref_in 50
 * sequencer at its tracking state
 {sequencer_sources(band)}
 
-xpll {PORTS} pll
+xpll {PORTS} {cell}
 
 * loads: ADC clock-tree driver and the sequencer's inputs
 xload_p clk_out_p 0 cap_cmim w=10u l=10u
@@ -141,7 +163,7 @@ xload_lo drift_lo 0 cparasitic c=3f
 xload_hi drift_hi 0 cparasitic c=3f
 
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilt.nz)={c1:.6f}
-{hold}
+{hold}{extra}
 * Kick the tank with one 80 fC differential pulse, so that every run starts the same
 * way. A .ic on the tank would hold vdd_rf through the coil and leave the regulator's
 * pass device off at the operating point.
@@ -246,10 +268,29 @@ def probe(header, netlist, folder, band, vctrl, kv, delay, width):
     drift = fit_drift(centres, frequencies)
     print(f"loop: the free-running frequency still falls {drift[0] * math.exp(-QUIET / drift[1]) / 1e6:.3f} MHz "
           f"after {QUIET * 1e9:.0f} ns with a time constant of {drift[1] * 1e9:.1f} ns", flush=True)
+
+    # Read the swing and common mode before the first edge
+    amplitude, common = swing(time, data["v(xpll.tank_p)"], data["v(xpll.tank_n)"], SETTLED, QUIET - RELEASE_BEFORE)
+    print(f"loop: the tank swings {amplitude * 1e3:.1f} mV a side about {common:.4f} V before the first edge",
+          flush=True)
     return {
         "corrected": corrected, "sampling_hz": sampling, "drift": drift, "zero": zero,
         "edge_delay": edges[0] - QUIET, "held": vctrl, "crossings": crossings, "kv": kv,
+        "amplitude": amplitude, "common": common,
     }
+
+
+def swing(time, positive, negative, start, stop):
+    """Amplitude of each side's sine and the common mode over a window of whole samples."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 20:
+        raise RunFailed(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns holds too few samples for the swing")
+    span = time[inside][-1] - time[inside][0]
+    difference = positive[inside] - negative[inside]
+    mean = np.trapezoid(difference, time[inside]) / span
+    power = np.trapezoid((difference - mean) ** 2, time[inside]) / span
+    common = np.trapezoid((positive[inside] + negative[inside]) / 2, time[inside]) / span
+    return float(math.sqrt(2 * power) / 2), float(common)
 
 
 def fit_drift(times, frequencies):
@@ -414,8 +455,8 @@ def plan(stepping, params, band, vlock, start_error, lock_error, at_edge=None, d
     needed, plain_needed = settling(vctrl, vlock + offset, drift), settling(vlock, vlock, None)
     if needed is None or plain_needed is None:
         raise RunFailed(f"the model does not settle within {SETTLE_BAND * 1e12:.0f} ps in {MODEL_TAIL_CYCLES} cycles")
-    print(f"loop: the model settles a plain step within 1 ps in {plain_needed} cycles, "
-          f"and in {needed} with C1 {offset * 1e3:+.3f} mV from the settled vctrl", flush=True)
+    say(f"loop: the model settles a plain step within 1 ps in {plain_needed} cycles, "
+          f"and in {needed} with C1 {offset * 1e3:+.3f} mV from the settled vctrl")
     return offset, needed, plain_needed
 
 
@@ -446,6 +487,7 @@ def run(folder, band=None, cycles=None):
     params = step_parameters(measured)
     band = int(params["lock_band"]) if band is None else band
     kv, vlock = lock_point(stepping, params, band)
+    curve_vlock = vlock
     probed = probe(header, netlist, folder, band, vlock, kv, params["delay_s"], params["pulse_s"])
     vlock, at_edge = settled_preset(probed, kv)
 
@@ -462,89 +504,22 @@ def run(folder, band=None, cycles=None):
     drift = drift_after(probed["drift"], edge, math.inf)
     c1_offset, needed, plain_needed = plan(stepping, params, band, vlock, zero - START_OFFSET, lock_error,
                                            at_edge, drift)
+    # The C1 preset rests on the probe, so the form and the count follow the plain step
     if cycles is None:
-        cycles = min(MAX_CYCLES, max(MIN_CYCLES, needed + HOLD_CYCLES))
-    settled = needed + HOLD_CYCLES <= cycles
-    if settled:
-        print(f"loop: settled form, {cycles} cycles hold the model's {needed} to settle within 1 ps "
-              "and the hold window", flush=True)
-    else:
-        print(f"loop: the model needs {needed} cycles to settle within 1 ps, past the {cycles} of this run, "
-              f"so the split form serves and the agreement is taken over the first {SPLIT_CYCLES} cycles", flush=True)
+        cycles = min(MAX_CYCLES, max(MIN_CYCLES, plain_needed + HOLD_CYCLES))
+    if plain_needed + HOLD_CYCLES > cycles:
+        print(f"loop: the model needs {plain_needed} cycles for a plain step to settle within 1 ps, past the "
+              f"{cycles} that a whole deck runs in 30 minutes, so the split form serves", flush=True)
+        split_form(header, netlist, folder, stepping, params, band, kv, curve_vlock, probed, zero, lock_error,
+                   vlock, at_edge, (edge, source_start, vlock + c1_offset, MIN_CYCLES))
+        return
+    print(f"loop: settled form, {cycles} cycles hold the model's {plain_needed} for a plain step to settle "
+          f"within 1 ps ({needed} with the C1 preset) and the hold window", flush=True)
 
-    c10 = vlock + c1_offset
-    stop = source_start + cycles * TREF + 0.2e-9
-    print(f"loop: lock run in band {band} with vctrl held at {at_edge:.4f} V and C1 at {c10:.4f} V until "
-          f"{(edge - RELEASE_BEFORE) * 1e9:.2f} ns, first edge at {edge * 1e9:.3f} ns, {cycles} reference cycles "
-          f"to {stop * 1e9:.1f} ns", flush=True)
-
-    data_path = folder / "lock.data"
-    probes = pass_devices()
-    log = spice.run(deck(header, netlist, band, at_edge, pulse(source_start, cycles + 1), stop, data_path.name,
-                         SAVED + probes, c1=c10, release=edge - RELEASE_BEFORE), folder, "lock")
-    data = measure.read_wrdata(data_path, SAVED + probes)
-    time = data["time"]
-    half = float(data["v(vdd)"][-1]) / 2
-    edges = measure.rising_crossings(time, data["v(ref_in)"], half)
-    tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
-    crossings = measure.rising_crossings(time, tank)
-    figures = measure.loop_figures(edges, crossings, FREF, RATIO, HOLD_CYCLES, period_s=1 / TARGET)
-    hold_error = figures["mean_error_ps"] * 1e-12
-    errors = measure.wrapped_s(measure.phase_errors_s(edges, crossings), 1 / TARGET, hold_error)
-    slips = measure.cycle_slips(errors, 1 / TARGET)
-
-    # Power over the hold window
-    window = (edges[-HOLD_CYCLES - 1], edges[-1])
-    core = -measure.mean_power_w(time, data["v(vdd)"], data["i(vdd)"], *window)
-    regulated = measure.mean_power_w(time, data["v(vdd_rf)"], sum(data[probe] for probe in probes), *window)
-    supply33 = -measure.mean_power_w(time, data["v(vdd33)"], data["i(vdd33)"], *window)
-
-    # Spur from the tank's crossings over the hold window
-    modulation = measure.phase_modulation_s(crossings, FREF, *window)
-    spur = measure.modulation_spur_dbc(2 * math.pi * TARGET * modulation)
-
-    # Preset and offset against where the deck settles
-    control = data["v(xpll.vctrl)"]
-    inside = (time >= window[0]) & (time <= window[1])
-    hold_vctrl = float(np.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    start_vctrl = at(time, control, edges[0])
-    start_c1 = at(time, data["v(xpll.xfilt.nz)"], edges[0])
-
-    # Detector's zero from the held samples of the run's own edges
-    held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
-    try:
-        zero = held_zero(time, held, edges[:-1], errors[:-1], params["delay_s"], params["pulse_s"])
-    except (RuntimeError, ValueError) as error:
-        zero = lock_error
-        print(f"loop: the run's held samples give no detector zero ({error}), so the offset is taken "
-              "from the detector curve's zero", flush=True)
-    preset_error = kv * (start_vctrl - hold_vctrl)
-
-    cpu, points = cost(log)
-    print(f"band = {band}")
-    print(f"kv_mhz_per_v = {kv / 1e6:.2f}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
-    print(f"vctrl_start_v = {start_vctrl:.4f}")
-    print(f"c1_start_mv = {(start_c1 - start_vctrl) * 1e3:.3f}")
-    print(f"vctrl_hold_v = {hold_vctrl:.4f}")
-    print(f"cycles = {cycles}")
-    print(f"cycle_slips = {slips}")
-    print(f"preset_error_hz = {preset_error:.6g}")
-    if slips:
-        print(f"loop: the run slipped {slips} oscillator cycles, so it is not a phase step and "
-              "gives no start error or agreement", file=sys.stderr, flush=True)
-    else:
-        print(f"start_error_ps = {figures['start_error_ps']:.6g}")
-    for name in ("hold_error_ps", "frequency_error_hz", "settle_ns"):
-        print(f"{name} = {figures[name]:.6g}")
-    print(f"detector_zero_ps = {zero * 1e12:.4g}")
-    print(f"static_offset_ps = {(hold_error - zero) * 1e12:.4g}")
-    print(f"spur_modulation_fs = {modulation * 1e15:.4g}")
-    print(f"spur_dbc = {spur:.4g}")
-    print(f"power_mw = {(core + regulated) * 1e3:.3f}")
-    print(f"core_mw = {core * 1e3:.3f}")
-    print(f"regulated_mw = {regulated * 1e3:.3f}")
-    print(f"vdd33_mw = {supply33 * 1e3:.3f}")
+    run_figures, (cpu, points) = lock_run(header, netlist, folder, params, band, at_edge, lock_error,
+                                          (edge, source_start, vlock + c1_offset, cycles))
+    print_settling(run_figures, band, kv, vlock, cycles)
+    print_supply(run_figures)
     print(f"cpu_s = {cpu:.1f}")
     print(f"timepoints = {points}")
     sys.stdout.flush()
@@ -552,10 +527,270 @@ def run(folder, band=None, cycles=None):
     # Compare the model with the run from the same start
     print(f"model_cycles_needed = {needed}")
     print(f"model_plain_cycles_needed = {plain_needed}")
-    drift = drift_after(probed["drift"], edges[0], (window[0] + window[1]) / 2)
-    modelled = compare(stepping, params, band, errors, start_vctrl, start_c1, hold_vctrl, hold_error, settled, slips,
-                       drift)
-    write_trace(folder / "lock.csv", edges, errors, modelled)
+    window = run_figures["window"]
+    drift = drift_after(probed["drift"], run_figures["edges"][0], (window[0] + window[1]) / 2)
+    modelled = compare(stepping, params, band, run_figures, True, drift, run="lock")
+    write_trace(folder / "lock.csv", run_figures["edges"], run_figures["errors"], modelled)
+
+
+def read_lock(data, probes, params, lock_error, name, hold_cycles=HOLD_CYCLES):
+    """Figures of a lock run from its record: errors, hold figures, supply, spur and the filter's state."""
+    time = data["time"]
+    half = float(data["v(vdd)"][-1]) / 2
+    edges = measure.rising_crossings(time, data["v(ref_in)"], half)
+    tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
+    crossings = measure.rising_crossings(time, tank)
+    figures = measure.loop_figures(edges, crossings, FREF, RATIO, hold_cycles, period_s=1 / TARGET)
+    hold_error = figures["mean_error_ps"] * 1e-12
+    errors = measure.wrapped_s(measure.phase_errors_s(edges, crossings), 1 / TARGET, hold_error)
+    slips = measure.cycle_slips(errors, 1 / TARGET)
+
+    # Power over the hold window
+    window = (edges[-hold_cycles - 1], edges[-1])
+    supply = {}
+    if probes:
+        core = -measure.mean_power_w(time, data["v(vdd)"], data["i(vdd)"], *window)
+        regulated = measure.mean_power_w(time, data["v(vdd_rf)"], sum(data[probe] for probe in probes), *window)
+        supply33 = -measure.mean_power_w(time, data["v(vdd33)"], data["i(vdd33)"], *window)
+
+        # Spur from the tank's crossings over the hold window
+        modulation = measure.phase_modulation_s(crossings, FREF, *window)
+        supply = {"core": core, "regulated": regulated, "supply33": supply33, "modulation": modulation,
+                  "spur": measure.modulation_spur_dbc(2 * math.pi * TARGET * modulation)}
+
+    # Preset and offset against where the deck settles
+    control = data["v(xpll.vctrl)"]
+    inside = (time >= window[0]) & (time <= window[1])
+    hold_vctrl = float(np.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    # Detector's zero from the held samples of the run's own edges
+    held = differential(data, "v(xpll.hold_p)", "v(xpll.hold_n)")
+    try:
+        zero = held_zero(time, held, edges[:-1], errors[:-1], params["delay_s"], params["pulse_s"])
+    except (RuntimeError, ValueError) as error:
+        zero = lock_error
+        say(f"loop: the held samples of run {name} give no detector zero ({error}), so the offset is taken "
+              "from the detector curve's zero")
+    return {
+        "name": name, "figures": figures, "edges": edges, "crossings": crossings, "errors": errors,
+        "slips": slips, "hold_error": hold_error, "window": window, "hold_vctrl": hold_vctrl,
+        "start_vctrl": at(time, control, edges[0]), "start_c1": at(time, data["v(xpll.xfilt.nz)"], edges[0]),
+        "zero": zero, "time": time, "control": control, "node": data["v(xpll.xfilt.nz)"], **supply,
+    }
+
+
+def lock_run(header, netlist, folder, params, band, at_edge, lock_error, start):
+    """The whole deck from the planned phase step, with vctrl and C1 preset, for the given cycles."""
+    edge, source_start, c1, cycles = start
+    stop = source_start + cycles * TREF + 0.2e-9
+    say(f"loop: lock run in band {band} with vctrl held at {at_edge:.4f} V and C1 at {c1:.4f} V until "
+        f"{(edge - RELEASE_BEFORE) * 1e9:.2f} ns, first edge at {edge * 1e9:.3f} ns, {cycles} reference cycles "
+        f"to {stop * 1e9:.1f} ns")
+    probes = pass_devices()
+    log = spice.run(deck(header, netlist, band, at_edge, pulse(source_start, cycles + 1), stop, "lock.data",
+                         SAVED + probes, c1=c1, release=edge - RELEASE_BEFORE), folder, "lock")
+    data = measure.read_wrdata(folder / "lock.data", SAVED + probes)
+    return read_lock(data, probes, params, lock_error, "lock"), cost(log)
+
+
+def print_settling(found, band, kv, vlock, cycles, started=None):
+    """The start, hold and frequency figures of a settling run, with the run named.
+
+    With started, the start error comes from that run instead.
+    """
+    figures = found["figures"]
+    started = found if started is None else started
+    print(f"band = {band}")
+    print(f"kv_mhz_per_v = {kv / 1e6:.2f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"vctrl_start_v = {found['start_vctrl']:.4f}")
+    print(f"c1_start_mv = {(found['start_c1'] - found['start_vctrl']) * 1e3:.3f}")
+    print(f"vctrl_hold_v = {found['hold_vctrl']:.4f}")
+    print(f"cycles = {cycles}")
+    print(f"cycle_slips = {found['slips']}")
+    print(f"preset_error_hz = {kv * (found['start_vctrl'] - found['hold_vctrl']):.6g}")
+    if started["slips"]:
+        print(f"loop: run {started['name']} slipped {started['slips']} oscillator cycles, so it is not a phase step "
+              "and gives no start error or agreement", file=sys.stderr, flush=True)
+    else:
+        print(f"start_error_ps = {started['figures']['start_error_ps']:.6g}")
+    for name in ("hold_error_ps", "frequency_error_hz", "settle_ns"):
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"detector_zero_ps = {found['zero'] * 1e12:.4g}")
+    print(f"static_offset_ps = {(found['hold_error'] - found['zero']) * 1e12:.4g}")
+    print(f"loop: start_error_ps comes from run {started['name']}, and hold_error_ps, frequency_error_hz and "
+          f"settle_ns from run {found['name']}", flush=True)
+
+
+def print_supply(found):
+    print(f"spur_modulation_fs = {found['modulation'] * 1e15:.4g}")
+    print(f"spur_dbc = {found['spur']:.4g}")
+    print(f"power_mw = {(found['core'] + found['regulated']) * 1e3:.3f}")
+    print(f"core_mw = {found['core'] * 1e3:.3f}")
+    print(f"regulated_mw = {found['regulated'] * 1e3:.3f}")
+    print(f"vdd33_mw = {found['supply33'] * 1e3:.3f}")
+    print(f"loop: spur_dbc, power_mw and vdd33_mw come from run {found['name']}", flush=True)
+
+
+# Split form
+
+def split_form(header, netlist, folder, stepping, params, band, kv, curve_vlock, probed, zero, lock_error,
+               vlock, at_edge, start):
+    """The settling run on a behavioural oscillator and dividers, and two runs on transistors.
+
+    Run check starts in lock and runs ten reference cycles. Run lock is the settled
+    form's phase step on the whole deck, for MIN_CYCLES, and gives the agreement.
+    The three start from the probe of the whole deck and run side by side.
+    """
+    with ThreadPoolExecutor(3) as pool:
+        check = pool.submit(lock_check, header, netlist, folder, params, band, probed, zero, vlock, at_edge)
+        locking = pool.submit(lock_run, header, netlist, folder, params, band, at_edge, lock_error, start)
+        settling = pool.submit(settling_run, header, netlist, folder, stepping, params, band, kv, curve_vlock,
+                               probed, zero, lock_error)
+        settled_figures, plain_needed, cycles, settle_cost = settling.result()
+        checked, check_cost = check.result()
+        locked, lock_cost = locking.result()
+
+    print_settling(settled_figures, band, kv, curve_vlock, cycles, started=locked)
+    print_supply(checked)
+    print(f"cpu_s = {settle_cost[0]:.1f}")
+    print(f"timepoints = {settle_cost[1]}")
+    print(f"check_cpu_s = {check_cost[0]:.1f}")
+    print(f"check_timepoints = {check_cost[1]}")
+    print(f"lock_cpu_s = {lock_cost[0]:.1f}")
+    print(f"lock_timepoints = {lock_cost[1]}")
+    print("loop: cpu_s and timepoints are those of run settle, check_cpu_s and check_timepoints of run check, "
+          "lock_cpu_s and lock_timepoints of run lock", flush=True)
+    print(f"model_plain_cycles_needed = {plain_needed}")
+    modelled = compare(stepping, params, band, settled_figures, True, run="settle", anchor_vctrl=curve_vlock,
+                       agreement=False)
+    write_trace(folder / "settle.csv", settled_figures["edges"], settled_figures["errors"], modelled)
+
+    # Compare the model with the whole deck's phase step over its own run
+    window = locked["window"]
+    drift = drift_after(probed["drift"], locked["edges"][0], (window[0] + window[1]) / 2)
+    lock_modelled = lock_agreement(stepping, params, band, locked, drift)
+    write_trace(folder / "lock.csv", locked["edges"], locked["errors"], lock_modelled)
+    report_check(checked, params)
+
+
+def lock_agreement(stepping, params, band, found, drift):
+    """The model against the whole deck's phase step, anchored at the run's own hold mean."""
+    if found["slips"]:
+        raise RunFailed(f"run {found['name']} slipped {found['slips']} oscillator cycles, so it is not a phase step")
+    figures, errors, hold_error = found["figures"], found["errors"], found["hold_error"]
+    modelled = model_errors(stepping, params, band, found["start_vctrl"], found["start_c1"], errors[0],
+                            found["hold_vctrl"], hold_error, errors.size, drift)
+    share = measure.step_error_pct(errors, modelled, errors[0] - hold_error)
+    print(f"lock_hold_error_ps = {figures['hold_error_ps']:.6g}")
+    print(f"lock_frequency_error_hz = {figures['frequency_error_hz']:.6g}")
+    print(f"loop: run lock, {errors.size} cycles of the whole deck, is still on the loop's slow tail, so its "
+          "frequency error is shown but the rows read run settle", flush=True)
+    print(f"loop: the model follows the transistors within {share:.1f}% of the step over run lock", flush=True)
+    print(f"step_error_pct = {share:.4g}")
+    return modelled
+
+
+def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, probed, zero, lock_error):
+    """The plain phase step on the behavioural oscillator and dividers, run for the model's count.
+
+    The oscillator follows the lock band's curve, so vctrl and C1 are preset from
+    the curve alone. A calibration run at the held vctrl sets the drive for the
+    probe's swing and gives the tank's crossings, from which the first edge is placed.
+    """
+    loop_model = stepping.Loop(params, band, VMID)
+    coefficients, miss = split.curve_polynomial(loop_model.curve, vlock, TARGET)
+    resistance = split.tank_resistance((ROOT / "circuits" / "coil.spice").read_text(), TARGET)
+    mirror = split.tail_ratio((ROOT / "circuits" / "vco_core.spice").read_text())
+    pll_text = (ROOT / "circuits" / "pll.spice").read_text()
+    target = probed["amplitude"]
+    say(f"loop: settle: the oscillator follows the curve within {miss / 1e3:.1f} kHz over "
+          f"{split.CURVE_SPAN * 1e3:.0f} mV of vctrl, behind {resistance:.0f} Ohm a side")
+
+    # Calibrate the drive against the probe's swing
+    top = folder / "pll_split.spice"
+    top.write_text(split.settling_top(pll_text, vlock, coefficients, target, probed["common"], resistance, TARGET, mirror))
+    saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(vdd)"]
+    stop = SPLIT_CALIBRATION
+    spice.run(deck(header, netlist, band, vlock, pulse(stop + 1e-9, 1), stop, "calibrate.data", saved,
+                   release=stop + 1e-9, top=top, cell="pll_split", extra=PHASE_HOLD),
+              folder, "calibrate")
+    data = measure.read_wrdata(folder / "calibrate.data", saved)
+    measured, _ = swing(data["time"], data["v(xpll.tank_p)"], data["v(xpll.tank_n)"], stop / 2, stop)
+    crossings = measure.rising_crossings(data["time"], differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)"))
+    crossings = crossings[crossings > stop / 2]
+    sources = split.source_crossings(0.0, TARGET, stop + 1 / TARGET)
+    lag = float(np.median(measure.wrapped_s(crossings - sources[np.searchsorted(sources, crossings) - 1],
+                                            1 / TARGET, 0.0)))
+    drive = target * target / measured
+    say(f"loop: settle: the calibration swings {measured * 1e3:.1f} mV a side against the probe's "
+          f"{target * 1e3:.1f} mV, so the drive moves to {drive * 1e3:.1f} mV; the tank crosses "
+          f"{lag * 1e12:.1f} ps after its source")
+    top.write_text(split.settling_top(pll_text, vlock, coefficients, drive, probed["common"], resistance, TARGET, mirror))
+
+    # Size the run for a plain step from the model, which shares the oscillator's curve
+    start_error = zero - START_OFFSET
+    _, _, plain_needed = plan(stepping, params, band, vlock, start_error, lock_error)
+    cycles = max(MIN_CYCLES, plain_needed + HOLD_CYCLES)
+    if cycles > SPLIT_MAX_CYCLES:
+        raise RunFailed(f"a plain step needs {cycles} cycles with the hold window, past the settling run's cap "
+                        f"of {SPLIT_MAX_CYCLES}")
+    say(f"loop: settle: {cycles} cycles hold the model's {plain_needed} for a plain step to settle within 1 ps "
+          "and the hold window, with C1 started at vctrl")
+
+    # Place the first edge start_error before a crossing past the quiet time
+    crossings = split.source_crossings(0.0, TARGET, SPLIT_QUIET + 2e-9) + lag
+    edge = crossings[crossings - start_error > SPLIT_QUIET][0] - start_error
+    source_start = edge - probed["edge_delay"]
+    stop = source_start + cycles * TREF + 0.2e-9
+    say(f"loop: settle: step in band {band} with vctrl and C1 held at {vlock:.4f} V until "
+          f"{(edge - RELEASE_BEFORE) * 1e9:.2f} ns, first edge at {edge * 1e9:.3f} ns, {cycles} reference cycles "
+          f"to {stop * 1e9:.1f} ns")
+    saved = SAVED[:8] + ["v(xpll.osc_adv)"]
+    log = spice.run(deck(header, netlist, band, vlock, pulse(source_start, cycles + 1), stop, "settle.data", saved,
+                         release=edge - RELEASE_BEFORE, top=top, cell="pll_split",
+                         extra=PHASE_HOLD), folder, "settle")
+    data = measure.read_wrdata(folder / "settle.data", saved)
+    return read_lock(data, [], params, lock_error, "settle"), plain_needed, cycles, cost(log)
+
+
+def lock_check(header, netlist, folder, params, band, probed, zero, vlock, at_edge):
+    """Ten reference cycles of the whole deck preset in lock, a few ps early of the zero."""
+    edge, source_start = lock_start(probed, at_edge, zero - CHECK_OFFSET)
+    stop = source_start + CHECK_CYCLES * TREF + 0.2e-9
+    say(f"loop: check: whole deck with vctrl held at {at_edge:.4f} V and C1 at {vlock:.4f} V, first edge at "
+          f"{edge * 1e9:.3f} ns, {CHECK_CYCLES} reference cycles to {stop * 1e9:.1f} ns")
+    probes = pass_devices()
+    log = spice.run(deck(header, netlist, band, at_edge, pulse(source_start, CHECK_CYCLES + 1), stop, "check.data",
+                         SAVED + probes, c1=vlock, release=edge - RELEASE_BEFORE), folder, "check")
+    data = measure.read_wrdata(folder / "check.data", SAVED + probes)
+    found = read_lock(data, probes, params, zero, "check", hold_cycles=CHECK_CYCLES - CHECK_SKIP)
+    found["zero"] = zero
+    return found, cost(log)
+
+
+def report_check(found, params):
+    """The check's count and the sign of its correction; either wrong fails the bench."""
+    edges = found["edges"]
+    counts = split.cycle_counts(edges, found["crossings"])
+    charges = split.filter_charges(found["time"], found["control"], found["node"], edges,
+                                   params["c1_f"], params["c2_f"])
+    slope = split.correction_slope(found["errors"][:-1], found["zero"], charges)
+    expected = params["kd_a_per_rad"] * TREF * 2 * math.pi * TARGET
+    print(f"check_cycles = {counts.size}")
+    print(f"check_count_min = {int(counts.min())}")
+    print(f"check_count_max = {int(counts.max())}")
+    print(f"check_start_error_ps = {(found['errors'][0] - found['zero']) * 1e12:.4g}")
+    print(f"check_end_error_ps = {(found['errors'][-1] - found['zero']) * 1e12:.4g}")
+    print(f"check_correction_fc_per_ps = {slope * 1e15 * 1e-12:.4g}")
+    print(f"check_correction_ratio = {slope / expected:.4g}")
+    print(f"loop: check: {counts.size} reference cycles of {int(counts.min())} to {int(counts.max())} oscillator "
+          f"cycles; the filter takes {slope * 1e3:.3g} fC per ps past the zero, {slope / expected:.2f} of the "
+          "detector curve's Kd", flush=True)
+    if counts.size != CHECK_CYCLES or np.any(counts != RATIO):
+        raise RunFailed(f"the check counts {counts.tolist()} oscillator cycles a reference cycle, not {RATIO}")
+    if slope <= 0:
+        raise RunFailed("the check's correction has the wrong sign: a late oscillator lowers vctrl")
 
 
 def write_trace(path, edges, errors, modelled=None):
@@ -567,33 +802,50 @@ def write_trace(path, edges, errors, modelled=None):
             table.write(f"{edge * 1e9:.4f},{error * 1e12:.4f}{extra}\n")
 
 
-def compare(stepping, params, band, errors, start_vctrl, start_c1, hold_vctrl, hold_error, settled, slips,
-            drift=None):
-    """Run the model from the run's first edge and print the agreement and its remaining error."""
+def compare(stepping, params, band, found, settled, drift=None, run="lock", anchor_vctrl=None, agreement=True):
+    """Run the model from the run's first edge and print its remaining error and the agreement.
+
+    The model is anchored at the run's hold mean vctrl unless anchor_vctrl is given.
+    Without agreement only the remaining errors are printed.
+    """
+    errors, slips, hold_error = found["errors"], found["slips"], found["hold_error"]
+    anchor_vctrl = found["hold_vctrl"] if anchor_vctrl is None else anchor_vctrl
+    start_vctrl, start_c1 = found["start_vctrl"], found["start_c1"]
     count = errors.size
-    modelled = model_errors(stepping, params, band, start_vctrl, start_c1, errors[0], hold_vctrl, hold_error,
+    modelled = model_errors(stepping, params, band, start_vctrl, start_c1, errors[0], anchor_vctrl, hold_error,
                             count + MODEL_TAIL_CYCLES, drift)
     final = modelled[-HOLD_CYCLES:].mean()
     remaining = measure.remaining_error_s(modelled[:count], final, HOLD_CYCLES)
     print(f"model_remaining_error_ps = {remaining * 1e12:.4g}")
+    print(f"model_frequency_error_hz = {hold_frequency_error(modelled[count - HOLD_CYCLES:count]):.4g}")
 
     # Show the tail that a plain phase step would leave over the same run
-    plain = model_errors(stepping, params, band, start_vctrl, start_vctrl, errors[0], hold_vctrl, hold_error,
+    plain = model_errors(stepping, params, band, start_vctrl, start_vctrl, errors[0], anchor_vctrl, hold_error,
                          count + MODEL_TAIL_CYCLES, drift)
     plain_final = plain[-HOLD_CYCLES:].mean()
     print(f"model_plain_remaining_error_ps = {measure.remaining_error_s(plain[:count], plain_final, HOLD_CYCLES) * 1e12:.4g}")
-    slope = np.polyfit(np.arange(HOLD_CYCLES) * TREF, plain[count - HOLD_CYCLES:count], 1)[0]
-    print(f"model_plain_frequency_error_hz = {abs(slope) * TARGET:.4g}")
+    print(f"model_plain_frequency_error_hz = {hold_frequency_error(plain[count - HOLD_CYCLES:count]):.4g}")
+    print(f"loop: the model's remaining errors are predicted from the first edge of run {run}", flush=True)
 
-    if slips:
+    if slips or not agreement:
         return modelled[:count]
     compared = count if settled else min(SPLIT_CYCLES, count)
     start = errors[0] - hold_error
-    agreement = measure.step_error_pct(errors[:compared], modelled[:compared], start)
-    form = "settled run" if settled else f"first {compared} cycles of the split form"
-    print(f"loop: the model follows the transistors within {agreement:.1f}% of the step over the {form}", flush=True)
-    print(f"step_error_pct = {agreement:.4g}")
+    share = measure.step_error_pct(errors[:compared], modelled[:compared], start)
+    form = "settled run" if settled else f"first {compared} cycles of the run"
+    print(f"loop: the model follows the transistors within {share:.1f}% of the step over the {form} {run}",
+          flush=True)
+    print(f"step_error_pct = {share:.4g}")
     return modelled[:count]
+
+
+def hold_frequency_error(errors):
+    """Frequency error from the slope of the phase error over a window of reference edges."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise RunFailed(f"{errors.size} edges give no slope")
+    slope = np.polyfit(np.arange(errors.size) * TREF, errors, 1)[0]
+    return float(abs(slope) * TARGET)
 
 
 def cost(log):

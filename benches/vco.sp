@@ -103,7 +103,10 @@ let vbc_forward_v = (vbc_p_max + vbc_n_max + abs(vbc_p_max - vbc_n_max)) / 2
 let vcb_reverse_v = (vcb_p_max + vcb_n_max + abs(vcb_p_max - vcb_n_max)) / 2
 
 * Sweep the replica's drain at the tail's gate voltage for benches/tail_knee.py
+* Reset first, because a sweep that starts from the transient's last, oscillating
+* state finds no operating point at fast.
 set gate = "$&gate_v"
+reset
 alter vrg dc = $gate
 dc vrd 0 0.8 1m
 let rep_current = -i(vrd)

@@ -79,9 +79,9 @@ def test_lock_start_moves_the_crossings_earlier_for_a_higher_vctrl():
     low, _ = loop.lock_start(probed, 0.58, -37e-12)
     high, _ = loop.lock_start(probed, 0.585, -37e-12)
 
-    # 5 mV at 440 MHz/V over about 50 ns moves the crossings by 2.2 MHz x 50 ns x 125 ps
+    # 5 mV at 440 MHz/V over the quiet time moves the crossings by 2.2 MHz x QUIET x 125 ps
     shift = (low - high) % T_OSC
-    assert shift == pytest.approx(0.005 * 440e6 * 50e-9 * T_OSC, rel=0.15)
+    assert shift == pytest.approx(0.005 * 440e6 * loop.QUIET * T_OSC, rel=0.15)
 
 
 def test_deck_holds_the_filter_until_the_release():
@@ -92,6 +92,12 @@ def test_deck_holds_the_filter_until_the_release():
     assert "pwl(0 1 4.94e-08 1 4.941e-08 0)" in text
     assert "hold_switch" not in loop.deck("header", "cells", 9, 0.545, loop.pulse(1e-9, 2), 5e-9, "x.data",
                                           ["v(vdd)"])
+
+    # The split form's phase is held by the same release
+    split_deck = loop.deck("header", "cells", 9, 0.545, loop.pulse(50e-9, 2), 60e-9, "x.data", ["v(vdd)"],
+                           release=19.5e-9, top="split.spice", cell="pll_split", extra=loop.PHASE_HOLD)
+    assert "sosc xpll.osc_adv 0 release 0 hold_switch" in split_deck and ".model hold_switch sw" in split_deck
+    assert "xpll vdd33 " in split_deck and " pll_split\n" in split_deck
 
 
 # Plan from a model
@@ -193,7 +199,9 @@ def printed(text):
 
 
 def compare_run(capsys, errors, settled=True, slips=0, **fake):
-    loop.compare(fake_stepping(**fake), {}, 9, np.asarray(errors), 0.6, 0.6, 0.6, 0.0, settled, slips)
+    found = {"errors": np.asarray(errors), "slips": slips, "hold_error": 0.0, "hold_vctrl": 0.6,
+             "start_vctrl": 0.6, "start_c1": 0.6}
+    loop.compare(fake_stepping(**fake), {}, 9, found, settled)
     return printed(capsys.readouterr().out)
 
 
@@ -222,9 +230,19 @@ def test_compare_shows_the_plain_step_tail(capsys):
     assert figures["model_plain_remaining_error_ps"] == pytest.approx(tail.max() * 1e12, rel=0.01)
     assert figures["model_remaining_error_ps"] == pytest.approx(tail.max() * 1e12, rel=0.01)
 
-    # The tail's slope over the hold window is the frequency error
+    # The tail's slope over the hold window is the frequency error, with and without the preset
     slope = np.polyfit(np.arange(16) * 4e-9, tail, 1)[0]
     assert figures["model_plain_frequency_error_hz"] == pytest.approx(abs(slope) * F_OSC, rel=0.01)
+    assert figures["model_frequency_error_hz"] == pytest.approx(abs(slope) * F_OSC, rel=0.01)
+
+
+def test_hold_frequency_error_of_a_known_slope():
+    # 1 MHz fast moves each crossing 0.5 ps earlier a reference cycle
+    errors = 10e-12 - 0.5e-12 * np.arange(16)
+    assert loop.hold_frequency_error(errors) == pytest.approx(1e6, rel=1e-6)
+    assert loop.hold_frequency_error(errors[::-1]) == pytest.approx(1e6, rel=1e-6)
+    with pytest.raises(loop.RunFailed, match="no slope"):
+        loop.hold_frequency_error(errors[:1])
 
 
 def test_compare_gives_no_agreement_for_a_run_that_slipped(capsys):
@@ -309,6 +327,8 @@ def test_probe_reads_the_preset_and_zero(tmp_path, monkeypatch):
     assert probed["edge_delay"] == pytest.approx(20e-12, abs=1e-12)
     assert probed["held"] == 0.58
     assert probed["zero"] == pytest.approx(-21e-12, abs=0.2e-12)
+    assert probed["amplitude"] == pytest.approx(0.3, rel=0.01)
+    assert probed["common"] == pytest.approx(0.9, abs=1e-3)
 
     # A gain read twice too high halves the correction
     doubled = loop.probe("header", "cells", tmp_path, 9, 0.58, 880e6, 0.7e-9, 0.4e-9)
@@ -396,3 +416,90 @@ def test_plan_with_a_drift_puts_the_hold_window_on_the_lock():
     # The linearised step alone leaves the drift's share of the slow mode
     plain, _, _ = loop.plan(stepping, params, 8, 0.6, lock - 30e-12, lock)
     assert abs(plain - offset) > 0.1e-3
+
+
+# Swing of the tank
+
+def test_swing_of_a_known_sine():
+    time = np.arange(0, 10e-9, 2e-12)
+    positive = 1.1 + 0.2 * np.sin(2 * np.pi * 8e9 * time)
+    negative = 1.1 - 0.2 * np.sin(2 * np.pi * 8e9 * time)
+    amplitude, common = loop.swing(time, positive, negative, 2e-9, 9e-9)
+    assert amplitude == pytest.approx(0.2, rel=2e-3)
+    assert common == pytest.approx(1.1, abs=1e-6)
+    with pytest.raises(loop.RunFailed, match="too few samples"):
+        loop.swing(time, positive, negative, 2e-9, 2.01e-9)
+
+
+# Agreement over the whole deck's lock run in the split form
+
+def lock_found(errors, hold_error, slips=0):
+    figures = {"start_error_ps": (errors[0] - hold_error) * 1e12, "hold_error_ps": 0.1,
+               "frequency_error_hz": 1e4}
+    return {"name": "lock", "figures": figures, "errors": np.asarray(errors), "hold_error": hold_error,
+            "hold_vctrl": 0.6, "start_vctrl": 0.6, "start_c1": 0.6, "slips": slips}
+
+
+def test_lock_agreement_of_a_run_off_the_model_either_way(capsys):
+    model = fake_stepping(slow_bias=0.0)
+    anchor = 4e-12
+    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, anchor - 30e-12, 0.6, anchor, 72)
+
+    # A run 3 ps off the model at one edge is 10% of a 30 ps step, either way
+    for shift in (3e-12, -3e-12):
+        late = errors.copy()
+        late[12] += shift
+        modelled = loop.lock_agreement(model, {}, 9, lock_found(late, anchor), None)
+        figures = printed(capsys.readouterr().out)
+        assert figures["step_error_pct"] == pytest.approx(10, rel=1e-3)
+        assert figures["lock_frequency_error_hz"] == pytest.approx(1e4)
+        assert modelled.size == 72
+
+
+def test_lock_agreement_refuses_a_slipped_run():
+    model = fake_stepping(slow_bias=0.0)
+    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, -26e-12, 0.6, 4e-12, 72)
+    with pytest.raises(loop.RunFailed, match="slipped"):
+        loop.lock_agreement(model, {}, 9, lock_found(errors, 4e-12, slips=1), None)
+
+
+def test_compare_without_agreement_prints_only_the_remaining_errors(capsys):
+    errors = loop.model_errors(fake_stepping(), {}, 9, 0.6, 0.6, -30e-12, 0.6, 0.0, 60)
+    found = {"errors": errors, "slips": 0, "hold_error": 0.0, "hold_vctrl": 0.6, "start_vctrl": 0.6,
+             "start_c1": 0.6}
+    loop.compare(fake_stepping(), {}, 9, found, True, run="settle", agreement=False)
+    figures = printed(capsys.readouterr().out)
+    assert "step_error_pct" not in figures
+    assert "model_frequency_error_hz" in figures
+
+
+def test_split_form_reads_the_rows_from_their_runs(monkeypatch, capsys, tmp_path):
+    model = fake_stepping(slow_bias=0.0)
+    anchor = 4e-12
+    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, anchor - 30e-12, 0.6, anchor, 72)
+    locked = lock_found(errors, anchor)
+    locked.update(figures={"start_error_ps": 31.0, "hold_error_ps": 0.4, "frequency_error_hz": 9e4},
+                  edges=50e-9 + np.arange(72) * 4e-9, window=(2e-7, 3e-7), zero=anchor)
+    settled = {"name": "settle", "figures": {"start_error_ps": 22.0, "hold_error_ps": 0.1,
+                                             "frequency_error_hz": 1.2e4, "settle_ns": 300.0},
+               "slips": 0, "zero": anchor, "hold_error": anchor, "start_vctrl": 0.6, "start_c1": 0.6,
+               "hold_vctrl": 0.6, "edges": np.zeros(3), "errors": np.zeros(3)}
+    checked = {"name": "check", "modulation": 1e-13, "spur": -60.0, "core": 1e-3, "regulated": 2e-2,
+               "supply33": 6e-2}
+    monkeypatch.setattr(loop, "lock_check", lambda *args: (checked, (1.0, 10)))
+    monkeypatch.setattr(loop, "lock_run", lambda *args: (locked, (2.0, 20)))
+    monkeypatch.setattr(loop, "settling_run", lambda *args: (settled, 150, 166, (3.0, 30)))
+    monkeypatch.setattr(loop, "compare", lambda *args, **kwargs: np.zeros(3))
+    monkeypatch.setattr(loop, "report_check", lambda *args: None)
+    monkeypatch.setattr(loop, "write_trace", lambda *args: None)
+    monkeypatch.setattr(loop, "drift_after", lambda *args: None)
+    probed = {"drift": (0.0, 15e-9)}
+    loop.split_form("", "", tmp_path, model, {}, 9, 4e8, 0.6, probed, anchor, anchor, 0.6, 0.6,
+                    (5e-8, 4.9e-8, 0.602, 72))
+    figures = printed(capsys.readouterr().out)
+    assert figures["start_error_ps"] == pytest.approx(31.0)
+    assert figures["frequency_error_hz"] == pytest.approx(1.2e4)
+    assert figures["hold_error_ps"] == pytest.approx(0.1)
+    assert figures["lock_frequency_error_hz"] == pytest.approx(9e4)
+    assert figures["step_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["cycles"] == 166
