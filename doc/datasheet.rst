@@ -208,6 +208,35 @@ vdd33 (reported)              65.69 mW  54.44 mW  78.44 mW
 The figures come from bench ``loop`` in the same CI run. The sequencer's own power is not
 in them, since the lock run holds its outputs as sources.
 
+Power by block
+--------------
+
+The tables below give the mean power that each block of the analog top level draws from
+each rail near lock. Every rail pin of every block instance in ``circuits/pll.spice`` is
+fed through its own 0 V source, so the blocks on a rail add up to that rail's source.
+
+The regulator appears twice. Its ``vdd33`` row carries the whole ``vdd_rf`` load, and its
+output row is what the blocks on ``vdd_rf`` share. To get the power from your supplies,
+you add the ``vdd`` and ``vdd33`` rows only, so that the ``vdd_rf`` blocks are not counted
+twice. The oscillator core's tail current enters the tank through the coil's centre tap,
+so the oscillator's power is the coil's row plus the core's. The regulator's pass devices
+carry about 15 uW less than its output, because its ``rf_good`` reference lifts
+``vdd_rf`` with 12.5 uA from ``vdd33``.
+
+.. include:: power.rst
+
+The figures come from bench ``power`` (``benches/power.py``), run as ``signoff sim
+signoff/pll.toml power --corner C --out build/signoff/power_C`` for each corner on commit
+b4140e2. The bench finds the lock band and the ``vctrl`` of 8.0 GHz on the settled
+oscillator curve, holds ``vctrl`` and the filter's series capacitor there through the lock
+run's switches for the 50 ns quiet start, and then runs 8 reference cycles in closed loop.
+The figures are the mean over the last 4 of them. The loop is still pulling in over that
+window, so the run table gives the tank's distance from 8.0 GHz there. The tables are
+written by ``doc/power_by_block.py`` from the runs' logs.
+
+These figures and those of the Power section come from different commits, so their rail
+totals differ. The sequencer's own power is not included.
+
 Layout
 ------
 

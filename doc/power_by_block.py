@@ -46,7 +46,7 @@ TOTALS = [
     ("core_mw", "vdd source", "vdd"),
     ("blocks_vdd33_mw", "sum of the blocks", "vdd33"),
     ("vdd33_mw", "vdd33 source", "vdd33"),
-    ("blocks_vdd_rf_mw", "sum of the blocks", "vdd_rf"),
+    ("blocks_vdd_rf_mw", "sum of the blocks it feeds", "vdd_rf"),
     ("regulated_mw", "regulator's pass devices", "vdd_rf"),
     ("power_mw", "core plus regulator output", "vdd, vdd_rf"),
     ("supply_mw", "both supplies", "vdd, vdd33"),
@@ -105,9 +105,10 @@ def value(runs, corner, name, pattern="{:.3f}"):
     if name not in runs[corner]:
         raise ValueError(f"the {corner} run prints no {name}")
     number = runs[corner][name]
-    if pattern is None:
-        return f"{number / 1e3:.0f}"
-    return pattern.format(number)
+    text = f"{number / 1e3:.0f}" if pattern is None else pattern.format(number)
+
+    # Print a rounded-off negative zero as zero
+    return text.lstrip("-") if float(text) == 0 else text
 
 
 def render(runs, run_text):
