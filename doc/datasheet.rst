@@ -231,8 +231,10 @@ b4140e2. The bench finds the lock band and the ``vctrl`` of 8.0 GHz on the settl
 oscillator curve, holds ``vctrl`` and the filter's series capacitor there through the lock
 run's switches for the 50 ns quiet start, and then runs 8 reference cycles in closed loop.
 The figures are the mean over the last 4 of them. The loop is still pulling in over that
-window, so the run table gives the tank's distance from 8.0 GHz there. The tables are
-written by ``doc/power_by_block.py`` from the runs' logs.
+window, at most 1.34 MHz from 8.0 GHz (at typical) and without a cycle slip, which the run
+table gives for each corner. A corner takes 8 to 10 minutes of one core, of which the
+whole deck takes 4.5 to 6. The tables are written by ``doc/power_by_block.py`` from the
+runs' logs.
 
 These figures and those of the Power section come from different commits, so their rail
 totals differ. The sequencer's own power is not included.
