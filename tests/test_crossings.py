@@ -1,7 +1,9 @@
 # Crossings script tests
 
+import re
 import subprocess
 import sys
+import tomllib
 import types
 from pathlib import Path
 
@@ -29,25 +31,30 @@ def test_detector_pool_count_is_checked(pools):
         run.one_worker(text)
 
 
-def test_divider_kick_replaces_the_ic_line():
-    print("run: kicked divider deck")
-    text = ("x3 d2p d2n d3p d3n rf3 0 ib3 cml_div2\n.ic v(d1p)={vdd} v(d1n)={vdd-0.6}\n"
-            ".ic v(s1p)={vdd}\n.tran 2.5p 44n\n")
-    kicked = run.kicked_divider(text)
-    assert ".ic" not in kicked
-    assert "ikick1 d1n d1p pulse(0 1m 0 20p 20p 40p 1)" in kicked
-    assert "ikick3 d3n d3p" in kicked and kicked.endswith(".tran 2.5p 44n\n")
-    with pytest.raises(ValueError, match="found none"):
-        run.kicked_divider(".tran 2.5p 44n\n")
-
-
-def test_helper_shunt_follows_the_filter_include():
-    print("run: shunted helper deck")
-    text = "* Helper loop testbench\n.include ../circuits/pfd.spice\n.include ../circuits/loop_filter.spice\nvdd vdd 0 1\n"
-    shunted = run.shunted_helper(text)
-    assert ".include ../circuits/loop_filter.spice\n.options rshunt=1e12\nvdd vdd 0 1\n" in shunted
+def test_helper_pulses_are_made_serial():
+    print("run: helper pulse decks one at a time")
+    text = 'a\n    workers = int(os.environ.get("HELPER_WORKERS", "2"))\nb\n'
+    assert run.one_helper_worker(text) == 'a\n    workers = int(os.environ.get("HELPER_WORKERS", "1"))\nb\n'
     with pytest.raises(ValueError, match="found 0"):
-        run.shunted_helper("* Helper loop testbench\n")
+        run.one_helper_worker("workers = 2\n")
+
+
+def test_every_copied_bench_is_in_the_copy_list():
+    print("run: files that crossings.toml takes from build/crossings/benches")
+    config = tomllib.loads((HERE / "crossings.toml").read_text())
+    named = set()
+    for bench in config["bench"]:
+        for key in ("deck", "command", "post"):
+            named.update(re.findall(r"build/crossings/benches/([\w.]+)", bench.get(key, "")))
+    assert named and named <= set(run.BENCH_FILES)
+    assert {bench["name"] for bench in config["bench"]} == set(run.BENCHES)
+    assert [corner["name"] for corner in config["corner"]] == run.CORNERS
+
+
+def test_copied_benches_exist_at_head():
+    print("run: copy list against the benches folder")
+    for name in run.BENCH_FILES:
+        assert (ROOT / "benches" / name).is_file(), name
 
 
 def fake_oscillator(table):

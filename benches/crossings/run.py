@@ -6,6 +6,7 @@ import json
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,9 +16,6 @@ BUILD = ROOT / "build" / "crossings"
 CORNERS = ["slow_cold", "fast_hot_low", "slow_bcs", "fast_wcs"]
 BENCHES = ["buffer", "vco", "window", "ldo", "startup", "divider", "band_ends", "helper", "detector"]
 
-# Benches with a simulator workaround, run where the plain bench found no operating point
-WORKAROUNDS = {"divider_kicked": ["fast_wcs"], "helper_shunted": ["slow_cold"]}
-
 CELLS = [
     "coil", "vco_core", "bank",
     "sspd", "gm_pump", "loop_filter",
@@ -25,8 +23,8 @@ CELLS = [
     "cml_div2", "cml2cmos", "tspc_div2", "cml_buffer",
     "window_comp", "ldo", "bias",
 ]
-BENCH_FILES = ["vco.sp", "divider.sp", "helper.sp", "window.sp", "ldo.sp", "startup.sp",
-               "buffer.sp", "detector.py", "measure.py", "oscillator.py", "spice.py"]
+BENCH_FILES = ["vco.sp", "tail_knee.py", "divider.sp", "helper_pulses.py", "window.sp", "ldo.sp",
+               "startup.sp", "buffer.sp", "detector.py", "measure.py", "oscillator.py", "spice.py"]
 
 
 def git(*arguments):
@@ -44,31 +42,11 @@ def one_worker(text):
     return text
 
 
-def kicked_divider(text):
-    """Start the divider chain with a short current kick on each stage in place of its .ic line.
-
-    The .ic line keeps the transient's operating point from converging at fast_wcs,
-    while the same deck without it converges.
-    """
-    # Leave a deck that already starts by kicks as it is
-    if not re.search(r"^\.ic ", text, re.M) and re.search(r"^ikick\d", text, re.M):
-        return text
-    kick = "\n".join("ikick%d d%dn d%dp pulse(0 1m 0 20p 20p 40p 1)" % (stage, stage, stage)
-                     for stage in (1, 2, 3))
-    text, count = re.subn(r"^\.ic .*$", kick, text, count=1, flags=re.M)
-    if count == 0:
-        raise ValueError("expected an .ic line in benches/divider.sp, found none")
-    return re.sub(r"^\.ic .*\n", "", text, flags=re.M)
-
-
-def shunted_helper(text):
-    """Add the divider bench's 1 TOhm shunt to the helper bench, whose operating point fails at slow_cold."""
-    if re.search(r"^\.options .*rshunt", text, re.M):
-        return text
-    text, count = re.subn(r"^(\.include \.\./circuits/loop_filter\.spice)$", r"\1\n.options rshunt=1e12",
-                          text, flags=re.M)
+def one_helper_worker(text):
+    """Run the helper's pulse decks one at a time, so that the bench keeps to one core."""
+    text, count = re.subn(r'os\.environ\.get\("HELPER_WORKERS", "\d+"\)', 'os.environ.get("HELPER_WORKERS", "1")', text)
     if count != 1:
-        raise ValueError("expected one loop_filter include in benches/helper.sp, found %d" % count)
+        raise ValueError("expected one HELPER_WORKERS default in benches/helper_pulses.py, found %d" % count)
     return text
 
 
@@ -83,11 +61,9 @@ def copy_head():
         text = git("show", "HEAD:benches/%s" % name)
         if name == "detector.py":
             text = one_worker(text)
+        if name == "helper_pulses.py":
+            text = one_helper_worker(text)
         (BUILD / "benches" / name).write_text(text)
-        if name == "divider.sp":
-            (BUILD / "benches" / "divider_kicked.sp").write_text(kicked_divider(text))
-        if name == "helper.sp":
-            (BUILD / "benches" / "helper_shunted.sp").write_text(shunted_helper(text))
     (BUILD / "commit.txt").write_text(commit + "\n")
     return commit
 
@@ -95,7 +71,9 @@ def copy_head():
 def simulate(bench, corner, commit, results):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     print("crossings: %s at %s ..." % (bench, corner), flush=True)
+    start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    minutes = (time.monotonic() - start) / 60
 
     # Keep the log, the row table and the values of this run
     folder = BUILD / "runs" / ("%s.%s" % (bench, corner))
@@ -113,7 +91,7 @@ def simulate(bench, corner, commit, results):
             (folder / name).write_text(source.read_text())
     results["%s/%s" % (bench, corner)] = {
         "bench": bench, "corner": corner, "commit": commit, "exit": done.returncode,
-        "command": " ".join(command),
+        "command": " ".join(command), "minutes": round(minutes, 1),
     }
 
     # Pass on the rows that signoff judged
@@ -124,7 +102,8 @@ def simulate(bench, corner, commit, results):
         if line.startswith("row "):
             print("  " + line, flush=True)
     state = "ran" if ran and len(kept) == 2 else "did not run"
-    print("crossings: %s at %s: %s, exit %d" % (bench, corner, state, done.returncode), flush=True)
+    print("crossings: %s at %s: %s, exit %d, %.1f minutes" % (bench, corner, state, done.returncode, minutes),
+          flush=True)
     results["%s/%s" % (bench, corner)]["ran"] = ran
     return ran and len(kept) == 2, done.returncode == 0
 
@@ -137,7 +116,7 @@ def main():
     benches = arguments.bench or BENCHES
     corners = arguments.corner or CORNERS
     for name in benches + corners:
-        if name not in BENCHES + CORNERS + list(WORKAROUNDS):
+        if name not in BENCHES + CORNERS:
             sys.exit("crossings: unknown bench or crossing %r" % name)
 
     # Copy the circuits and benches at HEAD
@@ -154,8 +133,6 @@ def main():
     # Run one bench at one crossing at a time
     failed, missed = [], []
     plan = [(bench, corner) for bench in benches if bench in BENCHES for corner in corners]
-    plan += [(bench, corner) for bench, chosen in WORKAROUNDS.items()
-             if bench in benches or not arguments.bench for corner in chosen if corner in corners]
     for bench, corner in plan:
         ran, met = simulate(bench, corner, commit, results)
         if not ran:
