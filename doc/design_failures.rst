@@ -561,3 +561,29 @@ Start preset by a relaxing split
    drift-aware preset by 12 ps at typical (18.4 ps). The bench now holds ``vctrl`` and C1
    at their targets through two 10 Ohm switches, and releases them 0.5 ns before the first
    edge.
+
+Lock rows read on the slow tail
+   In the clean-clone CI run of commit 857c774 the plain lock run at typical held 0.50 ps
+   but ended 106.7 kHz off, over the 80 kHz limit, while slow gave 34.0 kHz and fast
+   42.7 kHz. The circuits of that commit move the oscillator's start-up drift, and the
+   C1 preset, planned from the probe's drift fit, left 353 kHz of the step's slow mode,
+   so the 72-cycle run ended near the model's own figure for a plain step (93.2 kHz). A
+   frequency read that far up the slow tail moves by tens of kHz with any change of the
+   deck. The rows are now read from the split form's settled run at every corner where
+   the plain step does not fit 80 cycles, and the whole deck's 72-cycle run gives only
+   the start error and the agreement.
+
+Agreement folded about another run's lock point
+   The first split form compared the model with a 30-cycle step of the whole deck, folded
+   about the hold mean of the behavioural settling run. At fast that gave 24.0% against
+   at most 20% (CI run of commit b9ddc51), while the whole deck's 72-cycle run, compared
+   about its own hold mean, gave 10.4% (CI run of 857c774). The lock points of the two
+   decks differ by a few picoseconds, which a 30 ps step reads as several percent. The
+   agreement now comes from the whole deck's 72-cycle run alone.
+
+Replica sweep after the oscillator's transient
+   Bench ``vco`` sweeps a replica finger of the tail in DC after its transient. At fast in
+   the CI run of commit 857c774 that sweep found no operating point ("trouble with
+   xvco.xq1"), because it started from the transient's last, oscillating state, so the
+   tail rows gave no figure there. The deck now resets the circuit before the sweep; the
+   same deck then gives its figures at fast (0.801 V swing).

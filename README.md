@@ -124,14 +124,35 @@ needs at its corner: the lock band's settled curve and local gain, the detector 
 Q(phi), the filter and the loop delay. A probe run of the whole deck, with `vctrl` and the
 filter's series capacitor held by switches and the reference low for 50 ns while the
 oscillator and the regulator settle, then 8 reference cycles with the loop closed,
-corrects the preset `vctrl`, reads where the detector's zero lies and fits the
-oscillator's remaining start-up drift. The lock run places `vctrl` and the capacitor where
-the loop will end once that drift is over, less the drift still to come on `vctrl`, and
-the model, run with that drift, sets the capacitor's offset that cancels the step's slow
-mode and the number of reference cycles that the step needs to settle within 1 ps. The
-lock run holds both nodes until 0.5 ns before its first edge, which comes 30 ps before the
-detector's zero, and runs that count plus the 16-cycle hold window (72 to 80 cycles). The
-model is run from the same start and compared edge by edge.
+corrects the preset `vctrl`, reads where the detector's zero lies, fits the oscillator's
+remaining start-up drift and reads the tank's swing. The model, run with that drift, then
+gives the capacitor offset that cancels the step's slow mode and the number of reference
+cycles that a plain step needs to settle within 1 ps.
+
+A whole deck runs about 80 reference cycles in 30 minutes of one core. Where the plain
+step needs more than that with the 16-cycle hold window, as it does at every corner (125
+to 226 cycles), the bench takes the split form. Its three runs start from the same probe
+and run side by side, and each figure's line in the log names its run.
+
+| Run | Deck | Start | Length | Figures |
+|---|---|---|---|---|
+| `settle` | oscillator and dividers behavioural, every other block transistors | plain phase step 30 ps before the zero, `vctrl` and C1 both at the curve's lock voltage | the model's count for a plain step, plus the hold window | hold and frequency errors, the model's remaining errors |
+| `lock` | whole transistor deck | `vctrl` and C1 at the model's preset, 30 ps before the zero | 72 reference cycles | start error, agreement with the model over the whole run |
+| `check` | whole transistor deck | in lock, 6 ps before the zero | 10 reference cycles | oscillator cycles per reference cycle, sign of the correction, power, spur |
+
+In `settle` the oscillator is a phase integrator that follows the lock band's measured
+curve (a cubic fitted within 60 mV of the lock point) and drives each tank node through
+the tank's resistance at resonance, from the coil, about 170 Ohm. A short calibration
+run sets its drive so that the tank swings as in the probe. Because the oscillator
+follows the curve exactly, `vctrl` is preset from the curve and no capacitor offset is
+applied, so the run settles on its length alone. The dividers are a load on the tank
+(the first stage's clock gates, estimated at 40 fF a side), their tails' current on
+`vdd_rf`, and `div` and `cnt_clk` from the phase. Run `lock` is still on the loop's slow
+tail when it ends, so its own hold and frequency errors are printed
+(`lock_hold_error_ps`, `lock_frequency_error_hz`) but judge nothing. The model is run from
+its first edge and compared edge by edge about the run's own hold mean. The bench fails
+when `check` counts other than 32 oscillator cycles in any reference cycle or when the
+charge that enters the filter does not rise with the phase error.
 
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
