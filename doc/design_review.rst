@@ -316,10 +316,14 @@ DR-40 from a check of the plan's fixes for them.
      - At slow the lock run ended 173.6 kHz off, because the loop's slow mode outlived
        the 80-cycle run and the C1 preset rested on a probe 41 ps from lock.
      - misses a limit
-     - Not fixed. A trial split form (behavioural oscillator and dividers for the settling, ten
-       whole-deck cycles from lock) ran once at slow outside signoff, and the lock run is
-       still sized by the C1-preset count.
-     - pending ``pll:spec:lock_frequency`` and ``split_form``, with the attempts
+     - The bench takes the split form wherever the model's count for a plain step does not
+       fit the 80 cycles that a whole deck runs in 30 minutes, which is every corner. The
+       settling run (behavioural oscillator and dividers, every other block transistors)
+       runs that count and gives the hold and frequency rows, ten whole-deck cycles from
+       lock check the count and the correction's sign, and a 72-cycle whole-deck step gives
+       the start error and the agreement.
+     - bench ``loop``, rows ``lock_start``, ``lock_hold``, ``lock_frequency`` and
+       ``agreement`` at every corner
    * - DR-33
      - The project's extraction writes the isolation box's well terminal as the constant
        ``vdd_rf``, so a box with its ring unconnected would pass.
