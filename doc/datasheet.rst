@@ -137,21 +137,21 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-The figures below come from bench ``model`` in the CI run of commit 651dd37 (``signoff
-run signoff/pll.toml``), with the pump trim at its reset code.
+The figures below come from bench ``model`` in the clean-clone CI run of commit d979278
+(``signoff run signoff/pll.toml``), with the pump trim at its reset code.
 
 =======  ====  ===========  ====================  ========================  =====================
 Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
 =======  ====  ===========  ====================  ========================  =====================
-typical  9     0.82 uA/rad  363, 414, 351 MHz/V   4.24, 4.88, 4.08 MHz      0.94, 0.86, 0.96 dB
-slow     12    0.48 uA/rad  367, 399, 376 MHz/V   2.73, 2.99, 2.80 MHz      1.09, 1.03, 1.07 dB
-fast     5     1.12 uA/rad  323, 395, 335 MHz/V   4.52, 5.59, 4.70 MHz      1.04, 0.91, 1.01 dB
+typical  9     0.82 uA/rad  347, 391, 339 MHz/V   4.00, 4.55, 3.89 MHz      0.98, 0.90, 0.99 dB
+slow     12    0.46 uA/rad  357, 380, 369 MHz/V   2.58, 2.76, 2.68 MHz      1.13, 1.08, 1.11 dB
+fast     6     1.16 uA/rad  306, 388, 321 MHz/V   4.42, 5.69, 4.65 MHz      1.05, 0.90, 1.02 dB
 =======  ====  ===========  ====================  ========================  =====================
 
 "Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
 inside which the sequencer accepts lock.
 
-The slow corner's bandwidth sits closest to its limit, about 9% above 2.5 MHz at the low
+The slow corner's bandwidth sits closest to its limit, about 3% above 2.5 MHz at the low
 end of the window. The trim register scales the pump's gain by (4 + code)/8 by design. Measured at DC on the
 pump alone at typical, code 7 gives 1.29 times the gain of code 4.
 
@@ -175,16 +175,16 @@ Each figure is an estimate from simulated sensitivities and device noise.
 =========================  ===========  ========  =========================================
 Source                     Typical      Slow      Measured on
 =========================  ===========  ========  =========================================
-oscillator                 83 fs        137 fs    impulse sensitivity and ``.noise``
-detector pump              110 fs       183 fs    ``.noise`` of the pump during its pulse
-filter resistor            73 fs        108 fs    4kTR of the fitted R
+oscillator                 87 fs        145 fs    impulse sensitivity and ``.noise``
+detector pump              107 fs       177 fs    ``.noise`` of the pump during its pulse
+filter resistor            71 fs        106 fs    4kTR of the fitted R
 sampler (kT/C)             4 fs         9 fs      hold capacitance from an AC run
-regulator (pushing)        6 fs         1 fs      ``.noise`` of ``vdd_rf`` and the pushing
-total                      156 fs       253 fs    limit 1500 fs at typical
+regulator (pushing)        37 fs        41 fs     ``.noise`` of ``vdd_rf`` and the pushing
+total                      159 fs       256 fs    limit 1500 fs at typical
 =========================  ===========  ========  =========================================
 
-The free-running oscillator's phase noise at 1 MHz is -108.6 dBc/Hz at typical, against a
-Leeson estimate of -112.7 dBc/Hz from the loaded tank's Q of 7.8 and 0.81 mW in the tank.
+The free-running oscillator's phase noise at 1 MHz is -108.4 dBc/Hz at typical, against a
+Leeson estimate of -113.1 dBc/Hz from the loaded tank's Q of 7.9 and 0.87 mW in the tank.
 
 The pump's share is above the plan's 40 fs, because its mirror devices have a flicker
 corner near 3 MHz. The reference clock's own noise is not part of the IP and is left out.

@@ -587,3 +587,12 @@ Replica sweep after the oscillator's transient
    xvco.xq1"), because it started from the transient's last, oscillating state, so the
    tail rows gave no figure there. The deck now resets the circuit before the sweep; the
    same deck then gives its figures at fast (0.801 V swing).
+
+Reset NAND input order
+   The PFD's reset NAND drives a stack whose middle node is cut off at a rail and then
+   kicked past it as the second device turns off, 1.442 V drain-source at typical in lock
+   (bench ``soa``). Swapping ``up`` and ``dn`` on its inputs gave 1.418 V, because both
+   gates fall within about 20 ps of each other, before ``both_b`` has risen, so both couple
+   into the cut-off node whatever the order. The swap was not kept. The same swap on the
+   sampler's pulse NOR, whose inputs always switch in one order, brought it from 1.413 to
+   1.249 V at typical (``signoff sim soa`` on a branch, not yet in a whole run).

@@ -156,11 +156,12 @@ charge that enters the filter does not rise with the phase error.
 
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
-The plot is the phase error of the lock run at typical in the CI run of commit 651dd37,
-with the model's trajectory from the same start. The transistor loop settles within 2 ps of
-its hold mean 164 ns after the first edge and holds within 0.17 ps. The model
-follows it within 11.9% of the step at typical, 9.9% at fast and 3.9% over the first 30
-cycles at slow.
+The plot is the phase error of run `lock` at typical in the clean-clone CI run of commit
+d979278, the whole transistor deck, with the model's trajectory from the same start. The
+model follows it within 7.2% of the step at typical, 10.3% at fast and SLOWAGREE at slow.
+The run is still on the loop's slow tail when it ends (106.7 kHz at typical), which is why
+the frequency row reads run `settle`: 16.4 kHz at typical after 165 cycles, 22.9 kHz at
+fast after 142 and SLOWFREQ at slow after 243, against at most 80 kHz.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
