@@ -118,7 +118,7 @@ the bank extracted from its layout and the other blocks with estimated wire load
 "schematic" a bench whose deck holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-651dd37 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 40 of 45 specification items
+d979278 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 48 of 52 specification items
 passed and every failure on the pending list). Rows whose names start with ``dr`` and the
 row ``noise_corners`` are the project's own, from the design review
 (``doc/design_review.rst``). Stretch rows gate nothing. The table is written by
@@ -194,15 +194,16 @@ Power
 -----
 
 The regulator's output current is measured as the current of its pass devices. The
-figures are the mean over the last 16 reference cycles of the lock run.
+figures are the mean over the 8 cycles after the first two of the split form's run
+``check``, ten reference cycles of the whole deck started in lock.
 
 ============================  ========  ========  ========  ================
 Rail                          typical   slow      fast      limit
 ============================  ========  ========  ========  ================
-vdd (core)                    1.04 mW   0.96 mW   1.42 mW
-vdd_rf (regulator output)     22.16 mW  19.18 mW  25.30 mW
-core plus regulator output    23.20 mW  20.13 mW  26.72 mW  45 mW at typical
-vdd33 (reported)              65.69 mW  54.44 mW  78.44 mW
+vdd (core)                    1.21 mW   1.00 mW   1.49 mW
+vdd_rf (regulator output)     22.03 mW  19.08 mW  25.14 mW
+core plus regulator output    23.23 mW  20.07 mW  26.63 mW  45 mW at typical
+vdd33 (reported)              65.28 mW  54.15 mW  77.93 mW
 ============================  ========  ========  ========  ================
 
 The figures come from bench ``loop`` in the same CI run. The sequencer's own power is not
@@ -268,6 +269,10 @@ What was not simulated
   timing corners.
 - The lock run holds the sequencer at its tracking state, with its outputs as sources
   behind 1 kOhm. The sequencer's own sequence runs around the model only.
+- The lock rows' hold and frequency figures come from the split form's settling run, in
+  which the oscillator is a phase integrator on the lock band's measured curve and the
+  dividers are a tank load and tail currents. The whole deck's runs give the start
+  error, the agreement, the count check, power and spur.
 - The lock run presets ``vctrl`` and the filter's series capacitor through two ideal
   10 Ohm switches from bench sources, in place of the sequencer's preset and the FLL, and
   opens them (1 TOhm, about 0.5 pA) 0.5 ns before its first reference edge, so the step

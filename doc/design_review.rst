@@ -478,6 +478,19 @@ logic      1.5                     no corner
 others     0.5                     vco, ldo, rail, startup, window, buffer at typical
 =========  ======  ======  ======  =======================================================
 
+The clean-clone CI run of commit d979278, with the lock bench in its split form at every
+corner, took 85 minutes and 477 CPU minutes (``/usr/bin/time``): 69 for the spec check of
+``signoff/pll.toml``, 15 for its faults and under one for ``signoff/bank.toml``. The lock
+bench's runs gave, from its log:
+
+======  ===============  ==============  ===============  ==========
+Corner  settle           lock (72)       check (10)       Wall time
+======  ===============  ==============  ===============  ==========
+typ     2166 s, 165 cyc  1794 s          612 s            57 min
+slow    2945 s, 243 cyc  1742 s          527 s            68 min
+fast    1910 s, 142 cyc  1864 s          762 s            56 min
+======  ===============  ==============  ===============  ==========
+
 Half of the 435 CPU minutes is 218, above the 100 that a 2-core machine needs to finish CI
 within its 120 minutes, and the wall time is twice the 40-minute aim. The lock runs and
 bench ``model`` hold it there. A shorter quiet start for the lock runs and three faster

@@ -24,34 +24,37 @@ regulator, fed from 3.3 V.
 ## Results
 
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
-clean clone of commit 651dd37 through `.ci/run` (the run that `make test` makes). Its
+clean clone of commit d979278 through `.ci/run` (the run that `make test` makes). Its
 verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the LVS item, a tool limitation,
-is open) and SIGNOFF OPEN for `signoff/pll.toml`, with 40 of 45 specification items passed and
-every one that failed on the pending list. The corners are typical (tt, 1.2 V, 27 C),
+is open) and SIGNOFF OPEN for `signoff/pll.toml`, with 48 of 52 specification items passed and
+every one that failed on the pending list (the project's own rows on the sampled gain, the
+oscillator's slow swing and the device voltages). The corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each
 corner at both temperature ends. "Extracted" figures come from the transistor netlists
 with the bank extracted from its layout and the other blocks with estimated wire loads,
-"model" figures from the phase-domain model with every parameter measured at that corner
-on those netlists, "schematic" from a bench whose deck holds no bank, and "RTL" figures
-from the sequencer in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
+"split form" from the lock bench's settling run, whose oscillator and dividers are
+behavioural and whose other blocks are those netlists (see The lock run), "model" figures
+from the phase-domain model with every parameter measured at that corner on those
+netlists, and "RTL" figures from the sequencer in Icarus. `doc/datasheet.rst` gives every
+row, the project's own too.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 26.0 ps | typ | extracted | `loop` |
-| Lock: hold error | at most 2 ps | 0.62 ps | slow | extracted | `loop` |
-| Lock: frequency error | at most 80 kHz | 153.0 kHz, open | slow | extracted | `loop` |
-| Model against transistors, phase step | at most 20 % | 11.9 % | typ | extracted | `loop` |
+| Lock: start error | at least 20 ps | 30.0 ps | fast | extracted | `loop` |
+| Lock: hold error | at most 2 ps | 0.12 ps | fast | extracted, split form | `loop` |
+| Lock: frequency error | at most 80 kHz | 22.9 kHz | fast | extracted, split form | `loop` |
+| Model against transistors, phase step | at most 20 % | 10.3 % | fast | extracted | `loop` |
 | Power, core rail and regulator output | at most 45 mW | 23.2 mW | typ | extracted | `loop` |
-| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.73 MHz | slow | model | `model` |
-| Peaking, trim at reset | at most 1.5 dB | 1.09 dB | slow | model | `model` |
-| Cold start to 5 ps | at most 50 us | 24.1 us | slow | model | `model` |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 156.1 fs | typ | model | `noise` |
-| Lowest band at 0.35 V | at most 7.8 GHz | 7.52 GHz | fast, -40 C | extracted | `tuning` |
-| Highest band at 0.85 V | at least 8.2 GHz | 8.51 GHz | slow, 125 C | extracted | `tuning` |
-| Overlap of neighbouring bands | at least 30 % | 44.9 % | slow, -40 C | extracted | `tuning` |
-| Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 46.2 % | typ, 125 C | extracted | `bank` |
-| Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | fast | extracted | `spur` |
-| Reference spur, 10 mismatch samples | at most -40 dBc | -67.9 dBc | typ, sample 10 | extracted | `spur` |
+| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.58 MHz | slow | model | `model` |
+| Peaking, trim at reset | at most 1.5 dB | 1.13 dB | slow | model | `model` |
+| Cold start to 5 ps | at most 50 us | 24.2 us | slow | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 159.2 fs | typ | model | `noise` |
+| Lowest band at 0.35 V | at most 7.8 GHz | 7.50 GHz | fast, -40 C | extracted | `tuning` |
+| Highest band at 0.85 V | at least 8.2 GHz | 8.45 GHz | slow, 125 C | extracted | `tuning` |
+| Overlap of neighbouring bands | at least 30 % | 45.5 % | slow, -40 C | extracted | `tuning` |
+| Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 47.4 % | typ, 125 C | extracted | `bank` |
+| Reference spur, trim at reset | at most -40 dBc | -87.7 dBc | fast | extracted | `spur` |
+| Reference spur, 10 mismatch samples | at most -40 dBc | -67.2 dBc | typ, sample 8 | extracted | `spur` |
 | Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
 | Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
@@ -60,13 +63,12 @@ from the sequencer in Icarus. `doc/datasheet.rst` gives every row, the project's
 | Setup slack, slow and fast | at least 0 ns | 7.66 ns | slow | flow | `flow` |
 | Hold slack, slow and fast | at least 0 ns | 0.10 ns | fast | flow | `flow` |
 | Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
-| 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
+| 3.3 V draw (reported) | | 65.3 mW | typ | extracted | `loop` |
 
-At typical the lock run held 0.17 ps and 30.3 kHz after a 26.0 ps step, and at fast 0.13 ps
-and 9.3 kHz after 32.3 ps. At slow the step was 33.1 ps and the hold window still saw
-153.0 kHz: a plain step needs about 212 reference cycles to settle there, the run stops at
-80, and the probe finds no detector zero at slow, so the C1 preset that should cancel the
-slow mode starts short (`signoff/pending`, rows `lock_frequency` and `split_form`).
+The lock rows hold at every corner: the settling run ends 16.4 kHz off at typical, 15.1 kHz
+at slow and 22.9 kHz at fast, holding 0.08, 0.07 and 0.12 ps, and the whole deck's step
+starts 32.2, 36.3 and 30.0 ps from lock. The model predicted 22.7, 19.7 and 28.0 kHz of
+frequency error left over the same hold windows.
 
 The helper's busy threshold is measured at every corner on its own bench: the flag sets
 18 to 37 ps after charge starts to flow, past dead zones of 128 to 185 ps a side. With
@@ -93,7 +95,7 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 
 | Command | What it does |
 |---|---|
-| `make lock` | the whole transistor loop at the typical corner, most of an hour (in the CI run of commit 651dd37 its lock deck took 27 CPU minutes, after a characterisation and probe of about 20 more, which were not timed on their own); it prints the bench's progress as it runs, a line every two minutes while the deck simulates, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
+| `make lock` | the lock bench at the typical corner, about an hour (57 minutes in the CI run of commit d979278, beside the other benches): its characterisation and probe, then the split form's three runs side by side, which took 36, 30 and 10 CPU minutes there; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
@@ -105,15 +107,13 @@ test and the logic cases,
 (`doc/sequencer.rst`), and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 61 minutes and 339 CPU minutes on 8 cores in the clean-clone CI run of
-commit 05ef4ff, which ran on an otherwise quiet machine and repeated every figure of the
-run above, with the flow's figures added (setup slack 7.66 ns, hold slack 0.10 ns, no
-violation): 46 minutes for the specification rows of `signoff/pll.toml`, most of it the
-three lock runs side by side, 14 for its planted faults, and under a minute for
-`signoff/bank.toml`. Each lock run spends 27 to 29 minutes of one core in its whole-loop
-deck, after its characterisation and probe. That is over CI's aim of 40 minutes, and half
-the CPU minutes (170) is over the 100 that a 2-core machine needs (`doc/design_review.rst`,
-simulation time).
+`make test` took 85 minutes and 477 CPU minutes on 8 cores in the clean-clone CI run of
+commit d979278: 69 minutes for the specification rows of `signoff/pll.toml`, most of it
+the three lock benches side by side (56 to 68 minutes each), 15 for its planted faults, and
+under a minute for `signoff/bank.toml`. The split form's three runs take 76 to 87 CPU
+minutes a corner, against 27 to 29 for the plain run they replace. That is over CI's aim
+of 40 minutes, and half the CPU minutes (238) is over the 100 that a 2-core machine needs
+(`doc/design_review.rst`, simulation time, and the pending row `dr24_ci_time`).
 
 ## The lock run
 
@@ -158,10 +158,10 @@ charge that enters the filter does not rise with the phase error.
 
 The plot is the phase error of run `lock` at typical in the clean-clone CI run of commit
 d979278, the whole transistor deck, with the model's trajectory from the same start. The
-model follows it within 7.2% of the step at typical, 10.3% at fast and SLOWAGREE at slow.
+model follows it within 7.2% of the step at typical, 10.3% at fast and 8.7% at slow.
 The run is still on the loop's slow tail when it ends (106.7 kHz at typical), which is why
 the frequency row reads run `settle`: 16.4 kHz at typical after 165 cycles, 22.9 kHz at
-fast after 142 and SLOWFREQ at slow after 243, against at most 80 kHz.
+fast after 142 and 15.1 kHz at slow after 243, against at most 80 kHz.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
