@@ -55,6 +55,11 @@ SECOND_AT = 2e-6
 ENABLE_AT = 4e-6
 STARTUP_STOP = 8e-6
 
+# The start-up runs keep a 0.2 ns step ceiling. At 2 ns the trapezoidal steps rang on the
+# filter-short latch as it flipped with the vdd ramp, and took its lf node 0.22 V over
+# vdd33 (3.718 V drain-gate on xmpf1 at fast); at 0.2 and 0.05 ns it stays at the supply.
+STARTUP_STEP = 0.2e-9
+
 RANKED = 6
 
 KINDS = {"thin": ("lv_max", LV_LIMIT), "thick": ("hv_max", HV_LIMIT), "npn": ("npn_vcb_max", VCB_LIMIT)}
@@ -247,7 +252,7 @@ xwg rf_good 0 cparasitic c=5f
 def startup_state(folder, header, netlist, first):
     name = f"{first}_first"
     worst, time, voltages = judge(folder, name, startup_deck(header, netlist, first), [netlist], STARTUP_STOP,
-                                  2e-9, 0.0)
+                                  STARTUP_STEP, 0.0)
     print(f"rail_peak_{name}_v = {voltages['vdd_rf'].max():.4f}")
     return worst
 

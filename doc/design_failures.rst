@@ -403,6 +403,15 @@ Amplifier turned off through g_core
    with ``en33_b`` slowed to about 1 ns, so ``d2`` stays within 0.1 V of ``vss`` and
    ``xmpi2`` sees at most 3.56 V.
 
+Filter-short latch at the start-up step ceiling
+   Bench ``soa`` read 3.718 V drain-gate on ``xmpf1`` at fast, 2.6 us into the start-up
+   with ``vdd33`` first, as the filter-short latch flipped on the ``vdd`` ramp. Its
+   ``lf`` node rose 0.22 V above ``vdd33``, which is its only source. The start-up runs
+   took a 2 ns step ceiling, and the trapezoidal steps rang on the flipping latch. A gear
+   run of the same deck gave 3.504 V, and trapezoidal runs at 0.2 and 0.05 ns gave
+   3.470 V, the supply. The start-up states now run at 0.2 ns, and the largest
+   thick-oxide voltage is 3.570 V at fast, on ``xmps`` just after ``bias_en`` rises.
+
 Output buffer
 -------------
 
