@@ -284,8 +284,8 @@ DR-40 from a check of the plan's fixes for them.
      - A thick-oxide cascode with its gate on ``vdd`` takes the drop, so ``xmnr`` sees at
        most 0.84 V with either supply first.
      - bench ``soa``, rows ``soa_lv_max`` and ``soa_hv_max`` at every corner.
-       ``soa_hv_max`` is met (3.570 V at fast, ``signoff sim`` on branch commit of the
-       start-up step fix). ``soa_lv_max`` is pending, because the varactors, the
+       ``soa_hv_max`` is met (3.570 V at fast, ``signoff sim signoff/pll.toml soa``
+       on commit 88b0392). ``soa_lv_max`` is pending, because the varactors, the
        divider's and buffer's tank-driven inputs and kit-cell nodes still exceed 1.32 V
    * - DR-29
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
