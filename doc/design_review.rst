@@ -292,7 +292,9 @@ DR-40 from a check of the plan's fixes for them.
        room. Slow leaves 0.25 V, slow at -40 C 0.21 V and the crossings 0.10 to 0.16 V.
      - weakens a margin
      - No fix yet.
-     - rows ``dr1_bias_*`` still at fast only; pending ``crossings_divider_tail``
+     - rows ``dr1_bias_*`` still at fast only; pending ``dr29_divider_tails_slow`` (stage 2
+       at 0.142 V at slow, bench ``divider`` at commit 3e095b1) and
+       ``crossings_divider_tail``
    * - DR-30
      - The bank's off switches see about 1.48 V drain-gate at fast, and 1.72 V drain to bulk
        in band 15 with ``vctrl`` at ``vdd``.
