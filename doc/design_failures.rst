@@ -219,6 +219,34 @@ Symmetric start
    A noiseless symmetric divider stays balanced in simulation, so benches start it with
    ``.ic`` on its outputs.
 
+Clock gates on the tank, coupled trial
+   The first stage's clock pairs and the output buffer's input pair take the tank at
+   ``vdd_rf`` plus its swing with their bulk on ``vss``, and see 1.825 V from gate to
+   bulk at fast in band 15 with ``vctrl`` at ``vdd`` (bench ``soa`` at fast, commit
+   3e095b1). Their tails and drains stay near 0.3 V, so an isolated p-well with the bulk
+   on the tail still left about 1.47 V from gate to source (both cells driven with 0.62 V
+   a side at fast, ngspice outside signoff). A trial then AC-coupled each input to 0.82
+   (divider) or 0.9 (buffer) of ``vdd_rf`` and put each pair in an isolated p-well on its
+   own tail (branch commit 20f384d). Those devices saw at most 1.252 V and every divider
+   row held, but the coupling caps' bottom plates loaded the tank, so ``tuning_high`` at
+   slow and 125 C fell from 8.4525 to 8.2504 GHz and the lowest band's swing at slow from
+   0.224 to 0.196 V (benches ``soa``, ``divider`` and ``tuning``). The trial was not taken,
+   because the bank must first be re-centred about 150 MHz higher, in schematic and
+   layout together.
+
+Static divide-by-2 trial
+   The TSPC cells' floating nodes are pushed past the rail by the clock edge, and at fast
+   the six cells see 1.49 to 1.50 V in the lock state (bench ``soa``, commit 3e095b1).
+   Moving each stack's clocked device to the rail side gave 1.58 V in a block deck,
+   because the node between the two devices still floats. A static master-slave cell with
+   pass-gate latches and a MIM load on each internal node saw at most 1.318 V (bench
+   ``soa`` at fast, branch commit a5588ac), but its clock-to-output delay at slow rose
+   from 226 to 385 ps, about 200 ps more through ``xdiv4`` and ``xdiv5`` ahead of the
+   PFD. In the same soa run the helper's lead gate in ``fll_pump`` rose from 1.286 to
+   1.784 V in the lock state. The trial was not taken, because the PFD's divided edge
+   sits inside the helper's dead zone by design and the added delay was not budgeted
+   there.
+
 Sampling detector and pump
 --------------------------
 
