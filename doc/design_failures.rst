@@ -633,3 +633,23 @@ Reset NAND input order
    into the cut-off node whatever the order. The swap was not kept. The same swap on the
    sampler's pulse NOR, whose inputs always switch in one order, brought it from 1.413 to
    1.249 V at typical (``signoff sim soa`` on a branch, not yet in a whole run).
+
+PFD flip-flops with tied stack nodes
+   In lock at fast the kit flip-flops of the PFD reached 1.704 V drain-source (``signoff
+   sim soa --corner fast`` on the circuits of commit 3e095b1). Each reset turns off the
+   nMOS feedback stack of the master latch while its middle nodes sit at ground, and the
+   channel charge of the device that turns off after it carries them 0.47 to 0.49 V below
+   ground, where they stay until the reset ends. A pMOS stack of the same latch is carried
+   0.44 V below ground in the same way, and a dozen other cell nodes pass a rail by 50 to
+   100 mV. A flip-flop of the project's own was tried, built from NOR gates whose stack
+   node is tied to the output by an nMOS. Without further loading its nodes still passed
+   the rails by 0.10 to 0.17 V (1.432 V at fast in a block deck with five phase errors
+   from -1 to 0.3 ns and the helper pump as load), because the outputs of gates whose
+   inputs switch together are left undriven for a moment. A 9 fF MIM capacitor on every
+   node brought the block deck to 1.323 V and the lock run at fast to 1.359 V, where
+   ``dn_b`` still fell 0.1 V below ground as both inputs of its NOR fell together
+   (``signoff sim soa --corner fast`` on a trial revision). The capacitors also made the
+   detector about twice as slow (410 ps from ``ref`` to ``up`` at fast, 925 ps at slow).
+   The helper rows held at typical, but at slow bench ``helper`` read ``fll_busy`` clear
+   after the passed pulse and set after the clear, because the pulse came too late for its
+   windows (``signoff sim helper`` on a trial revision). The kit flip-flops stay in place.
