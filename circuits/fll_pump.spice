@@ -66,7 +66,17 @@ xdn_source dn_drain pump_n vss vss sg13_lv_nmos w=2u l=0.5u m=4
 * discharges its capacitor for as long as the pump is on. It holds until both detector
 * outputs are low again, so the flag sees the pump's on-time and not how short a pulse
 * the latch accepts. The flag sets 18 to 37 ps after charge starts (bench helper).
-xidle idle up dn vdd vss sg13g2_nor2_1
+* idle NOR of devices, sized as the kit's nor2_1
+* The kit cell's stack node floats at vdd while its inner input is high, and a rising
+* edge on the outer input kicks it past vdd. xidle_keep holds the node at vdd for as long
+* as up is high. Its gate sits on up_b rather than dn_b, because a load on dn_b brings
+* the up dead zone earlier at slow and eats into the up busy threshold's margin.
+xidle_n0 idle dn vss vss sg13_lv_nmos w=0.74u l=0.13u
+xidle_n1 idle up vss vss sg13_lv_nmos w=0.74u l=0.13u
+xidle_p0 idle_stack dn vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xidle_p1 idle up idle_stack vdd sg13_lv_pmos w=1.12u l=0.13u
+* 0.5u: strong enough to hold the node through an edge, small against up_b's load
+xidle_keep idle_stack up_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xidle_inv idle_b idle vdd vss sg13g2_inv_1
 xup_timer_go up_timer_on up_switch_b vdd vss sg13g2_inv_1
 * 9u source: the up timer starts one inverter after the up switch, so it runs faster.
@@ -91,7 +101,17 @@ xdn_timer_sense dn_late dn_timer vdd vss sg13g2_inv_1
 xclr_delay clr_late fll_clr vdd vss sg13g2_dlygate4sd1_1
 xclr_inv clr_late_b clr_late vdd vss sg13g2_inv_1
 xclr_edge clear_b fll_clr clr_late_b vdd vss sg13g2_nand2_1
-xset set_b up_late dn_late vdd vss sg13g2_nor2_1
+* set NOR of devices, sized as the kit's nor2_1
+* With both timers low at the operating point, the kit cell's stack node rests near
+* ground, and both inputs falling together at the first reset pull it below ground.
+* xset_keep holds the node at vdd while dn_late is high.
+xdn_late_inv dn_late_b dn_late vdd vss sg13g2_inv_1
+xset_n0 set_b up_late vss vss sg13_lv_nmos w=0.74u l=0.13u
+xset_n1 set_b dn_late vss vss sg13_lv_nmos w=0.74u l=0.13u
+xset_p0 set_stack up_late vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+xset_p1 set_b dn_late set_stack vdd sg13_lv_pmos w=1.12u l=0.13u
+* 0.5u keeper, as on the idle NOR
+xset_keep set_stack dn_late_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xlatch_q busy set_b hold vdd vss sg13g2_nand2_1
 xlatch_hold hold busy clear_b vdd vss sg13g2_nand2_1
 xbusy_out fll_busy busy vdd vss sg13g2_buf_1

@@ -45,13 +45,25 @@ xca delay vss cap_cmim w=3.2u l=3.2u
 xia started delay vdd vss sg13g2_inv_1
 xib started_b started vdd vss sg13g2_inv_1
 
-* pulse width: 150 uA into about 75 fF, started by the delay
+* pulse width: 150 uA into about 72 fF, started by the delay
 xnr ramp_src ib vss vss sg13_lv_nmos w=1u l=0.2u m=6
 xsr ramp started ramp_src vss sg13_lv_nmos w=2u l=0.13u
 xpr ramp hold vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcr ramp vss cap_cmim w=6.6u l=6.6u
+* 6.45u: ended on the outer pMOS lengthens the pulse, and the smaller ramp takes it back
+xcr ramp vss cap_cmim w=6.45u l=6.45u
 xir ended ramp vdd vss sg13g2_inv_1
-xno pulse started_b ended vdd vss sg13g2_nor2_2
+
+* pulse NOR of devices, sized as the kit's nor2_2
+* The kit cell leaves its stack node floating whenever the inner input is high, and an
+* edge on the outer input then kicks that node past a rail. Here ended is the outer
+* input, and xno_keep holds the stack node at vdd while started_b is high. The keeper
+* takes its gate from started, because a load on ended moves the end of the pulse.
+xno_n0 pulse ended vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xno_n1 pulse started_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xno_p0 pulse_stack ended vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xno_p1 pulse started_b pulse_stack vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+* 0.5u: holds the node through an edge without slowing started much
+xno_keep pulse_stack started vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xip pulse_b pulse vdd vss sg13g2_inv_2
 
 * Hold the delay ramp high while disabled, so the pump never opens on stale samples.
