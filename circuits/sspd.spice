@@ -43,14 +43,17 @@ xse delay_on sspd_en delay_src vss sg13_lv_nmos w=2u l=0.13u
 xpa delay hold vdd vdd sg13_lv_pmos w=1u l=0.13u
 xca delay vss cap_cmim w=3.2u l=3.2u
 xia started delay vdd vss sg13g2_inv_1
-xib started_b started vdd vss sg13g2_inv_1
+* x2: the end of the pulse kicks started_b through the NOR's inner devices, and an x1
+* driver let it dip 60 mV below ground
+xib started_b started vdd vss sg13g2_inv_2
 
-* pulse width: 150 uA into about 72 fF, started by the delay
+* pulse width: 150 uA into about 70 fF, started by the delay
 xnr ramp_src ib vss vss sg13_lv_nmos w=1u l=0.2u m=6
 xsr ramp started ramp_src vss sg13_lv_nmos w=2u l=0.13u
 xpr ramp hold vdd vdd sg13_lv_pmos w=1u l=0.13u
-* 6.45u: ended on the outer pMOS lengthens the pulse, and the smaller ramp takes it back
-xcr ramp vss cap_cmim w=6.45u l=6.45u
+* 6.3u: ended on the outer pMOS and the x2 started_b driver lengthen the pulse, and the
+* smaller ramp takes it back
+xcr ramp vss cap_cmim w=6.3u l=6.3u
 xir ended ramp vdd vss sg13g2_inv_1
 
 * pulse NOR of devices, sized as the kit's nor2_2
