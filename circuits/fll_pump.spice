@@ -135,4 +135,6 @@ xc_pump_p pump_p vss cparasitic c=3f
 xc_pump_n pump_n vss cparasitic c=3f
 xc_vctrl vctrl vss cparasitic c=5f
 xc_busy busy vss cparasitic c=1f
+* 3f: the keeper gate alone lets the falling dn_late kick dn_late_b below ground
+xc_dn_late_b dn_late_b vss cparasitic c=3f
 .ends fll_pump
