@@ -255,6 +255,23 @@ Offset from the pump's output resistance
    to +0.4 and -0.6 uA. Widening the steering switches to cut their resistance added
    offset, so they stay at 0.5 um.
 
+Pulse NOR stack node
+   The kit's ``sg13g2_nor2_2`` leaves its series pMOS node floating whenever its inner
+   input is high. With ``started_b`` on the outer device, the reset edge of ``started_b``
+   kicked that node 0.22 V above ``vdd``, and the inner pMOS saw 1.482 V drain-source at
+   fast in lock (``signoff sim signoff/pll.toml soa --corner fast`` at commit 3e095b1).
+   Swapping the inputs alone gave 1.32 V at fast in an earlier trial. The NOR is now built
+   from devices of the kit cell's sizes, with ``ended`` outside and a 0.5 um pMOS that
+   holds the node at ``vdd`` while ``started_b`` is high. A keeper driven from an inverter
+   on ``ended`` lengthened the pulse by 30 ps at fast in a block deck of the sampler, so
+   the keeper takes its gate from ``started``. The end of the pulse also pulled
+   ``started_b`` 60 mV below ground through the inner devices, so ``started_b`` now has an
+   x2 driver. The ramp capacitor is 6.3 um in place of 6.6 um to take back the longer
+   pulse. Bench ``detector`` gives 0.345, 0.399 and 0.454 ns at fast, typical and slow
+   against 0.351, 0.399 and 0.440 ns before (commit e8597ec against 3e095b1), and the NOR's
+   worst in lock at fast is 1.309 V gate-source on ``xno_n0``, from ``ended`` overshooting
+   ``vdd`` (bench ``soa`` at commit 1216148).
+
 Helper and window
 -----------------
 
@@ -301,6 +318,22 @@ Up timer spread over the corners
    inverter. A wider up timer source moved the slow corner from 41 ps at 4 um to 37 ps at
    6.5 um and no further at 9 um, so the rest is the up switch drive at slow. The up side
    stays at 37.2 ps at slow, inside the 40 ps limit with little margin.
+
+Busy and idle NOR stack nodes
+   With ``dn`` high at the operating point, both busy timers rest discharged, so both
+   inputs of the set NOR are high and its stack node rests near ground. At the first reset
+   both inputs fall together and pull that node 0.35 V below ground, which put 1.614 V
+   across the outer pMOS at fast in lock (bench ``soa`` at commit 3e095b1). The idle NOR's
+   node was kicked above ``vdd`` by an edge on one input while the other was high. Both
+   NORs are now built from devices of the kit's nor2_1 sizes, with a 0.5 um pMOS that
+   holds the stack node at ``vdd`` while the inner input is high, driven from a new
+   inverter on ``dn_late`` (its output loaded with 3 fF so that it does not dip below
+   ground) and from ``up_b``. A keeper on ``dn_b`` instead brought the up dead zone from
+   177 to 171 ps at slow and the up busy threshold from 37.2 to 38.4 ps, so the idle NOR
+   takes ``up`` as its inner input. Bench ``helper`` at slow then gives 177 ps and 36.0 ps
+   (commit 1216148). In lock at fast the set NOR's worst is now 1.374 V drain-bulk on
+   ``xset_p1``, because ``set_b`` still dips 0.11 V below ground as both inputs fall, and
+   the idle NOR's is 1.312 V (bench ``soa`` at commit 1216148).
 
 Helper pulse bench
    A deck of 17 channels took 92 s where one channel takes about 2 s, because every
