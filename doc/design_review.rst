@@ -393,6 +393,58 @@ DR-40 from a check of the plan's fixes for them.
        fast, start-up with each supply first at every corner), rows ``soa_lv_max``,
        ``soa_hv_max`` and ``soa_npn_vcb``; pending ``dr28_bank_varactors``
 
+Open rows
+---------
+
+Every row below is on ``signoff/pending`` and is printed by each ``signoff run``. None of
+them has yet been shown out of reach by analysis and three recorded attempts, so none is
+marked ``out_of_reach``. The table gives each row's best figure, its attempts with the
+entry of ``doc/design_failures.rst`` that records each in parentheses, and the step that
+is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 40 26
+
+   * - Row
+     - Best figure
+     - Attempts on record
+     - Still open
+   * - ``dr5_sampled_gain``
+     - 0.284 V/rad at typical, 0.249 V/rad at slow, against 0.425 V/rad
+     - 3 um sampling switches (0.23 V/rad); 10 um switches with 5 um dummies and a
+       stronger driver (0.285 V/rad); wider switches, which gave no more (Sampling
+       switch); a tapered sharpener with the dummies driven from ``ref1``, 0.358 V/rad in
+       a trial (recorded in ``signoff/pending`` only)
+     - the sharpener with the pump re-centred for the larger gain
+   * - ``soa_lv_max``
+     - 1.825 V at fast on the first divider stage's clock pair, in band 15 with ``vctrl``
+       at ``vdd``
+     - an isolated p-well on the tail, and inputs coupled to a lower common mode (Clock
+       gates on the tank, coupled trial); a static divide-by-2 cell (Static divide-by-2
+       trial); a PFD flip-flop with tied stack nodes (PFD flip-flops with tied stack
+       nodes); stack-node keepers on the sampler's pulse NOR and the helper's idle and set
+       NORs, which landed; three varactor designs (Varactor stress)
+     - the bank re-centred so that the coupled inputs can be taken; a PFD with fewer
+       stages on its set path; the varactors, where analysis shows that a thin-oxide
+       inversion pair cannot hold 1.32 V and the kit's thick-oxide varactor stops
+       ngspice above about 50 C
+   * - ``dr31_swing``
+     - 0.422 V at slow against 0.5 V
+     - the tail taken off its knee with 20 um fingers at 1:64 (Tail on its knee); a tail
+       four times wider (Tail four times wider); a shorter tail (Shorter tail)
+     - a tail current that rises with temperature, since with the typical swing held
+       within 5% no tail ratio reaches 0.5 V at slow (Slow swing with the tail off its
+       knee)
+   * - ``bank:lvs:bank``
+     - the kit's deck matches its own extraction in ``tests/test_bank_layout.py``
+     - a ``tool:`` row: signoff refuses the isolation box in every form the kit writes it
+     - a signoff that reads the kit's isolbox
+
+The project's own items without a signoff row (CI time, the varactor stress, the divider
+tails, the oscillator's slow swing and the crossings) are listed with their figures in
+``signoff/pending``.
+
 Simulation time (DR-8)
 ----------------------
 
