@@ -118,7 +118,7 @@ the bank extracted from its layout and the other blocks with estimated wire load
 "schematic" a bench whose deck holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-d979278 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 48 of 52 specification items
+6109df9 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 49 of 52 specification items
 passed and every failure on the pending list). Rows whose names start with ``dr`` and the
 row ``noise_corners`` are the project's own, from the design review
 (``doc/design_review.rst``). Stretch rows gate nothing. The table is written by
@@ -137,15 +137,15 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-The figures below come from bench ``model`` in the clean-clone CI run of commit d979278
+The figures below come from bench ``model`` in the clean-clone CI run of commit 6109df9
 (``signoff run signoff/pll.toml``), with the pump trim at its reset code.
 
 =======  ====  ===========  ====================  ========================  =====================
 Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
 =======  ====  ===========  ====================  ========================  =====================
-typical  9     0.82 uA/rad  347, 391, 339 MHz/V   4.00, 4.55, 3.89 MHz      0.98, 0.90, 0.99 dB
-slow     12    0.46 uA/rad  357, 380, 369 MHz/V   2.58, 2.76, 2.68 MHz      1.13, 1.08, 1.11 dB
-fast     6     1.16 uA/rad  306, 388, 321 MHz/V   4.42, 5.69, 4.65 MHz      1.05, 0.90, 1.02 dB
+typical  9     0.79 uA/rad  347, 391, 339 MHz/V   3.88, 4.41, 3.77 MHz      1.00, 0.92, 1.01 dB
+slow     12    0.46 uA/rad  357, 380, 369 MHz/V   2.58, 2.76, 2.67 MHz      1.14, 1.09, 1.11 dB
+fast     6     1.13 uA/rad  306, 388, 321 MHz/V   4.28, 5.51, 4.51 MHz      1.08, 0.91, 1.04 dB
 =======  ====  ===========  ====================  ========================  =====================
 
 "Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
@@ -175,12 +175,12 @@ Each figure is an estimate from simulated sensitivities and device noise.
 =========================  ===========  ========  =========================================
 Source                     Typical      Slow      Measured on
 =========================  ===========  ========  =========================================
-oscillator                 87 fs        145 fs    impulse sensitivity and ``.noise``
-detector pump              107 fs       177 fs    ``.noise`` of the pump during its pulse
-filter resistor            71 fs        106 fs    4kTR of the fitted R
+oscillator                 88 fs        145 fs    impulse sensitivity and ``.noise``
+detector pump              109 fs       180 fs    ``.noise`` of the pump during its pulse
+filter resistor            72 fs        107 fs    4kTR of the fitted R
 sampler (kT/C)             4 fs         9 fs      hold capacitance from an AC run
-regulator (pushing)        37 fs        41 fs     ``.noise`` of ``vdd_rf`` and the pushing
-total                      159 fs       256 fs    limit 1500 fs at typical
+regulator (pushing)        38 fs        42 fs     ``.noise`` of ``vdd_rf`` and the pushing
+total                      162 fs       258 fs    limit 1500 fs at typical
 =========================  ===========  ========  =========================================
 
 The free-running oscillator's phase noise at 1 MHz is -108.4 dBc/Hz at typical, against a

@@ -546,8 +546,23 @@ slow    2945 s, 243 cyc  1742 s          527 s            68 min
 fast    1910 s, 142 cyc  1864 s          762 s            56 min
 ======  ===============  ==============  ===============  ==========
 
-Half of the 435 CPU minutes is 218, above the 100 that a 2-core machine needs to finish CI
-within its 120 minutes, and the wall time is twice the 40-minute aim. The lock runs and
+The clean-clone CI run of commit 6109df9, which adds the stack-node keepers in the sampler
+and the helper and the finer start-up step of bench ``soa``, took 100 minutes and 592 CPU
+minutes: 84 for the spec check, 15 for its faults and under one for the bank. Its lock
+decks ran the same time points as before (135,952 for run lock at typical against 135,953)
+at about 20% more CPU a point, and bench ``soa`` took 9.7, 6.0 and 6.2 CPU minutes at fast,
+typical and slow.
+
+======  ===============  ==============  ===============  ==========
+Corner  settle           lock (72)       check (10)       Wall time
+======  ===============  ==============  ===============  ==========
+typ     2570 s, 169 cyc  2138 s          866 s            73 min
+slow    3299 s, 243 cyc  2142 s          806 s            84 min
+fast    2154 s, 149 cyc  2111 s          972 s            72 min
+======  ===============  ==============  ===============  ==========
+
+Half of the 592 CPU minutes is 296, above the 100 that a 2-core machine needs to finish CI
+within its 120 minutes, and the wall time is two and a half times the 40-minute aim. The lock runs and
 bench ``model`` hold it there. A shorter quiet start for the lock runs and three faster
 ways of measuring the model's Kv were tried and did not hold (``signoff/pending``, row
 ``dr24_ci_time``).

@@ -24,11 +24,11 @@ regulator, fed from 3.3 V.
 ## Results
 
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
-clean clone of commit d979278 through `.ci/run` (the run that `make test` makes). Its
+clean clone of commit 6109df9 through `.ci/run` (the run that `make test` makes). Its
 verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the LVS item, a tool limitation,
-is open) and SIGNOFF OPEN for `signoff/pll.toml`, with 48 of 52 specification items passed and
+is open) and SIGNOFF OPEN for `signoff/pll.toml`, with 49 of 52 specification items passed and
 every one that failed on the pending list (the project's own rows on the sampled gain, the
-oscillator's slow swing and the device voltages). The corners are typical (tt, 1.2 V, 27 C),
+oscillator's slow swing and the thin-oxide device voltages). The corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each
 corner at both temperature ends. "Extracted" figures come from the transistor netlists
 with the bank extracted from its layout and the other blocks with estimated wire loads,
@@ -40,21 +40,21 @@ row, the project's own too.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 30.0 ps | fast | extracted | `loop` |
-| Lock: hold error | at most 2 ps | 0.12 ps | fast | extracted, split form | `loop` |
-| Lock: frequency error | at most 80 kHz | 22.9 kHz | fast | extracted, split form | `loop` |
-| Model against transistors, phase step | at most 20 % | 10.3 % | fast | extracted | `loop` |
+| Lock: start error | at least 20 ps | 31.6 ps | fast | extracted | `loop` |
+| Lock: hold error | at most 2 ps | 0.11 ps | fast | extracted, split form | `loop` |
+| Lock: frequency error | at most 80 kHz | 22.7 kHz | fast | extracted, split form | `loop` |
+| Model against transistors, phase step | at most 20 % | 9.4 % | fast | extracted | `loop` |
 | Power, core rail and regulator output | at most 45 mW | 23.2 mW | typ | extracted | `loop` |
 | Bandwidth, trim at reset | 2.5 to 10 MHz | 2.58 MHz | slow | model | `model` |
-| Peaking, trim at reset | at most 1.5 dB | 1.13 dB | slow | model | `model` |
-| Cold start to 5 ps | at most 50 us | 24.2 us | slow | model | `model` |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 159.2 fs | typ | model | `noise` |
+| Peaking, trim at reset | at most 1.5 dB | 1.14 dB | slow | model | `model` |
+| Cold start to 5 ps | at most 50 us | 24.3 us | slow | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 161.8 fs | typ | model | `noise` |
 | Lowest band at 0.35 V | at most 7.8 GHz | 7.50 GHz | fast, -40 C | extracted | `tuning` |
 | Highest band at 0.85 V | at least 8.2 GHz | 8.45 GHz | slow, 125 C | extracted | `tuning` |
 | Overlap of neighbouring bands | at least 30 % | 45.5 % | slow, -40 C | extracted | `tuning` |
 | Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 47.4 % | typ, 125 C | extracted | `bank` |
-| Reference spur, trim at reset | at most -40 dBc | -87.7 dBc | fast | extracted | `spur` |
-| Reference spur, 10 mismatch samples | at most -40 dBc | -67.2 dBc | typ, sample 8 | extracted | `spur` |
+| Reference spur, trim at reset | at most -40 dBc | -87.8 dBc | slow | extracted | `spur` |
+| Reference spur, 10 mismatch samples | at most -40 dBc | -70.0 dBc | typ, sample 6 | extracted | `spur` |
 | Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
 | Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
@@ -65,15 +65,15 @@ row, the project's own too.
 | Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
 | 3.3 V draw (reported) | | 65.3 mW | typ | extracted | `loop` |
 
-The lock rows hold at every corner: the settling run ends 16.4 kHz off at typical, 15.1 kHz
-at slow and 22.9 kHz at fast, holding 0.08, 0.07 and 0.12 ps, and the whole deck's step
-starts 32.2, 36.3 and 30.0 ps from lock. The model predicted 22.7, 19.7 and 28.0 kHz of
+The lock rows hold at every corner: the settling run ends 16.2 kHz off at typical, 15.4 kHz
+at slow and 22.7 kHz at fast, holding 0.08, 0.07 and 0.11 ps, and the whole deck's step
+starts 32.4, 36.3 and 31.6 ps from lock. The model predicted 22.6, 19.8 and 27.7 kHz of
 frequency error left over the same hold windows.
 
 The helper's busy threshold is measured at every corner on its own bench: the flag sets
-18 to 37 ps after charge starts to flow, past dead zones of 128 to 185 ps a side. With
+17 to 36 ps after charge starts to flow, past dead zones of 128 to 181 ps a side. With
 those figures the quiet test's frequency bound lies below the detector loop's lock-in by a
-factor of 1.43 or more (slow is the least), and the cold start locks at every corner.
+factor of 1.38 or more (slow is the least), and the cold start locks at every corner.
 
 `signoff/pending` lists every open row with its best figure and reason, and every
 `signoff run` prints it. The datasheet (`doc/datasheet.rst`) gives the loop dynamics at
@@ -95,7 +95,7 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 
 | Command | What it does |
 |---|---|
-| `make lock` | the lock bench at the typical corner, about an hour (57 minutes in the CI run of commit d979278, beside the other benches): its characterisation and probe, then the split form's three runs side by side, which took 36, 30 and 10 CPU minutes there; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
+| `make lock` | the lock bench at the typical corner, about an hour (73 minutes in the CI run of commit 6109df9, beside the other benches): its characterisation and probe, then the split form's three runs side by side, which took 43, 36 and 14 CPU minutes there; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
@@ -107,13 +107,13 @@ test and the logic cases,
 (`doc/sequencer.rst`), and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 85 minutes and 477 CPU minutes on 8 cores in the clean-clone CI run of
-commit d979278: 69 minutes for the specification rows of `signoff/pll.toml`, most of it
-the three lock benches side by side (56 to 68 minutes each), 15 for its planted faults, and
-under a minute for `signoff/bank.toml`. The split form's three runs take 76 to 87 CPU
-minutes a corner, against 27 to 29 for the plain run they replace. That is over CI's aim
-of 40 minutes, and half the CPU minutes (238) is over the 100 that a 2-core machine needs
-(`doc/design_review.rst`, simulation time, and the pending row `dr24_ci_time`).
+`make test` took 100 minutes and 592 CPU minutes on 8 cores in the clean-clone CI run of
+commit 6109df9: 84 minutes for the specification rows of `signoff/pll.toml`, most of it
+the three lock benches side by side, 15 for its planted faults, and under a minute for
+`signoff/bank.toml`. The split form's three runs took 87 to 104 CPU minutes a corner there,
+at the same time points as in the run of commit d979278 (85 minutes and 477 CPU minutes).
+That is over CI's aim of 40 minutes, and half the CPU minutes (296) is over the 100 that a
+2-core machine needs (`doc/design_review.rst`, simulation time, and the pending row `dr24_ci_time`).
 
 ## The lock run
 
@@ -157,11 +157,11 @@ charge that enters the filter does not rise with the phase error.
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
 The plot is the phase error of run `lock` at typical in the clean-clone CI run of commit
-d979278, the whole transistor deck, with the model's trajectory from the same start. The
-model follows it within 7.2% of the step at typical, 10.3% at fast and 8.7% at slow.
-The run is still on the loop's slow tail when it ends (106.7 kHz at typical), which is why
-the frequency row reads run `settle`: 16.4 kHz at typical after 165 cycles, 22.9 kHz at
-fast after 142 and 15.1 kHz at slow after 243, against at most 80 kHz.
+6109df9, the whole transistor deck, with the model's trajectory from the same start. The
+model follows it within 7.1% of the step at typical, 9.4% at fast and 7.9% at slow.
+The run is still on the loop's slow tail when it ends (109.2 kHz at typical), which is why
+the frequency row reads run `settle`: 16.2 kHz at typical after 169 cycles, 22.7 kHz at
+fast after 149 and 15.4 kHz at slow after 243, against at most 80 kHz.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
