@@ -65,7 +65,7 @@ xdn_source dn_drain pump_n vss vss sg13_lv_nmos w=2u l=0.5u m=4
 * Each timer is a small copy of a pump side, switched with the pump's own switch, that
 * discharges its capacitor for as long as the pump is on. It holds until both detector
 * outputs are low again, so the flag sees the pump's on-time and not how short a pulse
-* the latch accepts. The flag sets 18 to 37 ps after charge starts (bench helper).
+* the latch accepts. The flag sets 17 to 36 ps after charge starts (bench helper).
 * idle NOR of devices, sized as the kit's nor2_1
 * The kit cell's stack node floats at vdd while its inner input is high, and a rising
 * edge on the outer input kicks it past vdd. xidle_keep holds the node at vdd for as long
