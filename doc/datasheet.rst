@@ -161,7 +161,8 @@ Phase noise and jitter
 .. image:: plots/phase_noise_typ.png
 
 The plot gives the output phase noise by source at typical, drawn by
-``benches/plot_noise.py`` from the noise bench's typical run. Each source reaches the
+``benches/plot_noise.py`` from the noise bench's typical run in the clean-clone CI run of
+commit 6109df9. Each source reaches the
 output through its own transfer: the oscillator's through ``1 - H``, the detector's and
 pump's through ``H / Kd``, the filter resistor's through the filter and ``(1 - H) Kv / f``,
 and the regulator's through the oscillator's pushing. The oscillator's noise comes from
