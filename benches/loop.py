@@ -55,7 +55,8 @@ MIN_CYCLES = 72
 MAX_CYCLES = 80
 SPLIT_CYCLES = 30
 MODEL_TAIL_CYCLES = 1500
-CHARACTERISE_WORKERS = 2
+# Kv pairs on two workers beside the detector run
+CHARACTERISE_WORKERS = 3
 
 # Split form: the behavioural oscillator needs no settling of its own, only the regulator's
 # and the bias's, and the check on transistors starts a few ps from the zero so that the
@@ -66,6 +67,10 @@ SPLIT_MAX_CYCLES = 400
 CHECK_CYCLES = 10
 CHECK_OFFSET = 6e-12
 CHECK_SKIP = 2
+# The behavioural oscillator's phase is a node of its own, so the split runs need no
+# 2.5 ps ceiling for the tank. At 5 ps the settle run's edges at typical and slow moved by
+# at most 0.12 ps against the CI run of 6109df9, with half the time points.
+SPLIT_STEP_CEILING = 5e-12
 # The behavioural oscillator's phase is held at zero with vctrl until the release. A .ic
 # on it left the typical corner's transient operating point unsolved.
 PHASE_HOLD = "sosc xpll.osc_adv 0 release 0 hold_switch\n"
@@ -131,7 +136,7 @@ shold_c hold_c xpll.xfilt.nz release 0 hold_switch
 
 
 def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None, release=None,
-         top=ROOT / "circuits" / "pll.spice", cell="pll", extra=""):
+         top=ROOT / "circuits" / "pll.spice", cell="pll", extra="", ceiling=STEP_CEILING):
     c1 = vctrl if c1 is None else c1
     hold = hold_lines(vctrl, c1, release) if release is not None else ""
     return f"""Whole-loop lock run
@@ -179,7 +184,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(saved)}
-tran 1p {stop:.6g} 0 {STEP_CEILING:.3g}
+tran 1p {stop:.6g} 0 {ceiling:.3g}
 wrdata {data} {' '.join(saved)}
 rusage totaltime traniter trantime
 .endc
@@ -713,7 +718,8 @@ def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, pro
     saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(vdd)"]
     stop = SPLIT_CALIBRATION
     spice.run(deck(header, netlist, band, vlock, pulse(stop + 1e-9, 1), stop, "calibrate.data", saved,
-                   release=stop + 1e-9, top=top, cell="pll_split", extra=PHASE_HOLD),
+                   release=stop + 1e-9, top=top, cell="pll_split", extra=PHASE_HOLD,
+                   ceiling=SPLIT_STEP_CEILING),
               folder, "calibrate")
     data = measure.read_wrdata(folder / "calibrate.data", saved)
     measured, _ = swing(data["time"], data["v(xpll.tank_p)"], data["v(xpll.tank_n)"], stop / 2, stop)
@@ -749,7 +755,7 @@ def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, pro
     saved = SAVED[:8] + ["v(xpll.osc_adv)"]
     log = spice.run(deck(header, netlist, band, vlock, pulse(source_start, cycles + 1), stop, "settle.data", saved,
                          release=edge - RELEASE_BEFORE, top=top, cell="pll_split",
-                         extra=PHASE_HOLD), folder, "settle")
+                         extra=PHASE_HOLD, ceiling=SPLIT_STEP_CEILING), folder, "settle")
     data = measure.read_wrdata(folder / "settle.data", saved)
     return read_lock(data, [], params, lock_error, "settle"), plain_needed, cycles, cost(log)
 

@@ -100,6 +100,14 @@ def test_deck_holds_the_filter_until_the_release():
     assert "xpll vdd33 " in split_deck and " pll_split\n" in split_deck
 
 
+def test_deck_takes_the_step_ceiling_it_is_given():
+    whole = loop.deck("header", "cells", 9, 0.545, loop.pulse(50e-9, 2), 60e-9, "x.data", ["v(vdd)"])
+    split_deck = loop.deck("header", "cells", 9, 0.545, loop.pulse(50e-9, 2), 60e-9, "x.data", ["v(vdd)"],
+                           ceiling=loop.SPLIT_STEP_CEILING)
+    assert "tran 1p 6e-08 0 2.5e-12\n" in whole
+    assert "tran 1p 6e-08 0 5e-12\n" in split_deck
+
+
 # Plan from a model
 
 def fake_stepping(fast=0.7, slow=0.985, slow_per_volt=4e-9, slow_bias=1.5e-12, cancel=-1.5e-12 / 4e-9):
