@@ -127,10 +127,42 @@ xmcf pm dc2 vr vss sg13_hv_nmos w=10u l=0.45u
 xri vr vss vss rppd w=2u l=184u b=0
 xmco dc2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
 
+* PTAT share for the oscillator, about 52 uA at typical
+* The amplifier holds vp at vbg, so xrp carries vbg less one emitter voltage,
+* the same drop that the core's R2 carries, and its current rises with
+* temperature. The oscillator's tail takes half of its current from here
+* because vbg across rppd alone falls 12% from typical to slow and the hot
+* tank then swings under 0.5 V.
+
+* amplifier, copies of the current reference's own pair, loads and tail
+xmtp tailp nb vss vss sg13_lv_nmos w=2u l=1u
+xmp1 dp1 vbg tailp vss sg13_hv_nmos w=10u l=1u
+xmp2 dp2 vp tailp vss sg13_hv_nmos w=10u l=1u
+xmpp1 dp1 dp1 vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xmpp2 dp2 dp1 vdd33 vdd33 sg13_hv_pmos w=4u l=2u
+xcpr dp2 vss cap_cmim w=20u l=20u
+xmpo dp2 en33_b vss vss sg13_hv_nmos w=1u l=0.45u
+
+* follower into 26 squares (6.8 kOhm) and one emitter
+* The single pnpMPA runs at 2.5 times the core's current density, and the
+* resistor is sized for about 52 uA at typical with that emitter voltage.
+xmpf pv dp2 vp vss sg13_hv_nmos w=10u l=0.45u
+xrp vp ep vss rppd w=2u l=52u b=0
+xqp vss vss ep pnpMPA
+
+* diode as wide as xmpm, held off with en33 low
+xmpv pv pv vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+xmpvo pv en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
+
 * output mirror, 50 uA each
 xmpm pm pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
 xmpmo pm en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u
-xmo1 ib_vco pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
+
+* oscillator current, half-width copies of pm and pv
+xmo1a ib_vco pm vdd33 vdd33 sg13_hv_pmos w=10u l=2u
+xmo1b ib_vco pv vdd33 vdd33 sg13_hv_pmos w=10u l=2u
+
+* other outputs, full-width copies of pm
 xmo2 ib_sspd pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
 xmo3 ib_pump pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
 xmo4 ib_fll pm vdd33 vdd33 sg13_hv_pmos w=20u l=2u
@@ -147,6 +179,8 @@ xw1 vbg vss cparasitic c=20f
 xw2 vcore vss cparasitic c=10f
 xw3 g_core vss cparasitic c=3f
 xw4 pm vss cparasitic c=30f
+xw21 pv vss cparasitic c=10f
+xw22 vp vss cparasitic c=5f
 xw5 vmid vss cparasitic c=20f
 xw6 vlo vss cparasitic c=10f
 xw7 vhi vss cparasitic c=10f

@@ -6,7 +6,7 @@
 * to forward-bias the base-collector junctions by about 0.7 V at fast-cold, and
 * 1:64 keeps the typical swing where the loop gain and the lock presets put it.
 * The tail is drawn twice as wide as at first (20 um a finger) so that it saturates
-* near 0.13 V at typical and 0.15 V at slow, about 45 mV under its drain's 2f troughs.
+* near 0.13 V at typical and 0.16 V at slow, under its drain's 2f troughs.
 * A wider tail swung the tank harder than its current alone explains, through
 * the tail node's larger capacitance at 2f, so the width stops at twice.
 * xrs drops about 50 mV, so the diode's drain sits near the tail node rather than
@@ -39,11 +39,15 @@ xcc2 tank_p base_n cap_cmim w=10u l=10u
 xct1 base_p vss cap_cmim w=8.5u l=8.5u
 xct2 base_n vss cap_cmim w=8.5u l=8.5u
 
-* base bias, 0.83 of vdd_rf
+* base bias, 0.85 of vdd_rf
+* The tail current is larger at slow than at typical, and with the base at 0.83
+* of vdd_rf the slow tail sat only 23 mV over its knee. The higher tap lifts the
+* tail node by about 20 mV. Base-collector forward bias rises by about 25 mV,
+* and fast stays under 0.4 V because its tail current is now lower.
 xrb1 vb base_p vss rppd w=0.5u l=10u b=0
 xrb2 vb base_n vss rppd w=0.5u l=10u b=0
 xrd1 vdd_rf vb vss rppd w=1u l=6u b=0
-xrd2 vb vss vss rppd w=1u l=30u b=0
+xrd2 vb vss vss rppd w=1u l=34u b=0
 xcb vb vss cap_cmim w=20u l=20u
 
 * wire loads

@@ -11,7 +11,10 @@ Bias currents
 
 The ``bias`` block sources one 50 uA reference current into the ``ib`` port of each
 block that needs one. The current is set by the bandgap voltage across an rppd resistor,
-so it moves as 1/R over the corners. Every consumer sinks it into its own diode-connected
+so it moves as 1/R over the corners. The oscillator's ``ib_vco`` is the exception. Half of
+it is that current and half is the bandgap voltage less one emitter voltage across rppd,
+which rises with temperature, so the tail carries more current at slow than at typical
+and less at fast. Every consumer sinks it into its own diode-connected
 sg13_lv NMOS to ``vss`` and mirrors it up. The ``ib`` node therefore sits one NMOS gate
 voltage above ``vss`` (about 0.45 to 0.7 V).
 
