@@ -56,8 +56,42 @@ Slow swing with the tail off its knee
    (``signoff sim signoff/pll.toml vco`` at commit 7440911). The bias current is 44.7 uA
    at slow against 50.6 uA at typical, because it is ``vbg`` across rppd, and the hot tank
    gives 0.153 V per mA of tail current against 0.195 V at typical. With the typical swing
-   held within 5%, no tail ratio reaches 0.5 V at slow. A fix needs a tail current that is
-   larger at slow than at typical, and it is still open.
+   held within 5%, no tail ratio reaches 0.5 V at slow. Half of ``ib_vco`` now comes from
+   a PTAT share in the bias block, and the base tap is 0.85 of ``vdd_rf`` (see the next two
+   entries).
+
+Larger oscillator bias at every temperature
+   Widening xmo1 alone, the mirror that feeds ``ib_vco``, raised the slow swing but pushed
+   the tail onto its knee. At 27.2 um (60.7 uA at slow, 20% over typical) band 8 swung
+   0.638 V at slow with the tail 4.6 mV over its knee. At 23.2 um (51.8 uA) it swung
+   0.520 V with 25.5 mV (``signoff sim signoff/pll.toml vco --corner slow`` on commit
+   92ee292 with only that width changed). About 52 uA at slow, a few percent over
+   typical, is enough for 0.5 V, and more current only takes the tail onto its knee.
+
+PTAT share at the old base tap
+   With ``ib_vco`` taken half from ``pm`` and half from the PTAT share, and the base tap
+   still at 0.83, the current was 51.5, 53.0 and 51.8 uA at typical, slow and fast. Slow
+   swung 0.536 V with the tail only 22.6 mV over its knee (``signoff sim signoff/pll.toml
+   vco`` at each corner, trial revision of commit 9f3f6e0 with xrd2 at 30 um). Raising the
+   tap to 0.85 lifts the tail node by about 20 mV, and commit 9f3f6e0 gives the figures
+   below.
+
+   ======================  ========  ========  ========
+   Figure (``vco`` bench)  typ       slow      fast
+   ======================  ========  ========  ========
+   ``ib_vco`` (uA)         51.5      53.0      51.8
+   swing (V)               0.634     0.542     0.715
+   tail over knee (mV)     67.7      39.4      73.9
+   tail share              1.005     0.983     1.025
+   base-collector (V)      0.271     0.156     0.345
+   ======================  ========  ========  ========
+
+   The PTAT share lowers the current at the cold crossing and raises it at the hot one.
+   At slow_cold ``ib_vco`` is 42.0 uA (46.4 uA before), and band 8 swings 0.423 V (0.479 V
+   before) with 23.4 mV over the knee and a tail share of 0.891. At fast_hot_low it is
+   64.8 uA (54.8 uA before), and band 8 swings 0.915 V with 0.471 V of base-collector
+   forward bias (0.333 V before) and a tail share of 1.078 (``python3 benches/crossings/run.py --bench vco
+   --corner slow_cold --corner fast_hot_low`` at commit 9f3f6e0).
 
 Overlap at the top bands
    The overlap was 29.6% between bands 13 and 14 at typical and -40 C, because the

@@ -310,8 +310,10 @@ DR-40 from a check of the plan's fixes for them.
      - weakens a margin
      - The tail has 20 um fingers at 1:64 and its diode's drain is dropped to near the
        tail node, so it holds 97 to 102% of its design current with 44 mV or more over its
-       knee. The slow swing is still short, because the bias current and the tank's loss
-       set it there.
+       knee. Half of ``ib_vco`` is a PTAT share, so the tail carries more current at slow
+       than at typical, and the base tap at 0.85 of ``vdd_rf`` keeps the slow tail 39 mV
+       over its knee. Band 8 swings 0.542 V at slow, 0.634 V at typical and 0.715 V at
+       fast (commit 9f3f6e0). It still swings 0.423 V at the slow_cold crossing.
      - bench ``vco`` under the regulator, rows ``dr31_tail_margin``,
        ``dr31_tail_current``, ``dr31_swing`` and ``dr31_base_collector``; pending
        ``vco_amplitude``
