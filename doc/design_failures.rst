@@ -247,6 +247,32 @@ Static divide-by-2 trial
    sits inside the helper's dead zone by design and the added delay was not budgeted
    there.
 
+Stack-node keepers in the TSPC cell
+   Keepers on a1, b1, b and d, MIM loads on a and b1, a 0.35 um precharge device and a
+   wider first output inverter brought the cells from 1.489 to 1.501 V down to 1.332 to
+   1.343 V in lock at fast (``signoff sim signoff/pll.toml soa --corner fast`` at commit
+   ca51579), still over 1.32 V. At typical and slow they stay under the limit, at 1.284
+   and 1.227 V at most (same bench and commit), against 1.434 and 1.365 V in the CI run
+   of 6109df9. Every dynamic node of the cell floats for part of the cycle, not only the
+   stack nodes. What remains is d falling 80 mV under ``vss`` at the
+   falling clock edge while d is low (``xpd1`` gate-source), a and b lifted 60 to 70 mV
+   over ``vdd`` at the rising edge, and qb lifted 70 mV by the rise of d. A keeper strong
+   enough to hold d through the edge costs delay, because the high side meets the
+   clocked pull-down and the low side loads qb. In a block deck of the six instances
+   (ngspice outside signoff, the soa decks' corner headers) the clock-to-output delay at
+   slow rose from 228.9 to 238.2 ps on ``xdiv4`` and from 258.5 to 268.6 ps on
+   ``xdiv5``, and every cell still divided with a 2 GHz clock at fast. Two forms were
+   dropped on the way. A clocked pMOS keeper on d floated its own stack node at ``vdd``,
+   and the clock took it to 1.48 V. A 0.5 um keeper from d to c1 gated from qb added
+   14 ps at slow.
+
+   In the same soa run the divider chain started in another phase, so in lock ``div``
+   rose 0.63 ns after ``ref_in`` in place of 1.62 ns (CI run of 6109df9). The helper's
+   lead gate then passed the long PFD pulse in place of the lag gate, and the stack node
+   of its kit NOR fell 0.52 V under ``vss`` (1.784 V drain-source on
+   ``xlead_gate.xp0``, against 1.506 V on ``xlag_gate.xp1`` before). The static
+   divide-by-2 trial above met the same figure on the same gate.
+
 Sampling detector and pump
 --------------------------
 
