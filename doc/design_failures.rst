@@ -685,4 +685,24 @@ PFD flip-flops with tied stack nodes
    detector about twice as slow (410 ps from ``ref`` to ``up`` at fast, 925 ps at slow).
    The helper rows held at typical, but at slow bench ``helper`` read ``fll_busy`` clear
    after the passed pulse and set after the clear, because the pulse came too late for its
-   windows (``signoff sim helper`` on a trial revision). The kit flip-flops stay in place.
+   windows (``signoff sim helper`` on a trial revision). The kit flip-flops stayed in place.
+
+PFD flip-flop stack nodes
+   The flip-flops are now the kit cell's own devices and sizes, written out in
+   ``circuits/pfd.spice`` (subcircuit ``pfd_flop``) with a keeper on each of the five
+   stack nodes that the cell leaves floating. The reset NAND is the kit's ``nand2_1`` in
+   devices with a keeper on its stack node. Its 1.521 V at fast in lock, read from the CI
+   run's lock waveforms, had been hidden behind the flip-flops. In lock at fast the PFD's
+   worst is now 1.419 V drain-source on ``xref_flop.xp5``, because ``master_b`` still dips
+   0.16 V below ground at the clock edge, against 1.704 V before (``signoff sim
+   signoff/pll.toml soa --corner fast`` on the branch's circuits, against the clean-clone
+   CI run of 6109df9). At typical it is 1.352 V against 1.593 V and at slow 1.278 V
+   against 1.498 V. Bench ``helper`` moves by at most 1.2 ps at any corner. In a scratch
+   deck of the PFD and the helper pump (not a signoff bench), the clock-to-output delay is
+   3 to 7 ps shorter and the zero-error pulse 1 to 3 ps longer than with the kit cell at
+   the three corners. Two keepers were tried first and dropped, both in that deck at
+   typical: an nMOS to ground on ``master_p`` fought ``xp7`` through ``xp6`` and delayed
+   the reset's output edge by 15 ps, and a keeper on the NAND's node to ``vdd`` or to
+   ``both_b``, gated by ``dn``, left the node high at rest and widened the zero-error
+   pulse by 8 to 10 ps. The node of ``master_p`` is now tied to ``master_b`` by a 0.15 um
+   nMOS, and the NAND's node is held at ground while ``up`` is low.
