@@ -28,7 +28,14 @@ xdecap_n pump_n vss cap_cmim w=10u l=10u
 * part of up without dn (and dn without up) is timed against the dead zone.
 xup_inv up_b up vdd vss sg13g2_inv_1
 xdn_inv dn_b dn vdd vss sg13g2_inv_1
-xlead lead_b up dn_b vdd vss sg13g2_nand2_2
+* lead NAND of devices, sized as the kit's nand2_2
+* With up low the kit cell's stack node floats at ground, and dn_b falling kicks it
+* 0.23 V below ground. xlead_keep holds the node at ground while up is low.
+xlead_n0 lead_stack dn_b vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2
+xlead_n1 lead_b up lead_stack vss sg13_lv_nmos w=1.44u l=0.13u ng=2
+xlead_p0 lead_b dn_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlead_p1 lead_b up vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlead_keep lead_stack up_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xlag lag_b dn up_b vdd vss sg13g2_nand2_2
 
 * dead zone ramps, sized for about 150 ps of net error at typ
@@ -46,7 +53,16 @@ xlag_cap lag_ramp vss cap_cmim w=1u l=1u
 xlead_sense lead_late_b lead_ramp vdd vss sg13g2_inv_1
 xlag_sense lag_late_b lag_ramp vdd vss sg13g2_inv_1
 xlead_gate pass_up lead_late_b lead_b vdd vss sg13g2_nor2_2
-xlag_gate pass_dn lag_late_b lag_b vdd vss sg13g2_nor2_2
+* lag gate NOR of devices, sized as the kit's nor2_2
+* At the end of a passed dn pulse lag_b rises first and cuts off the stack node, and the
+* rising lag_late_b then kicks it 0.25 V past vdd. The keepers hold the node at vdd while
+* dn is low or up is high, which is exactly when lag_b is high.
+xlag_gate_n0 pass_dn lag_late_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xlag_gate_n1 pass_dn lag_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xlag_gate_p0 lag_gate_stack lag_late_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlag_gate_p1 pass_dn lag_b lag_gate_stack vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlag_gate_keep_dn lag_gate_stack dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlag_gate_keep_up lag_gate_stack up_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 
 * switch drive
 xup_drive up_switch_b pass_up fll_en vdd vss sg13g2_nand2_2
@@ -65,7 +81,7 @@ xdn_source dn_drain pump_n vss vss sg13_lv_nmos w=2u l=0.5u m=4
 * Each timer is a small copy of a pump side, switched with the pump's own switch, that
 * discharges its capacitor for as long as the pump is on. It holds until both detector
 * outputs are low again, so the flag sees the pump's on-time and not how short a pulse
-* the latch accepts. The flag sets 17 to 36 ps after charge starts (bench helper).
+* the latch accepts. The flag sets 17 to 34 ps after charge starts (bench helper).
 * idle NOR of devices, sized as the kit's nor2_1
 * The kit cell's stack node floats at vdd while its inner input is high, and a rising
 * edge on the outer input kicks it past vdd. xidle_keep holds the node at vdd for as long
@@ -83,13 +99,14 @@ xup_timer_go up_timer_on up_switch_b vdd vss sg13g2_inv_1
 * The slow corner's up threshold no longer moves with it (37 ps from 6.5u on).
 xup_timer_source up_timer_drain pump_n vss vss sg13_lv_nmos w=9u l=0.5u
 xup_timer_switch up_timer up_timer_on up_timer_drain vss sg13_lv_nmos w=1u l=0.13u
-xup_timer_reset up_timer idle_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* 0.4u: a wider reset device kicks the timer 0.1 V past vdd as it turns off
+xup_timer_reset up_timer idle_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xup_timer_cap up_timer vss cap_cmim w=1u l=1u
 xup_timer_sense up_late up_timer vdd vss sg13g2_inv_1
 * 3.2u source: about 22 ps at every corner
 xdn_timer_source dn_timer_drain pump_n vss vss sg13_lv_nmos w=3.2u l=0.5u
 xdn_timer_switch dn_timer dn_switch dn_timer_drain vss sg13_lv_nmos w=1u l=0.13u
-xdn_timer_reset dn_timer idle_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdn_timer_reset dn_timer idle_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xdn_timer_cap dn_timer vss cap_cmim w=1u l=1u
 xdn_timer_sense dn_late dn_timer vdd vss sg13g2_inv_1
 

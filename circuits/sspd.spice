@@ -25,7 +25,11 @@ xt_n emit_n nbf vss vss sg13_lv_nmos w=1u l=0.2u m=58
 * reference sharpener
 xi1 ref1 ref vdd vss sg13g2_inv_1
 xi2 ref2 ref1 vdd vss sg13g2_inv_2
-xi3 track ref2 vdd vss sg13g2_inv_8
+* track driver of devices, the kit's inv_8 with a half-size pMOS
+* The full pMOS raised track fast enough to push hold 65 mV past vdd through xi4. The
+* sampling edge is the falling one and keeps the full nMOS.
+xi3_n track ref2 vss vss sg13_lv_nmos w=5.92u l=0.13u ng=8
+xi3_p track ref2 vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4
 xi4 hold track vdd vss sg13g2_inv_4
 
 * sampling switches with half-size dummies
@@ -41,6 +45,8 @@ xna delay_src ib vss vss sg13_lv_nmos w=1u l=0.2u m=6
 xsa delay hold delay_on vss sg13_lv_nmos w=2u l=0.13u
 xse delay_on sspd_en delay_src vss sg13_lv_nmos w=2u l=0.13u
 xpa delay hold vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Half-size dummy on track: xsa's channel charge took delay 70 mV below ground as hold fell.
+xda delay track delay vss sg13_lv_nmos w=1u l=0.13u
 xca delay vss cap_cmim w=3.2u l=3.2u
 xia started delay vdd vss sg13g2_inv_1
 * x2: the end of the pulse kicks started_b through the NOR's inner devices, and an x1
@@ -88,6 +94,6 @@ xw16 started vss cparasitic c=2f
 xw17 started_b vss cparasitic c=2f
 xw10 pulse vss cparasitic c=5f
 xw11 pulse_b vss cparasitic c=5f
-xw12 ref1 vss cparasitic c=2f
+xw12 ref1 vss cparasitic c=5f
 xw13 ref2 vss cparasitic c=2f
 .ends sspd
