@@ -36,7 +36,12 @@ xlead_n1 lead_b up lead_stack vss sg13_lv_nmos w=1.44u l=0.13u ng=2
 xlead_p0 lead_b dn_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
 xlead_p1 lead_b up vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
 xlead_keep lead_stack up_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xlag lag_b dn up_b vdd vss sg13g2_nand2_2
+* lag NAND of devices, built as the lead NAND with dn inside and held while dn is low
+xlag_n0 lag_stack up_b vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2
+xlag_n1 lag_b dn lag_stack vss sg13_lv_nmos w=1.44u l=0.13u ng=2
+xlag_p0 lag_b up_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlag_p1 lag_b dn vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlag_keep lag_stack dn_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * dead zone ramps, sized for about 150 ps of net error at typ
 * The ramp sources run all the time into the reset devices, because a source switched
@@ -52,7 +57,6 @@ xlag_cap lag_ramp vss cap_cmim w=1u l=1u
 * pass what outlasts the ramp
 xlead_sense lead_late_b lead_ramp vdd vss sg13g2_inv_1
 xlag_sense lag_late_b lag_ramp vdd vss sg13g2_inv_1
-xlead_gate pass_up lead_late_b lead_b vdd vss sg13g2_nor2_2
 * lag gate NOR of devices, sized as the kit's nor2_2
 * At the end of a passed dn pulse lag_b rises first and cuts off the stack node, and the
 * rising lag_late_b then kicks it 0.25 V past vdd. The keepers hold the node at vdd while
@@ -62,7 +66,15 @@ xlag_gate_n1 pass_dn lag_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
 xlag_gate_p0 lag_gate_stack lag_late_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
 xlag_gate_p1 pass_dn lag_b lag_gate_stack vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
 xlag_gate_keep_dn lag_gate_stack dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* 0.8u: it holds the node through the kick, where 0.3u let it reach 1.33 V at fast
 xlag_gate_keep_up lag_gate_stack up_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+* lead gate NOR of devices, built as the lag gate with up and dn swapped
+xlead_gate_n0 pass_up lead_late_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xlead_gate_n1 pass_up lead_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xlead_gate_p0 lead_gate_stack lead_late_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlead_gate_p1 pass_up lead_b lead_gate_stack vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xlead_gate_keep_up lead_gate_stack up vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xlead_gate_keep_dn lead_gate_stack dn_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 
 * switch drive
 xup_drive up_switch_b pass_up fll_en vdd vss sg13g2_nand2_2
@@ -118,15 +130,17 @@ xdn_timer_sense dn_late dn_timer vdd vss sg13g2_inv_1
 xclr_delay clr_late fll_clr vdd vss sg13g2_dlygate4sd1_1
 xclr_inv clr_late_b clr_late vdd vss sg13g2_inv_1
 xclr_edge clear_b fll_clr clr_late_b vdd vss sg13g2_nand2_1
-* set NOR of devices, sized as the kit's nor2_1
+* set NOR of devices, nMOS of the kit's nor2_1 and pMOS of its nor2_2 sizes
 * With both timers low at the operating point, the kit cell's stack node rests near
 * ground, and both inputs falling together at the first reset pull it below ground.
 * xset_keep holds the node at vdd while dn_late is high.
 xdn_late_inv dn_late_b dn_late vdd vss sg13g2_inv_1
 xset_n0 set_b up_late vss vss sg13_lv_nmos w=0.74u l=0.13u
 xset_n1 set_b dn_late vss vss sg13_lv_nmos w=0.74u l=0.13u
-xset_p0 set_stack up_late vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-xset_p1 set_b dn_late set_stack vdd sg13_lv_pmos w=1.12u l=0.13u
+* 2.24u: with the 0.4u timer resets set_b releases late, and the wider pull-up lets a
+* clear just after the detector goes idle still win at slow
+xset_p0 set_stack up_late vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xset_p1 set_b dn_late set_stack vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
 * 0.5u keeper, as on the idle NOR
 xset_keep set_stack dn_late_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xlatch_q busy set_b hold vdd vss sg13g2_nand2_1

@@ -94,6 +94,7 @@ xw16 started vss cparasitic c=2f
 xw17 started_b vss cparasitic c=2f
 xw10 pulse vss cparasitic c=5f
 xw11 pulse_b vss cparasitic c=5f
+* 5f: the reference's 30 ps edges pushed a 2f ref1 past vdd
 xw12 ref1 vss cparasitic c=5f
 xw13 ref2 vss cparasitic c=2f
 .ends sspd

@@ -300,6 +300,23 @@ Pulse NOR stack node
    worst in lock at fast is 1.309 V gate-source on ``xno_n0``, from ``ended`` overshooting
    ``vdd`` (bench ``soa`` at commit 1216148).
 
+Start-delay node below ground
+   As ``hold`` fell, the channel charge of ``xsa`` took ``delay`` 73 mV below ground, and
+   ``xpa`` saw 1.333 V drain-source at fast in lock (bench ``soa`` in the clean-clone CI
+   run of commit 6109df9). A 1 um nMOS dummy with its source and drain on ``delay`` and
+   its gate on ``track`` takes that charge back, and ``xpa`` now sees 1.312 V. The
+   reference edges also pushed ``hold`` 67 mV and ``ref1`` 64 mV past ``vdd`` there. A
+   9 fF load on ``hold`` in place of 5 fF moved its peak by 2 mV only, because the kick
+   comes from ``hold_p`` and ``hold_n`` through the sampling dummies' gates as the
+   switches open. ``xi3`` is therefore built from devices with the kit inv_8's nMOS and
+   half its pMOS, which slows the rising edge of ``track`` and leaves the sampling edge
+   alone, and ``ref1`` carries 5 fF. The worst sampler device in lock at fast is then
+   1.316 V on ``xi4`` (bench ``soa`` at commit 644fd9f). Bench ``detector`` gives a pulse
+   of 0.345, 0.399 and 0.454 ns at fast, typical and slow as before, a start delay of
+   414, 536 and 711 ps against 414, 536 and 708 ps, and a sampled gain of 0.290 V/rad at
+   typical and 0.259 V/rad at slow against 0.284 and 0.249 V/rad (commit 644fd9f against
+   92ee292).
+
 Helper and window
 -----------------
 
@@ -362,6 +379,46 @@ Busy and idle NOR stack nodes
    (commit 1216148). In lock at fast the set NOR's worst is now 1.374 V drain-bulk on
    ``xset_p1``, because ``set_b`` still dips 0.11 V below ground as both inputs fall, and
    the idle NOR's is 1.312 V (bench ``soa`` at commit 1216148).
+
+Lead and lag stack nodes
+   In the lock state the PFD's outputs overlap for most of each cycle, so the net-error
+   pulses pass the dead zone every cycle. At the end of a passed dn pulse ``lag_b`` rose
+   first and cut off the kit NOR's stack node in the lag gate, and the rising
+   ``lag_late_b`` then kicked it to 1.506 V at fast. In the lead NAND the stack node
+   floated at ground with ``up`` low, and a falling ``dn_b`` took it 0.233 V below ground
+   (1.493 V on the inner nMOS). At slow, where ``up`` leads in lock, the lead gate and the
+   lag NAND showed the same kicks at 1.338 and 1.328 V (bench ``soa`` in the clean-clone
+   CI run of commit 6109df9). All four gates are now built from devices of the kit
+   cells' sizes. Each NAND has a 0.3 um nMOS that holds its stack node at ground while
+   its inner input is low, and each NOR has two pMOS keepers, driven from ``dn`` and
+   ``up_b`` on the lag side, that hold the node at ``vdd`` exactly while the inner input
+   is high. A single keeper on ``up_b`` left the node floating after the reset, and its
+   own turn-off kicked the node to 1.361 V. A 0.3 um keeper let the kick through to
+   1.334 V, so the keeper on the side that holds through the kick is 0.8 um.
+
+Busy timer reset kick
+   The 1 um reset devices of the busy timers kicked both timers 0.10 V past ``vdd`` as
+   ``idle_b`` rose, and in lock the timers float there until the detector is idle again
+   (1.364 V at fast, bench ``soa`` in the clean-clone CI run of commit 6109df9). With
+   0.4 um reset devices the timers reach 1.312 V. A weak pull-up in the idle inverter,
+   which slows the rise of ``idle_b``, left the kick at 1.346 V with 1 um reset devices
+   (the helper bench's flag deck at fast). The smaller reset devices recharge the timers
+   more slowly, so at slow ``set_b`` now releases about 37 ps later against the second
+   ``fll_clr`` edge of bench ``helper`` and the flag still clears. Loads of 3 fF on
+   ``set_b`` and 2 fF on ``up_late``, meant for the ``set_b`` dip below ground, delayed
+   the release enough that the flag stayed set at slow (``busy_after_clear`` = 1), and
+   were taken out.
+
+Edges on the lag side
+   The fast rise of ``lag_b`` pushes ``pass_dn`` 0.09 V past ``vdd``, and the ramp reset
+   that follows it takes ``lag_late_b`` 0.095 V below ground, which gives 1.346 and
+   1.356 V at fast in lock (bench ``soa`` at commit 644fd9f). Loads of 5 fF on
+   ``pass_dn`` and 3 fF on ``lag_late_b`` brought these only to 1.341 and 1.336 V, and
+   moved the down dead zone at slow from 180.6 to 209.4 ps. A 0.74 um pull-up on
+   ``up_b`` in the lag NAND, which slows the rise of ``lag_b``, brought every helper
+   device under 1.313 V in lock at fast, but the down busy threshold at fast fell to
+   7.2 ps (bench ``helper`` at fast on trial revisions of branch ``fllkeep``). Both
+   were taken out, and these two edges remain over the limit.
 
 Helper pulse bench
    A deck of 17 channels took 92 s where one channel takes about 2 s, because every
