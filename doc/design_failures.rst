@@ -311,7 +311,10 @@ Start-delay node below ground
    switches open. ``xi3`` is therefore built from devices with the kit inv_8's nMOS and
    half its pMOS, which slows the rising edge of ``track`` and leaves the sampling edge
    alone, and ``ref1`` carries 5 fF. The worst sampler device in lock at fast is then
-   1.316 V on ``xi4`` (bench ``soa`` at commit 644fd9f). Bench ``detector`` gives a pulse
+   1.316 V on ``xi4`` (bench ``soa`` at commit 644fd9f, lock deck held at 0.580 V). In
+   the run of commit 0dc07dc, whose sampler is the same, the lock deck converged at
+   0.570 V, and ``hold`` dipped 61 mV below ground as ``track`` rose, which gives
+   1.321 V on ``xi4``'s pMOS. Bench ``detector`` gives a pulse
    of 0.345, 0.399 and 0.454 ns at fast, typical and slow as before, a start delay of
    414, 536 and 711 ps against 414, 536 and 708 ps, and a sampled gain of 0.290 V/rad at
    typical and 0.259 V/rad at slow against 0.284 and 0.249 V/rad (commit 644fd9f against
@@ -392,9 +395,13 @@ Lead and lag stack nodes
    cells' sizes. Each NAND has a 0.3 um nMOS that holds its stack node at ground while
    its inner input is low, and each NOR has two pMOS keepers, driven from ``dn`` and
    ``up_b`` on the lag side, that hold the node at ``vdd`` exactly while the inner input
-   is high. A single keeper on ``up_b`` left the node floating after the reset, and its
-   own turn-off kicked the node to 1.361 V. A 0.3 um keeper let the kick through to
-   1.334 V, so the keeper on the side that holds through the kick is 0.8 um.
+   is high. A single 0.5 um keeper on ``up_b`` turned off at the reset while ``lag_b``
+   stayed high, which left the node at 1.348 V and let a later edge take it to 1.361 V.
+   With a 0.3 um keeper on ``up_b`` the kick still reached 1.334 V, so the keeper that
+   holds through the kick is 0.8 um (the CI run's lock deck at fast, rerun on trial
+   revisions with ``vctrl`` held at 0.58 V).
+   The four gates' worst in lock is then 1.309 V at fast and 1.182 V at slow (bench
+   ``soa`` at commit 0dc07dc).
 
 Busy timer reset kick
    The 1 um reset devices of the busy timers kicked both timers 0.10 V past ``vdd`` as
@@ -402,17 +409,20 @@ Busy timer reset kick
    (1.364 V at fast, bench ``soa`` in the clean-clone CI run of commit 6109df9). With
    0.4 um reset devices the timers reach 1.312 V. A weak pull-up in the idle inverter,
    which slows the rise of ``idle_b``, left the kick at 1.346 V with 1 um reset devices
-   (the helper bench's flag deck at fast). The smaller reset devices recharge the timers
-   more slowly, so at slow ``set_b`` now releases about 37 ps later against the second
-   ``fll_clr`` edge of bench ``helper`` and the flag still clears. Loads of 3 fF on
-   ``set_b`` and 2 fF on ``up_late``, meant for the ``set_b`` dip below ground, delayed
-   the release enough that the flag stayed set at slow (``busy_after_clear`` = 1), and
-   were taken out.
+   (the helper bench's flag deck at fast), and 0.5 um reset devices gave 1.325 V there.
+   The smaller reset devices recharge the timers more slowly, so at slow ``set_b``
+   released too late for the second ``fll_clr`` edge of bench ``helper``, and the flag
+   stayed set (``busy_after_clear`` = 1). Loads of 3 fF on ``set_b`` and 2 fF on
+   ``up_late``, meant for the ``set_b`` dip below ground, made this worse and were taken
+   out. The set NOR's pMOS now have the kit nor2_2's sizes, which release ``set_b``
+   about 10 ps sooner, and the flag clears at every corner. At slow ``set_b`` still
+   crosses mid-rail about 50 ps later than with 1 um reset devices, inside the
+   130 ps clear pulse.
 
 Edges on the lag side
    The fast rise of ``lag_b`` pushes ``pass_dn`` 0.09 V past ``vdd``, and the ramp reset
    that follows it takes ``lag_late_b`` 0.095 V below ground, which gives 1.346 and
-   1.356 V at fast in lock (bench ``soa`` at commit 644fd9f). Loads of 5 fF on
+   1.355 V at fast in lock (bench ``soa`` at commit 0dc07dc). Loads of 5 fF on
    ``pass_dn`` and 3 fF on ``lag_late_b`` brought these only to 1.341 and 1.336 V, and
    moved the down dead zone at slow from 180.6 to 209.4 ps. A 0.74 um pull-up on
    ``up_b`` in the lag NAND, which slows the rise of ``lag_b``, brought every helper
