@@ -62,7 +62,7 @@ xwh2 hold_n vss cparasitic c=10f
 
 * one finger of the tail, swept in drain at the tail's gate voltage
 * Its size and the ratio below must stay those of xmt in vco_core, and
-* tests/test_vco_bench.py holds them together.
+* tests/test_vco_bench.py checks both against vco_core.
 vrg rep_gate 0 dc 0.5
 vrd rep_drain 0 dc 0.3
 xrep rep_drain rep_gate vss vss sg13_lv_nmos w=20u l=1u ng=4
