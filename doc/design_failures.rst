@@ -268,6 +268,20 @@ Clock gates on the tank, coupled trial
    because the bank must first be re-centred about 150 MHz higher, in schematic and
    layout together.
 
+Coupling caps on the tank
+   The coupled trial's 26 um (divider) and 28 um (buffer) caps load the tank through
+   their gate side. At 18 and 20 um with the bottom plate on the gate (branch commit
+   bd0cbc3), ``tuning_high`` at slow and 125 C came back to 8.4031 GHz, and with the
+   coil's halves lowered from 0.2 to 0.1976 nH, their resistance scaled to hold Q (branch
+   commit 1c8e8b6), the bands reached 7.5437 and 8.4539 GHz. The coupled devices then saw
+   at most 1.237 V at fast in band 15 with ``vctrl`` at ``vdd`` (``xbuf.xm1``, gate to
+   source). At 15 um the divider chain stopped dividing at slow. The trial was not taken:
+   the first stage's tail at slow fell from 0.203 to 0.177 V (bench ``divider``), and the
+   lock deck of bench ``soa`` at typical found no operating point at ``vctrl`` 0.72, 0.73
+   and 0.74 V, so the bench gave no figure there. Each figure is from ``signoff sim
+   signoff/pll.toml BENCH`` on those branch commits, before the keepers and the
+   oscillator's PTAT bias landed.
+
 Static divide-by-2 trial
    The TSPC cells' floating nodes are pushed past the rail by the clock edge, and at fast
    the six cells see 1.49 to 1.50 V in the lock state (bench ``soa``, commit 3e095b1).

@@ -315,8 +315,8 @@ DR-40 from a check of the plan's fixes for them.
        over its knee. Band 8 swings 0.542 V at slow, 0.634 V at typical and 0.715 V at
        fast (commit 9f3f6e0). It still swings 0.423 V at the slow_cold crossing.
      - bench ``vco`` under the regulator, rows ``dr31_tail_margin``,
-       ``dr31_tail_current``, ``dr31_swing`` and ``dr31_base_collector``; pending
-       ``vco_amplitude``
+       ``dr31_tail_current``, ``dr31_swing`` and ``dr31_base_collector``, met at every
+       corner; the slow_cold crossing is pending ``crossings_vco_tail``
    * - DR-32
      - At slow the lock run ended 173.6 kHz off, because the loop's slow mode outlived
        the 80-cycle run and the C1 preset rested on a probe 41 ps from lock.
@@ -413,38 +413,37 @@ is still open.
      - Attempts on record
      - Still open
    * - ``dr5_sampled_gain``
-     - 0.284 V/rad at typical, 0.249 V/rad at slow, against 0.425 V/rad
+     - 0.290 V/rad at typical, 0.259 V/rad at slow, against 0.425 V/rad, on the landed
+       circuits
      - 3 um sampling switches (0.23 V/rad); 10 um switches with 5 um dummies and a
        stronger driver (0.285 V/rad); wider switches, which gave no more (Sampling
-       switch); a tapered sharpener with the dummies driven from ``ref1``, 0.358 V/rad in
-       a trial (recorded in ``signoff/pending`` only)
-     - the sharpener with the pump re-centred for the larger gain
+       switch); a tapered sharpener with the dummies driven from ``ref1`` (0.358 V/rad);
+       a skewed sharpener with the dummies dropped and the pump re-centred, 0.513, 0.432
+       and 0.520 V/rad at typical, slow and fast on branch commit 557ca08 (Slow track edge
+       and dummies)
+     - the last trial in the whole loop, ``soa`` and ``spur`` with the landed keepers
    * - ``soa_lv_max``
-     - 1.825 V at fast on the first divider stage's clock pair, in band 15 with ``vctrl``
-       at ``vdd``
+     - 1.7845 V at fast on the first divider stage's and the buffer's tank-driven inputs
+       (band 15, ``vctrl`` at ``vdd``), 1.518 V at typical and 1.435 V at slow
      - an isolated p-well on the tail, and inputs coupled to a lower common mode (Clock
-       gates on the tank, coupled trial); a static divide-by-2 cell (Static divide-by-2
-       trial); a PFD flip-flop with tied stack nodes (PFD flip-flops with tied stack
-       nodes); stack-node keepers on the sampler's pulse NOR and the helper's idle and set
-       NORs, which landed; three varactor designs (Varactor stress)
-     - the bank re-centred so that the coupled inputs can be taken; a PFD with fewer
-       stages on its set path; the varactors, where analysis shows that a thin-oxide
-       inversion pair cannot hold 1.32 V and the kit's thick-oxide varactor stops
-       ngspice above about 50 C
-   * - ``dr31_swing``
-     - 0.422 V at slow against 0.5 V
-     - the tail taken off its knee with 20 um fingers at 1:64 (Tail on its knee); a tail
-       four times wider (Tail four times wider); a shorter tail (Shorter tail)
-     - a tail current that rises with temperature, since with the typical swing held
-       within 5% no tail ratio reaches 0.5 V at slow (Slow swing with the tail off its
-       knee)
+       gates on the tank, coupled trial), then with smaller caps and a lower coil
+       (Coupling caps on the tank, not landed: the lock deck at typical found no
+       operating point); a static divide-by-2 cell (Static divide-by-2 trial); PFD
+       flip-flops with tied stack nodes, then rebuilt from the kit cells' devices with
+       stack-node keepers, which landed (1.419 V at fast); keepers in the TSPC cells
+       (1.343 V), the helper (1.355 V) and the sampler (1.321 V), which landed; three
+       varactor designs (Varactor stress)
+     - the coupled inputs with an operating point at every corner; the helper's lag
+       edges and the TSPC cells' last 25 mV; the varactors, where analysis shows that a
+       thin-oxide inversion pair cannot hold 1.32 V and the kit's thick-oxide varactor
+       stops ngspice above about 50 C
    * - ``bank:lvs:bank``
      - the kit's deck matches its own extraction in ``tests/test_bank_layout.py``
      - a ``tool:`` row: signoff refuses the isolation box in every form the kit writes it
      - a signoff that reads the kit's isolbox
 
 The project's own items without a signoff row (CI time, the varactor stress, the divider
-tails, the oscillator's slow swing and the crossings) are listed with their figures in
+tails, the acquisition state missing from bench ``soa`` and the crossings) are listed with their figures in
 ``signoff/pending``.
 
 Simulation time (DR-8)
