@@ -394,6 +394,19 @@ Start-delay node below ground
    typical and 0.259 V/rad at slow against 0.284 and 0.249 V/rad (commit 644fd9f against
    92ee292).
 
+Sampler that missed the agreement
+   The skewed sharpener of branch commit 557ca08, merged with the landed keepers, was
+   given 2.5 um hold caps (about a third of the earlier capacitance) and a 9 um over
+   2.4 um tap, which held 0.523, 0.439 and 0.526 V/rad at typical, slow and fast (bench
+   ``detector``) and 0.430 to 0.578 V/rad at the four crossings. Its clean-clone CI run
+   (commit 124e698) met every other specification row that it measured, but the model
+   followed the whole deck's phase step within 17.5% at typical and 23.5% at fast, against
+   the specification's 20% and 8.2% at typical with the landed sampler (CI run of
+   a24b713). The lock bench also failed at slow there, because its check fitted the
+   correction over the first cycle after the release (the fit now starts at the third
+   cycle on that branch). The cause of the wider disagreement was not isolated, so the
+   landed sampler stays, and row ``dr5_sampled_gain`` stays open.
+
 Helper and window
 -----------------
 

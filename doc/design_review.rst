@@ -420,8 +420,9 @@ is still open.
        switch); a tapered sharpener with the dummies driven from ``ref1`` (0.358 V/rad);
        a skewed sharpener with the dummies dropped and the pump re-centred, 0.513, 0.432
        and 0.520 V/rad at typical, slow and fast on branch commit 557ca08 (Slow track edge
-       and dummies)
-     - the last trial in the whole loop, ``soa`` and ``spur`` with the landed keepers
+       and dummies), which with smaller hold caps held 0.439 V/rad at slow but missed the
+       agreement row at fast in its CI run (Sampler that missed the agreement)
+     - a sampler whose gain holds without moving the loop's step response off the model
    * - ``soa_lv_max``
      - 1.7845 V at fast on the first divider stage's and the buffer's tank-driven inputs
        (band 15, ``vctrl`` at ``vdd``), 1.518 V at typical and 1.435 V at slow
