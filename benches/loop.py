@@ -82,6 +82,13 @@ NEEDS = {
     "pulse_s", "delay_s", "r_ohm", "c1_f", "c2_f",
 }
 
+# The whole deck's operating point fails at some held vctrl values (at fast in band 6 at
+# 0.5835 V in the CI run of 3cb895f, where 5 mV either side converged). With gmin raised
+# tenfold, dynamic gmin stepping converges there, so a run whose operating point fails is
+# made once more with that gmin, and the bench says so.
+RETRY_OPTIONS = ("gmin=1e-11", "gmin=1e-10")
+OP_FAILED = ("Transient op failed", "operating point could not be simulated")
+
 PROBED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(xpll.xfilt.nz)",
           "v(xpll.hold_p)", "v(xpll.hold_n)", "v(vdd)"]
 
@@ -100,6 +107,20 @@ def say(text):
     """Print one line in one write, because the split form's runs report from their own threads."""
     sys.stdout.write(text + "\n")
     sys.stdout.flush()
+
+
+def run_deck(text, folder, name):
+    """Run a whole-loop deck, once more with gmin raised when its operating point fails."""
+    try:
+        return spice.run(text, folder, name)
+    except spice.SimulationFailed:
+        log_path = pathlib.Path(folder) / f"{name}.log"
+        log = log_path.read_text() if log_path.is_file() else ""
+        old, new = RETRY_OPTIONS
+        if not any(phrase in log for phrase in OP_FAILED) or old not in text:
+            raise
+    say(f"loop: run {name} found no operating point, so it runs again with {new}")
+    return spice.run(text.replace(old, new), folder, name)
 
 
 def sequencer_sources(band, vdd_name="{vdd}"):
@@ -231,7 +252,7 @@ def probe(header, netlist, folder, band, vctrl, kv, delay, width):
     stop = QUIET + PROBE_CYCLES * TREF + 0.2e-9
     text = deck(header, netlist, band, vctrl, pulse(QUIET, PROBE_CYCLES + 1), stop, data_path.name,
                 PROBED, c1=vctrl, release=QUIET - RELEASE_BEFORE)
-    spice.run(text, folder, "probe")
+    run_deck(text, folder, "probe")
     data = measure.read_wrdata(data_path, PROBED)
     time = data["time"]
     tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
@@ -592,7 +613,7 @@ def lock_run(header, netlist, folder, params, band, at_edge, lock_error, start):
         f"{(edge - RELEASE_BEFORE) * 1e9:.2f} ns, first edge at {edge * 1e9:.3f} ns, {cycles} reference cycles "
         f"to {stop * 1e9:.1f} ns")
     probes = pass_devices()
-    log = spice.run(deck(header, netlist, band, at_edge, pulse(source_start, cycles + 1), stop, "lock.data",
+    log = run_deck(deck(header, netlist, band, at_edge, pulse(source_start, cycles + 1), stop, "lock.data",
                          SAVED + probes, c1=c1, release=edge - RELEASE_BEFORE), folder, "lock")
     data = measure.read_wrdata(folder / "lock.data", SAVED + probes)
     return read_lock(data, probes, params, lock_error, "lock"), cost(log)
@@ -717,7 +738,7 @@ def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, pro
     top.write_text(split.settling_top(pll_text, vlock, coefficients, target, probed["common"], resistance, TARGET, mirror))
     saved = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(vdd)"]
     stop = SPLIT_CALIBRATION
-    spice.run(deck(header, netlist, band, vlock, pulse(stop + 1e-9, 1), stop, "calibrate.data", saved,
+    run_deck(deck(header, netlist, band, vlock, pulse(stop + 1e-9, 1), stop, "calibrate.data", saved,
                    release=stop + 1e-9, top=top, cell="pll_split", extra=PHASE_HOLD,
                    ceiling=SPLIT_STEP_CEILING),
               folder, "calibrate")
@@ -753,7 +774,7 @@ def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, pro
           f"{(edge - RELEASE_BEFORE) * 1e9:.2f} ns, first edge at {edge * 1e9:.3f} ns, {cycles} reference cycles "
           f"to {stop * 1e9:.1f} ns")
     saved = SAVED[:8] + ["v(xpll.osc_adv)"]
-    log = spice.run(deck(header, netlist, band, vlock, pulse(source_start, cycles + 1), stop, "settle.data", saved,
+    log = run_deck(deck(header, netlist, band, vlock, pulse(source_start, cycles + 1), stop, "settle.data", saved,
                          release=edge - RELEASE_BEFORE, top=top, cell="pll_split",
                          extra=PHASE_HOLD, ceiling=SPLIT_STEP_CEILING), folder, "settle")
     data = measure.read_wrdata(folder / "settle.data", saved)
@@ -767,7 +788,7 @@ def lock_check(header, netlist, folder, params, band, probed, zero, vlock, at_ed
     say(f"loop: check: whole deck with vctrl held at {at_edge:.4f} V and C1 at {vlock:.4f} V, first edge at "
           f"{edge * 1e9:.3f} ns, {CHECK_CYCLES} reference cycles to {stop * 1e9:.1f} ns")
     probes = pass_devices()
-    log = spice.run(deck(header, netlist, band, at_edge, pulse(source_start, CHECK_CYCLES + 1), stop, "check.data",
+    log = run_deck(deck(header, netlist, band, at_edge, pulse(source_start, CHECK_CYCLES + 1), stop, "check.data",
                          SAVED + probes, c1=vlock, release=edge - RELEASE_BEFORE), folder, "check")
     data = measure.read_wrdata(folder / "check.data", SAVED + probes)
     found = read_lock(data, probes, params, zero, "check", hold_cycles=CHECK_CYCLES - CHECK_SKIP)

@@ -511,3 +511,31 @@ def test_split_form_reads_the_rows_from_their_runs(monkeypatch, capsys, tmp_path
     assert figures["lock_frequency_error_hz"] == pytest.approx(9e4)
     assert figures["step_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["cycles"] == 166
+
+
+# Operating point retry
+
+def test_a_failed_operating_point_runs_again_with_more_gmin(monkeypatch, tmp_path, capsys):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise loop.spice.SimulationFailed("op")
+        return "log"
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    assert loop.run_deck(".options klu gmin=1e-11\n", tmp_path, "probe") == "log"
+    assert decks == [".options klu gmin=1e-11\n", ".options klu gmin=1e-10\n"]
+    assert "runs again with gmin=1e-10" in capsys.readouterr().out
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        (folder / f"{name}.log").write_text("Error: measure fs1b out of interval\n")
+        raise loop.spice.SimulationFailed("measure")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    with pytest.raises(loop.spice.SimulationFailed):
+        loop.run_deck(".options klu gmin=1e-11\n", tmp_path, "probe")
