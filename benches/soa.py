@@ -40,6 +40,13 @@ WORKERS = 2
 OP_STEP = 0.01
 OP_ATTEMPTS = 3
 
+# The judged cycles must run near lock. At fast the transient operating point once left
+# vbg at 0.65 V behind its 10 us filter, so vdd_rf sat at 0.64 V, the tank never started
+# and the lock state judged a dead oscillator (CI run of commit 124e698). Such a state is
+# run again with vctrl 10 mV higher, and the bench fails if none runs.
+LOCK_SWING_MIN = 0.3
+LOCK_OFFSET_MAX = 50e6
+
 # Rail states: the tank's swing is up by 6 ns and then falls about 1% every 2 ns as the
 # tail filter settles (fast, band 15), so the window from 14 to 20 ns reads it a few
 # percent high rather than low.
@@ -174,23 +181,38 @@ def lock_state(folder, header, netlist):
         try:
             worst, time, voltages = judge(folder, "lock", deck, [netlist, ROOT / "circuits" / "pll.spice"], stop,
                                           loop.STEP_CEILING, edge)
-            break
         except spice.SimulationFailed:
             log = (folder / "lock.log").read_text() if (folder / "lock.log").is_file() else ""
             if "Transient op failed" not in log or attempt == OP_ATTEMPTS - 1:
                 raise
             print(f"soa: the lock deck's operating point fails with vctrl held at {vctrl:.3f} V, "
                   f"so it is held {OP_STEP * 1e3:.0f} mV higher", flush=True)
+            continue
+
+        # Check that the judged cycles ran near lock
+        swing, offset = lock_figures(time, voltages)
+        if swing >= LOCK_SWING_MIN and abs(offset) <= LOCK_OFFSET_MAX:
+            break
+        text = (f"the lock deck with vctrl held at {vctrl:.3f} V swings {swing:.3f} V at "
+                f"{offset / 1e6:.1f} MHz from {loop.TARGET / 1e9:.1f} GHz")
+        if attempt == OP_ATTEMPTS - 1:
+            raise BenchFailed(f"{text}, so no lock state was judged")
+        print(f"soa: {text}, so it is held {OP_STEP * 1e3:.0f} mV higher", flush=True)
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
-
-    # Show how near lock the judged cycles ran
-    tank = voltages["xpll.tank_p"] - voltages["xpll.tank_n"]
-    crossings = measure.rising_crossings(time, tank)
-    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
-    print(f"lock_offset_mhz = {(frequency - loop.TARGET) / 1e6:.3f}")
-    print(f"lock_swing_v = {np.ptp(tank) / 2:.4f}")
+    print(f"lock_offset_mhz = {offset / 1e6:.3f}")
+    print(f"lock_swing_v = {swing:.4f}")
     return worst
+
+
+def lock_figures(time, voltages):
+    """The tank's swing and its frequency's offset from the target over the judged cycles."""
+    tank = voltages["xpll.tank_p"] - voltages["xpll.tank_n"]
+    swing = float(np.ptp(tank) / 2)
+    crossings = measure.rising_crossings(time, tank)
+    if crossings.size < 2:
+        return swing, math.inf
+    return swing, (crossings.size - 1) / (crossings[-1] - crossings[0]) - loop.TARGET
 
 
 def rail_state(folder, header, netlist, band, vctrl, name):

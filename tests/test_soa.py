@@ -196,3 +196,48 @@ def test_by_block_keeps_each_block_worst_first():
               terminals.Worst(1.3, "xbank.x7", "g-s", 0.0, "band15_vctrl_0")]
     assert soa.by_block(ranked) == ("xpll.xldo xmnr d-s 2.000 V, xpll.xbank x2 d-g 1.500 V, "
                                     "xpll.xpfd xref_flop.xp5 d-s 1.350 V, xbank x7 g-s 1.300 V")
+
+
+# Lock state
+
+def tank_voltages(swing, frequency, stop=20e-9):
+    time = np.arange(0, stop, 2e-12)
+    half = swing * np.sin(2 * np.pi * frequency * time) / 2
+    return time, {"xpll.tank_p": 0.9 + half, "xpll.tank_n": 0.9 - half}
+
+
+def test_lock_figures_read_swing_and_offset():
+    swing, offset = soa.lock_figures(*tank_voltages(0.6, 8.002e9))
+    assert swing == pytest.approx(0.6, rel=1e-3)
+    assert offset == pytest.approx(2e6, abs=0.5e6)
+    swing, offset = soa.lock_figures(*tank_voltages(0.0, 8e9))
+    assert swing == 0.0 and offset == np.inf
+
+
+def lock_runs(monkeypatch, tmp_path, runs):
+    """lock_state over judged runs given as (swing, frequency), one an attempt."""
+    monkeypatch.setattr(soa, "lock_estimate", lambda *args: (6, 0.543))
+    monkeypatch.setattr(soa.loop, "deck", lambda *args, **kwargs: "deck")
+    held = []
+
+    def judge(folder, name, deck, paths, stop, step, start):
+        swing, frequency = runs[len(held)]
+        held.append(name)
+        return 1.2, *tank_voltages(swing, frequency)
+
+    monkeypatch.setattr(soa, "judge", judge)
+    return held
+
+
+def test_a_dead_lock_state_runs_again(monkeypatch, tmp_path, capsys):
+    held = lock_runs(monkeypatch, tmp_path, [(0.0, 8e9), (0.6, 8.001e9)])
+    assert soa.lock_state(tmp_path, "header", "netlist") == 1.2
+    out = capsys.readouterr().out
+    assert len(held) == 2
+    assert "vctrl_lock_v = 0.5500" in out and "so it is held 10 mV higher" in out
+
+
+def test_no_lock_state_fails(monkeypatch, tmp_path):
+    lock_runs(monkeypatch, tmp_path, [(0.6, 8.4e9)] * soa.OP_ATTEMPTS)
+    with pytest.raises(soa.BenchFailed, match="no lock state was judged"):
+        soa.lock_state(tmp_path, "header", "netlist")
