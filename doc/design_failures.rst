@@ -404,8 +404,13 @@ Sampler that missed the agreement
    the specification's 20% and 8.2% at typical with the landed sampler (CI run of
    a24b713). The lock bench also failed at slow there, because its check fitted the
    correction over the first cycle after the release (the fit now starts at the third
-   cycle on that branch). The cause of the wider disagreement was not isolated, so the
-   landed sampler stays, and row ``dr5_sampled_gain`` stays open.
+   cycle on that branch). Over the first nine cycles of run ``lock`` the whole deck's
+   error moved 0.60 to 0.66 of the model's distance at every corner, and the check's
+   correction read 0.23 of the detector curve's Kd at typical against 0.65 with the landed
+   sampler, so the loop's gain around the whole deck sits well below what bench
+   ``detector`` measures for that sampler. Its cause was not isolated. The model's
+   bandwidth (3.31 MHz at slow) would then overstate the loop's, so the landed sampler
+   stays, and row ``dr5_sampled_gain`` stays open.
 
 Helper and window
 -----------------
@@ -703,6 +708,24 @@ Slow operating point after the supply and oscillator mends
    25 mV offset between the two feeds failed at all six values tried. The dividers are back
    to their earlier stages, couplers removed, until the couplers get a bias that leaves
    the operating point defined.
+
+Operating point at one held vctrl
+   In the clean-clone CI run of commit 3cb895f the lock bench's probe at fast found no
+   operating point with ``vctrl`` held at 0.5835 V in band 6 (time step too small at the
+   initial point, trouble at ``xvco.xq1``), so the bench gave no figure there. The same
+   deck's operating point, run alone, converged at 0.575, 0.5785, 0.580, 0.5885, 0.590
+   and 0.595 V, and at 0.5835 V with gmin raised to 1e-10 or the node shunts lowered to
+   100 MOhm. A whole-loop run whose operating point fails is now made once more with
+   gmin at 1e-10, and the bench prints that it did.
+
+Dead oscillator in the device-voltage lock state
+   On the sampler branch (CI run of commit 124e698) the lock state of bench ``soa`` at
+   fast judged a tank that never started. The transient operating point had left
+   ``vbg`` near 0.65 V behind its 10 us filter, so ``vdd_rf`` sat at 0.64 V, and the
+   state printed a swing of 0.0 V and a frequency 359 MHz off that nothing checked. The
+   lock state now checks the tank's swing (at least 0.3 V) and its frequency (within
+   50 MHz of 8.0 GHz), runs again with ``vctrl`` 10 mV higher when either misses, and
+   fails when no attempt holds.
 
 Model and its benches
 ---------------------
