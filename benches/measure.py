@@ -184,8 +184,8 @@ def phase_errors_s(ref_edges, osc_crossings):
     """Signed time from each reference edge to its nearest oscillator crossing.
 
     error = crossing - edge, so a late oscillator gives a positive error. Every
-    edge must lie between two crossings, and its nearest crossing within half
-    the median oscillator period.
+    edge must lie between two crossings that are at most 1.5 median oscillator
+    periods apart, so that no crossing is missing there.
     """
     edges = _increasing("ref_edges", _vector("ref_edges", ref_edges, 1))
     crossings = _increasing("osc_crossings", _vector("osc_crossings", osc_crossings, 2))
@@ -205,11 +205,14 @@ def phase_errors_s(ref_edges, osc_crossings):
     early = crossings[before] - edges
     errors = np.where(np.abs(late) < np.abs(early), late, early)
 
-    far = np.flatnonzero(np.abs(errors) > period / 2)
-    if far.size:
+    # Refuse an edge in a gap of the crossings. An error near half a period is
+    # allowed, since the local period may be a little longer than the median.
+    spacing = crossings[after] - crossings[before]
+    gap = np.flatnonzero(spacing > 1.5 * period)
+    if gap.size:
         raise ValueError(
-            f"reference edge at {edges[far[0]]:.9g} s has no oscillator crossing within "
-            f"half a period ({period / 2:.6g} s); the nearest is {errors[far[0]]:.6g} s away")
+            f"reference edge at {edges[gap[0]]:.9g} s lies in a gap of {spacing[gap[0]]:.6g} s between "
+            f"oscillator crossings, against a median period of {period:.6g} s")
     return errors
 
 

@@ -85,7 +85,7 @@ BIAS state                 2.05 us at least      128 cycles of ``clk_reg``
 band search                17.4 us               4 decisions of 272 cycles of ``clk_reg``,
                                                  a fifth only when the search ends on band 0
 helper, window, handover   4.7 us                bench ``logic``, case ``cold_start``
-cold start to 5 ps         21.7 us               bench ``model``, typical
+cold start to 5 ps         23.7 us               bench ``model``, typical
 longest path               40.1 us               bench ``logic``, case ``longest_path``
 =========================  ====================  ===========================================
 
@@ -137,22 +137,22 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-The figures below come from bench ``model`` in the clean-clone CI run of commit 6109df9
+The figures below come from bench ``model`` in the clean-clone CI run of commit e52489b
 (``signoff run signoff/pll.toml``), with the pump trim at its reset code.
 
 =======  ====  ===========  ====================  ========================  =====================
 Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
 =======  ====  ===========  ====================  ========================  =====================
-typical  9     0.79 uA/rad  347, 391, 339 MHz/V   3.88, 4.41, 3.77 MHz      1.00, 0.92, 1.01 dB
-slow     12    0.46 uA/rad  357, 380, 369 MHz/V   2.58, 2.76, 2.67 MHz      1.14, 1.09, 1.11 dB
-fast     6     1.13 uA/rad  306, 388, 321 MHz/V   4.28, 5.51, 4.51 MHz      1.08, 0.91, 1.04 dB
+typical  9     0.83 uA/rad  342, 397, 330 MHz/V   3.97, 4.66, 3.82 MHz      0.98, 0.89, 1.00 dB
+slow     12    0.57 uA/rad  342, 415, 324 MHz/V   3.06, 3.77, 2.89 MHz      1.01, 0.89, 1.05 dB
+fast     6     1.03 uA/rad  317, 367, 341 MHz/V   4.04, 4.71, 4.36 MHz      1.12, 1.01, 1.06 dB
 =======  ====  ===========  ====================  ========================  =====================
 
 "Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
 inside which the sequencer accepts lock.
 
-The slow corner's bandwidth sits closest to its limit, about 3% above 2.5 MHz at the low
-end of the window. The trim register scales the pump's gain by (4 + code)/8 by design. Measured at DC on the
+The slow corner's bandwidth sits closest to its limit, 2.89 MHz at the high end of the
+window, 16% above 2.5 MHz. The trim register scales the pump's gain by (4 + code)/8 by design. Measured at DC on the
 pump alone at typical, code 7 gives 1.29 times the gain of code 4.
 
 Phase noise and jitter
@@ -162,7 +162,7 @@ Phase noise and jitter
 
 The plot gives the output phase noise by source at typical, drawn by
 ``benches/plot_noise.py`` from the noise bench's typical run in the clean-clone CI run of
-commit 6109df9. Each source reaches the
+commit e52489b. Each source reaches the
 output through its own transfer: the oscillator's through ``1 - H``, the detector's and
 pump's through ``H / Kd``, the filter resistor's through the filter and ``(1 - H) Kv / f``,
 and the regulator's through the oscillator's pushing. The oscillator's noise comes from
@@ -173,19 +173,19 @@ loaded tank's Q and power is printed beside it as a check.
 The jitter from 10 kHz to 100 MHz, by source, from bench ``noise`` in the same CI run.
 Each figure is an estimate from simulated sensitivities and device noise.
 
-=========================  ===========  ========  =========================================
-Source                     Typical      Slow      Measured on
-=========================  ===========  ========  =========================================
-oscillator                 88 fs        145 fs    impulse sensitivity and ``.noise``
-detector pump              109 fs       180 fs    ``.noise`` of the pump during its pulse
-filter resistor            72 fs        107 fs    4kTR of the fitted R
-sampler (kT/C)             4 fs         9 fs      hold capacitance from an AC run
-regulator (pushing)        38 fs        42 fs     ``.noise`` of ``vdd_rf`` and the pushing
-total                      162 fs       258 fs    limit 1500 fs at typical
-=========================  ===========  ========  =========================================
+=========================  ========  ======  ======  =========================================
+Source                     Typical   Slow    Fast    Measured on
+=========================  ========  ======  ======  =========================================
+oscillator                 84 fs     111 fs  73 fs   impulse sensitivity and ``.noise``
+detector pump              107 fs    162 fs  76 fs   ``.noise`` of the pump during its pulse
+filter resistor            71 fs     101 fs  54 fs   4kTR of the fitted R
+sampler (kT/C)             4 fs      8 fs    3 fs    hold capacitance from an AC run
+regulator (pushing)        42 fs     28 fs   23 fs   ``.noise`` of ``vdd_rf`` and the pushing
+total                      159 fs    223 fs  121 fs  limit 1500 fs at typical
+=========================  ========  ======  ======  =========================================
 
-The free-running oscillator's phase noise at 1 MHz is -108.4 dBc/Hz at typical, against a
-Leeson estimate of -113.1 dBc/Hz from the loaded tank's Q of 7.9 and 0.87 mW in the tank.
+The free-running oscillator's phase noise at 1 MHz is -108.6 dBc/Hz at typical, against a
+Leeson estimate of -113.3 dBc/Hz from the loaded tank's Q of 7.9 and 0.92 mW in the tank.
 
 The pump's share is above the plan's 40 fs, because its mirror devices have a flicker
 corner near 3 MHz. The reference clock's own noise is not part of the IP and is left out.

@@ -718,6 +718,18 @@ Operating point at one held vctrl
    100 MOhm. A whole-loop run whose operating point fails is now made once more with
    gmin at 1e-10, and the bench prints that it did.
 
+Phase error near half a period
+   In the clean-clone CI run of commit e52489b the lock bench stopped at fast on its
+   settle run. At fast the probe put the detector's zero at -38.6 ps, so the step started
+   near -68.6 ps, past half the oscillator period, and at one edge the nearest crossing
+   lay 62.511 ps away. The measurement refused any error beyond half the median period
+   (62.500 ps), although the local period there was slightly longer. It now takes the
+   nearer of the two crossings around each edge and refuses only an edge that lies in a
+   gap of more than 1.5 median periods. The run's own records, read again with that
+   measurement, give every figure at fast, but run ``lock`` held 10.3 ps before the
+   probe's zero, so its step started only 18.43 ps from the hold (row ``lock_start``,
+   on ``signoff/pending``).
+
 Dead oscillator in the device-voltage lock state
    On the sampler branch (CI run of commit 124e698) the lock state of bench ``soa`` at
    fast judged a tank that never started. The transient operating point had left

@@ -189,13 +189,21 @@ def test_phase_error_rejects_edges_without_crossings():
         measure.phase_errors_s([650e-12], crossings)
     with pytest.raises(ValueError, match="outside"):
         measure.phase_errors_s([-10e-12], crossings)
-    with pytest.raises(ValueError, match="half a period"):
+    with pytest.raises(ValueError, match="gap"):
         measure.phase_errors_s([350e-12], crossings)
     with pytest.raises(ValueError, match="not strictly increasing"):
         measure.phase_errors_s([150e-12, 50e-12], crossings)
     with pytest.raises(ValueError):
         measure.phase_errors_s([], crossings)
 
+
+
+def test_phase_error_near_half_a_longer_local_period():
+    # The oscillator runs a little slow around the edge, so its nearest crossing lies just
+    # over half the median period away, as at fast in the CI run of commit e52489b
+    crossings = np.array([0.0, 125.0, 250.0, 375.0, 500.05, 625.0, 750.0]) * 1e-12
+    errors = measure.phase_errors_s([437.52e-12], crossings)
+    assert errors[0] == pytest.approx(-62.52e-12, abs=1e-18)
 
 # Lock figures
 

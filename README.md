@@ -166,7 +166,8 @@ fast after 149 and 15.4 kHz at slow after 243, against at most 80 kHz.
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
 1 GOhm shunt on every node (ngspice's `rshunt`) lets the operating point of the whole deck
-converge.
+converge. At a few held `vctrl` values it still fails, and such a run is made once more
+with gmin raised tenfold (1e-10), which the bench's log says.
 
 ## Layout of the project
 
