@@ -67,27 +67,30 @@ deck at a time. The oscillator bench reads its tail knee with ``benches/tail_kne
 Results
 -------
 
-Every run took the circuits and benches of commit ``6707f46`` (the circuits of
-``857c774``), one bench at one crossing at a time through ``python3
-benches/crossings/run.py --bench BENCH --corner CROSSING``, with the bank extracted by
-``make layout``. Every figure is from the schematic with estimated wire loads. A row marked
-*miss* failed its limit, and *failed* means that the bench gave no figure.
+The vco, ldo, startup, band_ends and detector benches took the circuits and benches of
+commit ``e52489b``. The helper, divider, window and buffer benches took those of commit
+``124e698``, a branch whose circuits differ only in the sampler and the pump, which none
+of those four benches holds. Every run was made one bench at one crossing at a time
+through ``python3 benches/crossings/run.py``, with the bank extracted by ``make layout``.
+Every figure is from the schematic with estimated wire loads. A row marked *miss* failed
+its limit, and *failed* means that the bench gave no figure.
 
 =============================  ==============  =========  ============  =========  =========
 Row (figure)                   Limit           slow_cold  fast_hot_low  slow_bcs   fast_wcs
 =============================  ==============  =========  ============  =========  =========
-crossing_vco_amplitude (V)     at least 0.5    0.479      0.745         0.663      0.539
+crossing_vco_amplitude (V)     at least 0.5    0.423      0.915         0.823      0.484
+                                               *miss*                              *miss*
+crossing_vco_tail_margin (V)   at least 0.03   0.023      0.119         0.040      0.061
                                                *miss*
-crossing_vco_tail_margin (V)   at least 0.03   0.0004     0.111         0.043      0.039
-                                               *miss*
-crossing_vco_tail_current      0.95 to 1.05    0.894      1.093         0.971      0.962
+crossing_vco_tail_current      0.95 to 1.05    0.891      1.078         0.999      0.963
                                                *miss*     *miss*
-crossing_vco_base_collector    at most 0.4 V   0.140      0.333         0.226      0.199
-crossing_bottom_band (GHz)     at most 7.8     6.929      7.471         7.468      6.926
-crossing_top_band (GHz)        at least 8.2    8.485      8.936         8.962      8.468
-crossing_bottom_band_amplitude at least 0.5 V  0.349      0.577         0.491      0.406
-                                               *miss*                   *miss*     *miss*
-crossing_top_band_amplitude    at least 0.5 V  0.580      0.868         0.786      0.634
+crossing_vco_base_collector    at most 0.4 V   0.120      0.471         0.346      0.178
+                                                          *miss*
+crossing_bottom_band (GHz)     at most 7.8     6.928      7.492         7.485      6.919
+crossing_top_band (GHz)        at least 8.2    8.484      8.932         8.965      8.463
+crossing_bottom_band_amplitude at least 0.5 V  0.303      0.719         0.628      0.359
+                                               *miss*                              *miss*
+crossing_top_band_amplitude    at least 0.5 V  0.505      1.052         0.976      0.559
 crossing_buffer_swing (V)      at least 0.4    0.485      0.409         0.430      0.470
 crossing_div1/2/3_toggle       0.499 to 0.501  *failed*   0.500         0.500      *failed*
 crossing_div1_tail (V)         at least 0.2    *failed*   0.300         0.228      *failed*
@@ -96,50 +99,59 @@ crossing_div2_tail (V)         at least 0.2    *failed*   0.238         0.171   
 crossing_div3_tail (V)         at least 0.2    *failed*   0.249         0.185      *failed*
                                                                         *miss*
 crossing_small_swing_toggle    0.499 to 0.501  *failed*   0.500         0.500      *failed*
-crossing_converter_duty (%)    45 to 55        *failed*   49.9          49.8       *failed*
-crossing_sampled_gain (V/rad)  at least 0.425  0.285      0.276         0.246      0.332
+crossing_converter_duty (%)    45 to 55        *failed*   49.9          50.2       *failed*
+crossing_sampled_gain (V/rad)  at least 0.425  0.291      0.284         0.254      0.337
                                                *miss*     *miss*        *miss*     *miss*
-crossing_dead_zone_up (ps)     100 to 200      *failed*   115.8         171.0      132.6
-crossing_dead_zone_down (ps)   100 to 200      *failed*   124.2         180.6      135.0
-crossing_busy_threshold_up     10 to 40 ps     *failed*   27.6          36.0       18.0
-crossing_busy_threshold_down   10 to 40 ps     *failed*   20.4          21.6       26.4
+crossing_dead_zone_up (ps)     100 to 200      *failed*   106.2         159.0      124.2
+crossing_dead_zone_down (ps)   100 to 200      *failed*   112.2         163.8      126.6
+crossing_busy_threshold_up     10 to 40 ps     *failed*   26.4          32.4       18.0
+crossing_busy_threshold_down   10 to 40 ps     *failed*   19.2          19.2       22.8
 crossing_busy_set and _clear   1 and 0         *failed*   1 and 0       1 and 0    1 and 0
 crossing_window rows           0, 1, 1         met        met           met        met
-ripple (dB)                    at least 30     41.8       41.1          39.9       42.6
+ripple (dB)                    at least 30     41.8       41.0          39.8       42.6
 regulated (V)                  1.14 to 1.26    1.198      1.192         1.203      1.197
-crossing_rf_good (us)          at most 2       1.088      0.755         0.817      1.023
+crossing_rf_good (us)          at most 2       1.088      0.756         0.818      1.022
 crossing_rf_good_level (V)     at least 1.10   1.144      1.132         1.151      1.131
 =============================  ==============  =========  ============  =========  =========
 
-Each run took at most 3.0 minutes (helper 2.9 to 3.0, detector 1.1 to 1.3, divider 0.7,
-vco and band_ends 0.4 to 0.6, the others 0.1 or less) on a machine shared with a CI run.
+Each run took at most 3.3 minutes (helper 2.9 to 3.3, detector 0.9 to 1.2, divider 0.6 to
+0.7, vco and band_ends 0.3 to 0.5, the others 0.1 or less) on a machine shared with a CI
+run.
 
 Findings
 --------
 
 Helper at slow_cold
-   The first pulse deck (up side, coarse grid) stopped in ngspice after 1.2 minutes, so
-   no figure was made. Its log was not kept, and the cause is not known yet. The earlier
-   runs put the dead zone there between 300 and 500 ps (``benches/helper.sp``, circuits
-   of ``a30f628``). At the other three crossings both sides hold 100 to 200 ps.
+   The first pulse deck (up side, coarse grid) found no operating point: ngspice stopped
+   with the time step too small at the initial point, with trouble at node ``vmid``. A
+   second run of that bench alone (``signoff sim benches/crossings/crossings.toml helper
+   --corner slow_cold``) failed the same way. The operating-point probe was not run on it.
+   At the other three crossings both sides hold 100 to 200 ps, the least being 106.2 ps on
+   the up side at fast_hot_low.
 
 Divider at slow_cold and fast_wcs
-   At slow_cold the deck runs, but the first stage at the smallest swing gives too few
-   rising edges (measure ``fs1b``), and every figure rests on it. At fast_wcs the
-   transient's operating point fails although the deck now starts by current kicks. The
-   operating-point probe was not run.
+   At both crossings the deck runs, but the first stage at the smallest swing gives too
+   few rising edges (measure ``fs1b``), and every figure rests on it. In the earlier run
+   the fast_wcs deck found no operating point. The operating-point probe was not run.
 
 Divider tails at slow_bcs
-   Stages 2 and 3 sit at 0.171 and 0.185 V against 0.2 V, as in the earlier run.
+   Stages 2 and 3 sit at 0.171 and 0.185 V against 0.2 V, as in the earlier runs.
 
-Oscillator at slow_cold and fast_hot_low
-   The tail has no margin over its knee at slow_cold (0.4 mV, 2.65 mA against 2.97 mA
-   designed) and the swing is 0.479 V. At fast_hot_low the tail carries 9% over its
-   design current (3.83 against 3.51 mA).
+Oscillator at slow_cold, fast_hot_low and fast_wcs
+   With the PTAT share in the oscillator's bias, the tail at slow_cold carries 0.891 of
+   its design current with 23 mV over its knee, and the swing is 0.423 V. At fast_hot_low
+   the tail carries 8% over its design current and the pair's base-collector bias is
+   0.471 V. At fast_wcs the swing is 0.484 V.
 
 Band 0 amplitude
-   Band 0 swings 0.349 V at slow_cold, 0.406 V at fast_wcs and 0.491 V at slow_bcs. The
-   divider's small-swing row (0.26 V differential peak) holds where the divider ran.
+   Band 0 swings 0.303 V at slow_cold and 0.359 V at fast_wcs. The divider's small-swing
+   row (0.26 V differential peak) holds where the divider ran.
+
+Sampled gain
+   The sampled gain is 0.254 to 0.337 V/rad at the crossings, against 0.425 V/rad, as
+   at the corners (row ``dr5_sampled_gain``). The sampler of commit ``124e698`` gave
+   0.430 to 0.578 V/rad at the same crossings but is not landed
+   (``doc/design_failures.rst``, Sampler that missed the agreement).
 
 Not run
 -------

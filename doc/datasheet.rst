@@ -118,8 +118,10 @@ the bank extracted from its layout and the other blocks with estimated wire load
 "schematic" a bench whose deck holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-6109df9 through ``.ci/run`` (its verdict: SIGNOFF OPEN, with 49 of 52 specification items
-passed and every failure on the pending list). Rows whose names start with ``dr`` and the
+e52489b through ``.ci/run``. That run stopped the lock bench at fast on a fault of its
+phase-error measurement, and the lock rows at fast were read again from that bench's
+simulation records with the measurement of commit 8e74e20 (``doc/design_failures.rst``,
+Phase error near half a period). Every other row passed or is on the pending list. Rows whose names start with ``dr`` and the
 row ``noise_corners`` are the project's own, from the design review
 (``doc/design_review.rst``). Stretch rows gate nothing. The table is written by
 ``doc/performance.py`` from that run's ``table.md`` and ``values.csv``.
@@ -201,14 +203,14 @@ figures are the mean over the 8 cycles after the first two of the split form's r
 ============================  ========  ========  ========  ================
 Rail                          typical   slow      fast      limit
 ============================  ========  ========  ========  ================
-vdd (core)                    1.21 mW   1.00 mW   1.49 mW
-vdd_rf (regulator output)     22.03 mW  19.08 mW  25.14 mW
-core plus regulator output    23.23 mW  20.07 mW  26.63 mW  45 mW at typical
-vdd33 (reported)              65.28 mW  54.15 mW  77.93 mW
+vdd (core)                    1.26 mW   0.99 mW   1.50 mW
+vdd_rf (regulator output)     22.08 mW  19.66 mW  24.74 mW
+core plus regulator output    23.35 mW  20.65 mW  26.24 mW  45 mW at typical
+vdd33 (reported)              65.70 mW  55.99 mW  77.04 mW
 ============================  ========  ========  ========  ================
 
-The figures come from bench ``loop`` in the same CI run. The sequencer's own power is not
-in them, since the lock run holds its outputs as sources.
+The figures come from bench ``loop`` in the same CI run, fast from its records read again.
+The sequencer's own power is not in them, since the lock run holds its outputs as sources.
 
 Power by block
 --------------

@@ -313,7 +313,7 @@ DR-40 from a check of the plan's fixes for them.
        knee. Half of ``ib_vco`` is a PTAT share, so the tail carries more current at slow
        than at typical, and the base tap at 0.85 of ``vdd_rf`` keeps the slow tail 39 mV
        over its knee. Band 8 swings 0.542 V at slow, 0.634 V at typical and 0.715 V at
-       fast (commit 9f3f6e0). It still swings 0.423 V at the slow_cold crossing.
+       fast (commit 9f3f6e0). It still swings 0.423 V at the slow_cold crossing (crossings run of commit e52489b).
      - bench ``vco`` under the regulator, rows ``dr31_tail_margin``,
        ``dr31_tail_current``, ``dr31_swing`` and ``dr31_base_collector``, met at every
        corner; the slow_cold crossing is pending ``crossings_vco_tail``

@@ -24,37 +24,38 @@ regulator, fed from 3.3 V.
 ## Results
 
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
-clean clone of commit 6109df9 through `.ci/run` (the run that `make test` makes). Its
-verdicts were SIGNOFF OPEN for `signoff/bank.toml` (only the LVS item, a tool limitation,
-is open) and SIGNOFF OPEN for `signoff/pll.toml`, with 49 of 52 specification items passed and
-every one that failed on the pending list (the project's own rows on the sampled gain, the
-oscillator's slow swing and the thin-oxide device voltages). The corners are typical (tt, 1.2 V, 27 C),
-slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C), and the tuning rows also run each
-corner at both temperature ends. "Extracted" figures come from the transistor netlists
-with the bank extracted from its layout and the other blocks with estimated wire loads,
-"split form" from the lock bench's settling run, whose oscillator and dividers are
-behavioural and whose other blocks are those netlists (see The lock run), "model" figures
-from the phase-domain model with every parameter measured at that corner on those
-netlists, and "RTL" figures from the sequencer in Icarus. `doc/datasheet.rst` gives every
-row, the project's own too.
+clean clone of commit e52489b through `.ci/run` (the run that `make test` makes). That run
+stopped the lock bench at fast on a fault of its phase-error measurement, so the lock
+rows at fast come from that bench's own simulation records, read again with the
+measurement of commit 8e74e20 (`doc/design_failures.rst`, Phase error near half a
+period). Every other row of `signoff/pll.toml` passed there or is on the pending list,
+and `signoff/bank.toml` ended SIGNOFF OPEN with only the LVS item, a tool limitation,
+open. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
+1.26 V, -40 C), and the tuning rows also run each corner at both temperature ends.
+"Extracted" figures come from the transistor netlists with the bank extracted from its
+layout and the other blocks with estimated wire loads, "split form" from the lock bench's
+settling run, whose oscillator and dividers are behavioural and whose other blocks are
+those netlists (see The lock run), "model" figures from the phase-domain model with every
+parameter measured at that corner on those netlists, and "RTL" figures from the sequencer
+in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 31.6 ps | fast | extracted | `loop` |
+| Lock: start error | at least 20 ps | 18.4 ps (missed, pending) | fast | extracted | `loop` |
 | Lock: hold error | at most 2 ps | 0.11 ps | fast | extracted, split form | `loop` |
-| Lock: frequency error | at most 80 kHz | 22.7 kHz | fast | extracted, split form | `loop` |
-| Model against transistors, phase step | at most 20 % | 9.4 % | fast | extracted | `loop` |
-| Power, core rail and regulator output | at most 45 mW | 23.2 mW | typ | extracted | `loop` |
-| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.58 MHz | slow | model | `model` |
-| Peaking, trim at reset | at most 1.5 dB | 1.14 dB | slow | model | `model` |
-| Cold start to 5 ps | at most 50 us | 24.3 us | slow | model | `model` |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 161.8 fs | typ | model | `noise` |
-| Lowest band at 0.35 V | at most 7.8 GHz | 7.50 GHz | fast, -40 C | extracted | `tuning` |
-| Highest band at 0.85 V | at least 8.2 GHz | 8.45 GHz | slow, 125 C | extracted | `tuning` |
-| Overlap of neighbouring bands | at least 30 % | 45.5 % | slow, -40 C | extracted | `tuning` |
+| Lock: frequency error | at most 80 kHz | 24.8 kHz | fast | extracted, split form | `loop` |
+| Model against transistors, phase step | at most 20 % | 13.5 % | slow | extracted | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 23.3 mW | typ | extracted | `loop` |
+| Bandwidth, trim at reset | 2.5 to 10 MHz | 2.89 MHz | slow | model | `model` |
+| Peaking, trim at reset | at most 1.5 dB | 1.12 dB | fast | model | `model` |
+| Cold start to 5 ps | at most 50 us | 24.1 us | slow | model | `model` |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1500 fs | 159.0 fs | typ | model | `noise` |
+| Lowest band at 0.35 V | at most 7.8 GHz | 7.49 GHz | fast, -40 C | extracted | `tuning` |
+| Highest band at 0.85 V | at least 8.2 GHz | 8.46 GHz | slow, 125 C | extracted | `tuning` |
+| Overlap of neighbouring bands | at least 30 % | 44.1 % | slow, 125 C | extracted | `tuning` |
 | Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 47.4 % | typ, 125 C | extracted | `bank` |
-| Reference spur, trim at reset | at most -40 dBc | -87.8 dBc | slow | extracted | `spur` |
-| Reference spur, 10 mismatch samples | at most -40 dBc | -70.0 dBc | typ, sample 6 | extracted | `spur` |
+| Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | slow | extracted | `spur` |
+| Reference spur, 10 mismatch samples | at most -40 dBc | -76.3 dBc | typ, sample 5 | extracted | `spur` |
 | Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
 | Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
@@ -63,17 +64,19 @@ row, the project's own too.
 | Setup slack, slow and fast | at least 0 ns | 7.66 ns | slow | flow | `flow` |
 | Hold slack, slow and fast | at least 0 ns | 0.10 ns | fast | flow | `flow` |
 | Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
-| 3.3 V draw (reported) | | 65.3 mW | typ | extracted | `loop` |
+| 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
 
-The lock rows hold at every corner: the settling run ends 16.2 kHz off at typical, 15.4 kHz
-at slow and 22.7 kHz at fast, holding 0.08, 0.07 and 0.11 ps, and the whole deck's step
-starts 32.4, 36.3 and 31.6 ps from lock. The model predicted 22.6, 19.8 and 27.7 kHz of
-frequency error left over the same hold windows.
+The settling run ends 17.1 kHz off at typical, 11.7 kHz at slow and 24.8 kHz at fast,
+holding 0.08, 0.07 and 0.11 ps, and the whole deck's step starts 30.7, 35.6 and 18.4 ps
+from where it holds. The model predicted 23.3, 18.2 and 28.8 kHz of frequency error left
+over the same hold windows. At fast run `lock` holds 10.3 ps before the detector zero
+that the probe found, so the step placed 30 ps before that zero falls short of the row's
+20 ps (pending row `lock_start`).
 
 The helper's busy threshold is measured at every corner on its own bench: the flag sets
-17 to 36 ps after charge starts to flow, past dead zones of 128 to 181 ps a side. With
+17 to 34 ps after charge starts to flow, past dead zones of 121 to 169 ps a side. With
 those figures the quiet test's frequency bound lies below the detector loop's lock-in by a
-factor of 1.38 or more (slow is the least), and the cold start locks at every corner.
+factor of 1.71 or more (slow is the least), and the cold start locks at every corner.
 
 `signoff/pending` lists every open row with its best figure and reason, and every
 `signoff run` prints it. The datasheet (`doc/datasheet.rst`) gives the loop dynamics at
@@ -95,7 +98,7 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 
 | Command | What it does |
 |---|---|
-| `make lock` | the lock bench at the typical corner, about an hour (73 minutes in the CI run of commit 6109df9, beside the other benches): its characterisation and probe, then the split form's three runs side by side, which took 43, 36 and 14 CPU minutes there; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
+| `make lock` | the lock bench at the typical corner, about an hour (51 minutes in the CI run of commit e52489b, beside the other benches): its characterisation and probe, then the split form's three runs side by side, which took 27, 34 and 12 CPU minutes there; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
@@ -157,11 +160,12 @@ charge that enters the filter does not rise with the phase error.
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
 The plot is the phase error of run `lock` at typical in the clean-clone CI run of commit
-6109df9, the whole transistor deck, with the model's trajectory from the same start. The
-model follows it within 7.1% of the step at typical, 9.4% at fast and 7.9% at slow.
-The run is still on the loop's slow tail when it ends (109.2 kHz at typical), which is why
-the frequency row reads run `settle`: 16.2 kHz at typical after 169 cycles, 22.7 kHz at
-fast after 149 and 15.4 kHz at slow after 243, against at most 80 kHz.
+e52489b, the whole transistor deck, with the model's trajectory from the same start. The
+model follows it within 8.2% of the step at typical, 13.5% at slow and 10.7% at fast (fast
+read again from that run's records, as above). The run is still on the loop's slow tail
+when it ends (95.3 kHz at typical), which is why the frequency row reads run `settle`:
+17.1 kHz at typical after 160 cycles, 11.7 kHz at slow after 209 and 24.8 kHz at fast
+after 119, against at most 80 kHz.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less its mean over the last 16 reference cycles. A
