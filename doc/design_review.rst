@@ -563,8 +563,24 @@ slow    3299 s, 243 cyc  2142 s          806 s            84 min
 fast    2154 s, 149 cyc  2111 s          972 s            72 min
 ======  ===============  ==============  ===============  ==========
 
-Half of the 592 CPU minutes is 296, above the 100 that a 2-core machine needs to finish CI
-within its 120 minutes, and the wall time is two and a half times the 40-minute aim. The lock runs and
+The clean-clone CI run of commit e52489b, with the oscillator bias, the keepers of the
+TSPC cells, the PFD and the helper, took 70 minutes and 424 CPU minutes: 56 for the spec
+check, 14 for its three faults and under one for the bank. A single-core crossings run and
+an offline read of the lock bench's records ran beside it for about 15 minutes. The lock
+bench at fast stopped on its measurement after all three runs had finished, and its CPU
+figures below come from their logs. Bench ``soa`` took 6.1, 5.9 and 8.9 CPU minutes at
+typical, slow and fast.
+
+======  ===============  ==============  ===============  ==========
+Corner  settle           lock (72)       check (10)       Wall time
+======  ===============  ==============  ===============  ==========
+typ     1618 s, 160 cyc  2041 s          718 s            51 min
+slow    1856 s, 209 cyc  2028 s          608 s            50 min
+fast    1360 s, 119 cyc  2151 s          818 s            55 min
+======  ===============  ==============  ===============  ==========
+
+Half of the 424 CPU minutes is 212, above the 100 that a 2-core machine needs to finish CI
+within its 120 minutes, and the wall time is 1.75 times the 40-minute aim. The lock runs and
 bench ``model`` hold it there. A shorter quiet start for the lock runs and three faster
 ways of measuring the model's Kv were tried and did not hold (``signoff/pending``, row
 ``dr24_ci_time``).
