@@ -113,7 +113,7 @@ shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 `make test` took 70 minutes and 424 CPU minutes on 8 cores in the clean-clone CI run of
 commit e52489b: 56 minutes for the specification rows of `signoff/pll.toml`, most of it
 the three lock benches side by side, 14 for its planted faults, and under a minute for
-`signoff/bank.toml`. The split form's three runs took 73 to 83 CPU minutes a corner there.
+`signoff/bank.toml`. The split form's three runs took 72 to 75 CPU minutes a corner there.
 That is over CI's aim of 40 minutes, and half the CPU minutes (212) is over the 100 that a
 2-core machine needs (`doc/design_review.rst`, simulation time, and the pending row `dr24_ci_time`).
 
