@@ -438,6 +438,13 @@ is still open.
        edges and the TSPC cells' last 25 mV; the varactors, where analysis shows that a
        thin-oxide inversion pair cannot hold 1.32 V and the kit's thick-oxide varactor
        stops ngspice above about 50 C
+   * - ``lock_start``
+     - 18.43 ps at fast (30.69 ps at typical, 35.63 ps at slow), against at least 20 ps
+     - none yet: the miss came from the CI run of e52489b, where run ``lock`` at fast held
+       10.3 ps before the probe's detector zero that places its start (Phase error near
+       half a period)
+     - a start placed from the hold point that the model predicts, or a larger offset,
+       rerun at every corner
    * - ``bank:lvs:bank``
      - the kit's deck matches its own extraction in ``tests/test_bank_layout.py``
      - a ``tool:`` row: signoff refuses the isolation box in every form the kit writes it
