@@ -44,6 +44,8 @@ OP_ATTEMPTS = 3
 # vbg at 0.65 V behind its 10 us filter, so vdd_rf sat at 0.64 V, the tank never started
 # and the lock state judged a dead oscillator (CI run of commit 124e698). Such a state is
 # run again with vctrl 10 mV higher, and the bench fails if none runs.
+# 0.3 V lies below the least swing of any band at any crossing (0.303 V), and 50 MHz is
+# ten times the few MHz that the lock estimate leaves.
 LOCK_SWING_MIN = 0.3
 LOCK_OFFSET_MAX = 50e6
 
