@@ -291,10 +291,10 @@ DR-40 from a check of the plan's fixes for them.
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
        room. Slow leaves 0.25 V, slow at -40 C 0.21 V and the crossings 0.10 to 0.16 V.
      - weakens a margin
-     - No fix yet.
-     - rows ``dr1_bias_*`` still at fast only; pending ``dr29_divider_tails_slow`` (stage 2
-       at 0.142 V at slow, bench ``divider`` at commit 3e095b1) and
-       ``crossings_divider_tail``
+     - No fix yet. The rows now run at every corner (DR-43).
+     - rows ``dr1_bias_*`` at every corner; pending ``pll:spec:dr1_bias_4g`` (0.199 V at
+       typical, 0.142 V at slow) and ``pll:spec:dr1_bias_2g`` (0.169 V at slow), bench
+       ``divider`` at commit 968892b, and ``crossings_divider_tail``
    * - DR-30
      - The bank's off switches see about 1.48 V drain-gate at fast, and 1.72 V drain to bulk
        in band 15 with ``vctrl`` at ``vdd``.
@@ -394,6 +394,70 @@ DR-40 from a check of the plan's fixes for them.
      - bench ``soa`` (lock at every corner, bands 0 and 15 with ``vctrl`` at each rail at
        fast, start-up with each supply first at every corner), rows ``soa_lv_max``,
        ``soa_hv_max`` and ``soa_npn_vcb``; pending ``dr28_bank_varactors``
+
+Review of the finished loop and the 4 GHz output plan
+------------------------------------------------------
+
+DR-41 to DR-44 came from a reading of the finished loop, and DR-45 to DR-47 from a reading
+of the plan's output modes, which the plan took before the 4 GHz path was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-41
+     - The spur rows read the detector and pump bench (-87.2 dBc worst), while the whole
+       deck's tank carries -49.4 dBc at slow, -52.2 dBc at typical and -56.4 dBc at fast.
+       ``vctrl``'s ripple accounts for only about -73 dBc, so the spur is the sampler's
+       kick on the tank each reference cycle.
+     - weakens a margin
+     - The README and the datasheet give the closed-loop spur beside the bench figure, as
+       the figure that ``clk_out`` carries, with its mechanism. The design aim of -60 dBc
+       on the tank has no circuit fix yet.
+     - bench ``loop``, row ``dr20_closed_loop_spur`` (-40 dBc) at every corner
+   * - DR-42
+     - Run ``lock`` at fast started 18.4 ps from its hold against at least 20 ps, because
+       its step was placed from the probe's detector zero and the run held 10.3 ps away
+       from it.
+     - misses a limit
+     - LOCKFIX_42
+     - bench ``loop``, row ``lock_start`` at every corner
+   * - DR-43
+     - The divider's tail rows ran at fast only, and the slow corner's 0.142 V stood under
+       a key of the project's own.
+     - weakens a margin
+     - Rows ``dr1_bias_8g``, ``dr1_bias_4g`` and ``dr1_bias_2g`` run at every corner. Their
+       misses stand under the rows' own keys with their best figures.
+     - bench ``divider``; pending ``pll:spec:dr1_bias_4g`` and ``pll:spec:dr1_bias_2g``
+   * - DR-44
+     - Run ``check`` counted tank crossings between reference edges, so a locked crossing
+       that drifts across the reference edge read 31 or 33 in one cycle and failed.
+     - misses a requirement
+     - LOCKFIX_44
+     - LOCKFIX_44_TEST
+   * - DR-45
+     - Cascode switches on the tank-driven pair's drains leave it no headroom.
+     - misses a limit
+     - OUTPUT_45
+     - OUTPUT_45_TEST
+   * - DR-46
+     - An idle pair B with its gates on ``d4g`` and its drains on ``clk_out`` passes 4 GHz
+       onto the 8 GHz output, and switching its tail steps ``d4g``'s load and the
+       ``vdd_rf`` current.
+     - misses a requirement
+     - OUTPUT_46
+     - OUTPUT_46_TEST
+   * - DR-47
+     - A mode-switch figure from two settled runs reads a difference that the design
+       removes and misses the switch's own transient.
+     - misses a requirement
+     - No fix yet. The switch transient and ``model.mode_switch_ps`` are not built.
+     - none yet; pending ``pll:spec:mode_switch``
 
 Open rows
 ---------
