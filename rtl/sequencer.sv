@@ -23,6 +23,7 @@ module sequencer (
     output logic       sspd_en,
     output logic       preset,
     output logic [2:0] trim,
+    output logic       out_div2,
 
     output logic       lock,
     output logic       cal_fail
@@ -133,7 +134,7 @@ module sequencer (
     // Read back registers
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:   reg_rdata = {6'd0, drift_track_en, override_en};
+            ADDR_CTRL:   reg_rdata = {5'd0, out_div2, drift_track_en, override_en};
             ADDR_BAND:   reg_rdata = {4'd0, band_override};
             ADDR_TRIM:   reg_rdata = {5'd0, trim};
 
@@ -361,6 +362,7 @@ module sequencer (
 
             override_en    <= 1'b0;
             drift_track_en <= 1'b0;
+            out_div2       <= 1'b0;
             band_override  <= 4'd8;
             trim           <= 3'd4;
             loss_of_lock   <= 1'b0;
@@ -398,6 +400,7 @@ module sequencer (
             if (write_ctrl) begin
                 override_en    <= reg_wdata[0];
                 drift_track_en <= reg_wdata[1];
+                out_div2       <= reg_wdata[2];
             end
             if (write_band)
                 band_override <= reg_wdata[3:0];

@@ -16,6 +16,12 @@ QUIET_CYCLES = 128
 FLL_MAX_CYCLES = 512
 CTRL_OVERRIDE = 0x01
 CTRL_DRIFT_TRACK = 0x02
+CTRL_OUT_DIV2 = 0x04
+MODE_HOLD_S = 3e-6
+
+# Outputs to the analog top level and the pins, all but out_div2 and reg_rdata
+HELD_OUTPUTS = ("bias_en", "filt_short", "band", "fll_en", "fll_clr", "sspd_en", "preset", "trim", "lock",
+                "cal_fail")
 
 
 def reach_v(loop, share=0.5):
@@ -99,6 +105,7 @@ async def registers(dut, params, fref_hz, result):
     check(await closure.read_register(ADDR_BAND) == 0x08, "BAND does not reset to 8")
     check(await closure.read_register(ADDR_TRIM) == 0x04, "TRIM does not reset to 4")
     check(closure.read("trim") == 4, "the trim outputs do not reset to 4")
+    check(closure.read("out_div2") == 0, "out_div2 does not reset to 0")
     status = closure.status()
     check(status["lock"] == 0 and status["loss_of_lock"] == 0 and status["cal_fail"] == 0,
           f"STATUS flags are not clear after reset: {status}")
@@ -109,8 +116,13 @@ async def registers(dut, params, fref_hz, result):
     # Write and read back each register
     await closure.write(ADDR_CTRL, 0x02)
     check(await closure.read_register(ADDR_CTRL) == 0x02, "CTRL does not hold drift tracking enable")
-    await closure.write(ADDR_CTRL, 0xFC)
-    check(await closure.read_register(ADDR_CTRL) == 0x00, "CTRL stores bits other than 1:0")
+    check(closure.read("out_div2") == 0, "out_div2 follows CTRL bit 1")
+    await closure.write(ADDR_CTRL, 0x04)
+    check(await closure.read_register(ADDR_CTRL) == 0x04, "CTRL does not hold out_div2")
+    check(closure.read("out_div2") == 1, "the out_div2 output does not follow CTRL bit 2")
+    await closure.write(ADDR_CTRL, 0xF8)
+    check(await closure.read_register(ADDR_CTRL) == 0x00, "CTRL stores bits other than 2:0")
+    check(closure.read("out_div2") == 0, "out_div2 does not clear with CTRL bit 2")
     await closure.write(ADDR_BAND, 0xF3)
     check(await closure.read_register(ADDR_BAND) == 0x03, "BAND does not read back 3 after writing 0xF3")
     check(closure.read("band") == 8, "writing BAND moved the bank with the override disabled")
@@ -513,6 +525,46 @@ async def override_locked(dut, params, fref_hz, result):
     check(closure.status()["loss_of_lock"] == 0, "an override raised loss_of_lock")
 
 
+async def output_mode(dut, params, fref_hz, result):
+    closure = Closure(dut, params, fref_hz, log=result.log)
+    if not await start_and_lock(closure, result):
+        return
+    check = result.check
+    await closure.run_for(1e-6)
+    held = {name: closure.read(name) for name in HELD_OUTPUTS}
+    status = closure.status()
+    result.log(f"  locked on band {held['band']}, STATUS 0x{closure.read('reg_rdata'):02x}")
+
+    # Watch every other output at every step from the write on
+    moved = set()
+
+    def watch():
+        moved.update(name for name in HELD_OUTPUTS if closure.read(name) != held[name])
+
+    closure.watchers.append(watch)
+
+    # Switch to 4 GHz and back, each while locked
+    for mode in (1, 0):
+        moved.clear()
+        switched = closure.time_s
+        await closure.write(ADDR_CTRL, CTRL_OUT_DIV2 * mode)
+        check(closure.read("out_div2") == mode, f"out_div2 did not go to {mode}")
+        check(await closure.read_register(ADDR_CTRL) == CTRL_OUT_DIV2 * mode,
+              f"CTRL does not read back out_div2 = {mode}")
+        settled = closure.time_s
+        await closure.run_for(MODE_HOLD_S)
+        check(all(value == mode for _, value in closure.changes("out_div2", settled)),
+              f"out_div2 did not hold at {mode}")
+        result.log(f"  out_div2 = {mode} for {MODE_HOLD_S * 1e6:.0f} us, "
+                   f"{'no output moved' if not moved else 'moved: ' + ', '.join(sorted(moved))}")
+        check(not moved, f"with out_div2 = {mode} these outputs moved: {', '.join(sorted(moved))}")
+        check(not lock_falls(closure, switched), f"lock fell after out_div2 went to {mode}")
+        check(all(state == "LOCKED" for _, state in closure.changes("state", switched)),
+              f"the sequencer left LOCKED after out_div2 went to {mode}")
+        check(closure.status() == status, f"STATUS reads {closure.status()} with out_div2 = {mode}, "
+                                          f"not {status}")
+
+
 async def override_fail(dut, params, fref_hz, result):
     probe = Closure(dut, params, fref_hz, log=result.log)
     fref = 1.03 * probe.loop.frequency_hz(15, probe.loop.rails_v[1]) / RATIO
@@ -617,6 +669,7 @@ CASES = {
     "drift_off": drift_off,
     "watchdog": watchdog,
     "override_locked": override_locked,
+    "output_mode": output_mode,
     "override_fail": override_fail,
     "busy_clear": busy_clear,
     "landing_sweep": landing_sweep,

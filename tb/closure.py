@@ -61,7 +61,8 @@ class Closure:
         # Observed outputs
         self.released_s = None
         self.state = None
-        self.history = {"state": [], "band": [], "lock": [], "cal_fail": [], "fll_clr": []}
+        self.history = {"state": [], "band": [], "lock": [], "cal_fail": [], "fll_clr": [], "out_div2": []}
+        self.watchers = []
 
     # Time
 
@@ -140,10 +141,13 @@ class Closure:
         time = self.time_s
         state = STATES[self.read("state")]
         for name, value in (("state", state), ("band", self.read("band")), ("lock", self.read("lock")),
-                            ("cal_fail", self.read("cal_fail")), ("fll_clr", self.read("fll_clr"))):
+                            ("cal_fail", self.read("cal_fail")), ("fll_clr", self.read("fll_clr")),
+                            ("out_div2", self.read("out_div2"))):
             history = self.history[name]
             if not history or history[-1][1] != value:
                 history.append((time, value))
+        for watcher in self.watchers:
+            watcher()
         if state != self.state:
             self.log(f"  {time * 1e6:9.3f} us  {state:<8}  band {self.read('band'):2d}  "
                      f"vctrl {self.loop.vctrl_v:.3f} V")

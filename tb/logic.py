@@ -38,7 +38,7 @@ def require(tool):
 
 
 def reset_test(folder):
-    """Build and run the reset testbench; return the number of unknown outputs."""
+    """Build and run the reset testbench; return its unknown outputs and wrong reset values."""
     require("iverilog")
     require("vvp")
     image = folder / "reset_tb.vvp"
@@ -48,13 +48,16 @@ def reset_test(folder):
         raise SystemExit(f"logic: the reset testbench does not build:\n{build.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
-    counts = [line for line in run.stdout.splitlines() if line.startswith("unknown_outputs = ")]
-    if run.returncode != 0 or len(counts) != 1:
-        raise SystemExit(f"logic: the reset test did not report unknown_outputs:\n{run.stdout}{run.stderr}")
+    figures = {}
+    for name in ("unknown_outputs", "reset_value_misses"):
+        counts = [line for line in run.stdout.splitlines() if line.startswith(f"{name} = ")]
+        if run.returncode != 0 or len(counts) != 1:
+            raise SystemExit(f"logic: the reset test did not report {name}:\n{run.stdout}{run.stderr}")
+        figures[name] = int(counts[0].split("=")[1])
     for line in run.stdout.splitlines():
-        if line.startswith("unknown output "):
+        if line.startswith(("unknown output ", "wrong reset value ")):
             say(f"  {line}")
-    return int(counts[0].split("=")[1])
+    return figures["unknown_outputs"], figures["reset_value_misses"]
 
 
 def closed_loop(folder, names, fref_hz, given, params):
@@ -118,9 +121,10 @@ def main():
 
     # Run the reset test
     unknown = None
+    wrong = None
     if not options.case:
         say("reset test")
-        unknown = reset_test(folder)
+        unknown, wrong = reset_test(folder)
 
     # Run the closed-loop cases
     results = closed_loop(folder, names, fref_hz, options.fref is not None, options.params.resolve())
@@ -128,6 +132,13 @@ def main():
     calibration_fail = 0
     say("")
     say(f"{'case':<16} result")
+
+    # Count wrong reset values as one more failed case
+    if wrong is not None:
+        failures += bool(wrong)
+        say(f"{'reset values':<16} {'pass' if not wrong else 'FAIL'}")
+        if wrong:
+            say(f"{'':<16}   {wrong} samples of a register output away from its reset value")
     for result in results:
         failures += bool(result["misses"])
         calibration_fail += result["name"] in CALIBRATION_FAIL_CASES and result["calibration_fail"]

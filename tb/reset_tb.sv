@@ -24,34 +24,49 @@ module reset_tb;
     wire        sspd_en;
     wire        preset;
     wire  [2:0] trim;
+    wire        out_div2;
     wire        lock;
     wire        cal_fail;
 
     sequencer dut (.*);
 
-    wire [22:0] outputs = {reg_rdata, bias_en, filt_short, band, fll_en, fll_clr,
-                           sspd_en, preset, trim, lock, cal_fail};
+    wire [23:0] outputs = {reg_rdata, bias_en, filt_short, band, fll_en, fll_clr,
+                           sspd_en, preset, trim, out_div2, lock, cal_fail};
 
-    string names [23] = '{
+    string names [24] = '{
         "reg_rdata[7]", "reg_rdata[6]", "reg_rdata[5]", "reg_rdata[4]",
         "reg_rdata[3]", "reg_rdata[2]", "reg_rdata[1]", "reg_rdata[0]",
         "bias_en", "filt_short", "band[3]", "band[2]", "band[1]", "band[0]",
         "fll_en", "fll_clr", "sspd_en", "preset", "trim[2]", "trim[1]", "trim[0]",
-        "lock", "cal_fail"
+        "out_div2", "lock", "cal_fail"
     };
 
-    logic [22:0] unknown;
+    logic [23:0] unknown;
     int          count;
+    int          wrong;
 
     // Flag every output bit that is X or Z at a sample
     task automatic check_outputs();
-        for (int i = 0; i < 23; i++)
+        for (int i = 0; i < 24; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown[i] = 1'b1;
     endtask
 
+    // Check the register outputs, which no write moves here, against their reset values
+    task automatic check_registers();
+        if (out_div2 !== 1'b0) begin
+            $display("wrong reset value out_div2 = %b at %0t", out_div2, $time);
+            wrong++;
+        end
+        if (trim !== 3'd4) begin
+            $display("wrong reset value trim = %b at %0t", trim, $time);
+            wrong++;
+        end
+    endtask
+
     initial begin
         unknown = '0;
+        wrong   = 0;
 
         // Hold every input unknown while reset is asserted
         rst_n     = 1'b0;
@@ -86,17 +101,20 @@ module reset_tb;
             reg_addr = cycle[1:0];
             #8 clk_reg = 1'b1;
             #1 check_outputs();
+            check_registers();
             #7 clk_reg = 1'b0;
             #1 check_outputs();
+            check_registers();
         end
 
         count = 0;
-        for (int i = 0; i < 23; i++)
-            if (unknown[22 - i]) begin
+        for (int i = 0; i < 24; i++)
+            if (unknown[23 - i]) begin
                 $display("unknown output %s", names[i]);
                 count++;
             end
         $display("unknown_outputs = %0d", count);
+        $display("reset_value_misses = %0d", wrong);
         $finish;
     end
 
