@@ -550,18 +550,18 @@ async def output_mode(dut, params, fref_hz, result):
         await closure.write(ADDR_CTRL, CTRL_OUT_DIV2 * mode)
         check(closure.read("out_div2") == mode, f"out_div2 did not go to {mode}")
         check(await closure.read_register(ADDR_CTRL) == CTRL_OUT_DIV2 * mode,
-              f"CTRL does not read back out_div2 = {mode}")
+              f"CTRL does not read back with out_div2 at {mode}")
         settled = closure.time_s
         await closure.run_for(MODE_HOLD_S)
         check(all(value == mode for _, value in closure.changes("out_div2", settled)),
               f"out_div2 did not hold at {mode}")
-        result.log(f"  out_div2 = {mode} for {MODE_HOLD_S * 1e6:.0f} us, "
+        result.log(f"  out_div2 at {mode} for {MODE_HOLD_S * 1e6:.0f} us, "
                    f"{'no output moved' if not moved else 'moved: ' + ', '.join(sorted(moved))}")
-        check(not moved, f"with out_div2 = {mode} these outputs moved: {', '.join(sorted(moved))}")
+        check(not moved, f"with out_div2 at {mode} these outputs moved: {', '.join(sorted(moved))}")
         check(not lock_falls(closure, switched), f"lock fell after out_div2 went to {mode}")
         check(all(state == "LOCKED" for _, state in closure.changes("state", switched)),
               f"the sequencer left LOCKED after out_div2 went to {mode}")
-        check(closure.status() == status, f"STATUS reads {closure.status()} with out_div2 = {mode}, "
+        check(closure.status() == status, f"STATUS reads {closure.status()} with out_div2 at {mode}, "
                                           f"not {status}")
 
 

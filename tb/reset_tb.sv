@@ -55,11 +55,11 @@ module reset_tb;
     // Check the register outputs, which no write moves here, against their reset values
     task automatic check_registers();
         if (out_div2 !== 1'b0) begin
-            $display("wrong reset value out_div2 = %b at %0t", out_div2, $time);
+            $display("wrong reset value out_div2 (%b) at %0t ps", out_div2, $time);
             wrong++;
         end
         if (trim !== 3'd4) begin
-            $display("wrong reset value trim = %b at %0t", trim, $time);
+            $display("wrong reset value trim (%b) at %0t ps", trim, $time);
             wrong++;
         end
     endtask
