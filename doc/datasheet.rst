@@ -55,6 +55,7 @@ Address  Register  Bits  Function                                               
 =======  ========  ====  ========================================================  =====
 0        CTRL      0     band override enable                                      0
 0        CTRL      1     drift tracking enable                                     0
+0        CTRL      2     ``out_div2``, ``clk_out`` at 4.0 GHz instead of 8.0 GHz    0
 1        BAND      3:0   band override code                                        8
 2        TRIM      2:0   pump-current trim                                         4
 3        STATUS    0     lock (read only)                                          0
@@ -64,7 +65,10 @@ Address  Register  Bits  Function                                               
 3        STATUS    7:4   band in use (read only)                                   8
 =======  ========  ====  ========================================================  =====
 
-``doc/sequencer.rst`` gives the states, the band override and drift tracking in full.
+The output mode (CTRL bit 2) moves no count, since the loop locks the oscillator at
+8.0 GHz in both modes, so ``lock`` and the sequencer's state hold when you change it.
+``doc/sequencer.rst`` gives the states, the output mode, the band override and drift
+tracking in full.
 
 Start-up
 --------

@@ -105,6 +105,7 @@ Address  Register  Bits  Function                                               
 =======  ========  ====  ========================================================  =====
 0        CTRL      0     band override enable                                      0
 0        CTRL      1     drift tracking enable                                     0
+0        CTRL      2     ``out_div2``, 4.0 GHz output, driven on ``out_div2``      0
 1        BAND      3:0   band override code                                        8
 2        TRIM      2:0   pump-current trim, driven on ``trim[2:0]``                 4
 3        STATUS    0     lock (read only)                                          0
@@ -117,6 +118,19 @@ Address  Register  Bits  Function                                               
 To clear ``loss_of_lock`` you write STATUS with bit 1 set. A slip in the same cycle wins
 over the clear. The drift bit follows the synchronised comparator outputs and is not
 sticky.
+
+Output mode
+-----------
+
+CTRL bit 2 selects what ``clk_out`` carries: the oscillator at 8.0 GHz when it is 0 (after
+reset), or the first divider stage's 4.0 GHz when it is 1, for the ADC's 4 GHz modes. The bit
+leaves the sequencer on ``out_div2``, straight from its flop in the ``clk_reg`` domain, so it
+changes once, on the ``clk_reg`` edge of the write, and never glitches. The loop locks the
+oscillator at 8.0 GHz in both modes and the first divider stage runs in both, so the mode
+moves no count. The sequencer takes no part in the switch. It stays in LOCKED, and
+``lock``, the band and STATUS hold. Because CTRL also holds the override and tracking
+enables, you write the mode with their present values (read CTRL first) to leave them as
+they are.
 
 Band override
 -------------
@@ -185,23 +199,24 @@ The routing tracks are put on the cells' grid (``flow/tracks.tcl``), and the glo
 leaves 30% of every layer to the detailed router (``flow/fastroute.tcl``). With the
 platform's tracks a trial run up to the GDS (``make finish`` of the stock flow, before
 commit f3c6066) took 12.4 CPU minutes, most of it in routing, and the bench run below
-takes 6.2 with the DRC deck.
+takes 6.6 with the DRC deck.
 
 =========================================  ==============================================
 Result                                     Value
 =========================================  ==============================================
-``setup_slack_ns``                         7.66 ns (``clk_reg`` at slow)
+``setup_slack_ns``                         7.37 ns (``clk_reg`` at slow)
 ``hold_slack_ns``                          0.10 ns (``clk_reg`` at fast)
 ``violations``                             0
 Density markers left to the chip's fill    15
 Block                                      250 um x 250 um, core 210 um x 210 um
-Standard-cell area                         22,210 um² (52% of the core)
-Cells, without fill                        1,547, of which 163 flip-flops and 59 clock buffers and inverters
-Run time                                   6.2 CPU minutes (user and system), 5.2 minutes on 2 cores
+Standard-cell area                         22,137 um² (52% of the core)
+Cells, without fill                        1,534, of which 164 flip-flops and 62 clock buffers and inverters
+Run time                                   6.6 CPU minutes (user and system), 4.7 minutes on 2 cores
 =========================================  ==============================================
 
-These figures come from ``signoff sim signoff/pll.toml flow`` on commit 3ae81a4. The image
-below is the routed GDS of that run, made by ``make flow-plot``.
+These figures come from ``signoff sim signoff/pll.toml flow`` on the RTL of commit 4ca6fac,
+which added ``out_div2``. The image below is the routed GDS of that run, made by ``make
+flow-plot``.
 
 .. image:: plots/sequencer_layout.png
    :width: 480
@@ -229,6 +244,9 @@ drift_on          a drift with tracking on steps the band once and relocks witho
 drift_off         a drift with tracking off is flagged while lock and band hold
 watchdog          a stopped reference clears ``lock`` within 8 ``cnt_clk`` cycles, and the loop relocks
 override_locked   an override while locked loads a neighbouring band, holds it and relocks, twice
+output_mode       ``out_div2`` written to 1 and back to 0 while locked follows CTRL, and for 3 us after
+                  each write ``lock`` holds, the state stays LOCKED, no other output moves and
+                  STATUS reads as before
 override_fail     an override from FAIL leaves FAIL and locks on the written band
 busy_clear        ``fll_clr`` lasts one cycle, a pulse mid-window or with the clear is seen, 512-cycle limit
 landing_sweep     every reference of the sweep locks, inside the window
@@ -293,7 +311,10 @@ without one.
 
 The reset test is ``tb/reset_tb.sv``. It holds every input at X while ``rst_n`` is low,
 then drives known inputs, releases reset and samples every output bit on both edges of 64
-``clk_reg`` cycles, stepping ``reg_addr`` through all four registers.
+``clk_reg`` cycles, stepping ``reg_addr`` through all four registers. An output bit that
+is X or Z at any sample counts in ``unknown_outputs``. The register outputs, which nothing
+writes in this test, must also hold their reset values at every sample (``out_div2`` at 0,
+``trim`` at 4). A miss there counts as one more failure in ``failures``.
 
 The planted fault ``tests/faults/logic_watchdog_clock.patch`` clocks the watchdog with
 ``clk_reg``, so the watchdog case fails.
