@@ -32,7 +32,7 @@ vss                    ground
 vdd_rf                 output     1.2 V        regulated rail, for decoupling and test only
 ref_in                 input      vdd          250 MHz reference
 rst_n                  input      vdd          asynchronous reset, active low
-clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock into 150 fF a side
+clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock, or 4.0 GHz with ``out_div2``, into 150 fF a side
 clk_reg                output     vdd          reference divided by 4 (62.5 MHz), the register clock
 reg_addr[1:0]          input      clk_reg      register address
 reg_wdata[7:0]         input      clk_reg      register write data
@@ -43,7 +43,7 @@ cal_fail               output     clk_reg      calibration failed
 =====================  =========  ===========  ==============================================
 
 Between the analog top level and the sequencer run ``bias_en``, ``filt_short``, the band
-code, ``fll_en``, ``fll_clr``, ``sspd_en``, ``preset`` and the trim code one way, and
+code, ``fll_en``, ``fll_clr``, ``sspd_en``, ``preset``, the trim code and ``out_div2`` one way, and
 ``rf_good``, ``fll_busy``, ``drift_lo``, ``drift_hi`` and ``cnt_clk`` (the oscillator
 divided by 128) the other. They are internal to the macro.
 
