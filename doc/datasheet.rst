@@ -284,8 +284,12 @@ What was not simulated
   10 Ohm switches from bench sources, in place of the sequencer's preset and the FLL, and
   opens them (1 TOhm, about 0.5 pA) 0.5 ns before its first reference edge, so the step
   starts from the state that the plan gives.
-- The spur bench drives the sampler from a sine behind 120 Ohm in place of the tank. The
-  lock run's closed-loop spur (row ``dr20_closed_loop_spur``) covers the real tank.
+- The spur bench drives the sampler from a sine behind 120 Ohm in place of the tank, so
+  its figure holds only the spur that ``vctrl``'s ripple makes (about -73 dBc on the
+  tank). The spur that ``clk_out`` carries is the lock run's closed-loop figure (row
+  ``dr20_closed_loop_spur``), set by the sampler's kick on the tank at each reference edge:
+  -52.2 dBc at typical, -49.4 dBc at slow and -56.4 dBc at fast in the clean-clone CI run
+  of commit e52489b. Plan for that figure, not the spur bench's -87.2 dBc.
 - The detector bench measures the pump's gm with DC sources on the pump's inputs, and the
   regulator bench measures the load current through a zero-volt source.
 - The crossings of the corner ranges were run once, outside CI (``doc/crossings.rst``).

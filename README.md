@@ -56,6 +56,7 @@ in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 | Bank's capacitance overlap (`signoff/bank.toml`) | at least 30 % | 47.4 % | typ, 125 C | extracted | `bank` |
 | Reference spur, trim at reset | at most -40 dBc | -87.2 dBc | slow | extracted | `spur` |
 | Reference spur, 10 mismatch samples | at most -40 dBc | -76.3 dBc | typ, sample 5 | extracted | `spur` |
+| Reference spur on the tank, closed loop (own row) | at most -40 dBc | -49.4 dBc | slow | extracted | `loop` |
 | Ripple rejection at 1 MHz | at least 30 dB | 40.5 dB | slow | extracted | `ldo` |
 | Regulated rail under load | 1.14 to 1.26 V | 1.19 V | slow | extracted | `ldo` |
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
@@ -72,6 +73,13 @@ from where it holds. The model predicted 23.3, 18.2 and 28.8 kHz of frequency er
 over the same hold windows. At fast run `lock` holds 10.3 ps before the detector zero
 that the probe found, so the step placed 30 ps before that zero falls short of the row's
 20 ps (pending row `lock_start`).
+
+The reference spur that `clk_out` carries is the closed-loop figure, -52.2 dBc at typical,
+-49.4 dBc at slow and -56.4 dBc at fast (row `dr20_closed_loop_spur`, run `check` of bench
+`loop` in the clean-clone CI run of commit e52489b). It comes from the sampler's kick on the
+tank at each reference edge. The spur bench's -87.2 dBc drives the sampler from a sine in
+place of the tank and sees only `vctrl`'s ripple, which accounts for about -73 dBc on the
+tank, so it is not the output's figure.
 
 The helper's busy threshold is measured at every corner on its own bench: the flag sets
 17 to 34 ps after charge starts to flow, past dead zones of 121 to 169 ps a side. With
