@@ -32,7 +32,7 @@ vss                    ground
 vdd_rf                 output     1.2 V        regulated rail, for decoupling and test only
 ref_in                 input      vdd          250 MHz reference
 rst_n                  input      vdd          asynchronous reset, active low
-clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock, or 4.0 GHz with ``out_div2``, into 150 fF a side
+clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock into 150 fF a side (its 4.0 GHz mode is not built yet)
 clk_reg                output     vdd          reference divided by 4 (62.5 MHz), the register clock
 reg_addr[1:0]          input      clk_reg      register address
 reg_wdata[7:0]         input      clk_reg      register write data
@@ -55,7 +55,7 @@ Address  Register  Bits  Function                                               
 =======  ========  ====  ========================================================  =====
 0        CTRL      0     band override enable                                      0
 0        CTRL      1     drift tracking enable                                     0
-0        CTRL      2     ``out_div2``, ``clk_out`` at 4.0 GHz instead of 8.0 GHz    0
+0        CTRL      2     ``out_div2``, selects the 4.0 GHz output (not built yet)  0
 1        BAND      3:0   band override code                                        8
 2        TRIM      2:0   pump-current trim                                         4
 3        STATUS    0     lock (read only)                                          0
@@ -67,6 +67,9 @@ Address  Register  Bits  Function                                               
 
 The output mode (CTRL bit 2) moves no count, since the loop locks the oscillator at
 8.0 GHz in both modes, so ``lock`` and the sequencer's state hold when you change it.
+Note that in this release the bit reaches only the sequencer's port. The buffer's 4 GHz
+path is not built yet, so ``clk_out`` stays at 8.0 GHz whatever the bit holds, and the
+output rows stand in ``signoff/pending`` as not built.
 ``doc/sequencer.rst`` gives the states, the output mode, the band override and drift
 tracking in full.
 

@@ -438,20 +438,23 @@ of the plan's output modes, which the plan took before the 4 GHz path was built.
      - Run ``check`` counted tank crossings between reference edges, so a locked crossing
        that drifts across the reference edge read 31 or 33 in one cycle and failed.
      - misses a requirement
-     - LOCKFIX_44
-     - LOCKFIX_44_TEST
+     - Run ``check`` counts cycles from the tank's phase unwrapped from its first edge,
+       read between crossings at each reference edge, rounded and differenced.
+     - ``tests/test_split.py`` (a lock drifting across the reference edge, a slip either
+       way, a missing crossing) and bench ``loop`` at every corner
    * - DR-45
      - Cascode switches on the tank-driven pair's drains leave it no headroom.
      - misses a limit
-     - OUTPUT_45
-     - OUTPUT_45_TEST
+     - No fix yet. The plan's fix (tail steering between pair A and its twin A', inputs
+       coupled into isolated p-wells) is not built.
+     - none yet; pending ``pll:spec:out8_swing`` and ``pll:spec:out4_swing``
    * - DR-46
      - An idle pair B with its gates on ``d4g`` and its drains on ``clk_out`` passes 4 GHz
        onto the 8 GHz output, and switching its tail steps ``d4g``'s load and the
        ``vdd_rf`` current.
      - misses a requirement
-     - OUTPUT_46
-     - OUTPUT_46_TEST
+     - No fix yet. Pair B with its drains steered by cascode switches is not built.
+     - none yet; pending ``pll:spec:out8_subharmonic`` and ``pll:spec:mode_step``
    * - DR-47
      - A mode-switch figure from two settled runs reads a difference that the design
        removes and misses the switch's own transient.
@@ -509,13 +512,26 @@ is still open.
        half a period)
      - a start placed from the hold point that the model predicts, or a larger offset,
        rerun at every corner
+   * - ``dr1_bias_4g``
+     - 0.142 V at slow, 0.199 V at typical, 0.283 V at fast, against at least 0.2 V
+     - stage couplers that held 0.2 V, which broke the whole deck's operating point at
+       slow (Slow operating point after the supply and oscillator mends)
+     - a stage whose input common mode leaves the tail 0.2 V at slow without moving the
+       whole deck's operating point
+   * - ``dr1_bias_2g``
+     - 0.169 V at slow, 0.221 V at typical, 0.305 V at fast, against at least 0.2 V
+     - as for ``dr1_bias_4g``
+     - as for ``dr1_bias_4g``
    * - ``bank:lvs:bank``
      - the kit's deck matches its own extraction in ``tests/test_bank_layout.py``
      - a ``tool:`` row: signoff refuses the isolation box in every form the kit writes it
      - a signoff that reads the kit's isolbox
 
+The output rows (``out8_swing`` to ``jitter_mode4``) stand in ``signoff/pending`` as not
+built yet, because the buffer's 4 GHz path and bench ``output`` are not built.
+
 The project's own items without a signoff row (CI time, the varactor stress, the divider
-tails, the acquisition state missing from bench ``soa`` and the crossings) are listed with their figures in
+tails at the crossings, the acquisition state missing from bench ``soa`` and the crossings) are listed with their figures in
 ``signoff/pending``.
 
 Simulation time (DR-8)

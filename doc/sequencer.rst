@@ -132,6 +132,9 @@ moves no count. The sequencer takes no part in the switch. It stays in LOCKED, a
 enables, you write the mode with their present values (read CTRL first) to leave them as
 they are.
 
+In this release the analog top level does not take ``out_div2`` yet, because the
+buffer's 4 GHz path is not built, so ``clk_out`` carries 8.0 GHz whatever the bit holds.
+
 Band override
 -------------
 
