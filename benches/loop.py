@@ -19,15 +19,16 @@ import detector  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import split  # noqa: E402
+from model import parameters  # noqa: E402
 from model.parameters import FREF_HZ as FREF, RATIO  # noqa: E402
 
 TARGET = RATIO * FREF
 TREF = 1 / FREF
 HOLD_CYCLES = 16
-# The first edge comes 30 ps before the detector's zero that the probe reads. On the drawn
-# bank the lock holds between 7 ps before and 13 ps past that zero (runs after commit
-# 2a2e50a), so the step stays at least 20 ps (row lock_start) with 3 ps to spare. The C1
-# preset is planned for the step from that edge to the model's lock point.
+# Run lock's first edge comes this long before the hold that run check measures on the
+# whole deck. Placed from the probe's detector zero instead, the fast corner's step
+# started 18.4 ps from its hold (row lock_start, at least 20 ps), because the deck held
+# 10.3 ps before that zero (CI run of commit e52489b).
 START_OFFSET = 30e-12
 PROBE_CYCLES = 8
 STEP_CEILING = 2.5e-12
@@ -54,6 +55,10 @@ MIN_CYCLES = 72
 # A corner's lock run stays under 30 minutes at about 4 s of CPU a simulated nanosecond.
 MAX_CYCLES = 80
 SPLIT_CYCLES = 30
+# Run lock of the split form gives the start error and the agreement over the first 30
+# cycles of the step, where the model and the transistors differ most. Its hold comes
+# from run check, so it needs no hold window of its own.
+LOCK_CYCLES = 30
 MODEL_TAIL_CYCLES = 1500
 # Kv pairs on two workers beside the detector run
 CHARACTERISE_WORKERS = 3
@@ -537,7 +542,7 @@ def run(folder, band=None, cycles=None):
         print(f"loop: the model needs {plain_needed} cycles for a plain step to settle within 1 ps, past the "
               f"{cycles} that a whole deck runs in 30 minutes, so the split form serves", flush=True)
         split_form(header, netlist, folder, stepping, params, band, kv, curve_vlock, probed, zero, lock_error,
-                   vlock, at_edge, (edge, source_start, vlock + c1_offset, MIN_CYCLES))
+                   vlock, at_edge)
         return
     print(f"loop: settled form, {cycles} cycles hold the model's {plain_needed} for a plain step to settle "
           f"within 1 ps ({needed} with the C1 preset) and the hold window", flush=True)
@@ -559,16 +564,25 @@ def run(folder, band=None, cycles=None):
     write_trace(folder / "lock.csv", run_figures["edges"], run_figures["errors"], modelled)
 
 
-def read_lock(data, probes, params, lock_error, name, hold_cycles=HOLD_CYCLES):
-    """Figures of a lock run from its record: errors, hold figures, supply, spur and the filter's state."""
+def read_lock(data, probes, params, lock_error, name, hold_cycles=HOLD_CYCLES, hold=None):
+    """Figures of a lock run from its record: errors, hold figures, supply, spur and the filter's state.
+
+    With hold, the errors are folded about that phase error instead of the run's own
+    hold mean, and the start error is taken from it.
+    """
     time = data["time"]
     half = float(data["v(vdd)"][-1]) / 2
     edges = measure.rising_crossings(time, data["v(ref_in)"], half)
     tank = differential(data, "v(xpll.tank_p)", "v(xpll.tank_n)")
     crossings = measure.rising_crossings(time, tank)
-    figures = measure.loop_figures(edges, crossings, FREF, RATIO, hold_cycles, period_s=1 / TARGET)
-    hold_error = figures["mean_error_ps"] * 1e-12
+    if hold is None:
+        figures = measure.loop_figures(edges, crossings, FREF, RATIO, hold_cycles, period_s=1 / TARGET)
+        hold_error = figures["mean_error_ps"] * 1e-12
+    else:
+        hold_error = float(hold)
     errors = measure.wrapped_s(measure.phase_errors_s(edges, crossings), 1 / TARGET, hold_error)
+    if hold is not None:
+        figures = {"start_error_ps": float(abs(errors[0] - hold_error) * 1e12)}
     slips = measure.cycle_slips(errors, 1 / TARGET)
 
     # Power over the hold window
@@ -605,8 +619,11 @@ def read_lock(data, probes, params, lock_error, name, hold_cycles=HOLD_CYCLES):
     }
 
 
-def lock_run(header, netlist, folder, params, band, at_edge, lock_error, start):
-    """The whole deck from the planned phase step, with vctrl and C1 preset, for the given cycles."""
+def lock_run(header, netlist, folder, params, band, at_edge, lock_error, start, hold=None):
+    """The whole deck from the planned phase step, with vctrl and C1 preset, for the given cycles.
+
+    With hold, the run's errors are folded about that phase error (see read_lock).
+    """
     edge, source_start, c1, cycles = start
     stop = source_start + cycles * TREF + 0.2e-9
     say(f"loop: lock run in band {band} with vctrl held at {at_edge:.4f} V and C1 at {c1:.4f} V until "
@@ -616,7 +633,7 @@ def lock_run(header, netlist, folder, params, band, at_edge, lock_error, start):
     log = run_deck(deck(header, netlist, band, at_edge, pulse(source_start, cycles + 1), stop, "lock.data",
                          SAVED + probes, c1=c1, release=edge - RELEASE_BEFORE), folder, "lock")
     data = measure.read_wrdata(folder / "lock.data", SAVED + probes)
-    return read_lock(data, probes, params, lock_error, "lock"), cost(log)
+    return read_lock(data, probes, params, lock_error, "lock", hold=hold), cost(log)
 
 
 def print_settling(found, band, kv, vlock, cycles, started=None):
@@ -661,24 +678,25 @@ def print_supply(found):
 # Split form
 
 def split_form(header, netlist, folder, stepping, params, band, kv, curve_vlock, probed, zero, lock_error,
-               vlock, at_edge, start):
+               vlock, at_edge):
     """The settling run on a behavioural oscillator and dividers, and two runs on transistors.
 
-    Run check starts in lock and runs ten reference cycles. Run lock is the settled
-    form's phase step on the whole deck, for MIN_CYCLES, and gives the agreement.
-    The three start from the probe of the whole deck and run side by side.
+    Run check starts in lock, runs ten reference cycles and measures where the whole
+    deck holds. Run lock then makes the phase step from that hold on the whole deck,
+    for LOCK_CYCLES, and gives the start error and the agreement. Both start from the
+    probe of the whole deck, one after the other, beside the settling run.
     """
-    with ThreadPoolExecutor(3) as pool:
-        check = pool.submit(lock_check, header, netlist, folder, params, band, probed, zero, vlock, at_edge)
-        locking = pool.submit(lock_run, header, netlist, folder, params, band, at_edge, lock_error, start)
+    with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settling_run, header, netlist, folder, stepping, params, band, kv, curve_vlock,
                                probed, zero, lock_error)
+        transistors = pool.submit(transistor_runs, header, netlist, folder, stepping, params, band, probed, zero,
+                                  vlock, at_edge)
         settled_figures, plain_needed, cycles, settle_cost = settling.result()
-        checked, check_cost = check.result()
-        locked, lock_cost = locking.result()
+        checked, check_cost, locked, lock_cost = transistors.result()
 
     print_settling(settled_figures, band, kv, curve_vlock, cycles, started=locked)
     print_supply(checked)
+    print_hold(checked, zero)
     print(f"cpu_s = {settle_cost[0]:.1f}")
     print(f"timepoints = {settle_cost[1]}")
     print(f"check_cpu_s = {check_cost[0]:.1f}")
@@ -692,29 +710,74 @@ def split_form(header, netlist, folder, stepping, params, band, kv, curve_vlock,
                        agreement=False)
     write_trace(folder / "settle.csv", settled_figures["edges"], settled_figures["errors"], modelled)
 
-    # Compare the model with the whole deck's phase step over its own run
-    window = locked["window"]
-    drift = drift_after(probed["drift"], locked["edges"][0], (window[0] + window[1]) / 2)
-    lock_modelled = lock_agreement(stepping, params, band, locked, drift)
+    # Compare the model with the whole deck's phase step about the hold of run check
+    drift = drift_after(probed["drift"], locked["edges"][0], checked["hold_time"])
+    lock_modelled = lock_agreement(stepping, params, band, locked, checked, drift)
     write_trace(folder / "lock.csv", locked["edges"], locked["errors"], lock_modelled)
     report_check(checked, params)
 
 
-def lock_agreement(stepping, params, band, found, drift):
-    """The model against the whole deck's phase step, anchored at the run's own hold mean."""
+def transistor_runs(header, netlist, folder, stepping, params, band, probed, zero, vlock, at_edge):
+    """Run check, then run lock with its step placed START_OFFSET before the hold that run check found."""
+    checked, check_cost = lock_check(header, netlist, folder, params, band, probed, zero, vlock, at_edge)
+    hold = checked["hold"]
+    edge, source_start = lock_start(probed, at_edge, hold - START_OFFSET)
+    drift = drift_after(probed["drift"], edge, math.inf)
+    c1_offset, _, _ = plan(stepping, params, band, vlock, hold - START_OFFSET, hold, at_edge, drift)
+    locked, lock_cost = lock_run(header, netlist, folder, params, band, at_edge, hold,
+                                 (edge, source_start, vlock + c1_offset, LOCK_CYCLES), hold=hold)
+    return checked, check_cost, locked, lock_cost
+
+
+def lock_agreement(stepping, params, band, found, checked, drift):
+    """The model against the whole deck's phase step, anchored where run check holds."""
     if found["slips"]:
         raise RunFailed(f"run {found['name']} slipped {found['slips']} oscillator cycles, so it is not a phase step")
-    figures, errors, hold_error = found["figures"], found["errors"], found["hold_error"]
+    errors, hold_error = found["errors"], found["hold_error"]
     modelled = model_errors(stepping, params, band, found["start_vctrl"], found["start_c1"], errors[0],
-                            found["hold_vctrl"], hold_error, errors.size, drift)
+                            checked["lock_vctrl"], hold_error, errors.size, drift)
     share = measure.step_error_pct(errors, modelled, errors[0] - hold_error)
-    print(f"lock_hold_error_ps = {figures['hold_error_ps']:.6g}")
-    print(f"lock_frequency_error_hz = {figures['frequency_error_hz']:.6g}")
-    print(f"loop: run lock, {errors.size} cycles of the whole deck, is still on the loop's slow tail, so its "
-          "frequency error is shown but the rows read run settle", flush=True)
-    print(f"loop: the model follows the transistors within {share:.1f}% of the step over run lock", flush=True)
+    print(f"lock_edges = {errors.size}")
+    print(f"loop: the model follows the transistors within {share:.1f}% of the step over the {errors.size} edges "
+          f"of run lock, both about the hold of run check", flush=True)
     print(f"step_error_pct = {share:.4g}")
     return modelled
+
+
+def hold_point(found, params, kv):
+    """Where the whole deck holds, from run check.
+
+    The hold is the phase error at which the filter takes no charge in a reference
+    cycle, and the lock vctrl the one at which the deck runs at 8.0 GHz, from the mean
+    vctrl and frequency over the same cycles. Both refer to the middle of those cycles.
+    The first CHECK_SKIP cycles after the release are left out.
+    """
+    edges = found["edges"][CHECK_SKIP:]
+    charges = split.filter_charges(found["time"], found["control"], found["node"], edges,
+                                   params["c1_f"], params["c2_f"])
+    phase, charge = params["q_phase_rad"], params["q_charge_c"]
+    rising = parameters.lock_phase(phase, charge)
+
+    def shape(error):
+        return parameters.charge_at(phase, charge, rising + 2 * math.pi * TARGET * np.asarray(error))
+
+    hold = split.charge_zero(found["errors"][CHECK_SKIP:-1], charges, shape, 1 / TARGET)
+    time, control = found["time"], found["control"]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    mean = float(np.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    frequency = split.mean_frequency_hz([edges[0], edges[-1]], found["crossings"])
+    return {"hold": hold, "lock_vctrl": mean - (frequency - TARGET) / kv, "hold_time": (edges[0] + edges[-1]) / 2,
+            "check_frequency_hz": frequency, "check_mean_vctrl": mean}
+
+
+def print_hold(found, zero):
+    print(f"check_hold_ps = {found['hold'] * 1e12:.4g}")
+    print(f"check_hold_from_zero_ps = {(found['hold'] - zero) * 1e12:.4g}")
+    print(f"check_lock_vctrl_v = {found['lock_vctrl']:.5f}")
+    print(f"check_frequency_error_hz = {found['check_frequency_hz'] - TARGET:.6g}")
+    print(f"loop: run check holds where its filter takes no charge, {found['hold'] * 1e12:.2f} ps after the "
+          f"reference edge and {(found['hold'] - zero) * 1e12:+.2f} ps from the probe's detector zero; "
+          "run lock's start error and agreement are taken about it", flush=True)
 
 
 def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, probed, zero, lock_error):
@@ -782,17 +845,21 @@ def settling_run(header, netlist, folder, stepping, params, band, kv, vlock, pro
 
 
 def lock_check(header, netlist, folder, params, band, probed, zero, vlock, at_edge):
-    """Ten reference cycles of the whole deck preset in lock, a few ps early of the zero."""
+    """Ten reference cycles of the whole deck preset in lock, a few ps early of the zero, and its hold."""
     edge, source_start = lock_start(probed, at_edge, zero - CHECK_OFFSET)
     stop = source_start + CHECK_CYCLES * TREF + 0.2e-9
     say(f"loop: check: whole deck with vctrl held at {at_edge:.4f} V and C1 at {vlock:.4f} V, first edge at "
-          f"{edge * 1e9:.3f} ns, {CHECK_CYCLES} reference cycles to {stop * 1e9:.1f} ns")
+        f"{edge * 1e9:.3f} ns, {CHECK_CYCLES} reference cycles to {stop * 1e9:.1f} ns")
     probes = pass_devices()
     log = run_deck(deck(header, netlist, band, at_edge, pulse(source_start, CHECK_CYCLES + 1), stop, "check.data",
-                         SAVED + probes, c1=vlock, release=edge - RELEASE_BEFORE), folder, "check")
+                        SAVED + probes, c1=vlock, release=edge - RELEASE_BEFORE), folder, "check")
     data = measure.read_wrdata(folder / "check.data", SAVED + probes)
     found = read_lock(data, probes, params, zero, "check", hold_cycles=CHECK_CYCLES - CHECK_SKIP)
     found["zero"] = zero
+    found.update(hold_point(found, params, probed["kv"]))
+    say(f"loop: check: the whole deck holds at {found['hold'] * 1e12:.2f} ps, "
+        f"{(found['hold'] - zero) * 1e12:+.2f} ps from the probe's detector zero, and runs at 8.0 GHz at "
+        f"{found['lock_vctrl']:.4f} V")
     return found, cost(log)
 
 

@@ -144,14 +144,43 @@ def source_crossings(advance, target, until):
     return np.arange(first, until, period)
 
 
-def cycle_counts(edges, crossings):
-    """Oscillator rising crossings within each reference cycle [edge k, edge k+1)."""
+def oscillator_cycles(edges, crossings):
+    """Oscillator cycles from the first crossing to each edge, interpolated between the crossings around it."""
     edges = np.asarray(edges, dtype=float)
     crossings = np.asarray(crossings, dtype=float)
-    if edges.size < 2:
+    if edges.ndim != 1 or crossings.ndim != 1 or crossings.size < 2:
+        raise SplitFailed(f"{crossings.size} oscillator crossings, at least 2 needed")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(crossings))):
+        raise SplitFailed("the edges or crossings hold NaN or infinite values")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(crossings) <= 0):
+        raise SplitFailed("the edges and the crossings must each rise")
+    if edges.size and (edges[0] < crossings[0] or edges[-1] >= crossings[-1]):
+        raise SplitFailed(f"the edges from {edges[0]:.9g} to {edges[-1]:.9g} s leave the oscillator's crossings "
+                          f"[{crossings[0]:.9g}, {crossings[-1]:.9g}] s")
+    index = np.searchsorted(crossings, edges, side="right") - 1
+    return index + (edges - crossings[index]) / (crossings[index + 1] - crossings[index])
+
+
+def cycle_counts(edges, crossings):
+    """Whole oscillator cycles in each reference cycle, from the phase unwrapped from the first edge.
+
+    The cycles from the first edge to each edge are rounded before they are
+    differenced, so a locked crossing that drifts across a reference edge never
+    moves a cycle from one interval to the next, and a slip shows in the interval
+    where the phase has moved by half a cycle.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
         raise SplitFailed(f"{edges.size} reference edges, at least 2 needed to count")
-    return np.array([np.count_nonzero((crossings >= start) & (crossings < end))
-                     for start, end in zip(edges[:-1], edges[1:])])
+    cycles = oscillator_cycles(edges, crossings)
+    whole = np.round(cycles - cycles[0]).astype(int)
+    return np.diff(whole)
+
+
+def mean_frequency_hz(edges, crossings):
+    """Oscillator frequency over the edges' span, from the cycles at its two ends."""
+    cycles = oscillator_cycles(edges, crossings)
+    return float((cycles[-1] - cycles[0]) / (edges[-1] - edges[0]))
 
 
 def filter_charges(time, vctrl, node, edges, c1, c2):
@@ -175,3 +204,37 @@ def correction_slope(errors, zero, charges):
     if np.ptp(offsets) < 0.5e-12:
         raise SplitFailed(f"the errors span {np.ptp(offsets) * 1e12:.2f} ps, too little to show a correction")
     return float(np.polyfit(offsets, charges, 1)[0])
+
+
+def charge_zero(errors, charges, shape, period):
+    """Phase error at which the filter's charge a cycle rises through zero, where the loop holds.
+
+    shape(error) is the detector curve with its rising zero at error 0. It is
+    shifted and scaled to fit the charges, so the straight line's bend over a
+    step of several ps does not move the zero.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise SplitFailed(f"{errors.size} errors and {charges.size} charges, at least 3 of each needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise SplitFailed("the errors or charges hold NaN or infinite values")
+    if np.ptp(errors) < 0.5e-12:
+        raise SplitFailed(f"the errors span {np.ptp(errors) * 1e12:.2f} ps, too little to place the zero")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope <= 0:
+        raise SplitFailed("the charge falls as the error grows, so the loop has no hold point here")
+
+    # Search the shift about the straight line's zero, then refine it
+    centre, span = -intercept / slope, period / 8
+    for _ in range(3):
+        shifts = centre + np.linspace(-span, span, 401)
+        curves = np.array([shape(errors - shift) for shift in shifts])
+        power = np.sum(curves * curves, axis=1)
+        scale = np.where(power > 0, curves @ charges / np.where(power > 0, power, 1), 0.0)
+        residual = np.sum((charges - scale[:, None] * curves) ** 2, axis=1)
+        residual[scale <= 0] = np.inf
+        if not np.any(np.isfinite(residual)):
+            raise SplitFailed("no rising stretch of the detector curve fits the charges")
+        centre, span = float(shifts[np.argmin(residual)]), 2 * span / 400
+    return centre

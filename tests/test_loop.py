@@ -442,33 +442,55 @@ def test_swing_of_a_known_sine():
 # Agreement over the whole deck's lock run in the split form
 
 def lock_found(errors, hold_error, slips=0):
-    figures = {"start_error_ps": (errors[0] - hold_error) * 1e12, "hold_error_ps": 0.1,
-               "frequency_error_hz": 1e4}
+    figures = {"start_error_ps": abs(errors[0] - hold_error) * 1e12}
     return {"name": "lock", "figures": figures, "errors": np.asarray(errors), "hold_error": hold_error,
             "hold_vctrl": 0.6, "start_vctrl": 0.6, "start_c1": 0.6, "slips": slips}
+
+
+CHECKED = {"hold": 4e-12, "lock_vctrl": 0.6, "hold_time": 7e-8}
 
 
 def test_lock_agreement_of_a_run_off_the_model_either_way(capsys):
     model = fake_stepping(slow_bias=0.0)
     anchor = 4e-12
-    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, anchor - 30e-12, 0.6, anchor, 72)
+    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, anchor - 30e-12, 0.6, anchor, 31)
 
     # A run 3 ps off the model at one edge is 10% of a 30 ps step, either way
     for shift in (3e-12, -3e-12):
         late = errors.copy()
         late[12] += shift
-        modelled = loop.lock_agreement(model, {}, 9, lock_found(late, anchor), None)
+        modelled = loop.lock_agreement(model, {}, 9, lock_found(late, anchor), CHECKED, None)
         figures = printed(capsys.readouterr().out)
         assert figures["step_error_pct"] == pytest.approx(10, rel=1e-3)
-        assert figures["lock_frequency_error_hz"] == pytest.approx(1e4)
-        assert modelled.size == 72
+        assert figures["lock_edges"] == 31
+        assert modelled.size == 31
+
+
+def test_lock_agreement_is_anchored_at_the_hold_of_run_check():
+    anchors = []
+
+    class Loop:
+        def __init__(self, params, band, vctrl, vc1=None, phase_rad=0.0, trim=4, grid_s=4e-9):
+            self.edges = []
+
+        def anchor(self, vctrl_v, phase_rad):
+            anchors.append((vctrl_v, phase_rad / (2 * math.pi * F_OSC)))
+
+        def advance(self, until_s, reference_edges):
+            self.edges += [(edge, anchors[-1][1]) for edge in reference_edges]
+
+    model = types.SimpleNamespace(Loop=Loop)
+    errors = np.full(31, 4e-12)
+    errors[0] = -26e-12
+    loop.lock_agreement(model, {}, 9, lock_found(errors, 4e-12), {**CHECKED, "lock_vctrl": 0.617}, None)
+    assert anchors[-1] == pytest.approx((0.617, 4e-12))
 
 
 def test_lock_agreement_refuses_a_slipped_run():
     model = fake_stepping(slow_bias=0.0)
-    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, -26e-12, 0.6, 4e-12, 72)
+    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, -26e-12, 0.6, 4e-12, 31)
     with pytest.raises(loop.RunFailed, match="slipped"):
-        loop.lock_agreement(model, {}, 9, lock_found(errors, 4e-12, slips=1), None)
+        loop.lock_agreement(model, {}, 9, lock_found(errors, 4e-12, slips=1), CHECKED, None)
 
 
 def test_compare_without_agreement_prints_only_the_remaining_errors(capsys):
@@ -484,33 +506,91 @@ def test_compare_without_agreement_prints_only_the_remaining_errors(capsys):
 def test_split_form_reads_the_rows_from_their_runs(monkeypatch, capsys, tmp_path):
     model = fake_stepping(slow_bias=0.0)
     anchor = 4e-12
-    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, anchor - 30e-12, 0.6, anchor, 72)
+    errors = loop.model_errors(model, {}, 9, 0.6, 0.6, anchor - 30e-12, 0.6, anchor, 31)
     locked = lock_found(errors, anchor)
-    locked.update(figures={"start_error_ps": 31.0, "hold_error_ps": 0.4, "frequency_error_hz": 9e4},
-                  edges=50e-9 + np.arange(72) * 4e-9, window=(2e-7, 3e-7), zero=anchor)
+    locked.update(figures={"start_error_ps": 31.0}, edges=50e-9 + np.arange(31) * 4e-9, zero=anchor)
     settled = {"name": "settle", "figures": {"start_error_ps": 22.0, "hold_error_ps": 0.1,
                                              "frequency_error_hz": 1.2e4, "settle_ns": 300.0},
                "slips": 0, "zero": anchor, "hold_error": anchor, "start_vctrl": 0.6, "start_c1": 0.6,
                "hold_vctrl": 0.6, "edges": np.zeros(3), "errors": np.zeros(3)}
     checked = {"name": "check", "modulation": 1e-13, "spur": -60.0, "core": 1e-3, "regulated": 2e-2,
-               "supply33": 6e-2}
+               "supply33": 6e-2, **CHECKED, "check_frequency_hz": 8.0001e9}
+    placed = []
+
+    def lock_run(*args, hold=None):
+        placed.append((args[7], hold))
+        return locked, (2.0, 20)
+
     monkeypatch.setattr(loop, "lock_check", lambda *args: (checked, (1.0, 10)))
-    monkeypatch.setattr(loop, "lock_run", lambda *args: (locked, (2.0, 20)))
+    monkeypatch.setattr(loop, "lock_run", lock_run)
+    monkeypatch.setattr(loop, "lock_start", lambda probed, vctrl, start: (5e-8 + start, 4.9e-8 + start))
+    monkeypatch.setattr(loop, "plan", lambda *args: (2e-3, 40, 150))
     monkeypatch.setattr(loop, "settling_run", lambda *args: (settled, 150, 166, (3.0, 30)))
     monkeypatch.setattr(loop, "compare", lambda *args, **kwargs: np.zeros(3))
     monkeypatch.setattr(loop, "report_check", lambda *args: None)
     monkeypatch.setattr(loop, "write_trace", lambda *args: None)
     monkeypatch.setattr(loop, "drift_after", lambda *args: None)
     probed = {"drift": (0.0, 15e-9)}
-    loop.split_form("", "", tmp_path, model, {}, 9, 4e8, 0.6, probed, anchor, anchor, 0.6, 0.6,
-                    (5e-8, 4.9e-8, 0.602, 72))
+    loop.split_form("", "", tmp_path, model, {}, 9, 4e8, 0.6, probed, -1e-12, anchor, 0.6, 0.6)
     figures = printed(capsys.readouterr().out)
+
+    # Run lock starts 30 ps before the hold of run check, for 30 cycles, folded about it
+    (edge, source, c1, cycles), hold = placed[0]
+    assert edge == pytest.approx(5e-8 + 4e-12 - 30e-12)
+    assert (c1, cycles, hold) == (pytest.approx(0.602), 30, 4e-12)
     assert figures["start_error_ps"] == pytest.approx(31.0)
     assert figures["frequency_error_hz"] == pytest.approx(1.2e4)
     assert figures["hold_error_ps"] == pytest.approx(0.1)
-    assert figures["lock_frequency_error_hz"] == pytest.approx(9e4)
+    assert figures["check_hold_ps"] == pytest.approx(4.0)
+    assert figures["check_hold_from_zero_ps"] == pytest.approx(5.0)
+    assert figures["check_frequency_error_hz"] == pytest.approx(1e5, rel=1e-3)
     assert figures["step_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["cycles"] == 166
+    assert "lock_frequency_error_hz" not in figures
+
+
+# Hold of run check
+
+def check_record(hold, frequency=8e9, skip_kick=0.0):
+    """A check run relaxing towards a hold, its filter charged by a known detector, vctrl off lock."""
+    edges = 50e-9 + np.arange(11) * 4e-9
+    errors = hold - 6e-12 * 0.9 ** np.arange(11)
+    shape = np.sin(2 * np.pi * F_OSC * (errors - hold))
+    charges = 0.3e-15 * shape[:-1]
+    charges[0] += skip_kick
+    c1, c2 = 40e-12, 1.5e-12
+    node = 0.6 + np.concatenate([[0.0], np.cumsum(charges)]) / (c1 + c2)
+    time = np.linspace(49e-9, edges[-1] + 1e-9, 20001)
+    return {
+        "edges": edges, "errors": errors, "time": time, "control": np.interp(time, edges, node),
+        "node": np.interp(time, edges, node), "crossings": np.arange(-10, 800) / frequency + 49e-9,
+    }, {"c1_f": c1, "c2_f": c2, "q_phase_rad": list(np.linspace(0, 2 * np.pi, 64, endpoint=False)),
+        "q_charge_c": list(1e-15 * np.sin(np.linspace(0, 2 * np.pi, 64, endpoint=False) - 1.0))}
+
+
+@pytest.mark.parametrize("hold", [-48.87e-12, 2e-12])
+def test_hold_point_where_the_filter_takes_no_charge(hold):
+    found, params = check_record(hold, skip_kick=0.5e-15)
+    point = loop.hold_point(found, params, 400e6)
+    assert point["hold"] == pytest.approx(hold, abs=0.05e-12)
+    assert point["hold_time"] == pytest.approx(50e-9 + 24e-9)
+
+
+@pytest.mark.parametrize("frequency, vctrl", [(8.0004e9, 0.599), (7.9996e9, 0.601)])
+def test_hold_point_lock_vctrl_corrects_the_frequency_either_way(frequency, vctrl):
+    found, params = check_record(1e-12, frequency)
+    found["control"] = np.full_like(found["time"], 0.6)
+    point = loop.hold_point(found, params, 400e6)
+    assert point["lock_vctrl"] == pytest.approx(vctrl, abs=2e-6)
+    assert point["check_mean_vctrl"] == pytest.approx(0.6)
+
+
+def test_hold_point_fails_on_a_flat_charge():
+    found, params = check_record(1e-12)
+    found["node"] = np.full_like(found["time"], 0.6)
+    found["control"] = found["node"]
+    with pytest.raises(loop.split.SplitFailed, match="falls|fits"):
+        loop.hold_point(found, params, 400e6)
 
 
 # Operating point retry

@@ -118,12 +118,64 @@ def test_source_crossings_follow_the_phase_lead():
 
 # Lock check
 
+def locked_crossings(errors, edges, period=125e-12, ratio=32):
+    """Rising crossings of an oscillator whose crossing nearest each edge lies errors[k] after it."""
+    errors = np.interp(np.arange(-2 * ratio, (len(edges) + 1) * ratio) / ratio, np.arange(len(edges)), errors)
+    times = edges[0] + np.arange(-2 * ratio, (len(edges) + 1) * ratio) * period
+    return times + errors
+
+
 def test_cycle_counts_of_a_locked_and_a_slow_oscillator():
     edges = np.arange(5) * 4e-9 + 1e-12
     assert split.cycle_counts(edges, np.arange(0, 20e-9, 125e-12)).tolist() == [32] * 4
     assert split.cycle_counts(edges, np.arange(0, 20e-9, 4e-9 / 31)).tolist() == [31] * 4
+    assert split.cycle_counts(edges, np.arange(0, 20e-9, 250e-12)).tolist() == [16] * 4
     with pytest.raises(split.SplitFailed, match="at least 2"):
         split.cycle_counts(edges[:1], np.arange(0, 20e-9, 125e-12))
+
+
+@pytest.mark.parametrize("start, end", [(-2e-12, 2e-12), (2e-12, -2e-12)])
+def test_cycle_counts_of_a_lock_drifting_across_the_edge(start, end):
+    # A crossing that drifts across the reference edge moves no cycle between intervals
+    edges = 50e-9 + np.arange(11) * 4e-9
+    crossings = locked_crossings(np.linspace(start, end, 11), edges)
+    inside = [np.count_nonzero((crossings >= a) & (crossings < b)) for a, b in zip(edges[:-1], edges[1:])]
+    assert sorted(set(inside)) != [32]
+    assert split.cycle_counts(edges, crossings).tolist() == [32] * 10
+
+
+@pytest.mark.parametrize("slip, count", [(125e-12, 31), (-125e-12, 33)])
+def test_cycle_counts_catch_a_slip_either_way(slip, count):
+    # A phase that walks a whole cycle over the run shows one wrong interval
+    edges = 50e-9 + np.arange(11) * 4e-9
+    crossings = locked_crossings(np.linspace(0.0, slip, 11), edges)
+    counts = split.cycle_counts(edges, crossings)
+    assert counts.sum() == 320 + count - 32
+    assert sorted(counts.tolist()) == sorted([32] * 9 + [count])
+
+
+def test_cycle_counts_catch_a_missing_crossing():
+    edges = 50e-9 + np.arange(11) * 4e-9
+    crossings = locked_crossings(np.zeros(11), edges)
+    lost = np.delete(crossings, np.searchsorted(crossings, edges[4] + 1e-9))
+    assert split.cycle_counts(edges, lost).tolist() == [32] * 4 + [31] + [32] * 5
+
+
+def test_cycle_counts_refuse_edges_outside_the_crossings():
+    edges = 50e-9 + np.arange(11) * 4e-9
+    crossings = locked_crossings(np.zeros(11), edges)
+    with pytest.raises(split.SplitFailed, match="leave"):
+        split.cycle_counts(edges, crossings[crossings < edges[-1]])
+    with pytest.raises(split.SplitFailed, match="NaN"):
+        split.cycle_counts(edges, np.where(np.arange(crossings.size) == 9, np.nan, crossings))
+    with pytest.raises(split.SplitFailed, match="rise"):
+        split.cycle_counts(edges[::-1], crossings)
+
+
+def test_mean_frequency_of_a_known_oscillator():
+    crossings = np.arange(0, 20e-9, 1 / 8.001e9) + 7e-12
+    assert split.mean_frequency_hz([2e-9, 18e-9], crossings) == pytest.approx(8.001e9, abs=100)
+    assert split.mean_frequency_hz([2e-9, 18e-9], crossings[::2]) == pytest.approx(4.0005e9, abs=100)
 
 
 def test_filter_charges_from_both_capacitors():
@@ -144,3 +196,47 @@ def test_correction_slope_sign_in_both_orders():
         split.correction_slope(np.full(10, 3e-12), 0.0, np.zeros(10))
     with pytest.raises(split.SplitFailed, match="at least 3"):
         split.correction_slope(errors[:2], 0.0, np.zeros(2))
+
+
+# Hold from the filter's charge
+
+def detector_shape(error):
+    """A detector curve that is not a plain sine: steeper on its way up than down."""
+    phase = 2 * math.pi * 8e9 * np.asarray(error)
+    return np.sin(phase) + 0.25 * np.sin(2 * phase) - 0.1 * (1 - np.cos(phase))
+
+
+@pytest.mark.parametrize("hold", [-48.9e-12, 0.7e-12, 5.6e-12])
+@pytest.mark.parametrize("side", [1, -1])
+def test_charge_zero_of_a_known_hold_from_either_side(hold, side):
+    # Nine cycles that relax from 12 ps to 5 ps on either side of the hold
+    errors = hold + side * 12e-12 * 0.9 ** np.arange(9)
+    charges = 0.4e-15 * detector_shape(errors - hold)
+    found = split.charge_zero(errors, charges, detector_shape, 125e-12)
+    assert found == pytest.approx(hold, abs=0.02e-12)
+
+    # A straight line through the same charges misses by more than the fit
+    slope, intercept = np.polyfit(errors, charges, 1)
+    assert abs(-intercept / slope - hold) > 0.1e-12
+
+
+def test_charge_zero_ignores_the_scale_and_refuses_a_falling_charge():
+    errors = np.linspace(-6e-12, -2e-12, 8)
+    for scale in (0.2e-15, 0.8e-15):
+        found = split.charge_zero(errors, scale * detector_shape(errors - 1e-12), detector_shape, 125e-12)
+        assert found == pytest.approx(1e-12, abs=0.02e-12)
+    with pytest.raises(split.SplitFailed, match="falls"):
+        split.charge_zero(errors, -0.4e-15 * detector_shape(errors - 1e-12), detector_shape, 125e-12)
+
+
+def test_charge_zero_refuses_a_short_or_garbled_record():
+    errors = np.linspace(-6e-12, -2e-12, 8)
+    charges = 0.4e-15 * detector_shape(errors)
+    with pytest.raises(split.SplitFailed, match="at least 3"):
+        split.charge_zero(errors[:2], charges[:2], detector_shape, 125e-12)
+    with pytest.raises(split.SplitFailed, match="at least 3"):
+        split.charge_zero(errors, charges[:-1], detector_shape, 125e-12)
+    with pytest.raises(split.SplitFailed, match="NaN"):
+        split.charge_zero(errors, np.where(np.arange(8) == 3, np.nan, charges), detector_shape, 125e-12)
+    with pytest.raises(split.SplitFailed, match="too little"):
+        split.charge_zero(np.full(8, -3e-12), charges, detector_shape, 125e-12)
