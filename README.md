@@ -133,14 +133,16 @@ cycles that a plain step needs to settle within 1 ps.
 
 A whole deck runs about 80 reference cycles in 30 minutes of one core. Where the plain
 step needs more than that with the 16-cycle hold window, as it does at every corner (125
-to 226 cycles), the bench takes the split form. Its three runs start from the same probe
-and run side by side, and each figure's line in the log names its run.
+to 226 cycles), the bench takes the split form. Its three runs start from the same probe.
+Run `settle` runs beside the two whole-deck runs, and run `lock` follows run `check`,
+because its step is placed from the hold that `check` measures. Each figure's line in the
+log names its run.
 
 | Run | Deck | Start | Length | Figures |
 |---|---|---|---|---|
 | `settle` | oscillator and dividers behavioural, every other block transistors | plain phase step 30 ps before the zero, `vctrl` and C1 both at the curve's lock voltage | the model's count for a plain step, plus the hold window | hold and frequency errors, the model's remaining errors |
-| `lock` | whole transistor deck | `vctrl` and C1 at the model's preset, 30 ps before the zero | 72 reference cycles | start error, agreement with the model over the whole run |
-| `check` | whole transistor deck | in lock, 6 ps before the zero | 10 reference cycles | oscillator cycles per reference cycle, sign of the correction, power, spur |
+| `check` | whole transistor deck | in lock, 6 ps before the zero | 10 reference cycles | the whole deck's hold and lock `vctrl`, oscillator cycles per reference cycle, sign of the correction, power, spur |
+| `lock` | whole transistor deck | `vctrl` and C1 at the model's preset, 30 ps before the hold that `check` measures | 30 reference cycles | start error, agreement with the model over the whole run |
 
 In `settle` the oscillator is a phase integrator that follows the lock band's measured
 curve (a cubic fitted within 60 mV of the lock point) and drives each tank node through
@@ -149,17 +151,30 @@ run sets its drive so that the tank swings as in the probe. Because the oscillat
 follows the curve exactly, `vctrl` is preset from the curve and no capacitor offset is
 applied, so the run settles on its length alone. The dividers are a load on the tank
 (the first stage's clock gates, estimated at 40 fF a side), their tails' current on
-`vdd_rf`, and `div` and `cnt_clk` from the phase. Run `lock` is still on the loop's slow
-tail when it ends, so its own hold and frequency errors are printed
-(`lock_hold_error_ps`, `lock_frequency_error_hz`) but judge nothing. The model is run from
-its first edge and compared edge by edge about the run's own hold mean. The bench fails
-when `check` counts other than 32 oscillator cycles in any reference cycle or when the
-charge that enters the filter does not rise with the phase error.
+`vdd_rf`, and `div` and `cnt_clk` from the phase.
+
+Run `check` gives the point where the whole deck holds. The charge that enters the filter
+in each reference cycle (from C1 and C2 at the reference edges) is fitted against the phase
+error with the shape of the measured detector curve Q(phi), and the hold is the phase error
+at which that charge is zero (`check_hold_ps`, and `check_hold_from_zero_ps` from the
+probe's detector zero). The lock `vctrl` is the run's mean `vctrl`, less its mean
+frequency error over the local gain. Run `lock` is a 30-cycle step, the part where the
+model and the transistors differ most, and it never reaches a hold window of its own. Its
+start error is taken from the hold of run `check`, and the model is run from its first
+edge, anchored at that hold and lock `vctrl`, and compared edge by edge.
+
+Run `check` counts the oscillator's cycles in each reference cycle from its phase
+unwrapped from the first edge: the cycles from the first edge to each edge, interpolated
+between the tank's crossings, are rounded and then differenced. A locked crossing that
+drifts across a reference edge therefore counts 32 in every interval, while a slip shows
+as 31 or 33 where the phase has moved by half an oscillator cycle. The bench fails when
+`check` counts other than 32 in any reference cycle or when the charge that enters the
+filter does not rise with the phase error.
 
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
 The plot is the phase error of run `lock` at typical in the clean-clone CI run of commit
-e52489b, the whole transistor deck, with the model's trajectory from the same start. The
+e52489b, the whole transistor deck in its earlier 72-cycle form, with the model's trajectory from the same start. The
 model follows it within 8.2% of the step at typical, 13.5% at slow and 10.7% at fast (fast
 read again from that run's records, as above). The run is still on the loop's slow tail
 when it ends (95.3 kHz at typical), which is why the frequency row reads run `settle`:
@@ -167,7 +182,8 @@ when it ends (95.3 kHz at typical), which is why the frequency row reads run `se
 after 119, against at most 80 kHz.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
-rising differential zero crossing, less its mean over the last 16 reference cycles. A
+rising differential zero crossing, less the point where the loop holds: the mean over the
+last 16 reference cycles in run `settle`, and the hold of run `check` in run `lock`. A
 1 GOhm shunt on every node (ngspice's `rshunt`) lets the operating point of the whole deck
 converge. At a few held `vctrl` values it still fails, and such a run is made once more
 with gmin raised tenfold (1e-10), which the bench's log says.
