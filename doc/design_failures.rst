@@ -727,8 +727,12 @@ Phase error near half a period
    nearer of the two crossings around each edge and refuses only an edge that lies in a
    gap of more than 1.5 median periods. The run's own records, read again with that
    measurement, give every figure at fast, but run ``lock`` held 10.3 ps before the
-   probe's zero, so its step started only 18.43 ps from the hold (row ``lock_start``,
-   on ``signoff/pending``).
+   probe's zero, so its step started only 18.43 ps from the hold (row ``lock_start``).
+   Run ``check`` now runs first and measures where the whole deck holds (the phase error
+   at which the filter takes no charge), and run ``lock`` places its step 30 ps before
+   that hold. At fast the check held at -52.17 ps, 13.56 ps before the probe's zero, and
+   the step started 29.78 ps from it (``signoff sim signoff/pll.toml loop --corner
+   fast`` on branch commit 726cb81).
 
 Dead oscillator in the device-voltage lock state
    On the sampler branch (CI run of commit 124e698) the lock state of bench ``soa`` at

@@ -425,7 +425,9 @@ of the plan's output modes, which the plan took before the 4 GHz path was built.
        its step was placed from the probe's detector zero and the run held 10.3 ps away
        from it.
      - misses a limit
-     - LOCKFIX_42
+     - Run ``check`` runs first and measures where the whole deck holds, the phase error
+       at which the filter takes no charge. Run ``lock`` places its step 30 ps before that
+       hold and runs 30 reference cycles. At fast the step started 29.78 ps from the hold.
      - bench ``loop``, row ``lock_start`` at every corner
    * - DR-43
      - The divider's tail rows ran at fast only, and the slow corner's 0.142 V stood under
@@ -505,13 +507,6 @@ is still open.
        edges and the TSPC cells' last 25 mV; the varactors, where analysis shows that a
        thin-oxide inversion pair cannot hold 1.32 V and the kit's thick-oxide varactor
        stops ngspice above about 50 C
-   * - ``lock_start``
-     - 18.43 ps at fast (30.69 ps at typical, 35.63 ps at slow), against at least 20 ps
-     - none yet: the miss came from the CI run of e52489b, where run ``lock`` at fast held
-       10.3 ps before the probe's detector zero that places its start (Phase error near
-       half a period)
-     - a start placed from the hold point that the model predicts, or a larger offset,
-       rerun at every corner
    * - ``dr1_bias_4g``
      - 0.142 V at slow, 0.199 V at typical, 0.283 V at fast, against at least 0.2 V
      - stage couplers that held 0.2 V, which broke the whole deck's operating point at
