@@ -33,11 +33,14 @@ MAX_STEP = 5e-12
 CHANNELS_PER_RUN = 3
 
 # Widths searched. The first round spans the whole range on a coarse grid and also
-# holds the baseline and the two wide pulses that give the current.
-FIRST_GRID = tuple(step * 1e-12 for step in range(60, 361, 30))
+# holds the baseline and the two wide pulses that give the current. Each later round
+# halves both brackets in one run of two channels, because a run's cost follows its
+# channel count: six halvings take the 60 ps grid step below the resolution with 12
+# channels a side, where four points a round from a 30 ps grid took 16 and a finer grid.
+FIRST_GRID = tuple(step * 1e-12 for step in range(60, 361, 60))
 BASELINE_WIDTH = 0.0
 WIDE = (360e-12, 460e-12)
-ROUND_POINTS = (4, 4)
+ROUND_POINTS = (1,) * 6
 RESOLUTION = 1.25e-12
 FLAG_WIDTH = 300e-12
 LEAST_CURRENT = 20e-6

@@ -542,6 +542,13 @@ logic      1.5                     no corner
 others     0.5                     vco, ldo, rail, startup, window, buffer at typical
 =========  ======  ======  ======  =======================================================
 
+With the helper's bisection on a 60 ps grid and one point a bracket in each later round,
+bench ``helper`` took 2.6 CPU minutes at typical against 4.2 for commit 411e7f5, and
+bench ``model`` 13.6 against 19.9 (``signoff sim signoff/pll.toml helper --corner typ -j 2``
+and ``signoff sim signoff/pll.toml model --corner typ -j 2`` on branch modelcpu, with
+``/usr/bin/time``). Two runs of the same decks of bench ``model`` differed by a quarter in
+CPU time on the shared machine, so its figure is the less certain of the two.
+
 The clean-clone CI run of commit d979278, with the lock bench in its split form at every
 corner, took 85 minutes and 477 CPU minutes (``/usr/bin/time``): 69 for the spec check of
 ``signoff/pll.toml``, 15 for its faults and under one for ``signoff/bank.toml``. The lock

@@ -45,7 +45,7 @@ def test_narrow_reads_widths_in_any_order():
 def test_rounds_reach_one_picosecond_around_a_known_step():
     widths = helper_pulses.FIRST_GRID
     bracket = helper_pulses.first_bracket(widths, [width >= 147.3 * PS for width in widths], "test")
-    assert bracket == pytest.approx((120 * PS, 150 * PS))
+    assert bracket == pytest.approx((120 * PS, 180 * PS))
     lo, hi = bisect(147.3 * PS, bracket, helper_pulses.ROUND_POINTS)
     assert lo < 147.3 * PS <= hi
     assert hi - lo <= helper_pulses.RESOLUTION
