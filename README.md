@@ -106,7 +106,7 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 
 | Command | What it does |
 |---|---|
-| `make lock` | the lock bench at the typical corner, about an hour (51 minutes in the CI run of commit e52489b, beside the other benches): its characterisation and probe, then the split form's three runs side by side, which took 27, 34 and 12 CPU minutes there; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
+| `make lock` | the lock bench at the typical corner, about an hour (51 minutes in the CI run of commit e52489b, beside the other benches): its characterisation and probe, then the split form's run `settle` beside runs `check` and `lock`, which follow each other; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
