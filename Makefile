@@ -37,7 +37,8 @@ layout-plot:
 lock: setup layout
 	$(PYTHON) benches/follow.py signoff/pll.toml loop --corner typ \
 		--show start_error_ps hold_error_ps frequency_error_hz step_error_pct power_mw
-	$(PYTHON) benches/plot_lock.py $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN)/lock.csv doc/plots/lock_typ.png \
+		$$(sed -n 's/^check_hold_ps = /--hold /p' $(LOCK_RUN)/command.log)
 	@echo "lock plot: doc/plots/lock_typ.png"
 
 # unit tests, then every configuration whole

@@ -52,6 +52,8 @@ def main(argv=None):
         description="Plot the lock run's phase error against time, with the 2 ps band around its hold mean.")
     parser.add_argument("table", type=Path, help="CSV with columns time_ns,error_ps")
     parser.add_argument("image", type=Path, nargs="?", help="PNG to write (default: the table's name)")
+    parser.add_argument("--hold", type=float,
+                        help="phase error where the loop holds, in ps (default: the mean of the last edges)")
     args = parser.parse_args(argv)
     image = args.image or args.table.with_suffix(".png")
 
@@ -62,13 +64,18 @@ def main(argv=None):
         print(f"plot_lock: {problem}", file=sys.stderr)
         return 1
 
-    # Centre the band on the mean of the last edges, as the hold figure does
-    mean = error[-HOLD_CYCLES:].mean()
+    # Centre the band on the hold, or on the mean of the last edges of a run that reaches it
+    if args.hold is None:
+        mean = error[-HOLD_CYCLES:].mean()
+        label = "hold mean"
+    else:
+        mean = args.hold
+        label = "hold"
 
     # Draw the error and the band
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     axes.axhspan(mean - BAND_PS, mean + BAND_PS, color="tab:green", alpha=0.2,
-                 label=f"hold mean ±{BAND_PS:g} ps")
+                 label=f"{label} ±{BAND_PS:g} ps")
     axes.axhline(mean, color="tab:green", linewidth=0.8)
     axes.plot(time, error, color="tab:blue", marker=".", linewidth=1.0, label="phase error (transistors)")
     if model is not None:
@@ -82,7 +89,7 @@ def main(argv=None):
     # Write the image
     figure.savefig(image, dpi=100)
     plt.close(figure)
-    print(f"plot_lock: wrote {image} ({time.size} edges, hold mean {mean:.2f} ps)")
+    print(f"plot_lock: wrote {image} ({time.size} edges, {label} {mean:.2f} ps)")
     return 0
 
 

@@ -125,10 +125,8 @@ the bank extracted from its layout and the other blocks with estimated wire load
 "schematic" a bench whose deck holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-e52489b through ``.ci/run``. That run stopped the lock bench at fast on a fault of its
-phase-error measurement, and the lock rows at fast were read again from that bench's
-simulation records with the measurement of commit 8e74e20 (``doc/design_failures.rst``,
-Phase error near half a period). Every other row passed or is on the pending list. Rows whose names start with ``dr`` and the
+6684cc7 through ``.ci/run``. Every row passed there or is on the pending list. Rows whose
+names start with ``dr`` and the
 row ``noise_corners`` are the project's own, from the design review
 (``doc/design_review.rst``). Stretch rows gate nothing. The table is written by
 ``doc/performance.py`` from that run's ``table.md`` and ``values.csv``.
@@ -146,15 +144,15 @@ detector curve Q(phi) at the lock point. The loop is centred on the plan's produ
 about 0.82 uA/rad at 440 MHz/V), and bandwidth and peaking are read at the local Kv of
 both window ends and of mid-window. The worst of the three stands.
 
-The figures below come from bench ``model`` in the clean-clone CI run of commit e52489b
+The figures below come from bench ``model`` in the clean-clone CI run of commit 6684cc7
 (``signoff run signoff/pll.toml``), with the pump trim at its reset code.
 
 =======  ====  ===========  ====================  ========================  =====================
 Corner   Band  Kd           Kv low, mid, high     Bandwidth low, mid, high  Peaking low, mid, high
 =======  ====  ===========  ====================  ========================  =====================
-typical  9     0.83 uA/rad  342, 397, 330 MHz/V   3.97, 4.66, 3.82 MHz      0.98, 0.89, 1.00 dB
+typical  9     0.84 uA/rad  342, 397, 330 MHz/V   3.97, 4.66, 3.82 MHz      0.98, 0.89, 1.00 dB
 slow     12    0.57 uA/rad  342, 415, 324 MHz/V   3.06, 3.77, 2.89 MHz      1.01, 0.89, 1.05 dB
-fast     6     1.03 uA/rad  317, 367, 341 MHz/V   4.04, 4.71, 4.36 MHz      1.12, 1.01, 1.06 dB
+fast     6     1.02 uA/rad  317, 367, 341 MHz/V   4.04, 4.71, 4.36 MHz      1.12, 1.01, 1.06 dB
 =======  ====  ===========  ====================  ========================  =====================
 
 "Low" and "high" are the local Kv at ``vctrl`` 0.35 V and 0.85 V, the ends of the window
@@ -171,7 +169,7 @@ Phase noise and jitter
 
 The plot gives the output phase noise by source at typical, drawn by
 ``benches/plot_noise.py`` from the noise bench's typical run in the clean-clone CI run of
-commit e52489b. Each source reaches the
+commit 6684cc7. Each source reaches the
 output through its own transfer: the oscillator's through ``1 - H``, the detector's and
 pump's through ``H / Kd``, the filter resistor's through the filter and ``(1 - H) Kv / f``,
 and the regulator's through the oscillator's pushing. The oscillator's noise comes from
@@ -257,13 +255,13 @@ Layout
 Block                   Size                Figures
 ======================  ==================  ====================================================
 capacitor bank          222.8 x 43.3 um     drawn by ``layout/bank.py``, ``doc/layout.rst``
-sequencer               250 x 250 um        22,210 um² of 1,547 cells (52% of its 210 um core),
-                                            setup slack 7.66 ns, hold slack 0.10 ns, no
+sequencer               250 x 250 um        22,137 um² of 1,534 cells (52% of its 210 um core),
+                                            setup slack 7.37 ns, hold slack 0.10 ns, no
                                             routing or DRC violation
 ======================  ==================  ====================================================
 
-The sequencer's figures come from bench ``flow`` in the clean-clone CI run of commit 05ef4ff
-(the same as ``signoff sim signoff/pll.toml flow`` on commit 3ae81a4), which takes it through the stock OpenROAD flow on ihp-sg13g2 and times it
+The sequencer's figures come from bench ``flow`` in the clean-clone CI run of commit 6684cc7
+(the same as ``signoff sim signoff/pll.toml flow`` on commit 4ca6fac), which takes it through the stock OpenROAD flow on ihp-sg13g2 and times it
 at the slow and fast corners with a 5% derate. ``doc/sequencer.rst`` gives its constraints.
 
 .. image:: plots/sequencer_layout.png
@@ -292,7 +290,7 @@ What was not simulated
   tank). The spur that ``clk_out`` carries is the lock run's closed-loop figure (row
   ``dr20_closed_loop_spur``), set by the sampler's kick on the tank at each reference edge:
   -52.2 dBc at typical, -49.4 dBc at slow and -56.4 dBc at fast in the clean-clone CI run
-  of commit e52489b. Plan for that figure, not the spur bench's -87.2 dBc.
+  of commit 6684cc7. Plan for that figure, not the spur bench's -87.2 dBc.
 - The detector bench measures the pump's gm with DC sources on the pump's inputs, and the
   regulator bench measures the load current through a zero-volt source.
 - The crossings of the corner ranges were run once, outside CI (``doc/crossings.rst``).

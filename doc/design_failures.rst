@@ -899,3 +899,15 @@ PFD flip-flop stack nodes
    ``both_b``, gated by ``dn``, left the node high at rest and widened the zero-error
    pulse by 8 to 10 ps. The node of ``master_p`` is now tied to ``master_b`` by a 0.15 um
    nMOS, and the NAND's node is held at ground while ``up`` is low.
+
+Oscillator runs stopped on their drift
+   To shorten bench ``model``, the curve's oscillator runs were made to pause every
+   nanosecond from 30 ns on and stop once the frequency of the last half window differed
+   from that of the half before by less than 0.8 of the drift limit. The in-run estimate
+   moves in steps of about 0.016 MHz/ns, larger than the margin it was meant to keep, so
+   three of six runs stopped at 44 to 46 ns, failed the fitted drift and ran again to the
+   whole 60 ns. The curve runs then simulated 452 ns against 361 ns, and the two runs of a
+   Kv pair, stopping at 48 and 60 ns, read mid-window Kv 1.5% low (391.3 against
+   397.3 MHz/V, ``signoff sim signoff/pll.toml model --corner typ -j 2`` on a trial
+   revision). The change was not landed. Reading both runs of a pair over the same window
+   is the untried fix.

@@ -325,8 +325,8 @@ DR-40 from a check of the plan's fixes for them.
        fit the 80 cycles that a whole deck runs in 30 minutes, which is every corner. The
        settling run (behavioural oscillator and dividers, every other block transistors)
        runs that count and gives the hold and frequency rows, ten whole-deck cycles from
-       lock check the count and the correction's sign, and a 72-cycle whole-deck step gives
-       the start error and the agreement.
+       lock check the count and the correction's sign and give the hold, and a 30-cycle
+       whole-deck step placed from that hold gives the start error and the agreement.
      - bench ``loop``, rows ``lock_start``, ``lock_hold``, ``lock_frequency`` and
        ``agreement`` at every corner
    * - DR-33
@@ -620,7 +620,7 @@ others     0.5                     vco, ldo, rail, startup, window, buffer at ty
 With the helper's bisection on a 60 ps grid and one point a bracket in each later round,
 bench ``helper`` took 2.6 CPU minutes at typical against 4.2 for commit 411e7f5, and
 bench ``model`` 13.6 against 19.9 (``signoff sim signoff/pll.toml helper --corner typ -j 2``
-and ``signoff sim signoff/pll.toml model --corner typ -j 2`` on branch modelcpu, with
+and ``signoff sim signoff/pll.toml model --corner typ -j 2`` on commit 5a5c6de, with
 ``/usr/bin/time``). Two runs of the same decks of bench ``model`` differed by a quarter in
 CPU time on the shared machine, so its figure is the less certain of the two.
 
@@ -668,8 +668,24 @@ slow    1856 s, 209 cyc  2028 s          608 s            50 min
 fast    1360 s, 119 cyc  2151 s          818 s            55 min
 ======  ===============  ==============  ===============  ==========
 
-Half of the 424 CPU minutes is 212, above the 100 that a 2-core machine needs to finish CI
-within its 120 minutes, and the wall time is 1.75 times the 40-minute aim. The lock runs and
+The clean-clone CI run of commit 6684cc7, where run ``lock`` follows run ``check``, starts
+from its hold and runs 30 reference cycles, and the helper's bisection starts from a
+coarser grid, took 78 minutes and 487 CPU minutes: 63 for the spec check, 14 for its three
+faults and under one for the bank. Run ``lock`` fell from about 2,050 to 1,280 CPU seconds
+a corner, but ``check`` and ``lock`` now run one after the other, so the lock bench's wall
+time rose to about an hour. The CPU times below come from the runs' logs, and the wall
+time from each bench's folder.
+
+======  ===============  ==============  ===============  ==========
+Corner  settle           lock (30)       check (10)       Wall time
+======  ===============  ==============  ===============  ==========
+typ     1814 s, 160 cyc  1289 s          631 s            60 min
+slow    2076 s, 209 cyc  1307 s          578 s            62 min
+fast    1543 s, 119 cyc  1246 s          768 s            63 min
+======  ===============  ==============  ===============  ==========
+
+Half of the 487 CPU minutes is 244, above the 100 that a 2-core machine needs to finish CI
+within its 120 minutes, and the wall time is nearly twice the 40-minute aim. The lock runs and
 bench ``model`` hold it there. A shorter quiet start for the lock runs and three faster
 ways of measuring the model's Kv were tried and did not hold (``signoff/pending``, row
 ``dr24_ci_time``).

@@ -549,6 +549,9 @@ def test_plot_lock_draws_the_model_beside_the_run(tmp_path):
     assert model[1] == pytest.approx(25 * 0.78)
     assert plot_lock.main([str(table), str(tmp_path / "lock.png")]) == 0
 
+    # Centre the band on a hold given from elsewhere
+    assert plot_lock.main([str(table), str(tmp_path / "lock.png"), "--hold", "-22.4"]) == 0
+
     # Refuse a row that lacks the model's value
     write_text(table, "\n".join(rows[:20] + ["80.0,0.1"] + rows[21:]) + "\n")
     assert plot_lock.main([str(table), str(tmp_path / "lock.png")]) != 0

@@ -24,13 +24,9 @@ regulator, fed from 3.3 V.
 ## Results
 
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
-clean clone of commit e52489b through `.ci/run` (the run that `make test` makes). That run
-stopped the lock bench at fast on a fault of its phase-error measurement, so the lock
-rows at fast come from that bench's own simulation records, read again with the
-measurement of commit 8e74e20 (`doc/design_failures.rst`, Phase error near half a
-period). Every other row of `signoff/pll.toml` passed there or is on the pending list,
-and `signoff/bank.toml` ended SIGNOFF OPEN with only the LVS item, a tool limitation,
-open. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
+clean clone of commit 6684cc7 through `.ci/run` (the run that `make test` makes). Every
+row of `signoff/pll.toml` passed there or is on the pending list, and
+`signoff/bank.toml` ended SIGNOFF OPEN with only the LVS item, a tool limitation, open. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
 1.26 V, -40 C), and the tuning rows also run each corner at both temperature ends.
 "Extracted" figures come from the transistor netlists with the bank extracted from its
 layout and the other blocks with estimated wire loads, "split form" from the lock bench's
@@ -41,10 +37,10 @@ in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| Lock: start error | at least 20 ps | 18.4 ps (missed, pending) | fast | extracted | `loop` |
+| Lock: start error | at least 20 ps | 29.8 ps | fast | extracted | `loop` |
 | Lock: hold error | at most 2 ps | 0.11 ps | fast | extracted, split form | `loop` |
 | Lock: frequency error | at most 80 kHz | 24.8 kHz | fast | extracted, split form | `loop` |
-| Model against transistors, phase step | at most 20 % | 13.5 % | slow | extracted | `loop` |
+| Model against transistors, phase step | at most 20 % | 9.0 % | typ | extracted | `loop` |
 | Power, core rail and regulator output | at most 45 mW | 23.3 mW | typ | extracted | `loop` |
 | Bandwidth, trim at reset | 2.5 to 10 MHz | 2.89 MHz | slow | model | `model` |
 | Peaking, trim at reset | at most 1.5 dB | 1.12 dB | fast | model | `model` |
@@ -62,21 +58,21 @@ in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 | Logic bench failures | at most 0 failures | 0 failures | typ | RTL | `logic` |
 | Out-of-range references flagged | at least 1 case | 2 cases | typ | RTL | `logic` |
 | Outputs unknown after reset | at most 0 outputs | 0 outputs | typ | RTL | `logic` |
-| Setup slack, slow and fast | at least 0 ns | 7.66 ns | slow | flow | `flow` |
+| Setup slack, slow and fast | at least 0 ns | 7.37 ns | slow | flow | `flow` |
 | Hold slack, slow and fast | at least 0 ns | 0.10 ns | fast | flow | `flow` |
 | Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
 | 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
 
 The settling run ends 17.1 kHz off at typical, 11.7 kHz at slow and 24.8 kHz at fast,
-holding 0.08, 0.07 and 0.11 ps, and the whole deck's step starts 30.7, 35.6 and 18.4 ps
-from where it holds. The model predicted 23.3, 18.2 and 28.8 kHz of frequency error left
-over the same hold windows. At fast run `lock` holds 10.3 ps before the detector zero
-that the probe found, so the step placed 30 ps before that zero falls short of the row's
-20 ps (pending row `lock_start`).
+holding 0.09, 0.07 and 0.11 ps, and the whole deck's step starts 30.2, 30.1 and 29.8 ps
+from where it holds. The model predicted 23.4, 18.2 and 28.8 kHz of frequency error left
+over the same hold windows. Run `check` found the whole deck holding 2.3 ps after the
+probe's detector zero at typical, 2.6 ps after it at slow and 13.6 ps before it at fast,
+which is why run `lock` now places its step from that hold and not from the zero.
 
 The reference spur that `clk_out` carries is the closed-loop figure, -52.2 dBc at typical,
 -49.4 dBc at slow and -56.4 dBc at fast (row `dr20_closed_loop_spur`, run `check` of bench
-`loop` in the clean-clone CI run of commit e52489b). It comes from the sampler's kick on the
+`loop` in the clean-clone CI run of commit 6684cc7). It comes from the sampler's kick on the
 tank at each reference edge. The spur bench's -87.2 dBc drives the sampler from a sine in
 place of the tank and sees only `vctrl`'s ripple, which accounts for about -73 dBc on the
 tank, so it is not the output's figure.
@@ -106,7 +102,7 @@ The two commands do their own set-up (the Python packages in `requirements.txt`)
 
 | Command | What it does |
 |---|---|
-| `make lock` | the lock bench at the typical corner, about an hour (51 minutes in the CI run of commit e52489b, beside the other benches): its characterisation and probe, then the split form's run `settle` beside runs `check` and `lock`, which follow each other; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
+| `make lock` | the lock bench at the typical corner, about an hour (60 minutes in the CI run of commit 6684cc7, beside the other benches): its characterisation and probe, then the split form's run `settle` beside runs `check` and `lock`, which follow each other; it prints the bench's progress as it runs, a line every two minutes while the decks simulate, then the lock figures and the plot's path (`doc/plots/lock_typ.png`) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 
 Both build the drawn bank first (`make layout`, `doc/layout.rst`). Further targets serve
@@ -118,12 +114,13 @@ test and the logic cases,
 (`doc/sequencer.rst`), and `make crossings` runs each block's
 shortest bench at the crossings of the corner ranges (`doc/crossings.rst`).
 
-`make test` took 70 minutes and 424 CPU minutes on 8 cores in the clean-clone CI run of
-commit e52489b: 56 minutes for the specification rows of `signoff/pll.toml`, most of it
+`make test` took 78 minutes and 487 CPU minutes on 8 cores in the clean-clone CI run of
+commit 6684cc7: 63 minutes for the specification rows of `signoff/pll.toml`, most of it
 the three lock benches side by side, 14 for its planted faults, and under a minute for
-`signoff/bank.toml`. The split form's three runs took 72 to 75 CPU minutes a corner there.
-That is over CI's aim of 40 minutes, and half the CPU minutes (212) is over the 100 that a
-2-core machine needs (`doc/design_review.rst`, simulation time, and the pending row `dr24_ci_time`).
+`signoff/bank.toml`. The split form's three runs took 59 to 66 CPU minutes a corner there
+(run `settle` 26 to 35, `check` 10 to 13 and `lock` 21 to 22). That is over CI's aim of
+40 minutes, and half the CPU minutes (244) is over the 100 that a 2-core machine needs
+(`doc/design_review.rst`, simulation time, and the pending row `dr24_ci_time`).
 
 ## The lock run
 
@@ -182,12 +179,12 @@ filter does not rise with the phase error.
 ![Lock transient at typical](doc/plots/lock_typ.png)
 
 The plot is the phase error of run `lock` at typical in the clean-clone CI run of commit
-e52489b, the whole transistor deck in its earlier 72-cycle form, with the model's trajectory from the same start. The
-model follows it within 8.2% of the step at typical, 13.5% at slow and 10.7% at fast (fast
-read again from that run's records, as above). The run is still on the loop's slow tail
-when it ends (95.3 kHz at typical), which is why the frequency row reads run `settle`:
-17.1 kHz at typical after 160 cycles, 11.7 kHz at slow after 209 and 24.8 kHz at fast
-after 119, against at most 80 kHz.
+6684cc7, the whole transistor deck, with the model's trajectory from the same start and
+the 2 ps band about the hold that run `check` measured. The
+model follows it within 9.0% of the step at typical, 7.3% at slow and 7.8% at fast. The
+30-cycle run is still on the loop's slow tail when it ends, which is why the frequency
+row reads run `settle`: 17.1 kHz at typical after 160 cycles, 11.7 kHz at slow after 209
+and 24.8 kHz at fast after 119, against at most 80 kHz.
 
 The phase error is the time from each reference rising edge to the oscillator's nearest
 rising differential zero crossing, less the point where the loop holds: the mean over the
