@@ -427,7 +427,8 @@ of the plan's output modes, which the plan took before the 4 GHz path was built.
      - misses a limit
      - Run ``check`` runs first and measures where the whole deck holds, the phase error
        at which the filter takes no charge. Run ``lock`` places its step 30 ps before that
-       hold and runs 30 reference cycles. At fast the step started 29.78 ps from the hold.
+       hold and runs 30 reference cycles. At fast the step started 29.77 ps from the hold
+       in the clean-clone CI run of commit 6684cc7.
      - bench ``loop``, row ``lock_start`` at every corner
    * - DR-43
      - The divider's tail rows ran at fast only, and the slow corner's 0.142 V stood under
@@ -671,7 +672,7 @@ fast    1360 s, 119 cyc  2151 s          818 s            55 min
 The clean-clone CI run of commit 6684cc7, where run ``lock`` follows run ``check``, starts
 from its hold and runs 30 reference cycles, and the helper's bisection starts from a
 coarser grid, took 78 minutes and 487 CPU minutes: 63 for the spec check, 14 for its three
-faults and under one for the bank. Run ``lock`` fell from about 2,050 to 1,280 CPU seconds
+faults and under one for the bank. Run ``lock`` fell from about 2,070 to 1,280 CPU seconds
 a corner, but ``check`` and ``lock`` now run one after the other, so the lock bench's wall
 time rose to about an hour. The CPU times below come from the runs' logs, and the wall
 time from each bench's folder.
