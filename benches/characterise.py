@@ -354,14 +354,17 @@ def trim_lines(code=TRIM_RESET):
     return lines + [f"rtrim{bit} trim{bit}_src trim{bit} {DRIVER_OHMS}" for bit in range(3)]
 
 
-def oscillator_deck(header, netlist, band, vctrl, stop, data, reference=None):
-    """Oscillator with its loads on the regulator; with a reference, the sampler drives the pump and filter."""
+def oscillator_deck(header, netlist, band, vctrl, stop, data, reference=None, out_div2=0, extra_saved=()):
+    """Oscillator with its loads on the regulator; with a reference, the sampler drives the pump and filter.
+
+    out_div2 = 1 sets the buffer's output to 4 GHz mode; extra_saved adds vectors to the data.
+    """
     text = Path(netlist).read_text()
     supply, source = oscillator.supply_lines(text)
     if source != "regulator":
         raise MeasurementFailed("the netlist lacks ldo or bias, so the oscillator cannot run on its regulator")
-    loads = oscillator.load_lines(text)
-    saved = ["v(tank_p)", "v(tank_n)", "v(vdd_rf)"]
+    loads = oscillator.load_lines(text, out_div2)
+    saved = ["v(tank_p)", "v(tank_n)", "v(vdd_rf)"] + list(extra_saved)
     detector = []
     if reference is not None:
         if not all(oscillator.has_cell(text, cell) for cell in ("sspd", "gm_pump", "loop_filter")):

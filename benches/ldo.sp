@@ -46,7 +46,7 @@ vsense rf_out vdd_rf 0
 xcoil tank_p tank_n vdd_rf 0 coil
 xvco tank_p tank_n vdd_rf 0 ib_vco vco_core
 xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf 0 bank
-xbuf tank_p tank_n clk_p clk_n vdd_rf 0 ib_buf cml_buffer
+xbuf tank_p tank_n d4g_p d4g_n clk_p clk_n 0 vdd vdd_rf 0 ib_buf cml_buffer
 xcp clk_p 0 cap_cmim w=10u l=9.9u
 xcn clk_n 0 cap_cmim w=10u l=9.9u
 

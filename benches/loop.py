@@ -101,7 +101,7 @@ SAVED = ["v(xpll.tank_p)", "v(xpll.tank_n)", "v(ref_in)", "v(xpll.vctrl)", "v(xp
          "v(xpll.hold_p)", "v(xpll.hold_n)", "v(vdd)", "i(vdd)", "v(vdd33)", "i(vdd33)", "v(vdd_rf)"]
 
 PORTS = ("vdd33 vdd 0 vdd_rf ref_in clk_out_p clk_out_n clk_reg cnt_clk bias_en filt_short b0 b1 b2 b3 "
-         "fll_en fll_clr sspd_en preset trim0 trim1 trim2 rf_good fll_busy drift_lo drift_hi")
+         "fll_en fll_clr sspd_en preset trim0 trim1 trim2 out_div2 rf_good fll_busy drift_lo drift_hi")
 
 
 class RunFailed(RuntimeError):
@@ -128,9 +128,10 @@ def run_deck(text, folder, name):
     return spice.run(text.replace(old, new), folder, name)
 
 
-def sequencer_sources(band, vdd_name="{vdd}"):
+def sequencer_sources(band, vdd_name="{vdd}", out_div2=0):
     """The sequencer's outputs held at the tracking state, each through a driver's resistance."""
-    levels = {"bias_en": 1, "filt_short": 0, "fll_en": 0, "fll_clr": 0, "sspd_en": 1, "preset": 0}
+    levels = {"bias_en": 1, "filt_short": 0, "fll_en": 0, "fll_clr": 0, "sspd_en": 1, "preset": 0,
+              "out_div2": out_div2}
     levels |= {f"b{bit}": band >> bit & 1 for bit in range(4)}
     levels |= {f"trim{bit}": TRIM_RESET >> bit & 1 for bit in range(3)}
     lines = []
@@ -162,7 +163,7 @@ shold_c hold_c xpll.xfilt.nz release 0 hold_switch
 
 
 def deck(header, netlist, band, vctrl, reference, stop, data, saved, c1=None, release=None,
-         top=ROOT / "circuits" / "pll.spice", cell="pll", extra="", ceiling=STEP_CEILING):
+         top=ROOT / "circuits" / "pll.spice", cell="pll", extra="", ceiling=STEP_CEILING, out_div2=0):
     c1 = vctrl if c1 is None else c1
     hold = hold_lines(vctrl, c1, release) if release is not None else ""
     return f"""Whole-loop lock run
@@ -179,7 +180,7 @@ vref ref_src 0 {reference}
 rref ref_src ref_in 50
 
 * sequencer at its tracking state
-{sequencer_sources(band)}
+{sequencer_sources(band, out_div2=out_div2)}
 
 xpll {PORTS} {cell}
 

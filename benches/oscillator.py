@@ -37,7 +37,8 @@ def has_cell(netlist_text, name):
     return re.search(r"^\s*\.subckt\s+%s\s" % name, netlist_text, re.I | re.M) is not None
 
 
-def load_lines(netlist_text):
+def load_lines(netlist_text, out_div2=0):
+    """The tank's loads; out_div2 = 1 drives the buffer's mode input high (4 GHz output)."""
     lines = ["* tank loads"]
 
     if has_cell(netlist_text, "cml_div2"):
@@ -51,8 +52,10 @@ def load_lines(netlist_text):
                   "xed2 tank_n vss cparasitic c=%s" % ESTIMATED_LOAD["cml_div2"]]
 
     if has_cell(netlist_text, "cml_buffer"):
-        lines += [
-            "xbuf tank_p tank_n clk_p clk_n vdd_rf vss ib_buf cml_buffer",
+        mode = ["vmode mode_src 0 dc {vdd}", "rmode mode_src out_div2 1k"] if out_div2 else []
+        lines += mode + [
+            "xbuf tank_p tank_n d4g_p d4g_n clk_p clk_n %s vdd vdd_rf vss ib_buf cml_buffer"
+            % ("out_div2" if out_div2 else "vss"),
             "xcl1 clk_p vss cap_cmim w=10u l=10u",
             "xcl2 clk_n vss cap_cmim w=10u l=10u",
         ]

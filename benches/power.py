@@ -29,7 +29,7 @@ BLOCKS = {
     "xcoil": ("coil", ("vdd_rf",)),
     "xvco": ("vco_core", ("vdd_rf",)),
     "xbank": ("bank", ("vdd", "vdd_rf")),
-    "xbuf": ("buffer", ("vdd_rf",)),
+    "xbuf": ("buffer", ("vdd", "vdd_rf")),
     "xsspd": ("sspd", ("vdd", "vdd_rf")),
     "xpump": ("pump", ("vdd",)),
     "xfilt": ("filter", ("vdd",)),

@@ -171,20 +171,24 @@ def lock_estimate(folder, header, netlist):
     return band, vctrl
 
 
-def lock_state(folder, header, netlist):
-    """The whole deck at the lock estimate, released just before the first of a few reference edges."""
-    band, estimate = lock_estimate(folder, header, netlist)
+def lock_state(folder, header, netlist, estimate, out_div2=0):
+    """The whole deck at the lock estimate, released just before the first of a few reference edges.
+
+    out_div2 = 1 runs it with the output in 4 GHz mode (pair A' and pair B's cascodes to clk_out).
+    """
+    band, estimate = estimate
+    name = "lock4" if out_div2 else "lock"
     edge = LOCK_QUIET
     stop = edge + LOCK_CYCLES * loop.TREF + 0.2e-9
     for attempt in range(OP_ATTEMPTS):
         vctrl = round(estimate / OP_STEP) * OP_STEP + attempt * OP_STEP
         deck = loop.deck(header, netlist, band, vctrl, loop.pulse(edge, LOCK_CYCLES + 1), stop, "unused.data",
-                         ["v(vdd)"], c1=vctrl, release=edge - loop.RELEASE_BEFORE)
+                         ["v(vdd)"], c1=vctrl, release=edge - loop.RELEASE_BEFORE, out_div2=out_div2)
         try:
-            worst, time, voltages = judge(folder, "lock", deck, [netlist, ROOT / "circuits" / "pll.spice"], stop,
+            worst, time, voltages = judge(folder, name, deck, [netlist, ROOT / "circuits" / "pll.spice"], stop,
                                           loop.STEP_CEILING, edge)
         except spice.SimulationFailed:
-            log = (folder / "lock.log").read_text() if (folder / "lock.log").is_file() else ""
+            log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").is_file() else ""
             if "Transient op failed" not in log or attempt == OP_ATTEMPTS - 1:
                 raise
             print(f"soa: the lock deck's operating point fails with vctrl held at {vctrl:.3f} V, "
@@ -200,10 +204,11 @@ def lock_state(folder, header, netlist):
         if attempt == OP_ATTEMPTS - 1:
             raise BenchFailed(f"{text}, so no lock state was judged")
         print(f"soa: {text}, so it is held {OP_STEP * 1e3:.0f} mV higher", flush=True)
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"lock_offset_mhz = {offset / 1e6:.3f}")
-    print(f"lock_swing_v = {swing:.4f}")
+    if not out_div2:
+        print(f"band = {band}")
+    print(f"vctrl_{name}_v = {vctrl:.4f}")
+    print(f"{name}_offset_mhz = {offset / 1e6:.3f}")
+    print(f"{name}_swing_v = {swing:.4f}")
     return worst
 
 
@@ -282,7 +287,7 @@ def startup_state(folder, header, netlist, first):
 
 
 def states(corner, chosen=None):
-    names = ["lock"]
+    names = ["lock", "lock4"]
     if corner in RAIL_CORNERS or chosen:
         names += [f"band{band}_vctrl_{rail}" for band in RAIL_BANDS for rail in ("0", "vdd")]
     names += ["vdd33_first", "vdd_first"]
@@ -300,9 +305,11 @@ def run(folder, chosen=None):
     vdd = float(spice.setting("SIGNOFF_VDD"))
     folder.mkdir(parents=True, exist_ok=True)
     results = []
+    estimate = None
     for name in states(corner, chosen):
-        if name == "lock":
-            results.append(lock_state(folder, header, netlist))
+        if name in ("lock", "lock4"):
+            estimate = estimate or lock_estimate(folder, header, netlist)
+            results.append(lock_state(folder, header, netlist, estimate, out_div2=int(name == "lock4")))
         elif name.startswith("band"):
             band = int(re.match(r"band(\d+)", name)[1])
             vctrl = vdd if name.endswith("vdd") else 0.0

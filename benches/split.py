@@ -125,6 +125,10 @@ fosc vdd_rf vss vosc_ib {mirror}
 cdiv_p tank_p vss {DIVIDER_INPUT_F:.4g}
 cdiv_n tank_n vss {DIVIDER_INPUT_F:.4g}
 idiv vdd_rf vss dc {divider_current(pll_text):.6g}
+
+* the first stage's outputs held at its common mode, for the buffer's 4 GHz path
+ed4g_p d4g_p vss vdd_rf vss 0.75
+ed4g_n d4g_n vss vdd_rf vss 0.75
 xdiv1_ib ib_div1 ib_div1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 xdiv2_ib ib_div2 ib_div2 vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 xdiv3_ib ib_div3 ib_div3 vss vss sg13_lv_nmos w=4u l=0.5u ng=1

@@ -49,7 +49,7 @@ vb3 b3_src 0 dc {vdd}
 rb3 b3_src b3 1k
 
 * loads: buffer into 150 fF a side, first divider, sampler with its reference low
-xbuf tank_p tank_n clk_p clk_n vdd_rf vss ib_buf cml_buffer
+xbuf tank_p tank_n d4g_p d4g_n clk_p clk_n vss vdd vdd_rf vss ib_buf cml_buffer
 xcl1 clk_p vss cap_cmim w=10u l=10u
 xcl2 clk_n vss cap_cmim w=10u l=10u
 xdiv1 tank_p tank_n d4g_p d4g_n vdd_rf vss ib_div1 cml_div2 itail=3m

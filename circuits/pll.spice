@@ -1,9 +1,9 @@
 * babblefreeclock analog top level
 * The sequencer is digital and sits outside this subcircuit. Its outputs are the
-* ports bias_en to trim2, and its inputs are rf_good to drift_hi, clk_reg and cnt_clk.
+* ports bias_en to trim2 and out_div2, and its inputs are rf_good to drift_hi, clk_reg and cnt_clk.
 
 .subckt pll vdd33 vdd vss vdd_rf ref_in clk_out_p clk_out_n clk_reg cnt_clk
-+ bias_en filt_short b0 b1 b2 b3 fll_en fll_clr sspd_en preset trim0 trim1 trim2
++ bias_en filt_short b0 b1 b2 b3 fll_en fll_clr sspd_en preset trim0 trim1 trim2 out_div2
 + rf_good fll_busy drift_lo drift_hi
 
 * supply and references
@@ -16,8 +16,8 @@ xcoil tank_p tank_n vdd_rf vss coil
 xvco tank_p tank_n vdd_rf vss ib_vco vco_core
 xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss bank
 
-* output buffer
-xbuf tank_p tank_n clk_out_p clk_out_n vdd_rf vss ib_buf cml_buffer
+* output buffer: the tank at 8.0 GHz, or the first divider stage's 4.0 GHz with out_div2 high
+xbuf tank_p tank_n d4g_p d4g_n clk_out_p clk_out_n out_div2 vdd vdd_rf vss ib_buf cml_buffer
 
 * sampling detector, pump and filter
 * The pump takes hold_n on its positive input, so a late oscillator raises vctrl.

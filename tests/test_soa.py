@@ -182,7 +182,7 @@ def test_saves_replace_the_control_block():
 
 
 def test_rail_states_only_at_fast():
-    assert soa.states("typ") == ["lock", "vdd33_first", "vdd_first"]
+    assert soa.states("typ") == ["lock", "lock4", "vdd33_first", "vdd_first"]
     assert "band15_vctrl_0" in soa.states("fast")
     with pytest.raises(soa.BenchFailed):
         soa.states("typ", ["band16_vctrl_0"])
@@ -231,13 +231,23 @@ def lock_runs(monkeypatch, tmp_path, runs):
 
 def test_a_dead_lock_state_runs_again(monkeypatch, tmp_path, capsys):
     held = lock_runs(monkeypatch, tmp_path, [(0.0, 8e9), (0.6, 8.001e9)])
-    assert soa.lock_state(tmp_path, "header", "netlist") == 1.2
+    assert soa.lock_state(tmp_path, "header", "netlist", (6, 0.543)) == 1.2
     out = capsys.readouterr().out
     assert len(held) == 2
     assert "vctrl_lock_v = 0.5500" in out and "so it is held 10 mV higher" in out
 
 
+def test_the_4ghz_lock_state_runs_with_out_div2_high(monkeypatch, tmp_path, capsys):
+    held = lock_runs(monkeypatch, tmp_path, [(0.6, 8.001e9)])
+    modes = []
+    monkeypatch.setattr(soa.loop, "deck", lambda *args, **kwargs: modes.append(kwargs["out_div2"]) or "deck")
+    assert soa.lock_state(tmp_path, "header", "netlist", (6, 0.543), out_div2=1) == 1.2
+    out = capsys.readouterr().out
+    assert held == ["lock4"] and modes == [1]
+    assert "vctrl_lock4_v = 0.5400" in out and "band =" not in out
+
+
 def test_no_lock_state_fails(monkeypatch, tmp_path):
     lock_runs(monkeypatch, tmp_path, [(0.6, 8.4e9)] * soa.OP_ATTEMPTS)
     with pytest.raises(soa.BenchFailed, match="no lock state was judged"):
-        soa.lock_state(tmp_path, "header", "netlist")
+        soa.lock_state(tmp_path, "header", "netlist", (6, 0.543))

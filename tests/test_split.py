@@ -63,7 +63,7 @@ PLL = """.subckt pll vdd33 vdd vss vdd_rf ref_in
 xcoil tank_p tank_n vdd_rf vss coil
 xvco tank_p tank_n vdd_rf vss ib_vco vco_core
 xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd vdd_rf vss bank
-xbuf tank_p tank_n clk_out_p clk_out_n vdd_rf vss ib_buf cml_buffer
+xbuf tank_p tank_n d4g_p d4g_n clk_out_p clk_out_n out_div2 vdd vdd_rf vss ib_buf cml_buffer
 xsspd tank_p tank_n ref_in hold_p hold_n pulse pulse_b sspd_en vdd vdd_rf vss ib_sspd sspd
 xdiv1 tank_p tank_n d4g_p d4g_n vdd_rf vss ib_div1 cml_div2 itail=3m
 xdiv2 d4g_p d4g_n d2g_p d2g_n vdd_rf vss ib_div2 cml_div2 itail=2m
