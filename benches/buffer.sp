@@ -1,4 +1,5 @@
-* CML buffer into 150 fF a side, in both output modes
+* CML buffer into 150 fF a side, in both output modes (a design bench with no rows;
+* bench output judges the buffer on the oscillator)
 .include ../circuits/cml_buffer.spice
 .include ../circuits/cml_div2.spice
 
@@ -47,7 +48,8 @@ xcn4 o4n 0 cap_cmim w=10u l=9.9u
 .control
 set num_threads=1
 
-* run 32 cycles of 8 GHz, measure the last 8 (4 cycles of 4 GHz)
+* run 48 cycles of 8 GHz, measure the last 16 (8 cycles of 4 GHz; the duty cycle over
+* the first 4 of them), after the divider's start
 tran 0.5p 6n 0 2.5p
 let diff8 = v(o8p) - v(o8n)
 let diff4 = v(o4p) - v(o4n)
@@ -69,9 +71,9 @@ meas tran tb4 when diff4=0 fall=4 td=ta
 meas tran tr2 when diff4=0 rise=2 td=4n
 meas tran tr3 when diff4=0 rise=3 td=4n
 meas tran tr4 when diff4=0 rise=4 td=4n
-let tb = (tb1+tb2+tb3+tb4-tr2-tr3-tr4)/1
+* sum of the four high times, less the first rise
+let tb = tb1+tb2+tb3+tb4-tr2-tr3-tr4
 meas tran tc when diff4=0 rise=5 td=4n
-meas tran gmax max v(xd8.ta) from=4n to=6n
 meas tran cm8 avg v(o8p) from=4n to=6n
 meas tran cm4 avg v(o4p) from=4n to=6n
 meas tran vtb min v(xd4.tailb) from=4n to=6n
@@ -85,9 +87,6 @@ let duty4_pct = 100*(tb - ta)/(tc - ta)
 let irf_ma = -irf*1e3
 meas tran bpmax max v(xd4.bp) from=4n to=6n
 meas tran bpmin min v(xd4.bp) from=4n to=6n
-print bpmax bpmin
-linearize diff8
-fourier 4e9 diff8
-print swing8_vpk swing4_vpk vin_vpk d4g_vpk duty4_pct gmax cm8 cm4 vtb vta irf_ma
+print swing8_vpk swing4_vpk vin_vpk d4g_vpk duty4_pct cm8 cm4 vtb vta bpmax bpmin irf_ma
 .endc
 .end

@@ -636,8 +636,8 @@ xbias vdd33 vdd 0 bias_en filt_short vbg en33 vmid vlo vhi
 + ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo bias
 xldo vdd33 vdd 0 en33 vbg ib_ldo vdd_rf rf_good ldo
 xwg rf_good 0 cparasitic c=5f
-* A resistor stands in for the 20 mA of CML tails on vdd_rf.
-xrl vdd_rf 0 0 rppd w=20u l=4.6u b=0
+* A resistor stands in for the 32 mA of CML tails on vdd_rf.
+xrl vdd_rf 0 0 rppd w=20u l=2.88u b=0
 xn1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u m=5
 xn2 ib_sspd ib_sspd 0 0 sg13_lv_nmos w=2u l=1u m=5
 xn3 ib_pump ib_pump 0 0 sg13_lv_nmos w=2u l=1u m=5

@@ -45,10 +45,10 @@ SETTLE = 20e-9
 WINDOW = 8e-9
 
 # Mismatch samples: the lock point of the nominal typical run (signoff sim signoff/pll.toml
-# output --corner typ, band = 10 and vctrl_v = 0.6715), and 12 ns of settling, by which
-# the nominal run's duty cycle has settled within 0.05 %.
-SAMPLE_BAND = 10
-SAMPLE_VCTRL = 0.6715
+# output --corner typ, band = 12 and vctrl_v = 0.547), and 12 ns of settling. Over 8 ns
+# from 12 ns that run's duty cycle reads 50.887 %, against 50.894 % from 20 ns.
+SAMPLE_BAND = 12
+SAMPLE_VCTRL = 0.547
 SAMPLE_SETTLE = 12e-9
 
 # Points a tank cycle for the sub-harmonic's transform
@@ -114,6 +114,11 @@ def duty_pct(time, signal, start, stop):
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 3:
         raise BenchFailed(f"clk_out crosses zero rising {rises.size} times in 4 GHz mode")
+    periods = np.diff(rises)
+    odd = periods[np.abs(periods / np.median(periods) - 1) > 0.2]
+    if odd.size:
+        raise BenchFailed(f"clk_out in 4 GHz mode has a period of {odd[0] * 1e12:.1f} ps against a median of "
+                          f"{np.median(periods) * 1e12:.1f} ps: it rises more than once a cycle")
     highs = []
     for first, second in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
@@ -150,6 +155,7 @@ def run(folder):
                                         modes)))
 
     figures = {}
+    failures = []
     for mode, data in runs.items():
         time = data["time"]
         tank = data["v(tank_p)"] - data["v(tank_n)"]
@@ -161,7 +167,12 @@ def run(folder):
         figures[f"common{label}_v"] = common_mode(time, data, start, stop)
         figures[f"vdd_rf{label}_v"] = float(np.mean(data["v(vdd_rf)"][(time >= start) & (time <= stop)]))
         if mode:
-            figures["duty4_pct"] = duty_pct(time, clk, start, stop)
+            # A duty cycle that cannot be read fails the bench, after the other figures
+            # are printed
+            try:
+                figures["duty4_pct"] = duty_pct(time, clk, start, stop)
+            except BenchFailed as error:
+                failures.append(str(error))
             if not sample:
                 figures["swing4_vpk"] = swing(time, clk, start, stop)
         else:
@@ -175,6 +186,8 @@ def run(folder):
         print(f"{name} = {value:.9g}" if name.startswith("tank") and name.endswith("ghz") else f"{name} = {value:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    if failures:
+        raise BenchFailed("; ".join(failures))
 
 
 def main():

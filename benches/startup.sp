@@ -18,10 +18,11 @@ xbias vdd33 vdd 0 bias_en filt_short vbg en33 vmid vlo vhi
 + ib_vco ib_sspd ib_pump ib_fll ib_div1 ib_div2 ib_div3 ib_c2c ib_buf ib_win ib_ldo bias
 xldo vdd33 vdd 0 en33 vbg ib_ldo vdd_rf rf_good ldo
 
-* rail load of 20 mA at 1.2 V
+* rail load of 32 mA at 1.2 V, about the 28.0, 24.5 and 31.9 mA that the blocks draw at
+* typical, slow and fast (bench ldo)
 * A resistor stands in for the CML tails here, because running the 8 GHz
 * blocks through 3 us of start-up would take hours.
-xrl vdd_rf 0 0 rppd w=20u l=4.6u b=0
+xrl vdd_rf 0 0 rppd w=20u l=2.88u b=0
 
 * bias outputs into their consumers' diodes
 xn1 ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u m=5
