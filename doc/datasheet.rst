@@ -32,7 +32,7 @@ vss                    ground
 vdd_rf                 output     1.2 V        regulated rail, for decoupling and test only
 ref_in                 input      vdd          250 MHz reference
 rst_n                  input      vdd          asynchronous reset, active low
-clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz CML clock into 150 fF a side (its 4.0 GHz mode is not built yet)
+clk_out_p, clk_out_n   output     vdd_rf       8.0 GHz or 4.0 GHz CML clock into 150 fF a side (CTRL bit 2)
 clk_reg                output     vdd          reference divided by 4 (62.5 MHz), the register clock
 reg_addr[1:0]          input      clk_reg      register address
 reg_wdata[7:0]         input      clk_reg      register write data
@@ -55,7 +55,7 @@ Address  Register  Bits  Function                                               
 =======  ========  ====  ========================================================  =====
 0        CTRL      0     band override enable                                      0
 0        CTRL      1     drift tracking enable                                     0
-0        CTRL      2     ``out_div2``, selects the 4.0 GHz output (not built yet)  0
+0        CTRL      2     ``out_div2``, selects the 4.0 GHz output                  0
 1        BAND      3:0   band override code                                        8
 2        TRIM      2:0   pump-current trim                                         4
 3        STATUS    0     lock (read only)                                          0
@@ -66,10 +66,9 @@ Address  Register  Bits  Function                                               
 =======  ========  ====  ========================================================  =====
 
 The output mode (CTRL bit 2) moves no count, since the loop locks the oscillator at
-8.0 GHz in both modes, so ``lock`` and the sequencer's state hold when you change it.
-Note that in this release the bit reaches only the sequencer's port. The buffer's 4 GHz
-path is not built yet, so ``clk_out`` stays at 8.0 GHz whatever the bit holds, and the
-output rows stand in ``signoff/pending`` as not built.
+8.0 GHz in both modes, so ``lock`` and the sequencer's state hold when you change it
+(bench ``logic``, case ``output_mode``). The section Output below gives ``clk_out`` in
+both modes.
 ``doc/sequencer.rst`` gives the states, the output mode, the band override and drift
 tracking in full.
 
@@ -197,6 +196,54 @@ Leeson estimate of -113.3 dBc/Hz from the loaded tank's Q of 7.9 and 0.92 mW in 
 The pump's share is above the plan's 40 fs, because its mirror devices have a flicker
 corner near 3 MHz. The reference clock's own noise is not part of the IP and is left out.
 The reference sharpener's jitter is not simulated.
+
+Output
+------
+
+``clk_out`` carries the oscillator at 8.0 GHz with CTRL bit 2 at 0 (after reset), or the
+first divider stage's 4.0 GHz with the bit at 1. The buffer (``circuits/cml_buffer.spice``)
+has two tank-driven pairs on one steered tail current, pair A into ``clk_out`` and its twin
+A' into a dummy load that copies the output's, 150 fF included, so the tank sees one
+conducting and one idle pair in either mode. The 4 GHz path (two pre-amplifiers on
+``d4g`` and pair B) runs in both modes, and cascode switches steer pair B's drains to
+``clk_out`` or to the dummy load. Caps from each load node to the opposite tank side
+cancel what the idle pair passes between its drains and the tank.
+
+The figures below come from bench ``output``: the oscillator with its coil, core,
+extracted bank, sampler, regulator, first divider stage and buffer into 150 fF a side, at
+the lock band and ``vctrl`` that the band search finds for 8.0 GHz, once in each mode
+(``signoff sim signoff/pll.toml output --corner typ,slow,fast`` on the circuits of commit
+1621ae1). Swings are differential peaks over 8 ns after 20 ns
+of settling.
+
+==============================  ========  ========  ========  ====================
+Figure                          typical   slow      fast      limit
+==============================  ========  ========  ========  ====================
+8 GHz swing                     0.506 V   0.425 V   0.556 V   at least 0.4 V
+8 GHz common mode               0.803 V   0.819 V   0.794 V
+4 GHz part in 8 GHz mode (dBc)  -55.5     -56.9     -55.3     at most -50
+4 GHz swing                     0.590 V   0.433 V   0.650 V   at least 0.4 V
+4 GHz common mode               0.855 V   0.890 V   0.834 V
+4 GHz duty cycle                50.89 %   49.14 %   51.03 %   48 to 52 %
+tank's step between the modes   55 kHz    87 kHz    26 kHz    at most 1 MHz
+==============================  ========  ========  ========  ====================
+
+The 4 GHz part in 8 GHz mode is what ``clk_out`` carries at half its frequency, in dB of
+the carrier: it moves alternate edges the opposite ways, an even/odd skew for the
+converter. Over ten fixed-seed mismatch samples at typical the duty cycle lies between
+50.58 and 51.34 % (sigma 0.24 %, row ``out4_duty_mismatch``, the same runs); those
+samples run the 4 GHz mode alone at the nominal typical lock point (band 12, ``vctrl``
+0.547 V).
+
+The two modes draw the same current: the buffer takes about 19 mA from ``vdd_rf`` in
+both (pair A or A' 7 mA, pair B 7 mA, its pre-amplifiers 5 mA), against 6.5 mA for the
+8 GHz-only buffer of earlier releases, so the core rail plus the regulator's output is
+about 15 mW above the power-by-block table below, which predates the 4 GHz path. The
+mode switch's own transient, the power of the whole deck in 4 GHz mode and the 4 GHz
+output's jitter are not simulated yet (rows ``mode_switch``, ``power_mode4`` and
+``jitter_mode4``, pending). A clock-tree load other than 150 fF a side is not simulated:
+the dummy load matches 150 fF, and the step between the modes with another load is not
+known.
 
 Power
 -----

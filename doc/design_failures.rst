@@ -640,6 +640,48 @@ Swing short at slow
    tail node falls to about 0.24 V at 125 C. A 32 um pair, 120 Ohm loads and a 1:130 tail
    give 0.414 V, at the cost of input capacitance (62 fF a side).
 
+Coupled gates on pair A
+   The first form of the 4 GHz buffer coupled the tank to pairs A and A' through 0.3 pF
+   and held the gates at 0.75 of ``vdd_rf`` through 50 kOhm, to keep the gates under
+   1.32 V over a grounded bulk. The tail then sat at 0.11 V and the 8 GHz swing was
+   0.33 V at typical (bench ``buffer``, a tank-like drive of 0.2 V a side). The pairs now
+   take the tank directly, each in an isolated p-well with its bulk on its sources, so
+   the oxide sees only the gate-source voltage and the tail keeps about 0.27 V.
+
+Pair B driven from d4g alone
+   The first divider stage swings 0.12 V a side at 4 GHz at slow, so pair B on ``d4g``
+   steered only part of its tail. One 3 mA pre-amplifier on 200 Ohm gave B's gates only
+   0.14 V a side at slow, because B's 48 um gates put the stage's pole near 5 GHz (bench
+   ``buffer``). Two pre-amplifiers, P1 and P2, and pair B at 7 mA in isolated p-wells give
+   0.433 V at slow on the oscillator (bench ``output``); B at 5 mA gave 0.354 V and at
+   6 mA 0.407 V. Narrower cascodes (24 and 36 um) left B's tail at 0.12 V at slow and
+   the 4 GHz swing at 0.33 and 0.38 V.
+
+Duty cycle spread by offsets
+   With the pre-amplifiers DC-coupled from ``d4g``, the 4 GHz duty cycle over ten
+   fixed-seed mismatch samples at typical spread with a sigma of 1.0% and one sample read
+   52.5% against 52%, twice over (48.58 to 52.28% and 48.74 to 52.51%), since the
+   divider's and P1's offsets move the crossings of a 4 GHz wave that rises at only about
+   6 V/ns. Coupling P1's input alone left a sigma of 0.86% (52.16%); coupling both
+   pre-amplifiers' inputs through caps to a common bias gives 0.24% (50.58 to 51.34%).
+   Their first 0.3 pF caps at P2 cost the 4 GHz swing at slow 0.395 V; 0.6 pF and a
+   430 Ohm load on P1 give 0.433 V (bench ``output``, trial revisions of branch output).
+
+Quiet pair B in 8 GHz mode
+   With pair B switching into the dummy load in 8 GHz mode, clk_out carried -46.7 dBc of
+   4 GHz at typical against -50 dBc. Shorting B's inputs in 8 GHz mode with PMOS
+   switches held -64 dBc, but the tank then stepped 2.5 to 5.7 MHz between the modes
+   against 1 MHz, since the idle A' sat on a quiet dummy load in 8 GHz mode while the idle
+   A sat on a 4 GHz output in 4 GHz mode, and the overlap capacitance of an idle pair
+   follows its drain. Shorting only P2's outputs left 1.7 to 3.0 MHz. Sinks of 0.5 mA on
+   B's drains, to keep the off cascodes from swinging, changed nothing (-46.1 dBc), which
+   showed that the 4 GHz reached clk_out another way: through the gate-drain
+   capacitance of the idle A' onto the tank, and through A. Caps from each load node to the opposite
+   gate cancel that path and the idle A's 8 GHz onto the 4 GHz output. 2.0 to 3.6 um
+   caps gave -46.2 to -50.4 dBc at typical, 4.2 um -54.1 dBc, and the tank's step fell to
+   at most 88 kHz (all ``signoff sim signoff/pll.toml output`` at typical, slow and fast
+   on trial revisions of branch output).
+
 Whole loop
 ----------
 

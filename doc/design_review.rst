@@ -342,7 +342,7 @@ DR-40 from a check of the plan's fixes for them.
      - The regulator fault's slow deck did not converge, so the fault counted as an error.
      - misses a requirement
      - The fault now aims at a row of its own on the start-up deck, the rail 4 us after
-       ``bias_en`` under a 20 mA resistive load, with the rf_good measures allowed to fail
+       ``bias_en`` under a 20 mA resistive load (32 mA since the 4 GHz path), with the rf_good measures allowed to fail
        there. The faulted rail stays near 0 V at every corner. The design is unchanged.
      - bench ``rail``, row ``dr34_rail_after_start``; fault ``ldo_inputs_swapped``
    * - DR-35
@@ -448,16 +448,27 @@ of the plan's output modes, which the plan took before the 4 GHz path was built.
    * - DR-45
      - Cascode switches on the tank-driven pair's drains leave it no headroom.
      - misses a limit
-     - No fix yet. The plan's fix (tail steering between pair A and its twin A', inputs
-       coupled into isolated p-wells) is not built.
-     - none yet; pending ``pll:spec:out8_swing`` and ``pll:spec:out4_swing``
+     - Nothing is stacked on pair A. Pair A and its twin A' share one 7 mA tail, steered
+       by a switch at each pair's tail (A in 8 GHz mode, A' in 4 GHz mode), and A' drives
+       a dummy load that copies the output's, 150 fF included. The pairs take the tank
+       directly in isolated p-wells with their bulk on their sources; gates coupled to
+       0.75 of ``vdd_rf`` starved the tail (Coupled gates on pair A).
+     - bench ``output``, rows ``out8_swing`` and ``out4_swing`` at every corner; bench
+       ``soa``, its ``lock4`` state
    * - DR-46
      - An idle pair B with its gates on ``d4g`` and its drains on ``clk_out`` passes 4 GHz
        onto the 8 GHz output, and switching its tail steps ``d4g``'s load and the
        ``vdd_rf`` current.
      - misses a requirement
-     - No fix yet. Pair B with its drains steered by cascode switches is not built.
-     - none yet; pending ``pll:spec:out8_subharmonic`` and ``pll:spec:mode_step``
+     - Pair B, behind two pre-amplifiers on ``d4g``, is biased and switching in both
+       modes, and cascode switches steer its drains to ``clk_out`` or to the dummy load.
+       In 8 GHz mode the dummy's 4 GHz still reached ``clk_out`` through the idle pair A'
+       (its gate-drain capacitance) and the tank; caps from each load node to the opposite
+       gate cancel it. Keeping B quiet in 8 GHz mode instead moved the tank 2.5 to
+       5.7 MHz between the modes (Quiet pair B in 8 GHz mode).
+     - bench ``output``, rows ``out8_subharmonic`` and ``mode_step`` at every corner;
+       planted fault ``output_cascode_decode`` (pair B's cascode decode inverted on one
+       side), caught by ``out8_subharmonic``
    * - DR-47
      - A mode-switch figure from two settled runs reads a difference that the design
        removes and misses the switch's own transient.
@@ -495,7 +506,9 @@ is still open.
      - a sampler whose gain holds without moving the loop's step response off the model
    * - ``soa_lv_max``
      - 1.7845 V at fast on the first divider stage's and the buffer's tank-driven inputs
-       (band 15, ``vctrl`` at ``vdd``), 1.518 V at typical and 1.435 V at slow
+       (band 15, ``vctrl`` at ``vdd``), 1.518 V at typical and 1.435 V at slow, before
+       the 4 GHz path; with it the buffer's pairs sit in isolated p-wells, and the first
+       divider stage reads 1.580 V at typical on a tank that swings 0.76 V
      - an isolated p-well on the tail, and inputs coupled to a lower common mode (Clock
        gates on the tank, coupled trial), then with smaller caps and a lower coil
        (Coupling caps on the tank, not landed: the lock deck at typical found no
@@ -523,8 +536,10 @@ is still open.
      - a ``tool:`` row: signoff refuses the isolation box in every form the kit writes it
      - a signoff that reads the kit's isolbox
 
-The output rows (``out8_swing`` to ``jitter_mode4``) stand in ``signoff/pending`` as not
-built yet, because the buffer's 4 GHz path and bench ``output`` are not built.
+The output rows of bench ``output`` are judged at every corner. Rows ``mode_switch``,
+``power_mode4`` and ``jitter_mode4`` stand in ``signoff/pending`` as not built yet: the
+switch's transient, the whole deck's power in 4 GHz mode and the 4 GHz output's jitter
+have no bench yet.
 
 The project's own items without a signoff row (CI time, the varactor stress, the divider
 tails at the crossings, the acquisition state missing from bench ``soa`` and the crossings) are listed with their figures in
@@ -690,4 +705,17 @@ within its 120 minutes, and the wall time is nearly twice the 40-minute aim. The
 bench ``model`` hold it there. A shorter quiet start for the lock runs and three faster
 ways of measuring the model's Kv were tried and did not hold (``signoff/pending``, row
 ``dr24_ci_time``).
+
+The 4 GHz output mode adds bench ``output`` and a second lock state to bench ``soa``. Bench
+``output`` takes 5.2, 4.9 and 5.9 CPU minutes at typical, slow and fast, of which its
+band search and lock point take about 1.5, and 0.6 to 0.8 a mismatch sample, so about
+7 more at typical for row ``out4_duty_mismatch`` (the bench's ``cpu_min``, its children's
+CPU time, in ``signoff sim signoff/pll.toml output --corner typ,slow,fast`` on the
+circuits of commit 1621ae1). Its planted fault runs row ``out8_subharmonic`` again
+at the three corners, about 16 CPU minutes. Bench ``soa`` took 11.6 CPU minutes at
+typical with its ``lock4`` state (262 s of transient) against 5.9 before (``signoff sim
+signoff/pll.toml soa --corner typ`` on a trial revision whose tank loads are those of
+commit 1621ae1). No cut pays for them in this
+release: run ``lock``'s cut to 30 cycles came in the previous one, and bench ``model``
+is still at 13.6 CPU minutes at typical against its 5-minute aim. The CI run below gives the whole.
 

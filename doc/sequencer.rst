@@ -132,8 +132,11 @@ moves no count. The sequencer takes no part in the switch. It stays in LOCKED, a
 enables, you write the mode with their present values (read CTRL first) to leave them as
 they are.
 
-In this release the analog top level does not take ``out_div2`` yet, because the
-buffer's 4 GHz path is not built, so ``clk_out`` carries 8.0 GHz whatever the bit holds.
+In the analog top level ``out_div2`` drives the output buffer's mode inverters
+(``circuits/cml_buffer.spice``), which steer pair A's tail to its twin and pair B's
+cascodes to ``clk_out``. The datasheet gives the output in both modes. The switch's own
+transient and the phase error that it leaves in the locked loop are not simulated yet
+(row ``mode_switch``, pending).
 
 Band override
 -------------

@@ -6,7 +6,9 @@ a 250 MHz reference by 32. A sub-sampling phase detector samples the oscillator 
 reference edge, so in lock the divider is out of the loop and the detector's noise is not
 multiplied by 32 squared. A frequency-locked helper with a dead zone pulls the oscillator
 into range and then falls silent. The oscillator and its CML rail run from the on-chip
-regulator, fed from 3.3 V.
+regulator, fed from 3.3 V. `clk_out` carries the oscillator at 8.0 GHz or, for the
+converter's 4 GHz modes, the first divider stage's 4.0 GHz, chosen by a register bit
+(CTRL bit 2, `out_div2`); the loop locks the oscillator at 8.0 GHz in both modes.
 
 ```
  ref_in ──► sspd ──(held sample)──► gm_pump ──┐
@@ -17,6 +19,7 @@ regulator, fed from 3.3 V.
    │          │                               ▲               cml_div2 ×3 ─► cml2cmos ─► tspc_div2 ×2 ─► div
    ├──────────┼───────────────────► pfd ◄─────┼───────────────────────────────────────────────────────────┘
    └─► tspc_div2 ×2 ─► clk_reg ─► sequencer (rtl/) ◄── window_comp(vctrl), rf_good, fll_busy, cnt_clk
+ first cml_div2 ─► d4g (4.0 GHz) ─► cml_buffer ─► clk_out when out_div2 = 1
  vdd33 ─► bias ─► ldo ─► vdd_rf (vco_core, bank, cml_div2, cml_buffer, sspd followers)
 ```
 
