@@ -45,10 +45,10 @@ SETTLE = 20e-9
 WINDOW = 8e-9
 
 # Mismatch samples: the lock point of the nominal typical run (signoff sim signoff/pll.toml
-# output --corner typ, band = 12 and vctrl_v = 0.547), and 12 ns of settling. Over 8 ns
-# from 12 ns that run's duty cycle reads 50.887 %, against 50.894 % from 20 ns.
-SAMPLE_BAND = 12
-SAMPLE_VCTRL = 0.547
+# output --corner typ, band = 9 and vctrl_v = 0.6000), and 12 ns of settling. Over 8 ns
+# from 12 ns that run's duty cycle reads 50.891 %, against 50.913 % from 20 ns.
+SAMPLE_BAND = 9
+SAMPLE_VCTRL = 0.6
 SAMPLE_SETTLE = 12e-9
 
 # Points a tank cycle for the sub-harmonic's transform

@@ -53,13 +53,15 @@ xm3 s3p g3 s3n vss sg13_lv_nmos w=20u l=0.13u ng=8 m=8
 xr3p s3p d3 vss rppd w=0.5u l=20u b=0
 xr3n s3n d3 vss rppd w=0.5u l=20u b=0
 
-* fixed capacitance, 0.24 pF across the tank
+* fixed capacitance, 0.2 pF across the tank
 * Sized to restore the bank's range after extraction, which adds the wiring's
-* and bottom plates' fixed part.
+* and bottom plates' fixed part. 0.24 pF served until the buffer's 4 GHz path
+* (its idle twin pair and neutralising caps) added about 0.04 pF across the tank,
+* which left the top band at 8.18 GHz at slow and 125 C against 8.2 GHz.
 * Two halves, one each way, so that each tank node carries one bottom plate's
 * substrate capacitance.
-xcf1 tank_p tank_n cap_cmim w=8.9u l=8.9u
-xcf2 tank_n tank_p cap_cmim w=8.9u l=8.9u
+xcf1 tank_p tank_n cap_cmim w=8.1u l=8.1u
+xcf2 tank_n tank_p cap_cmim w=8.1u l=8.1u
 
 * varactor pairs, inversion mode
 * A higher vctrl lowers the capacitance. The upper pair sits in an isolated

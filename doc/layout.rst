@@ -24,7 +24,7 @@ Drivers                eight ``sg13g2_inv_1`` on the centre line, the four on ``
 Binary units           15 columns side by side (bit 0 one, bit 1 two, bit 2 four, bit 3 eight),
                        each a 5.3 um cap_cmim above, the switch on the centre line and the
                        mirrored cap_cmim below
-Fixed capacitors       two 8.9 um cap_cmim, one each way across the tank
+Fixed capacitors       two 8.1 um cap_cmim, one each way across the tank, in 8.9 um of room
 Lower varactor pair    coupling capacitors and the rfnmos pair in the substrate
 Upper varactor pair    the rfnmos pair inside one isolation box (7 by 36.3 um), whose ring is
                        tied to ``vdd_rf`` and whose inner p-well is ``vbody``

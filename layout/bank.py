@@ -5,7 +5,10 @@ import pya
 
 # Capacitor sides in um, as in circuits/bank.spice
 UNIT_SIDE = 5.3
-FIXED_SIDE = 8.9
+FIXED_SIDE = 8.1
+# The fixed capacitors keep the room they were first drawn in (8.9 um a side), so the
+# rest of the floorplan does not move with their size.
+FIXED_ROOM = 8.9
 
 # Varactor pairs as in circuits/bank.spice, total width in um and fingers
 UPPER_PAIR = (24.4, 20)
@@ -49,7 +52,7 @@ DIVIDER_LEFT = 0.4
 LIFT_SEGMENT = 10.0
 LIFT_ROWS = [14.6, 13.2, 11.8, 10.4, 9.0, 7.6]
 FIXED_X = FIRST_COLUMN + 15 * PITCH + 1.0
-LOWER_CAP_X = FIXED_X + FIXED_SIDE + 1.8
+LOWER_CAP_X = FIXED_X + FIXED_ROOM + 1.8
 LOWER_PAIR_X = LOWER_CAP_X + 17.1
 BOX_X = LOWER_PAIR_X + 2 * FINGER_START + LOWER_PAIR[0] / LOWER_PAIR[1] + 2.05
 BOX_L = 7.0
