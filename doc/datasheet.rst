@@ -212,28 +212,28 @@ cancel what the idle pair passes between its drains and the tank.
 The figures below come from bench ``output``: the oscillator with its coil, core,
 extracted bank, sampler, regulator, first divider stage and buffer into 150 fF a side, at
 the lock band and ``vctrl`` that the band search finds for 8.0 GHz, once in each mode
-(``signoff sim signoff/pll.toml output --corner typ,slow,fast`` on the circuits of commit
-1621ae1). Swings are differential peaks over 8 ns after 20 ns
+(``signoff sim signoff/pll.toml output --corner typ,slow,fast --samples 0`` on the
+circuits of commit 09db1ea; the lock bands are 9, 11 and 6). Swings are differential peaks over 8 ns after 20 ns
 of settling.
 
 ==============================  ========  ========  ========  ====================
 Figure                          typical   slow      fast      limit
 ==============================  ========  ========  ========  ====================
-8 GHz swing                     0.506 V   0.425 V   0.556 V   at least 0.4 V
+8 GHz swing                     0.503 V   0.425 V   0.551 V   at least 0.4 V
 8 GHz common mode               0.803 V   0.819 V   0.794 V
-4 GHz part in 8 GHz mode (dBc)  -55.5     -56.9     -55.3     at most -50
-4 GHz swing                     0.590 V   0.433 V   0.650 V   at least 0.4 V
+4 GHz part in 8 GHz mode (dBc)  -56.4     -57.2     -56.4     at most -50
+4 GHz swing                     0.590 V   0.433 V   0.649 V   at least 0.4 V
 4 GHz common mode               0.855 V   0.890 V   0.834 V
-4 GHz duty cycle                50.89 %   49.14 %   51.03 %   48 to 52 %
-tank's step between the modes   55 kHz    87 kHz    26 kHz    at most 1 MHz
+4 GHz duty cycle                50.91 %   49.17 %   51.04 %   48 to 52 %
+tank's step between the modes   57 kHz    86 kHz    28 kHz    at most 1 MHz
 ==============================  ========  ========  ========  ====================
 
 The 4 GHz part in 8 GHz mode is what ``clk_out`` carries at half its frequency, in dB of
 the carrier: it moves alternate edges the opposite ways, an even/odd skew for the
-converter. Over ten fixed-seed mismatch samples at typical the duty cycle lies between
-50.58 and 51.34 % (sigma 0.24 %, row ``out4_duty_mismatch``, the same runs); those
-samples run the 4 GHz mode alone at the nominal typical lock point (band 12, ``vctrl``
-0.547 V).
+converter. Over ten fixed-seed mismatch samples at typical the duty cycle lay between
+50.58 and 51.34 % (sigma 0.24 %, row ``out4_duty_mismatch``) in the same bench on the
+circuits of commit 1621ae1, whose bank held 0.04 pF more fixed capacitance; the samples
+run the 4 GHz mode alone at the nominal typical lock point, now band 9 at 0.6 V.
 
 The two modes draw the same current: the buffer takes about 19 mA from ``vdd_rf`` in
 both (pair A or A' 7 mA, pair B 7 mA, its pre-amplifiers 5 mA), against 6.5 mA for the

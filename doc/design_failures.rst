@@ -657,6 +657,15 @@ Pair B driven from d4g alone
    6 mA 0.407 V. Narrower cascodes (24 and 36 um) left B's tail at 0.12 V at slow and
    the 4 GHz swing at 0.33 and 0.38 V.
 
+Top band short after the 4 GHz path
+   The buffer's idle twin pair and its neutralising caps added about 0.04 pF across the
+   tank, and the clean-clone CI run of commit f4580dd read the top band at 8.18 GHz at
+   slow and 125 C against 8.2 GHz (bench ``tuning``, read from its log; the run was
+   stopped there). The bank's two fixed capacitors went from 8.9 to 8.1 um in the same
+   room of the layout, which gives 8.49 GHz there, 7.51 GHz for the lowest band at fast
+   and -40 C and 41.6% overlap (``signoff sim signoff/pll.toml tuning --corner
+   typ,slow,fast`` on the extracted bank).
+
 Duty cycle spread by offsets
    With the pre-amplifiers DC-coupled from ``d4g``, the 4 GHz duty cycle over ten
    fixed-seed mismatch samples at typical spread with a sigma of 1.0% and one sample read
