@@ -237,8 +237,9 @@ run the 4 GHz mode alone at the nominal typical lock point, now band 9 at 0.6 V.
 
 The two modes draw the same current: the buffer takes about 19 mA from ``vdd_rf`` in
 both (pair A or A' 7 mA, pair B 7 mA, its pre-amplifiers 5 mA), against 6.5 mA for the
-8 GHz-only buffer of earlier releases, so the core rail plus the regulator's output is
-about 15 mW above the power-by-block table below, which predates the 4 GHz path. The
+8 GHz-only buffer of earlier releases. The core rail plus the regulator's output was
+35.4 mW at typical in the clean-clone CI run of commit 2d78c91, against the 23.35 mW of
+the Power section below and the power-by-block table, which predate the 4 GHz path. The
 mode switch's own transient, the power of the whole deck in 4 GHz mode and the 4 GHz
 output's jitter are not simulated yet (rows ``mode_switch``, ``power_mode4`` and
 ``jitter_mode4``, pending). A clock-tree load other than 150 fF a side is not simulated:

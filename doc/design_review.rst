@@ -536,6 +536,14 @@ is still open.
      - a ``tool:`` row: signoff refuses the isolation box in every form the kit writes it
      - a signoff that reads the kit's isolbox
 
+The clean-clone CI run of commit 2d78c91, the first with the 4 GHz path, ended SIGNOFF
+FAIL on regressions that now stand in ``signoff/pending`` under their rows' own keys: at
+fast the characterisation's Kv run in the new lock band (band 6, ``vctrl`` 0.32 V) drifted
+0.0787 MHz/ns against 0.050 MHz/ns, so benches ``loop`` and ``model`` gave no figure there
+(rows ``lock_start`` to ``dr38_quiet_bound``); ``dr31_base_collector`` read 0.418 V at
+fast against 0.4 V; and the 4 GHz lock state of bench ``soa`` found no operating point at
+slow (rows ``soa_hv_max`` and ``soa_npn_vcb``). None of them has an attempt yet.
+
 The output rows of bench ``output`` are judged at every corner. Rows ``mode_switch``,
 ``power_mode4`` and ``jitter_mode4`` stand in ``signoff/pending`` as not built yet: the
 switch's transient, the whole deck's power in 4 GHz mode and the 4 GHz output's jitter

@@ -66,6 +66,26 @@ in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 | Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
 | 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
 
+The 4 GHz output mode and its rows came after that run. In the clean-clone CI run of
+commit 2d78c91 (which ended SIGNOFF FAIL, see below) bench `output` gave:
+
+| Row | Limit | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|
+| 8 GHz swing into 150 fF a side | at least 0.4 V | 0.425 V | slow | extracted | `output` |
+| 4 GHz part of the 8 GHz output | at most -50 dBc | -56.4 dBc | fast | extracted | `output` |
+| 4 GHz swing into 150 fF a side | at least 0.4 V | 0.433 V | slow | extracted | `output` |
+| 4 GHz duty cycle | 48 to 52 % | 51.04 % | fast | extracted | `output` |
+| 4 GHz duty cycle, 10 mismatch samples | 48 to 52 % | 51.68 % | typ, sample 1 | extracted | `output` |
+| Tank's step between the modes | at most 1 MHz | 86 kHz | slow | extracted | `output` |
+
+The same run gave 35.4 mW for the core rail and the regulator's output at typical (the
+buffer's 4 GHz path draws about 12.5 mA more from `vdd_rf`) and 147.5 fs of jitter. It
+also found regressions, which stand in `signoff/pending` with their reasons: at fast the
+characterisation's Kv run in the new lock band drifted past its limit, so benches `loop`
+and `model` gave no figure there; the oscillator's base-collector bias reached 0.418 V at
+fast against 0.4 V; and bench `soa`'s 4 GHz lock state found no operating point at slow.
+The mode switch, the 4 GHz mode's power and its jitter are not built yet.
+
 The settling run ends 17.1 kHz off at typical, 11.7 kHz at slow and 24.8 kHz at fast,
 holding 0.09, 0.07 and 0.11 ps, and the whole deck's step starts 30.2, 30.1 and 29.8 ps
 from where it holds. The model predicted 23.4, 18.2 and 28.8 kHz of frequency error left
