@@ -167,8 +167,8 @@ def run(folder):
         figures[f"common{label}_v"] = common_mode(time, data, start, stop)
         figures[f"vdd_rf{label}_v"] = float(np.mean(data["v(vdd_rf)"][(time >= start) & (time <= stop)]))
         if mode:
-            # A duty cycle that cannot be read fails the bench, after the other figures
-            # are printed
+            # A duty cycle that cannot be read is left unprinted, so that its rows fail as
+            # not measured while the other figures still judge theirs
             try:
                 figures["duty4_pct"] = duty_pct(time, clk, start, stop)
             except BenchFailed as error:
@@ -186,8 +186,8 @@ def run(folder):
         print(f"{name} = {value:.9g}" if name.startswith("tank") and name.endswith("ghz") else f"{name} = {value:.4f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
-    if failures:
-        raise BenchFailed("; ".join(failures))
+    for failure in failures:
+        print(f"output: duty4_pct not measured: {failure}", file=sys.stderr)
 
 
 def main():

@@ -725,5 +725,7 @@ typical with its ``lock4`` state (262 s of transient) against 5.9 before (``sign
 signoff/pll.toml soa --corner typ`` on a trial revision whose tank loads are those of
 commit 1621ae1). No cut pays for them in this
 release: run ``lock``'s cut to 30 cycles came in the previous one, and bench ``model``
-is still at 13.6 CPU minutes at typical against its 5-minute aim. The CI run below gives the whole.
+is still at 13.6 CPU minutes at typical against its 5-minute aim. The clean-clone CI run of commit 2d78c91, the first
+with them, took 92 minutes and 585 CPU minutes (34,935 s user, 145 s system), its spec
+check 74 minutes and its four faults 17; it ended SIGNOFF FAIL (see Open rows).
 
