@@ -59,6 +59,8 @@ xcp1 d4p g1p cap_cmim w=12u l=12u
 xcp2 d4n g1n cap_cmim w=12u l=12u
 xrg1 vbp g1p vss rhigh w=0.5u l=18u b=0
 xrg2 vbp g1n vss rhigh w=0.5u l=18u b=0
+* bias divider of about 10 and 30 kOhm (30 uA), decoupled by 0.6 pF, which shunts
+* the two stages' gate resistors at 4 GHz to ground
 xrb1 vdd_rf vbp vss rppd w=1u l=36u b=0
 xrb2 vbp vss vss rppd w=1u l=108u b=0
 xcbp vbp vss cap_cmim w=20u l=20u
