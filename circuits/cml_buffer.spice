@@ -121,7 +121,8 @@ xr2 vdd_rf outp vss rppd w=8u l=3.5u b=0
 
 * dummy load, a copy of the output's: 120 Ohm, the 150 fF clock-tree input and wire
 * Pair A's Miller capacitance follows its load, so the twin's load must match for
-* the tank to see the same capacitance in both modes.
+* the tank to see the same capacitance in both modes. The MIM cap moves 10% with the
+* kit's capacitor corner, so it matches a MIM load, not a gate's fixed 150 fF.
 xr3 vdd_rf dumn vss rppd w=8u l=3.5u b=0
 xr4 vdd_rf dump vss rppd w=8u l=3.5u b=0
 xcd1 dumn vss cap_cmim w=10u l=9.9u

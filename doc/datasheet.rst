@@ -103,7 +103,9 @@ with ``vdd_rf`` at 1.136 to 1.140 V when ``rf_good`` rises.
 With ``vdd`` up first, ``rf_good`` stays low until ``vdd33`` is up and the rail has
 passed its threshold. With ``vdd33`` up first, the bias block stays off until
 ``bias_en`` is driven high from ``vdd``, and ``en33`` stays below 0.17 V while ``vdd33``
-ramps.
+ramps. Release ``rst_n`` once ``vdd33`` is up. Without ``rf_good`` the sequencer leaves
+BIAS for FAIL after 1024 cycles of ``clk_reg`` (16.4 us), with ``cal_fail`` high, and a
+reset starts it again.
 
 The longest path is a search that ends on band 0, a helper time-out of 512 cycles, a
 WINDOW step and a second helper run. Across two band steps of reference, swept in quarter
@@ -203,14 +205,16 @@ Output
 ``clk_out`` carries the oscillator at 8.0 GHz with CTRL bit 2 at 0 (after reset), or the
 first divider stage's 4.0 GHz with the bit at 1. The buffer (``circuits/cml_buffer.spice``)
 has two tank-driven pairs on one steered tail current, pair A into ``clk_out`` and its twin
-A' into a dummy load that copies the output's, 150 fF included, so the tank sees one
-conducting and one idle pair in either mode. The 4 GHz path (two pre-amplifiers on
-``d4g`` and pair B) runs in both modes, and cascode switches steer pair B's drains to
-``clk_out`` or to the dummy load. Caps from each load node to the opposite tank side
-cancel what the idle pair passes between its drains and the tank.
+A' into a dummy load that copies the output's, so the tank sees one conducting and one
+idle pair in either mode. The dummy's 150 fF is a MIM cap, which follows the kit's
+capacitor corner. The 4 GHz path (two pre-amplifiers on ``d4g`` and pair B) runs in both
+modes, and cascode switches steer pair B's drains to ``clk_out`` or to the dummy load.
+Caps from each load node to the opposite tank side cancel what the idle pair passes
+between its drains and the tank.
 
 The figures below come from bench ``output``: the oscillator with its coil, core,
-extracted bank, sampler, regulator, first divider stage and buffer into 150 fF a side, at
+extracted bank, sampler, regulator, first divider stage and buffer into MIM caps of the
+dummy's size a side (150 fF at typical, about 10% more at slow and 10% less at fast), at
 the lock band and ``vctrl`` that the band search finds for 8.0 GHz, once in each mode
 (``signoff sim signoff/pll.toml output --corner typ,slow,fast --samples 0`` on the
 circuits of commit 09db1ea; the lock bands are 9, 11 and 6). Swings are differential peaks over 8 ns after 20 ns
@@ -225,7 +229,7 @@ Figure                          typical   slow      fast      limit
 4 GHz swing                     0.590 V   0.433 V   0.649 V   at least 0.4 V
 4 GHz common mode               0.855 V   0.890 V   0.834 V
 4 GHz duty cycle                50.91 %   49.17 %   51.04 %   48 to 52 %
-tank's step between the modes   57 kHz    86 kHz    28 kHz    at most 1 MHz
+step between modes, MIM load    57 kHz    86 kHz    28 kHz    at most 1 MHz
 ==============================  ========  ========  ========  ====================
 
 The 4 GHz part in 8 GHz mode is what ``clk_out`` carries at half its frequency, in dB of
@@ -237,33 +241,41 @@ run the 4 GHz mode alone at the nominal typical lock point, now band 9 at 0.6 V.
 
 The two modes draw the same current: the buffer takes about 19 mA from ``vdd_rf`` in
 both (pair A or A' 7 mA, pair B 7 mA, its pre-amplifiers 5 mA), against 6.5 mA for the
-8 GHz-only buffer of earlier releases. The core rail plus the regulator's output was
-35.4 mW at typical in the clean-clone CI run of commit 2d78c91, against the 23.35 mW of
-the Power section below and the power-by-block table, which predate the 4 GHz path. The
+8 GHz-only buffer of earlier releases (the Power section gives the whole draw). The
 mode switch's own transient, the power of the whole deck in 4 GHz mode and the 4 GHz
 output's jitter are not simulated yet (rows ``mode_switch``, ``power_mode4`` and
-``jitter_mode4``, pending). A clock-tree load other than 150 fF a side is not simulated:
-the dummy load matches 150 fF, and the step between the modes with another load is not
-known.
+``jitter_mode4``, pending).
+
+The step between the modes is small only while the output's load moves with the dummy, as
+MIM caps of its size do. With a fixed 150 fF a side, such as a gate input, the dummy is
+about 10% heavier at slow and 10% lighter at fast, and the step then misses 1 MHz at slow.
 
 Power
 -----
 
 The regulator's output current is measured as the current of its pass devices. The
 figures are the mean over the 8 cycles after the first two of the split form's run
-``check``, ten reference cycles of the whole deck started in lock.
+``check``, ten reference cycles of the whole deck started in lock. The regulator passes
+the whole ``vdd_rf`` current from ``vdd33``, so the 3.3 V draw is about 2.9 times the
+regulated power.
 
-============================  ========  ========  ========  ================
-Rail                          typical   slow      fast      limit
-============================  ========  ========  ========  ================
-vdd (core)                    1.26 mW   0.99 mW   1.50 mW
-vdd_rf (regulator output)     22.08 mW  19.66 mW  24.74 mW
-core plus regulator output    23.35 mW  20.65 mW  26.24 mW  45 mW at typical
-vdd33 (reported)              65.70 mW  55.99 mW  77.04 mW
-============================  ========  ========  ========  ================
+============================  =========  =========  =========  ================
+Rail                          typical    slow       fast       limit
+============================  =========  =========  =========  ================
+vdd (core)                    1.29 mW    1.02 mW    no figure
+vdd_rf (regulator output)     34.13 mW   29.25 mW   no figure
+core plus regulator output    35.42 mW   30.27 mW   no figure  45 mW at typical
+vdd33 (reported)              99.03 mW   81.38 mW   no figure
+============================  =========  =========  =========  ================
 
-The figures come from bench ``loop`` in the same CI run, fast from its records read again.
-The sequencer's own power is not in them, since the lock run holds its outputs as sources.
+The figures come from bench ``loop`` on commit 60dc37a, whose circuits include the
+buffer's 4 GHz path (``signoff sim signoff/pll.toml loop --corner typ``, and ``--corner
+slow --out build/signoff/loop_slow``). The clean-clone CI run of commit 2d78c91, on the
+same circuits, gave the same 35.42 mW at typical. At fast that CI run's bench ``loop``
+stopped before its lock runs, because the characterisation's Kv run in band 6 drifted
+past the bench's limit (pending rows ``lock_start`` to ``dr20_closed_loop_spur``), so
+there is no fast figure. The sequencer's own power is not in these figures, since the
+lock run holds its outputs as sources.
 
 Power by block
 --------------
@@ -283,18 +295,19 @@ carry about 15 uW less than its output, because its ``rf_good`` reference lifts
 .. include:: power.rst
 
 The figures come from bench ``power`` (``benches/power.py``), run as ``signoff sim
-signoff/pll.toml power --corner C --out build/signoff/power_C`` for each corner on commit
-b4140e2. The bench finds the lock band and the ``vctrl`` of 8.0 GHz on the settled
-oscillator curve, holds ``vctrl`` and the filter's series capacitor there through the lock
-run's switches for the 50 ns quiet start, and then runs 8 reference cycles in closed loop.
-The figures are the mean over the last 4 of them. The loop is still pulling in over that
-window, at most 1.34 MHz from 8.0 GHz (at typical) and without a cycle slip, which the run
-table gives for each corner. A corner takes 8 to 10 minutes of one core, of which the
-whole deck takes 4.5 to 6. The tables are written by ``doc/power_by_block.py`` from the
-runs' logs.
+signoff/pll.toml power --corner C --out build/signoff/power_C`` at typical and slow on
+commit 60dc37a, whose circuits include the buffer's 4 GHz path. The bench finds the lock
+band and the ``vctrl`` of 8.0 GHz on the settled oscillator curve, holds ``vctrl`` and the
+filter's series capacitor there through the lock run's switches for the 50 ns quiet
+start, and then runs 8 reference cycles in closed loop. The figures are the mean over the
+last 4 of them. The loop is still pulling in over that window, at most 1.64 MHz from
+8.0 GHz (at typical) and without a cycle slip, which the run table gives for each corner.
+The whole deck took 11 to 12 CPU minutes a corner. The tables are written by
+``doc/power_by_block.py`` from the runs' logs.
 
-These figures and those of the Power section come from different commits, so their rail
-totals differ. The sequencer's own power is not included.
+The table has no fast column. At fast the same command found no operating point for the
+whole deck (band 6, ``vctrl`` held at 0.5919 V, time step too small at the oscillator's
+``xq1``), and the bench makes no second try. The sequencer's own power is not included.
 
 Layout
 ------

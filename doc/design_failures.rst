@@ -630,7 +630,17 @@ Filter-short latch at the start-up step ceiling
    took a 2 ns step ceiling, and the trapezoidal steps rang on the flipping latch. A gear
    run of the same deck gave 3.504 V, and trapezoidal runs at 0.2 and 0.05 ns gave
    3.470 V, the supply. The start-up states now run at 0.2 ns, and the largest
-   thick-oxide voltage is 3.570 V at fast, on ``xmps`` just after ``bias_en`` rises.
+   thick-oxide voltage in them is 3.570 V at fast, on ``xmps`` just after ``bias_en``
+   rises.
+
+Filter-short shifter at the fall of filt_short
+   When ``filt_short`` falls at the end of BIAS, ``xmnf1`` of the bias block's
+   filter-short level shifter turns off, and its channel charge and gate-drain
+   capacitance pull ``lf_b`` below ``vss`` before ``xmpf1`` lifts it. ``xmpf2``, with its
+   gate on ``lf_b`` and its source on ``vdd33``, then exceeds 3.63 V gate-source at
+   typical and fast. Bench ``soa`` holds ``filt_short`` high in its start-up states and
+   never runs that edge, so its 3.570 V at fast had been taken for the whole row. There is
+   no fix yet (pending row ``soa_hv_max``).
 
 Output buffer
 -------------
@@ -690,6 +700,15 @@ Quiet pair B in 8 GHz mode
    caps gave -46.2 to -50.4 dBc at typical, 4.2 um -54.1 dBc, and the tank's step fell to
    at most 88 kHz (all ``signoff sim signoff/pll.toml output`` at typical, slow and fast
    on trial revisions of branch output).
+
+Dummy load that follows the capacitor corner
+   The dummy load's 150 fF is a MIM cap, and bench ``output`` loads ``clk_out`` with MIM
+   caps of the same size, so both move with the kit's capacitor corner and the tank's
+   step between the modes reads 57, 86 and 28 kHz at typical, slow and fast (clean-clone
+   CI run of commit 2d78c91). A clock-tree input is a gate, which does not follow that
+   corner. With a fixed 150 fF a side the dummy is about 10% heavier at slow and 10%
+   lighter at fast, and the step misses 1 MHz at slow. The datasheet gives the step for
+   MIM loads only, and there is no fix yet.
 
 Whole loop
 ----------

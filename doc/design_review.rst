@@ -284,9 +284,11 @@ DR-40 from a check of the plan's fixes for them.
      - A thick-oxide cascode with its gate on ``vdd`` takes the drop, so ``xmnr`` sees at
        most 0.84 V with either supply first.
      - bench ``soa``, rows ``soa_lv_max`` and ``soa_hv_max`` at every corner.
-       ``soa_hv_max`` is met (3.570 V at fast, ``signoff sim signoff/pll.toml soa``
-       on commit 88b0392). ``soa_lv_max`` is pending, because the varactors, the
-       divider's and buffer's tank-driven inputs and kit-cell nodes still exceed 1.32 V
+       ``soa_hv_max`` is missed at the fall of ``filt_short``, where the bias block's
+       filter-short level shifter's ``xmpf2`` exceeds 3.63 V gate-source at typical and
+       fast, a state that bench ``soa`` does not run. ``soa_lv_max`` is pending, because
+       the varactors, the divider's and buffer's tank-driven inputs and kit-cell nodes
+       still exceed 1.32 V
    * - DR-29
      - The CML dividers' tail rows are judged only at fast, where the tails have the most
        room. Slow leaves 0.25 V, slow at -40 C 0.21 V and the crossings 0.10 to 0.16 V.
@@ -475,6 +477,11 @@ of the plan's output modes, which the plan took before the 4 GHz path was built.
      - misses a requirement
      - No fix yet. The switch transient and ``model.mode_switch_ps`` are not built.
      - none yet; pending ``pll:spec:mode_switch``
+   * - DR-48
+     - The MIM dummy load follows the capacitor corner, and a gate load does not.
+     - misses a requirement
+     - No fix yet. With a fixed 150 fF a side the mode step misses 1 MHz at slow.
+     - bench ``output``, MIM loads only
 
 Open rows
 ---------

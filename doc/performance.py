@@ -15,6 +15,12 @@ SOURCES = {
     "model": "model", "noise": "model", "logic": "RTL", "flow": "flow",
 }
 
+# Misses in states that no bench runs yet, so that no run's table shows them
+UNRUN_MISSES = {
+    "soa_hv_max": "missed at the fall of ``filt_short``, where ``xbias.xmpf2`` exceeds 3.63 V "
+                  "gate-source at typical and fast, a state that bench ``soa`` does not run",
+}
+
 
 def spec_rows(config):
     """Every [[spec]] row of a configuration and its includes, in order."""
@@ -81,6 +87,8 @@ def status_text(found, row, pending):
     status = found["Status"].replace(" on the schematic", "").replace(" (stretch)", "")
     if row["name"] in pending:
         status += ", pending"
+    if row["name"] in UNRUN_MISSES:
+        status += f"; {UNRUN_MISSES[row['name']]}"
     return status + (" (stretch)" if row.get("stretch") else "")
 
 

@@ -63,3 +63,11 @@ def test_pending_rows_are_marked(tmp_path):
     (tmp_path / "pending").write_text("# open\npll:spec:peaking   1.09 dB\nflow  not built\n")
     text = performance.render(ROWS, table, typical, "run A", performance.pending_rows(tmp_path / "pending"))
     assert "     - missed, pending" in text.split("``peaking``")[1].split("* -")[0]
+
+
+def test_a_miss_in_a_state_no_bench_runs_is_stated(tmp_path):
+    table, typical = write(tmp_path, table=TABLE.replace("| closed-loop peaking |", "| thick oxide |"))
+    rows = [dict(ROWS[0], name="soa_hv_max", about="thick oxide"), ROWS[1]]
+    text = performance.render(rows, table, typical, "run A", {"soa_hv_max"})
+    status = text.split("``soa_hv_max``")[1].split("* -")[0].rstrip().splitlines()[-1]
+    assert status.startswith("     - met, pending; missed at the fall of ``filt_short``")

@@ -29,7 +29,10 @@ converter's 4 GHz modes, the first divider stage's 4.0 GHz, chosen by a register
 Each figure is the worst over the corners that its row names, from the `signoff run` of a
 clean clone of commit 6684cc7 through `.ci/run` (the run that `make test` makes). Every
 row of `signoff/pll.toml` passed there or is on the pending list, and
-`signoff/bank.toml` ended SIGNOFF OPEN with only the LVS item, a tool limitation, open. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
+`signoff/bank.toml` ended SIGNOFF OPEN with only the LVS item, a tool limitation, open.
+The two power rows are the exception. They come from today's circuits, with the buffer's
+4 GHz path, in `signoff sim signoff/pll.toml loop --corner typ` on commit 60dc37a (run
+`check`). The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff,
 1.26 V, -40 C), and the tuning rows also run each corner at both temperature ends.
 "Extracted" figures come from the transistor netlists with the bank extracted from its
 layout and the other blocks with estimated wire loads, "split form" from the lock bench's
@@ -44,7 +47,7 @@ in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 | Lock: hold error | at most 2 ps | 0.11 ps | fast | extracted, split form | `loop` |
 | Lock: frequency error | at most 80 kHz | 24.8 kHz | fast | extracted, split form | `loop` |
 | Model against transistors, phase step | at most 20 % | 9.0 % | typ | extracted | `loop` |
-| Power, core rail and regulator output | at most 45 mW | 23.3 mW | typ | extracted | `loop` |
+| Power, core rail and regulator output | at most 45 mW | 35.4 mW | typ | extracted | `loop` |
 | Bandwidth, trim at reset | 2.5 to 10 MHz | 2.89 MHz | slow | model | `model` |
 | Peaking, trim at reset | at most 1.5 dB | 1.12 dB | fast | model | `model` |
 | Cold start to 5 ps | at most 50 us | 24.1 us | slow | model | `model` |
@@ -64,10 +67,12 @@ in Icarus. `doc/datasheet.rst` gives every row, the project's own too.
 | Setup slack, slow and fast | at least 0 ns | 7.37 ns | slow | flow | `flow` |
 | Hold slack, slow and fast | at least 0 ns | 0.10 ns | fast | flow | `flow` |
 | Routing violations | at most 0 violations | 0 violations | | flow | `flow` |
-| 3.3 V draw (reported) | | 65.7 mW | typ | extracted | `loop` |
+| 3.3 V draw (reported) | | 99.0 mW | typ | extracted | `loop` |
 
 The 4 GHz output mode and its rows came after that run. In the clean-clone CI run of
-commit 2d78c91 (which ended SIGNOFF FAIL, see below) bench `output` gave:
+commit 2d78c91 (which ended SIGNOFF FAIL, see below) bench `output` gave the figures
+below. The bench loads `clk_out` with MIM caps of the buffer's dummy size, 150 fF a side
+at typical, which follow the kit's capacitor corner as the dummy does.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -76,13 +81,18 @@ commit 2d78c91 (which ended SIGNOFF FAIL, see below) bench `output` gave:
 | 4 GHz swing into 150 fF a side | at least 0.4 V | 0.433 V | slow | extracted | `output` |
 | 4 GHz duty cycle | 48 to 52 % | 51.04 % | fast | extracted | `output` |
 | 4 GHz duty cycle, 10 mismatch samples | 48 to 52 % | 51.68 % | typ, sample 1 | extracted | `output` |
-| Tank's step between the modes | at most 1 MHz | 86 kHz | slow | extracted | `output` |
+| Tank's step between the modes, MIM load | at most 1 MHz | 86 kHz | slow | extracted | `output` |
 
-The same run gave 35.4 mW for the core rail and the regulator's output at typical (the
-buffer's 4 GHz path draws about 12.5 mA more from `vdd_rf`) and 147.5 fs of jitter. It
-also found regressions, which stand in `signoff/pending` with their reasons: at fast the
-characterisation's Kv run in the new lock band drifted past its limit, so benches `loop`
-and `model` gave no figure there; the oscillator's base-collector bias reached 0.418 V at
+The step holds only for a load that moves with the dummy. With a fixed 150 fF a side,
+such as a gate input, the dummy is about 10% heavier at slow and 10% lighter at fast, and
+the step then misses 1 MHz at slow.
+
+The CI run of commit 2d78c91 gave 147.5 fs of jitter, and 35.4 mW for the core rail and
+the regulator's output at typical, as the power row above. The buffer's 4 GHz path draws
+about 12.5 mA more from `vdd_rf`, and the regulator passes the whole `vdd_rf` current
+from 3.3 V, so the 3.3 V draw rose with it. That run also found regressions, which stand
+in `signoff/pending` with their reasons: at fast the characterisation's Kv run in the new
+lock band drifted past its limit, so benches `loop` and `model` gave no figure there; the oscillator's base-collector bias reached 0.418 V at
 fast against 0.4 V; and bench `soa`'s 4 GHz lock state found no operating point at slow.
 The mode switch, the 4 GHz mode's power and its jitter are not built yet.
 
