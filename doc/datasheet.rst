@@ -126,9 +126,10 @@ the bank extracted from its layout and the other blocks with estimated wire load
 "schematic" a bench whose deck holds no bank.
 
 The figures come from the ``signoff run signoff/pll.toml`` of a clean clone of commit
-6684cc7 through ``.ci/run``. Every row passed there or is on the pending list. Rows whose
-names start with ``dr`` and the
-row ``noise_corners`` are the project's own, from the design review
+cae1626 through ``.ci/run``, on the circuits with the buffer's 4 GHz path. Every row passed
+there or is on the pending list, and a row with no figure gave none at some corner (its
+status and the pending list say why). Rows whose names start with ``dr`` and the row
+``noise_corners`` are the project's own, from the design review
 (``doc/design_review.rst``). Stretch rows gate nothing. The table is written by
 ``doc/performance.py`` from that run's ``table.md`` and ``values.csv``.
 
