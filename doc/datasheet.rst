@@ -250,6 +250,7 @@ output's jitter are not simulated yet (rows ``mode_switch``, ``power_mode4`` and
 The step between the modes is small only while the output's load moves with the dummy, as
 MIM caps of its size do. With a fixed 150 fF a side, such as a gate input, the dummy is
 about 10% heavier at slow and 10% lighter at fast, and the step then misses 1 MHz at slow.
+Bench ``output`` runs no such load, so that miss has no figure here.
 
 Power
 -----
@@ -263,16 +264,16 @@ regulated power.
 ============================  =========  =========  =========  ================
 Rail                          typical    slow       fast       limit
 ============================  =========  =========  =========  ================
-vdd (core)                    1.29 mW    1.02 mW    no figure
-vdd_rf (regulator output)     34.13 mW   29.25 mW   no figure
-core plus regulator output    35.42 mW   30.27 mW   no figure  45 mW at typical
-vdd33 (reported)              99.03 mW   81.38 mW   no figure
+vdd (core)                    1.285 mW   1.019 mW   no figure
+vdd_rf (regulator output)     34.134 mW  29.246 mW  no figure
+core plus regulator output    35.419 mW  30.266 mW  no figure  45 mW at typical
+vdd33 (reported)              99.026 mW  81.381 mW  no figure
 ============================  =========  =========  =========  ================
 
 The figures come from bench ``loop`` on commit 60dc37a, whose circuits include the
 buffer's 4 GHz path (``signoff sim signoff/pll.toml loop --corner typ``, and ``--corner
-slow --out build/signoff/loop_slow``). The clean-clone CI run of commit 2d78c91, on the
-same circuits, gave the same 35.42 mW at typical. At fast that CI run's bench ``loop``
+slow --out build/signoff/loop_slow``). The clean-clone CI run of commit cae1626, on the
+same circuits, printed the same figures at both corners. At fast its bench ``loop``
 stopped before its lock runs, because the characterisation's Kv run in band 6 drifted
 past the bench's limit (pending rows ``lock_start`` to ``dr20_closed_loop_spur``), so
 there is no fast figure. The sequencer's own power is not in these figures, since the

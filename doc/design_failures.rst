@@ -639,8 +639,9 @@ Filter-short shifter at the fall of filt_short
    capacitance pull ``lf_b`` below ``vss`` before ``xmpf1`` lifts it. ``xmpf2``, with its
    gate on ``lf_b`` and its source on ``vdd33``, then exceeds 3.63 V gate-source at
    typical and fast. Bench ``soa`` holds ``filt_short`` high in its start-up states and
-   never runs that edge, so its 3.570 V at fast had been taken for the whole row. There is
-   no fix yet (pending row ``soa_hv_max``).
+   never runs that edge, so its 3.570 V at fast had been taken for the whole row, and no
+   bench of the project gives the edge's figure. There is no fix yet (pending row
+   ``soa_hv_max``).
 
 Output buffer
 -------------
@@ -707,8 +708,8 @@ Dummy load that follows the capacitor corner
    step between the modes reads 57, 86 and 28 kHz at typical, slow and fast (clean-clone
    CI run of commit 2d78c91). A clock-tree input is a gate, which does not follow that
    corner. With a fixed 150 fF a side the dummy is about 10% heavier at slow and 10%
-   lighter at fast, and the step misses 1 MHz at slow. The datasheet gives the step for
-   MIM loads only, and there is no fix yet.
+   lighter at fast, and the step misses 1 MHz at slow, a load that bench ``output`` does
+   not run. The datasheet gives the step for MIM loads only, and there is no fix yet.
 
 Whole loop
 ----------

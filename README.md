@@ -85,15 +85,17 @@ at typical, which follow the kit's capacitor corner as the dummy does.
 
 The step holds only for a load that moves with the dummy. With a fixed 150 fF a side,
 such as a gate input, the dummy is about 10% heavier at slow and 10% lighter at fast, and
-the step then misses 1 MHz at slow.
+the step then misses 1 MHz at slow. Bench `output` runs no such load, so that miss has
+no figure here.
 
 The CI run of commit 2d78c91 gave 147.5 fs of jitter, and 35.4 mW for the core rail and
 the regulator's output at typical, as the power row above. The buffer's 4 GHz path draws
 about 12.5 mA more from `vdd_rf`, and the regulator passes the whole `vdd_rf` current
 from 3.3 V, so the 3.3 V draw rose with it. That run also found regressions, which stand
 in `signoff/pending` with their reasons: at fast the characterisation's Kv run in the new
-lock band drifted past its limit, so benches `loop` and `model` gave no figure there; the oscillator's base-collector bias reached 0.418 V at
-fast against 0.4 V; and bench `soa`'s 4 GHz lock state found no operating point at slow.
+lock band drifted past its limit, so benches `loop` and `model` gave no figure there; the
+oscillator's base-collector bias reached 0.418 V at fast against 0.4 V; and bench `soa`'s
+4 GHz lock state found no operating point at slow.
 The mode switch, the 4 GHz mode's power and its jitter are not built yet.
 
 The settling run ends 17.1 kHz off at typical, 11.7 kHz at slow and 24.8 kHz at fast,
